@@ -1,0 +1,94 @@
+"""Bias block: output currents into consumer diodes, vmid, power, off current and start-up."""
+
+import sys
+
+import numpy as np
+
+sys.path.insert(0, ".")
+from model import spice  # noqa: E402
+
+# output, consumer diode (w, l) at the current density of a 4u/0.5u diode at 100 uA
+OUTPUTS = {
+    "i_osc": ("4u", "0.5u"),
+    "i_cml": ("2u", "0.5u"),
+    "i_cp": ("0.4u", "0.5u"),
+    "i_buf": ("2u", "0.5u"),
+}
+RAMP = 100e-9
+STOP = 1.5e-6
+SETTLED = 0.05
+
+
+def deck(header, netlist, supply, enable, control):
+    lines = [
+        "* bias bench",
+        f".include {header}",
+        f".include {netlist}",
+        f"vsupply vdd 0 {supply}",
+        "vground vss 0 0",
+        f"venable en 0 {enable}",
+        "xdut vdd vss en vmid i_osc i_cml i_cp i_buf bias",
+        "",
+        "* consumer diodes, each behind an ammeter",
+    ]
+    for name, (width, length) in OUTPUTS.items():
+        lines.append(f"v{name} {name} d_{name} 0")
+        lines.append(f"xd_{name} d_{name} d_{name} vss vss sg13_lv_nmos w={width} l={length}")
+    lines += ["", ".options method=trap", ".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(header, netlist, vdd, enable, name):
+    control = ["op"]
+    for output in OUTPUTS:
+        control += [f"let {output} = i(v{output})", f"print {output}"]
+    control += ["let vmid = v(vmid)", "print vmid", "let isupply = i(vsupply)", "print isupply"]
+    values = spice.measures(spice.run(deck(header, netlist, vdd, enable, control), name))
+    missing = [key for key in [*OUTPUTS, "vmid", "isupply"] if key not in values]
+    if missing:
+        raise spice.SimulationError(f"{name}: no value for {', '.join(missing)}")
+    return values
+
+
+def settling_time(time, currents, finals, tolerance):
+    """Last time any current is outside tolerance of its final value."""
+    late = 0.0
+    for name, final in finals.items():
+        outside = np.abs(currents[name] - final) > tolerance * abs(final)
+        if outside[-1]:
+            raise spice.SimulationError(f"{name} has not settled by the end of the start-up run")
+        if np.any(outside):
+            late = max(late, time[np.nonzero(outside)[0][-1] + 1])
+    return late
+
+
+def main():
+    header, netlist = spice.header()
+    vdd = spice.corner()["vdd"]
+
+    on = operating_point(header, netlist, vdd, vdd, "bias_on")
+    off = operating_point(header, netlist, vdd, 0, "bias_off")
+
+    # vdd ramps with en tied to it, the way the IP powers up
+    ramp = f"pwl(0 0 {RAMP:g} {vdd})"
+    vectors = [f"i(v{output})" for output in OUTPUTS]
+    control = [f"tran 1n {STOP:g} 0 2n uic", *spice.wrdata_lines("bias_start.dat", vectors)]
+    text = deck(header, netlist, ramp, ramp, control)
+    spice.run(text, "bias_start")
+    start = spice.read_wrdata(spice.run_folder() / "bias_start.dat", list(OUTPUTS))
+    finals = {name: on[name] for name in OUTPUTS}
+
+    for name in OUTPUTS:
+        spice.figure(f"{name}_ua", 1e6 * on[name])
+    spice.figure("vmid_v", on["vmid"])
+    spice.figure("bias_power_mw", -1e3 * vdd * on["isupply"])
+    spice.figure("off_current_ua", -1e6 * off["isupply"])
+    spice.figure("startup_ns", 1e9 * settling_time(start["time"], start, finals, SETTLED))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Divider chain bench: div_cml, div_tspc and div_static driven from a tank-like source."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+from model.measure import MeasureError, crossings  # noqa: E402
+
+TANK_OHM = 170
+TANK_AMPLITUDE = 0.6
+BENCH_CURRENT = 50e-6
+NOMINAL_GHZ = 3.2
+RANGE_GHZ = [2.9, 3.5]
+SETTLE_NS = 4
+WINDOW_NS = {True: 24, False: 14}
+SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
+VECTORS = ["v(inp)", "v(inn)", "v(xcml.sp)", "v(xcml.sn)", "v(clk1g6)", "v(clk800)", "v(div16)", "v(div32)",
+           "i(vtankp)"]
+
+
+def latest_before(reference, edges):
+    """For each edge, the last reference edge at or before it (NaN when there is none)."""
+    position = np.searchsorted(reference, edges, side="right") - 1
+    found = reference[np.clip(position, 0, None)]
+    return np.where((position >= 0) & np.isfinite(edges), found, np.nan)
+
+
+def trace_back(stages, edges):
+    """Step back from edges through each stage's triggering edges, from the last stage to the first.
+
+    The triggering edge is the last input edge before the output edge, which holds while each
+    stage's delay is shorter than the time between its input edges.
+    """
+    for reference in reversed(stages):
+        edges = latest_before(reference, edges)
+    return edges
+
+
+def delay(stages, edges):
+    return float(np.nanmean(edges - trace_back(stages, edges)))
+
+
+def mean_frequency(edges):
+    """Inverse slope of the least-squares line through the edge times."""
+    return 1 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
+
+
+def divides(found, frequency):
+    """True when div16 and div32 count exactly 16 and 32 input periods.
+
+    Rising div16 edges must lie 16 periods apart within a tenth of one. div32 is judged on both
+    edges, 16 periods apart within half of one, so that a short window still holds two of them.
+    """
+    rising = np.diff(found["div16"]) * frequency
+    either = np.diff(found["div32_both"]) * frequency
+    if rising.size < 1 or either.size < 1:
+        return False
+    return bool(np.all(np.abs(rising - 16) < 0.1) and np.all(np.abs(either - 16) < 0.5))
+
+
+def input_capacitance(time, current, pin, frequency):
+    """Capacitance at a tank pin, from the fundamentals of its voltage and current."""
+    phasor = np.exp(-2j * np.pi * frequency * time)
+    weight = np.gradient(time)
+    voltage = np.sum((pin - pin.mean()) * phasor * weight)
+    admittance = np.sum((current - current.mean()) * phasor * weight) / voltage
+    return admittance.imag / (2 * np.pi * frequency)
+
+
+def bias_lines(netlist):
+    if ".subckt bias " in netlist.lower():
+        return """
+* bias block, unused outputs into kit diodes
+xbias vddbias 0 vddbias vmid i_osc tail i_cp i_buf bias
+xdosc i_osc i_osc 0 0 sg13_lv_nmos w=2u l=1u
+xdcp i_cp i_cp 0 0 sg13_lv_nmos w=2u l=1u
+xdbuf i_buf i_buf 0 0 sg13_lv_nmos w=2u l=1u
+"""
+    return f"""
+* bench current through a kit PMOS mirror
+iref pref 0 {BENCH_CURRENT}
+xmref pref pref vddbias vddbias sg13_lv_pmos w=4u l=1u
+xmout tail pref vddbias vddbias sg13_lv_pmos w=4u l=1u
+"""
+
+
+def detector_lines(netlist, nominal):
+    # The real detector loads only the nominal run. It triples the time of a range run, which
+    # checks the count alone and gets the heavier estimate instead.
+    if nominal and ".subckt bbpd " in netlist.lower():
+        return """
+* detector on div16, reference at 200 MHz
+vrefd refdsrc 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
+rrefd refdsrc refd 50
+vclkctl ctlsrc 0 pulse(0 {vdd} 1n 80p 80p 4.92n 10n)
+rclkctl ctlsrc clk_ctl 50
+xbbpd vddload 0 refd div16 clk_ctl 0 0 up dn dec dec_prev bbpd
+cup up 0 2f
+cdn dn 0 2f
+cdec dec 0 2f
+cdecprev dec_prev 0 2f
+cw_div16 div16 0 5f  ; route to the detector, estimate
+"""
+    return """
+* detector estimate, StrongARM input pair gates
+xmsa1 0 div16 0 0 sg13_lv_nmos w=2u l=0.13u
+xmsa2 0 div16 0 0 sg13_lv_nmos w=2u l=0.13u
+cw_div16 div16 0 5f  ; route to the detector, estimate
+"""
+
+
+def deck(frequency_ghz, nominal, header, netlist):
+    cells = Path(netlist).read_text()
+    frequency = frequency_ghz * 1e9
+    period = 1 / frequency
+    stop = (SETTLE_NS + WINDOW_NS[nominal]) * 1e-9
+    data = f"dividers_{frequency_ghz:.1f}.data".replace(".", "p", 1)
+    lines = [
+        f"* dividers bench at {frequency_ghz} GHz",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=trap",
+        "",
+        "* supplies, one a block",
+        "vvddcml vddcml 0 {vdd}",
+        "vvddtspc vddtspc 0 {vdd}",
+        "vvddstatic vddstatic 0 {vdd}",
+        "vvddbias vddbias 0 {vdd}",
+        "vvddload vddload 0 {vdd}",
+        "",
+        "* tank at vdd, through its impedance",
+        f"vtankp tankp 0 sin({{vdd}} {TANK_AMPLITUDE} {frequency} 0 0 0)",
+        f"vtankn tankn 0 sin({{vdd}} {TANK_AMPLITUDE} {frequency} 0 0 180)",
+        f"rtankp tankp inp {TANK_OHM}",
+        f"rtankn tankn inn {TANK_OHM}",
+        bias_lines(cells),
+        "* divider chain",
+        "xcml vddcml 0 inp inn tail clk1g6 div_cml",
+        "xtspc vddtspc 0 clk1g6 clk800 div_tspc",
+        "xstatic vddstatic 0 clk800 div16 div32 div_static",
+        detector_lines(cells, nominal),
+        "* band counter estimate: two kit clock pins",
+        "xtie tiehi vddload 0 sg13g2_tiehi",
+        "xcount1 count1 count1b div32 count1b tiehi vddload 0 sg13g2_dfrbp_1",
+        "xcount2 count2 count2b div32 count2b tiehi vddload 0 sg13g2_dfrbp_1",
+        "",
+        f".tran {period / 50:.4g} {stop:.4g} 0 {period / 50:.4g}",
+        "",
+        ".control",
+        "run",
+    ]
+    start = SETTLE_NS * 1e-9
+    for block, supply in SUPPLIES.items():
+        lines.append(f"meas tran i_{block} avg i(v{supply}) from={start:.4g} to={stop:.4g}")
+    lines += spice.wrdata_lines(data, VECTORS)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), data
+
+
+def simulate(frequency_ghz, nominal, header, netlist):
+    text, data = deck(frequency_ghz, nominal, header, netlist)
+    name = f"dividers_{frequency_ghz:.1f}".replace(".", "p", 1)
+    log = spice.run(text, name)
+    folder = spice.run_folder()
+    waves = spice.read_wrdata(folder / data, VECTORS)
+    start = SETTLE_NS * 1e-9
+    window = waves["time"] >= start
+    waves = {key: value[window] for key, value in waves.items()}
+    return waves, spice.measures(log)
+
+
+def edges(waves, vdd):
+    time = waves["time"]
+    return {
+        "zero": crossings(time, waves["v(inp)"] - waves["v(inn)"], 0.0),
+        "slave": crossings(time, waves["v(xcml.sp)"] - waves["v(xcml.sn)"], 0.0, "both"),
+        "clk1g6": crossings(time, waves["v(clk1g6)"], vdd / 2),
+        "clk800": crossings(time, waves["v(clk800)"], vdd / 2),
+        "div16": crossings(time, waves["v(div16)"], vdd / 2),
+        "div32": crossings(time, waves["v(div32)"], vdd / 2),
+        "div32_both": crossings(time, waves["v(div32)"], vdd / 2, "both"),
+    }
+
+
+def main():
+    header, netlist = spice.header()
+    vdd = spice.corner()["vdd"]
+
+    # nominal input
+    frequency = NOMINAL_GHZ * 1e9
+    waves, measured = simulate(NOMINAL_GHZ, True, header, netlist)
+    found = edges(waves, vdd)
+    if not divides(found, frequency):
+        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz")
+
+    # div_delay_ps is the time from the rising zero crossing of v(inp) - v(inn) at the div_cml pins to
+    # the div16 rising edge at vdd/2 that it causes. From each div16 edge we step back to the last
+    # clk800 rising edge, the last clk1g6 rising edge, the last zero crossing of the slave latch
+    # (xcml.sp - xcml.sn, either way), and the last rising zero crossing of the tank. It can exceed
+    # a tank period, which is why the trace passes through the slave latch.
+    tank, slave = found["zero"], found["slave"]
+    spice.figure("div_delay_ps", 1e12 * delay([tank, slave, found["clk1g6"], found["clk800"]], found["div16"]))
+    spice.figure("div_cml_delay_ps", 1e12 * delay([tank, slave], found["clk1g6"]))
+    spice.figure("div_tspc_delay_ps", 1e12 * delay([found["clk1g6"]], found["clk800"]))
+    spice.figure("div_static_delay_ps", 1e12 * delay([found["clk800"]], found["div16"]))
+    spice.figure("div16_mhz", 1e-6 * mean_frequency(found["div16"]))
+    spice.figure("div32_mhz", 1e-6 * mean_frequency(found["div32"]))
+
+    # power
+    # The 50 uA into the tail pin comes from the bias block's supply and is counted there.
+    total = 0.0
+    for block in SUPPLIES:
+        power = -1e3 * vdd * measured[f"i_{block}"]
+        total += power
+        spice.figure(f"div_{block}_power_mw", power)
+    spice.figure("div_power_mw", total)
+
+    # tank loading
+    time = waves["time"]
+    capacitance = input_capacitance(time, -waves["i(vtankp)"], waves["v(inp)"], frequency)
+    spice.figure("div_cml_cin_ff", 1e15 * capacitance)
+
+    # range
+    passed = {NOMINAL_GHZ: True}
+    for frequency_ghz in RANGE_GHZ:
+        waves, _ = simulate(frequency_ghz, False, header, netlist)
+        found = edges(waves, vdd)
+        passed[frequency_ghz] = divides(found, frequency_ghz * 1e9)
+        spice.figure(f"divides_{round(frequency_ghz * 1000)}mhz", int(passed[frequency_ghz]))
+    tested = sorted(passed)
+    low = tested.index(NOMINAL_GHZ)
+    high = low
+    while low > 0 and passed[tested[low - 1]]:
+        low -= 1
+    while high < len(tested) - 1 and passed[tested[high + 1]]:
+        high += 1
+    spice.figure("divides_min_ghz", tested[low])
+    spice.figure("divides_max_ghz", tested[high])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,268 @@
+"""Edge, jitter and step-response measurements on simulated waveforms."""
+
+import numpy as np
+
+PS = 1e-12
+EDGES = ("rise", "fall", "both")
+SENSES = ("max", "min")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# input checks
+
+def _series(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a series of numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} holds {array.size} values, fewer than {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds values that are not finite")
+    return array
+
+
+def _increasing(values, name, minimum=1):
+    array = _series(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return array
+
+
+def _count(value, name, minimum):
+    try:
+        whole = int(value) == value and value >= minimum
+    except (TypeError, ValueError, OverflowError):
+        whole = False
+    if not whole:
+        raise MeasureError(f"{name} must be a whole number of at least {minimum}, not {value!r}")
+    return int(value)
+
+
+def _stepped(e, step_index):
+    e = _series(e, "e", 3)
+    step_index = _count(step_index, "step_index", 2)
+    if step_index >= e.size:
+        raise MeasureError(f"step_index {step_index} leaves no sample after the step in {e.size}")
+    return e, step_index
+
+
+# edges
+
+def _window(edges, start, stop):
+    low = -np.inf if start is None else start
+    high = np.inf if stop is None else stop
+    return edges[(edges >= low) & (edges <= high)]
+
+
+def _nearest(edges, times):
+    """The edge nearest each of times."""
+    index = np.searchsorted(edges, times)
+    below = edges[np.maximum(index - 1, 0)]
+    above = edges[np.minimum(index, edges.size - 1)]
+    return np.where(np.abs(times - below) <= np.abs(above - times), below, above)
+
+
+def _line(edges):
+    """Slope and intercept of the least-squares line of edge times against their index."""
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges - edges[0], 1)
+    return slope, edges[0] + intercept
+
+
+def _circular_mean(offsets, period):
+    angle = 2 * np.pi * offsets / period
+    return np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times where value crosses level, interpolated linearly between samples."""
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
+    time = _increasing(time, "time", 2)
+    value = _series(value, "value", 2)
+    if value.size != time.size:
+        raise MeasureError(f"{time.size} time samples against {value.size} values")
+    level = _series([level], "level")[0]
+
+    high = value >= level
+    rising = ~high[:-1] & high[1:]
+    falling = high[:-1] & ~high[1:]
+    chosen = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
+
+    index = np.flatnonzero(chosen)
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, start=None, stop=None):
+    """Mean frequency in Hz of the rising crossings within start to stop."""
+    edges = _window(crossings(time, value, level, "rise"), start, stop)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings in the window, fewer than 3")
+    return 1.0 / _line(edges)[0]
+
+
+def duty_cycle(time, value, level, start, stop):
+    """Duty cycle in percent, the mean over the whole periods within start to stop."""
+    rises = _window(crossings(time, value, level, "rise"), start, stop)
+    if rises.size < 3:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole periods in the window, fewer than 2")
+    falls = crossings(time, value, level, "fall")
+
+    # high and low alternate, so exactly one fall follows each rise before the next
+    after = falls[np.searchsorted(falls, rises[:-1], side="right")]
+    return 100.0 * float(np.mean((after - rises[:-1]) / np.diff(rises)))
+
+
+# locked loop
+
+def edge_difference(ref_edges, div_edges, window_cycles=10):
+    """div16's rising edge nearest each of the last window_cycles reference edges, less that edge, in s."""
+    window_cycles = _count(window_cycles, "window_cycles", 2)
+    ref = _increasing(ref_edges, "ref_edges", window_cycles)[-window_cycles:]
+    div = _increasing(div_edges, "div_edges", 1)
+
+    difference = _nearest(div, ref) - ref
+    half = np.median(np.diff(ref)) / 2
+    lost = np.flatnonzero(np.abs(difference) > half)
+    if lost.size:
+        raise MeasureError(f"no div16 edge within half a reference period of the reference edge at "
+                           f"{ref[lost[0]]:.6g} s")
+    return difference
+
+
+def lock_drift_ps(ref_edges, div_edges, window_cycles=10):
+    """Peak-to-peak of div16's edge minus the reference edge over the window, in ps."""
+    return float(np.ptp(edge_difference(ref_edges, div_edges, window_cycles))) / PS
+
+
+def tie_dj_pp_ps(ref_edges, clk_edges, window_cycles=10, per_cycle=16):
+    """Largest peak-to-peak time-interval error of one reference cycle's clk_out edges, in ps.
+
+    The error is taken against one line fitted to every clk_out edge of the last window_cycles
+    reference cycles.
+    """
+    window_cycles = _count(window_cycles, "window_cycles", 1)
+    per_cycle = _count(per_cycle, "per_cycle", 2)
+    ref = _increasing(ref_edges, "ref_edges", window_cycles + 1)[-window_cycles - 1:]
+    clk = _increasing(clk_edges, "clk_edges", 1)
+
+    # Cycle bounds are moved from the reference edges to midway between clk_out edges. An edge
+    # that sits close to a reference edge would otherwise change cycles with a fraction of a ps.
+    spacing = np.mean(np.diff(ref)) / per_cycle
+    inside = clk[(clk >= ref[0]) & (clk < ref[-1])]
+    if inside.size == 0:
+        raise MeasureError("no clk_out edge in the window")
+    owner = np.searchsorted(ref, inside, side="right") - 1
+    bounds = ref + _circular_mean(inside - ref[owner], spacing) - spacing / 2
+
+    counts = np.diff(np.searchsorted(clk, bounds))
+    if np.any(counts != per_cycle):
+        raise MeasureError(f"clk_out edges per reference cycle are {counts.tolist()}, not {per_cycle}")
+
+    first = np.searchsorted(clk, bounds[0])
+    edges = clk[first:first + per_cycle * window_cycles]
+    slope, intercept = _line(edges)
+    error = edges - (intercept + slope * np.arange(edges.size))
+    spans = np.ptp(error.reshape(window_cycles, per_cycle), axis=1)
+    return worst(spans, "max") / PS
+
+
+# step response
+
+def phase_error_series(ref_edges, clk_edges, step_index, step_ps, per_cycle=16):
+    """e[n] in ps for every whole reference cycle n of the record.
+
+    e[n] is the clk_out edge nearest the middle of cycle n minus its ideal time on the stepped
+    grid, less the mean before the step. The grid is the line through the reference edges before
+    step_index, divided by per_cycle and moved by step_ps from cycle step_index on, so the edges
+    passed from step_index on may be the stepped ones or the nominal ones.
+    """
+    ref = _increasing(ref_edges, "ref_edges", 4)
+    clk = _increasing(clk_edges, "clk_edges", 1)
+    step_index = _count(step_index, "step_index", 2)
+    per_cycle = _count(per_cycle, "per_cycle", 1)
+    cycles = ref.size - 1
+    if step_index >= cycles:
+        raise MeasureError(f"step_index {step_index} leaves no whole cycle after the step in {cycles}")
+    step = _series([step_ps], "step_ps")[0] * PS
+
+    period, origin = _line(ref[:step_index])
+    n = np.arange(cycles)
+    start = origin + period * n + np.where(n >= step_index, step, 0.0)
+    middle = start + period / 2
+    spacing = period / per_cycle
+
+    edge = _nearest(clk, middle)
+    lost = np.flatnonzero(np.abs(edge - middle) > spacing / 2)
+    if lost.size:
+        raise MeasureError(f"no clk_out edge near the middle of reference cycle {lost[0]}")
+
+    # Grid points are counted from the phase held before the step, not taken as the nearest one.
+    # A clk_out phase near half a spacing off the grid would otherwise wrap by a whole spacing.
+    offset = edge - start
+    phase = _circular_mean(offset[:step_index], spacing)
+    error = offset - np.round((offset - phase) / spacing) * spacing
+    return (error - error[:step_index].mean()) / PS
+
+
+def peak_error_ps(e, step_index):
+    """Largest |e| after the step."""
+    e, step_index = _stepped(e, step_index)
+    return worst(np.abs(e[step_index:]), "max")
+
+
+def settling_time(e, times, step_index, band_ps=2.0):
+    """Time from the step until |e| stays within band_ps, in the units of times.
+
+    The last sample outside the band and the first one inside are joined by a straight line.
+    """
+    e, step_index = _stepped(e, step_index)
+    times = _increasing(times, "times", e.size)
+    if times.size != e.size:
+        raise MeasureError(f"{times.size} times against {e.size} samples of e")
+    band = _series([band_ps], "band_ps")[0]
+    if band <= 0:
+        raise MeasureError(f"band_ps must be positive, not {band}")
+
+    outside = step_index + np.flatnonzero(np.abs(e[step_index:]) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == e.size - 1:
+        raise MeasureError(f"e is still outside +-{band} ps at the end of the record")
+
+    target = np.copysign(band, e[last])
+    fraction = (e[last] - target) / (e[last] - e[last + 1])
+    settled = times[last] + fraction * (times[last + 1] - times[last])
+    return float(settled - times[step_index])
+
+
+def is_void(e, step_index, span_ps=0.5):
+    """True when e spans more than span_ps before the step."""
+    e, step_index = _stepped(e, step_index)
+    return bool(np.ptp(e[:step_index]) > span_ps)
+
+
+# comparisons
+
+def agreement_pct(model, transistors):
+    """100 x |model - transistors| / |transistors|."""
+    model, transistors = _series([model, transistors], "model and transistors")
+    if transistors == 0:
+        raise MeasureError("the transistor figure is zero, so no relative agreement exists")
+    return float(100.0 * abs(model - transistors) / abs(transistors))
+
+
+def worst(values, sense):
+    """The largest ("max") or least ("min") of values."""
+    if sense not in SENSES:
+        raise MeasureError(f"sense must be one of {', '.join(SENSES)}, not {sense!r}")
+    array = _series(values, "values")
+    return float(array.max() if sense == "max" else array.min())

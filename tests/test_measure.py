@@ -1,0 +1,354 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+PS = 1e-12
+VDD = 1.2
+T_REF = 5e-9
+SPACING = T_REF / 16
+
+
+def pulses(rises, falls, edge=20 * PS):
+    """Trapezoid from 0 to VDD whose vdd/2 crossings fall exactly on rises and falls."""
+    corners = [(rises[0] - 2 * edge, 0.0)]
+    for rise, fall in zip(rises, falls):
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD), (fall - edge / 2, VDD), (fall + edge / 2, 0.0)]
+    corners.append((falls[-1] + 2 * edge, 0.0))
+    time, value = np.array(corners).T
+    return time, value
+
+
+def reference(cycles, start=1e-9):
+    return start + T_REF * np.arange(cycles + 1)
+
+
+def clk_train(ref, phase, error=None):
+    """16 clk_out edges per reference cycle at phase from its edge, plus error[n][j] in ps."""
+    edges = []
+    for n, start in enumerate(ref):
+        extra = np.zeros(16) if error is None else np.asarray(error[n]) * PS
+        edges.append(start + phase + SPACING * np.arange(16) + extra)
+    return np.concatenate(edges)
+
+
+# crossings
+
+def test_sine_crossings_land_on_the_analytic_times():
+    f, phi = 3.2e9, 0.7
+    time = np.sort(np.random.default_rng(1).uniform(0, 4 / f, 900))
+    value = VDD / 2 + 0.5 * np.sin(2 * np.pi * f * time + phi)
+    m = np.arange(1, 5)
+    rise = (m - phi / (2 * np.pi)) / f
+    fall = (m - 0.5 - phi / (2 * np.pi)) / f
+
+    assert np.allclose(measure.crossings(time, value, VDD / 2, "rise"), rise, atol=0.1 * PS, rtol=0)
+    assert np.allclose(measure.crossings(time, value, VDD / 2, "fall"), fall, atol=0.1 * PS, rtol=0)
+    both = measure.crossings(time, value, VDD / 2, "both")
+    assert np.allclose(both, np.sort(np.concatenate([rise, fall])), atol=0.1 * PS, rtol=0)
+
+
+def test_sample_on_the_level_counts_once():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.6, 1.2, 0.6, 0.0])
+    assert measure.crossings(time, value, 0.6, "rise").tolist() == [1.0]
+    assert measure.crossings(time, value, 0.6, "fall").tolist() == [3.0]
+
+
+@pytest.mark.parametrize("time, value, edge", [
+    ([], [], "rise"),
+    ([0.0], [0.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], "rise"),
+    ([0.0, np.inf, 2.0], [0.0, 1.0, 0.0], "rise"),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], "rise"),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], "up"),
+    ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [1.0, 0.0]], "rise"),
+    (["0", "x"], [0.0, 1.0], "rise"),
+])
+def test_garbled_waveforms_fail(time, value, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, 0.5, edge)
+
+
+def test_errors_are_measure_errors():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+
+
+# frequency and duty cycle
+
+def test_frequency_of_the_window_only():
+    slow = 1e-9 + 400 * PS * np.arange(10)
+    fast = slow[-1] + 400 * PS + 312.5 * PS * np.arange(12)
+    rises = np.concatenate([slow, fast])
+    time, value = pulses(rises, rises + 150 * PS)
+
+    assert measure.frequency(time, value, VDD / 2) == pytest.approx(2.9e9, rel=0.1)
+    assert measure.frequency(time, value, VDD / 2, start=fast[0]) == pytest.approx(3.2e9, rel=1e-9)
+    assert measure.frequency(time, value, VDD / 2, stop=slow[-1]) == pytest.approx(2.5e9, rel=1e-9)
+
+
+def test_frequency_is_not_pulled_by_one_late_edge():
+    rises = 312.5 * PS * np.arange(20)
+    rises[0] += 10 * PS
+    time, value = pulses(rises, rises + 150 * PS)
+    period = 1 / measure.frequency(time, value, VDD / 2)
+    assert abs(period - 312.5 * PS) < 0.2 * PS
+
+
+def test_frequency_needs_three_edges():
+    rises = np.array([0.0, 312.5 * PS])
+    time, value = pulses(rises, rises + 150 * PS)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, VDD / 2)
+
+
+def test_duty_cycle_of_a_40_percent_wave():
+    period = 312.5 * PS
+    rises = period * np.arange(1, 12)
+    time, value = pulses(rises, rises + 0.4 * period)
+
+    assert measure.duty_cycle(time, value, VDD / 2, None, None) == pytest.approx(40.0, abs=0.05)
+    inverted = VDD - value
+    assert measure.duty_cycle(time, inverted, VDD / 2, None, None) == pytest.approx(60.0, abs=0.05)
+
+
+def test_duty_cycle_uses_whole_periods_only():
+    period = 312.5 * PS
+    rises = period * np.arange(1, 12)
+    falls = rises + 0.4 * period
+    falls[0] = rises[0] + 0.8 * period
+    falls[-1] = rises[-1] + 0.9 * period
+    time, value = pulses(rises, falls)
+
+    assert measure.duty_cycle(time, value, VDD / 2, rises[1], rises[-1]) == pytest.approx(40.0, abs=0.05)
+
+
+def test_duty_cycle_needs_two_whole_periods():
+    period = 312.5 * PS
+    rises = period * np.arange(1, 12)
+    time, value = pulses(rises, rises + 0.4 * period)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(time, value, VDD / 2, rises[3], rises[4] + 0.5 * period)
+
+
+# lock drift
+
+@pytest.mark.parametrize("late", [-10, -5, -1])
+def test_one_late_div_edge_gives_its_drift(late):
+    ref = reference(20)
+    div = ref + 40 * PS
+    div[late] += 3 * PS
+
+    assert measure.lock_drift_ps(ref, div) == pytest.approx(3.0, abs=1e-3)
+    difference = measure.edge_difference(ref, div)
+    assert difference[late] / PS == pytest.approx(43.0, abs=1e-3)
+
+
+def test_drift_outside_the_window_is_ignored():
+    ref = reference(20)
+    div = ref - 25 * PS
+    div[-11] += 3 * PS
+    assert measure.lock_drift_ps(ref, div) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_drift_fails_on_missing_edges():
+    ref = reference(20)
+    div = ref + 40 * PS
+    with pytest.raises(MeasureError):
+        measure.lock_drift_ps(ref[-9:], div)
+    with pytest.raises(MeasureError):
+        measure.lock_drift_ps(ref, np.delete(div, -4))
+    with pytest.raises(MeasureError):
+        measure.lock_drift_ps(ref, [])
+    for window in (1, 2.5, None, np.nan):
+        with pytest.raises(MeasureError):
+            measure.lock_drift_ps(ref, div, window)
+
+
+# deterministic jitter
+
+def sawtooth(span_ps):
+    return span_ps * (np.arange(16) / 15 - 0.5)
+
+
+@pytest.mark.parametrize("cycle", [0, 4, 9])
+def test_sawtooth_in_one_cycle_gives_its_span(cycle):
+    ref = reference(14)
+    error = np.zeros((15, 16))
+    error[4 + cycle] = sawtooth(1.5)
+    clk = clk_train(ref, 80 * PS, error)
+    assert measure.tie_dj_pp_ps(ref[4:], clk) == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(1.5, 0.9), (0.9, 1.5)])
+def test_largest_cycle_wins_in_either_order(order):
+    ref = reference(14)
+    error = np.zeros((15, 16))
+    error[4], error[13] = sawtooth(order[0]), sawtooth(order[1])
+    clk = clk_train(ref, 80 * PS, error)
+    assert measure.tie_dj_pp_ps(ref[4:], clk) == pytest.approx(1.5, abs=0.01)
+
+
+def test_edges_astride_the_reference_edge_stay_in_their_cycle():
+    ref = reference(14)
+    error = np.zeros((15, 16))
+    error[:, 0] = np.where(np.arange(15) % 2, -0.7, 0.7)
+    clk = clk_train(ref, 0.2 * PS, error)
+    assert measure.tie_dj_pp_ps(ref, clk) == pytest.approx(0.7, abs=0.01)
+
+
+def test_a_clean_train_has_no_jitter_even_off_frequency():
+    ref = reference(14)
+    clk = clk_train(ref, 100 * PS) + 1e-4 * (clk_train(ref, 100 * PS) - ref[0])
+    assert measure.tie_dj_pp_ps(ref, clk) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wrong_edge_count_fails():
+    ref = reference(14)
+    clk = clk_train(ref, 80 * PS)
+    with pytest.raises(MeasureError):
+        measure.tie_dj_pp_ps(ref, np.delete(clk, 16 * 10 + 3))
+    with pytest.raises(MeasureError):
+        measure.tie_dj_pp_ps(ref, np.sort(np.append(clk, ref[9] + 1.3 * SPACING)))
+    fifteen = ref[0] + T_REF / 15 * np.arange(15 * 15)
+    with pytest.raises(MeasureError):
+        measure.tie_dj_pp_ps(ref, fifteen)
+    with pytest.raises(MeasureError):
+        measure.tie_dj_pp_ps(ref[-10:], clk)
+
+
+# step response
+
+def stepped_run(phase, decay=None, step_index=30, cycles=60):
+    """Reference with a 20 ps late step at step_index, and clk_out relaxing onto it."""
+    nominal = reference(cycles)
+    stepped = nominal + np.where(np.arange(cycles + 1) >= step_index, 20 * PS, 0.0)
+    lag = np.zeros(cycles + 1)
+    m = np.arange(cycles + 1 - step_index)
+    lag[step_index:] = -20 * 0.8 ** m if decay is None else decay(m)
+    clk = clk_train(stepped, phase, np.tile(lag[:, None], (1, 16)))
+    return nominal, stepped, clk, lag[:cycles]
+
+
+@pytest.mark.parametrize("phase", [100 * PS, -145 * PS, 150 * PS])
+def test_phase_error_follows_the_stepped_grid(phase):
+    nominal, stepped, clk, lag = stepped_run(phase)
+    for ref in (nominal, stepped):
+        e = measure.phase_error_series(ref, clk, 30, 20.0)
+        assert e.size == 60
+        assert np.allclose(e, lag, atol=1e-3)
+        assert e[30] == pytest.approx(-20.0, abs=1e-3)
+
+
+def test_phase_error_removes_the_mean_before_the_step():
+    nominal, stepped, clk, lag = stepped_run(60 * PS)
+    e = measure.phase_error_series(nominal, clk + 7 * PS, 30, 20.0)
+    assert np.allclose(e, lag, atol=1e-3)
+
+
+def test_phase_error_takes_the_edge_nearest_the_middle():
+    nominal, stepped, clk, lag = stepped_run(60 * PS)
+    clk[16 * 40 + 8] += 1.0 * PS
+    clk[16 * 41] += 5.0 * PS
+    e = measure.phase_error_series(nominal, clk, 30, 20.0)
+    assert e[40] - lag[40] == pytest.approx(1.0, abs=1e-3)
+    assert e[41] == pytest.approx(lag[41], abs=1e-3)
+
+
+def test_phase_error_fails_on_bad_input():
+    nominal, stepped, clk, lag = stepped_run(60 * PS)
+    with pytest.raises(MeasureError):
+        measure.phase_error_series(nominal, clk, 60, 20.0)
+    with pytest.raises(MeasureError):
+        measure.phase_error_series(nominal, clk, 1, 20.0)
+    with pytest.raises(MeasureError):
+        measure.phase_error_series(nominal, clk[: 16 * 40], 30, 20.0)
+    with pytest.raises(MeasureError):
+        measure.phase_error_series(nominal, np.delete(clk, 16 * 45 + 8), 30, 20.0)
+    with pytest.raises(MeasureError):
+        measure.phase_error_series(nominal, clk, 30, np.nan)
+
+
+def step_response(square_ps=0.0):
+    before = square_ps * (np.arange(30) // 4 % 2)
+    after = 20 * 0.8 ** np.arange(50)
+    return np.concatenate([before - before.mean(), after])
+
+
+def test_a_gating_square_wave_before_the_step_voids_the_run():
+    assert measure.is_void(step_response(1.56), 30)
+    assert not measure.is_void(step_response(0.0), 30)
+    assert measure.is_void(step_response(0.6), 30)
+    assert not measure.is_void(step_response(0.45), 30)
+
+
+def test_peak_and_settling_of_a_clean_step():
+    e = step_response()
+    times = np.arange(e.size, dtype=float)
+    linear = 10 + (20 * 0.8 ** 10 - 2) / (20 * 0.8 ** 10 - 20 * 0.8 ** 11)
+
+    assert measure.peak_error_ps(e, 30) == pytest.approx(20.0)
+    assert measure.settling_time(e, times, 30) == pytest.approx(linear, abs=1e-9)
+    assert measure.settling_time(e, times, 30) == pytest.approx(math.log(0.1) / math.log(0.8), abs=0.03)
+    assert measure.settling_time(-e, times * T_REF, 30) == pytest.approx(linear * T_REF, rel=1e-9)
+    assert measure.peak_error_ps(-e, 30) == pytest.approx(20.0)
+
+
+def test_settling_across_zero_and_when_already_settled():
+    e = np.array([0.0, 0.0, 0.0, 3.0, -1.5, 0.5, 0.0])
+    assert measure.settling_time(e, np.arange(7.0), 3) == pytest.approx(1 / 4.5)
+    assert measure.settling_time(np.zeros(7), np.arange(7.0), 3) == 0.0
+
+
+@pytest.mark.parametrize("after", [[20.0, 5.0, 1.0], [1.0, 5.0, -20.0]])
+def test_peak_in_either_order(after):
+    assert measure.peak_error_ps([0.0, 0.0, *after], 2) == 20.0
+
+
+def test_step_figures_fail_on_bad_input():
+    e = step_response()
+    with pytest.raises(MeasureError):
+        measure.settling_time(np.concatenate([e, [3.0]]), np.arange(e.size + 1.0), 30)
+    with pytest.raises(MeasureError):
+        measure.settling_time(e, np.arange(e.size - 1.0), 30)
+    with pytest.raises(MeasureError):
+        measure.peak_error_ps(e, e.size)
+    with pytest.raises(MeasureError):
+        measure.is_void(e, 1)
+    with pytest.raises(MeasureError):
+        measure.is_void([], 0)
+
+
+# comparisons
+
+@pytest.mark.parametrize("model, transistors", [(110.0, 100.0), (90.0, 100.0), (-110.0, -100.0)])
+def test_agreement(model, transistors):
+    assert measure.agreement_pct(model, transistors) == pytest.approx(10.0)
+
+
+def test_agreement_fails_without_a_transistor_figure():
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(1.0, np.nan)
+
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [2.0, 1.0, 3.0], [1.0, 3.0, 2.0]])
+def test_worst_in_any_order(values):
+    assert measure.worst(values, "max") == 3.0
+    assert measure.worst(values, "min") == 1.0
+
+
+def test_worst_fails_on_nothing_or_an_unknown_sense():
+    with pytest.raises(MeasureError):
+        measure.worst([], "max")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, np.nan], "max")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0], "largest")

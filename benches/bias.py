@@ -1,6 +1,8 @@
-"""Bias block: output currents into consumer diodes, vmid, power, off current and start-up."""
+"""Bias block: output currents into consumer diodes, their mismatch spread, vmid, power, off current and start-up."""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +19,7 @@ OUTPUTS = {
 RAMP = 100e-9
 STOP = 1.5e-6
 SETTLED = 0.05
+SAMPLES = 20
 
 
 def deck(header, netlist, supply, enable, control):
@@ -48,6 +51,18 @@ def operating_point(header, netlist, vdd, enable, name):
     if missing:
         raise spice.SimulationError(f"{name}: no value for {', '.join(missing)}")
     return values
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's MOS mismatch models and a fixed seed."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"(cornerMOSlv\.lib\s+mos_\w+?)(_mismatch)?\s*$", r"\1_mismatch", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"{header}: no single MOS corner line to switch to mismatch")
+    text = re.sub(r"^\.option seed=\S+", "", text, flags=re.M)
+    path = spice.run_folder() / f"header_mismatch_{seed}.spice"
+    path.write_text(f"{text}\n.option seed={seed}\n")
+    return str(path)
 
 
 def settling_time(time, currents, finals, tolerance):
@@ -84,6 +99,15 @@ def main():
     spice.figure("bias_power_mw", -1e3 * vdd * on["isupply"])
     spice.figure("off_current_ua", -1e6 * off["isupply"])
     spice.figure("startup_ns", 1e9 * settling_time(start["time"], start, finals, SETTLED))
+
+    # i_osc is a difference of two currents, so it carries more mismatch than the other outputs
+    samples = {name: [] for name in ("i_osc", "i_cml")}
+    for seed in range(1, SAMPLES + 1):
+        values = operating_point(mismatch_header(header, seed), netlist, vdd, vdd, f"bias_mismatch_{seed}")
+        for name in samples:
+            samples[name].append(values[name])
+    for name, values in samples.items():
+        spice.figure(f"{name}_sigma_pct", 100 * np.std(values, ddof=1) / np.mean(values))
 
 
 if __name__ == "__main__":

@@ -10,11 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
 
+# The tank's parallel resistance is Q w L, about 330 ohm across it at 3.2 GHz, so 170 ohm a side.
 TANK_OHM = 170
-TANK_AMPLITUDE = 0.6
+NOMINAL_AMPLITUDE = 0.1
+RANGE_AMPLITUDES = [0.075, 0.25]
 BENCH_CURRENT = 50e-6
 NOMINAL_GHZ = 3.2
-RANGE_GHZ = [2.9, 3.5]
+RANGE_GHZ = [2.9, 3.2, 3.5]
 SETTLE_NS = 4
 WINDOW_NS = {True: 24, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
@@ -113,14 +115,18 @@ cw_div16 div16 0 5f  ; route to the detector, estimate
 """
 
 
-def deck(frequency_ghz, nominal, header, netlist):
+def case_name(frequency_ghz, amplitude):
+    return f"dividers_{round(frequency_ghz * 1000)}mhz_{round(amplitude * 1000)}mv"
+
+
+def deck(frequency_ghz, amplitude, nominal, header, netlist):
     cells = Path(netlist).read_text()
     frequency = frequency_ghz * 1e9
     period = 1 / frequency
     stop = (SETTLE_NS + WINDOW_NS[nominal]) * 1e-9
-    data = f"dividers_{frequency_ghz:.1f}.data".replace(".", "p", 1)
+    data = f"{case_name(frequency_ghz, amplitude)}.data"
     lines = [
-        f"* dividers bench at {frequency_ghz} GHz",
+        f"* dividers bench at {frequency_ghz} GHz, {amplitude * 1000:.0f} mV a side",
         f".include {header}",
         f".include {netlist}",
         ".options method=trap",
@@ -133,8 +139,8 @@ def deck(frequency_ghz, nominal, header, netlist):
         "vvddload vddload 0 {vdd}",
         "",
         "* tank at vdd, through its impedance",
-        f"vtankp tankp 0 sin({{vdd}} {TANK_AMPLITUDE} {frequency} 0 0 0)",
-        f"vtankn tankn 0 sin({{vdd}} {TANK_AMPLITUDE} {frequency} 0 0 180)",
+        f"vtankp tankp 0 sin({{vdd}} {amplitude} {frequency} 0 0 0)",
+        f"vtankn tankn 0 sin({{vdd}} {amplitude} {frequency} 0 0 180)",
         f"rtankp tankp inp {TANK_OHM}",
         f"rtankn tankn inn {TANK_OHM}",
         bias_lines(cells),
@@ -161,10 +167,9 @@ def deck(frequency_ghz, nominal, header, netlist):
     return "\n".join(lines), data
 
 
-def simulate(frequency_ghz, nominal, header, netlist):
-    text, data = deck(frequency_ghz, nominal, header, netlist)
-    name = f"dividers_{frequency_ghz:.1f}".replace(".", "p", 1)
-    log = spice.run(text, name)
+def simulate(frequency_ghz, amplitude, nominal, header, netlist):
+    text, data = deck(frequency_ghz, amplitude, nominal, header, netlist)
+    log = spice.run(text, case_name(frequency_ghz, amplitude))
     folder = spice.run_folder()
     waves = spice.read_wrdata(folder / data, VECTORS)
     start = SETTLE_NS * 1e-9
@@ -192,7 +197,7 @@ def main():
 
     # nominal input
     frequency = NOMINAL_GHZ * 1e9
-    waves, measured = simulate(NOMINAL_GHZ, True, header, netlist)
+    waves, measured = simulate(NOMINAL_GHZ, NOMINAL_AMPLITUDE, True, header, netlist)
     found = edges(waves, vdd)
     if not divides(found, frequency):
         raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz")
@@ -225,13 +230,18 @@ def main():
     spice.figure("div_cml_cin_ff", 1e15 * capacitance)
 
     # range
-    passed = {NOMINAL_GHZ: True}
-    for frequency_ghz in RANGE_GHZ:
-        waves, _ = simulate(frequency_ghz, False, header, netlist)
-        found = edges(waves, vdd)
-        passed[frequency_ghz] = divides(found, frequency_ghz * 1e9)
-        spice.figure(f"divides_{round(frequency_ghz * 1000)}mhz", int(passed[frequency_ghz]))
+    # The lower amplitude is the ss tank's swing less some margin, the higher one that of the top bands at ff.
+    passed = {}
+    for amplitude in RANGE_AMPLITUDES:
+        for frequency_ghz in RANGE_GHZ:
+            waves, _ = simulate(frequency_ghz, amplitude, False, header, netlist)
+            found = edges(waves, vdd)
+            divided = divides(found, frequency_ghz * 1e9)
+            passed[frequency_ghz] = passed.get(frequency_ghz, True) and divided
+            spice.figure(f"divides_{round(amplitude * 1000)}mv_{round(frequency_ghz * 1000)}mhz", int(divided))
     tested = sorted(passed)
+    if not passed[NOMINAL_GHZ]:
+        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz at every amplitude")
     low = tested.index(NOMINAL_GHZ)
     high = low
     while low > 0 and passed[tested[low - 1]]:
@@ -240,7 +250,6 @@ def main():
         high += 1
     spice.figure("divides_min_ghz", tested[low])
     spice.figure("divides_max_ghz", tested[high])
-
 
 if __name__ == "__main__":
     try:

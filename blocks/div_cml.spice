@@ -1,4 +1,4 @@
-* div_cml: CML master-slave divide-by-2 from the tank, with a CML-to-CMOS stage to clk1g6
+* div_cml: CML master-slave divide-by-2 from the tank, with an inverter preamp and a CML-to-CMOS stage to clk1g6
 .subckt div_cml vdd vss inp inn tail clk1g6
 
 * tail reference and clock common mode
@@ -8,33 +8,68 @@
 xrcm tail ngate vss rppd w=0.5u l=14u                  ; about 7 kohm
 xmref ngate ngate vss vss sg13_lv_nmos w=4u l=0.26u ng=2    ; unit of the tail mirror, twice minimum length for matching
 
+* input coupling
+* The tank swings only 75 to 250 mV a side, far too little for the clock pairs, so each phase
+* goes through three inverters first. Every inverter is built from one unit (1u/2u) so that the
+* DC-coupled second and third stages share the trip point of the self-biased first stage.
+xcip inp ap cap_cmim w=8u l=8u                         ; 96 fF, about 2.5 x the first stage's Miller load, near 27 fF on the tank
+xcin inn an cap_cmim w=8u l=8u
+xrip bp ap vss rppd w=0.5u l=60u                       ; about 30 kohm, corner of a few hundred MHz with the Miller-reduced load
+xrin bn an vss rppd w=0.5u l=60u
+
+* preamp first stage
+xn1p bp ap vss vss sg13_lv_nmos w=1u l=0.13u m=5       ; 5 units, gain near 2 from the tank at 3.6 GHz at ss
+xp1p bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=5
+xn1n bn an vss vss sg13_lv_nmos w=1u l=0.13u m=5
+xp1n bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=5
+
+* preamp second stage
+xn2p cp bp vss vss sg13_lv_nmos w=1u l=0.13u m=2       ; 2 units, a light load keeps the first stage's bandwidth
+xp2p cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+xn2n cn bn vss vss sg13_lv_nmos w=1u l=0.13u m=2
+xp2n cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+
+* preamp third stage
+xn3p dp cp vss vss sg13_lv_nmos w=1u l=0.13u m=2       ; 2 units into the clock coupling caps
+xp3p dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+xn3n dn cn vss vss sg13_lv_nmos w=1u l=0.13u m=2
+xp3n dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+
+* cross-coupled inverters on the third stage
+* Keep these small. At 0.5u/1u they held dp and dn in a static state at ss against the small swing.
+xnxp dn dp vss vss sg13_lv_nmos w=0.15u l=0.13u        ; minimum, pulls dp and dn toward complementary edges
+xpxp dn dp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnxn dp dn vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpxn dp dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
 * clock coupling
-xccp inp ckp cap_cmim w=10u l=10u                      ; 150 fF, about 5 x the gate load, 0.5 V of clock at the gates
-xccn inn ckn cap_cmim w=10u l=10u
-xrbp tail ckp vss rppd w=0.5u l=40u                    ; about 20 kohm, 3 ns with the coupling cap
+* dp is the inverse of inp, so it clocks the ckn side.
+xccp dn ckp cap_cmim w=6u l=6u                         ; 54 fF, about 3 x the two clock gates
+xccn dp ckn cap_cmim w=6u l=6u
+xrbp tail ckp vss rppd w=0.5u l=40u                    ; about 20 kohm, 1 ns with the coupling cap
 xrbn tail ckn vss rppd w=0.5u l=40u
 
 * master latch, transparent while inn is high
-xrml1 vdd mp vss rppd w=1u l=4.4u                      ; about 1.2 kohm, 0.45 V a side at 500 uA
-xrml2 vdd mn vss rppd w=1u l=4.4u
-xmmt1 mn sn mtrack vss sg13_lv_nmos w=5u l=0.13u ng=2  ; sn into the positive side closes the divide-by-2 loop
-xmmt2 mp sp mtrack vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmmh1 mn mp mhold vss sg13_lv_nmos w=5u l=0.13u ng=2   ; gm x R well above 1 with the whole tail, so the hold phase regenerates
-xmmh2 mp mn mhold vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmmc1 mtrack ckn mtail vss sg13_lv_nmos w=8u l=0.13u ng=4   ; wide for low gate drive, 0.6 V at the crossing
-xmmc2 mhold ckp mtail vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmmtail mtail ngate vss vss sg13_lv_nmos w=4u l=0.26u ng=2 m=10   ; 10 x 50 uA
+xrml1 vdd mp vss rppd w=1u l=8.8u                      ; about 2.3 kohm, 0.45 V a side at 250 uA
+xrml2 vdd mn vss rppd w=1u l=8.8u
+xmmt1 mn sn mtrack vss sg13_lv_nmos w=2.5u l=0.13u ng=2    ; sn into the positive side closes the divide-by-2 loop
+xmmt2 mp sp mtrack vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmmh1 mn mp mhold vss sg13_lv_nmos w=2.5u l=0.13u ng=2     ; half the width at half the current, so gm x R stays above 1
+xmmh2 mp mn mhold vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmmc1 mtrack ckn mtail vss sg13_lv_nmos w=4u l=0.13u ng=2  ; steered fully by the preamp's swing
+xmmc2 mhold ckp mtail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmmtail mtail ngate vss vss sg13_lv_nmos w=4u l=0.26u ng=2 m=5    ; 5 x 50 uA
 
 * slave latch, transparent while inp is high
-xrsl1 vdd sp vss rppd w=1u l=4.4u
-xrsl2 vdd sn vss rppd w=1u l=4.4u
-xmst1 sn mp strack vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmst2 sp mn strack vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmsh1 sn sp shold vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmsh2 sp sn shold vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmsc1 strack ckp stail vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmsc2 shold ckn stail vss sg13_lv_nmos w=8u l=0.13u ng=4
-xmstail stail ngate vss vss sg13_lv_nmos w=4u l=0.26u ng=2 m=10
+xrsl1 vdd sp vss rppd w=1u l=8.8u
+xrsl2 vdd sn vss rppd w=1u l=8.8u
+xmst1 sn mp strack vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmst2 sp mn strack vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmsh1 sn sp shold vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmsh2 sp sn shold vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmsc1 strack ckp stail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmsc2 shold ckn stail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmstail stail ngate vss vss sg13_lv_nmos w=4u l=0.26u ng=2 m=5
 
 * CML to CMOS
 * The first inverter is AC-coupled and biased at its own threshold by xrfb, so its duty cycle
@@ -49,6 +84,10 @@ xmn3 clk1g6 cc vss vss sg13_lv_nmos w=2u l=0.13u       ; drives the TSPC clock g
 xmp3 clk1g6 cc vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * wires
+cw_cp cp vss 1f                                        ; preamp stage to stage, estimate
+cw_cn cn vss 1f
+cw_dp dp vss 2f                                        ; preamp to the coupling caps, estimate
+cw_dn dn vss 2f
 cw_ckp ckp vss 2f                                      ; clock routing to both latches, estimate
 cw_ckn ckn vss 2f
 cw_sp sp vss 3f                                        ; latch cross wiring, estimate

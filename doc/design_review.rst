@@ -24,8 +24,9 @@ Findings of the first review
        so beta is about 0 and the loop never locks.
      - prevents lock
      - PMOS switch across the tank, gate pulsed from vdd to 0 (blocks/injgen.spice).
-     - Bench ``injection``: beta from pulses 10 and 20 ps early and late at tt, ss and ff
-       (printed, no row yet).
+     - Bench ``injection``: beta from pulses 10 and 20 ps early and late at tt, ss and ff.
+       The schematic gives 0.27 at tt, 0.19 at ss and 0.37 at ff, so the test fails at ss and
+       ff and stands in signoff/pending (beta_range).
    * - R2
      - A 6-bit trim of 1.5 ps reaches only +-47 ps, short of the divider spread and the T0/2
        lock-point spacing, so alignment stops short at ss and the frequency loop settles on a
@@ -33,7 +34,10 @@ Findings of the first review
      - prevents lock at ss and ff
      - refdel has 8 coarse steps of about 50 ps and 128 fine steps of about 0.75 ps
        (blocks/refdel.spice).
-     - Bench ``refdel_range`` at every corner (exists). Model and cocotb cases with a pull of
+     - Bench ``refdel_range`` at every corner (exists). The coarse span is 350 ps at ff, over
+       one output period. The divider chain itself spans 456 to 863 ps from ff to ss (bench
+       ``dividers``), more than the review assumed, and the loop bench aligns it by whole
+       output periods of the reference's start. Model and cocotb cases with a pull of
        +-150 ps: not built yet (model, ctrl). The loop run's final code distance from either
        end: not built yet (alignment runs in ctrl).
    * - R3
@@ -75,7 +79,8 @@ Findings of the first review
      - M3/M4 gates AC-coupled through cap_cmim and biased through rppd at least 0.2 V below
        M1/M2's gates (blocks/osc_core.spice).
      - Bench ``osc_op``: V_DS - V_dsat of M1 to M4 and the tail, and the start-up time from a
-       1 mV imbalance, at tt, ss and ff (printed, no row yet).
+       1 mV imbalance, at tt, ss and ff. The schematic gives at least 79 mV (M3 at ss) and
+       start-up within 18 ns.
    * - R8
      - Tail current doubles from -40 to 105 C and the varactor threshold moves 0.15 V, so a
        band chosen cold can run out of varactor hot without any loss-of-lock flag.

@@ -28,14 +28,16 @@ WAVES = {"ref_in": "v(ref_in)", "div16": "v(xdut.div16)", "refd": "v(xdut.refd)"
          "vctl": "v(xdut.vctl)", "outp": "v(xdut.outp)", "outn": "v(xdut.outn)", "up": "v(xdut.up)",
          "dn": "v(xdut.dn)", "idda": "i(vdda)", "iddd": "i(vddd)"}
 
-# the tank starts from an imbalance on the boost pair's AC-coupled gates
-KICK = ".ic v(xdut.xosc.xcore.g3)={high:.4f} v(xdut.xosc.xcore.g4)={low:.4f}"
+# Holding the tank 10 mV off vdd during the operating point leaves a few mA in the coil, so the
+# tank starts near its full swing and has settled within 4 ns.
+KICK = 0.01
 
-START = 8e-9
-LOCK_CYCLES = 16
-LOOP_CYCLES = 40
-SIGN_CYCLES = 10
+START = 5e-9
+LOCK_CYCLES = 12
+LOOP_CYCLES = 30
+SIGN_CYCLES = 8
 SIGN_DETUNE = 0.03
+SIGN_MOVE = 1e-3
 PHASE_ERROR = 20e-12
 REFDEL_MARGIN = 8
 
@@ -103,11 +105,10 @@ def ip_deck(setup, corner, title):
     levels = setup.levels()
     step = f"{setup.max_step * 1e12:.4f}p"
     tie = {1: "tie_hi", 0: "tie_lo"}
-    vmid_gate = corner["vdd"] * 0.64
     lines = [f"* reuvix {title} at {corner['name']}, every analog block on transistors",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'blocks/osc.spice'}", f".include {ROOT / 'blocks/reuvix.spice'}",
-             ".options method=trap",
+             ".options method=trap klu",
              "",
              "* supplies",
              "vdda vdda 0 {vdd}",
@@ -120,23 +121,24 @@ def ip_deck(setup, corner, title):
              "* ctrl's outputs held by kit tie cells",
              "xtiehi tie_hi vddd 0 sg13g2_tiehi",
              "xtielo tie_lo vddd 0 sg13g2_tielo",
-             *[f"rlevel_{name} {name} {tie[levels[name]]} 1" for name in LEVELS],
              "",
-             "* ctrl's inputs: two synchronisers, the band counter's first flip-flop, pins of the flags",
+             "* ctrl's inputs: the dec synchroniser, the band counter's first flip-flop, and pin loads",
              "xsync_dec sync_dec nc_dec clk_ctl dec tie_hi vddd 0 sg13g2_dfrbp_1",
-             "xsync_prev sync_prev nc_prev clk_ctl dec_prev tie_hi vddd 0 sg13g2_dfrbp_1",
              "xcount count count_n div32 count_n tie_hi vddd 0 sg13g2_dfrbp_1",
+             "cpin_prev dec_prev 0 2f $ one flip-flop D pin",
              "cpin_lo win_lo 0 2f",
              "cpin_hi win_hi 0 2f",
              "cpin_edge edge 0 2f",
+             "cpin_clk clk_ctl 0 110f $ about 30 flip-flop clock pins of 3.75 fF",
              "",
              "* the IP, clk_out into 50 fF",
-             "xdut vdda vddd 0 ref_in clk_out clk_ctl " + " ".join(LEVELS) + " " + " ".join(INPUTS) + " reuvix",
+             "xdut vdda vddd 0 ref_in clk_out clk_ctl " + " ".join(tie[levels[name]] for name in LEVELS)
+             + " " + " ".join(INPUTS) + " reuvix",
              "cload clk_out 0 50f",
              "",
-             "* preset vctl, and a start from the boost pair's gates",
+             "* preset vctl, and the tank started from a small imbalance",
              f".ic v(xdut.vctl)={setup.vctl:.5f}",
-             KICK.format(high=vmid_gate + 0.05, low=vmid_gate - 0.05),
+             f".ic v(xdut.outp)={corner['vdd'] + KICK:.4f} v(xdut.outn)={corner['vdd'] - KICK:.4f}",
              "",
              ".control",
              f"tran {step} {setup.stop * 1e9:.4f}n 0 {step}",
@@ -239,12 +241,12 @@ def refdel_code(wanted, measured, code, table, fine_step):
 
 def lock_point(setup, corner):
     """Locked phases with injection on and the pump held, and the free-running tank before the first pulse."""
-    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES)
+    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES, max_step=OUT_PERIOD / 50)
     wave = run_ip(run, corner, "lock_point")
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
     tank = tank_edges(wave)
-    free = tank[(tank > run.start - 4e-9) & (tank < run.start)]
+    free = tank[(tank > run.start - 3e-9) & (tank < run.start)]
     if free.size < 8:
         raise measure.MeasureError("the tank is not running before the first reference edge")
     period = np.polyfit(np.arange(free.size), free, 1)[0]
@@ -290,8 +292,12 @@ def loop_run(setup, corner):
 
 
 def sign_run(setup, corner, detune, name):
-    """vctl preset off its locked value, track current: vctl must move back toward it."""
-    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=0, vctl=setup.vctl + detune,
+    """vctl preset off its locked value with injection on: vctl must move back toward it.
+
+    Injection holds the phase D / beta away from the threshold on the side of the detune, so every
+    decision pumps the same way, and the fine current keeps the run short of an overshoot.
+    """
+    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, vctl=setup.vctl + detune,
                   cycles=SIGN_CYCLES, max_step=OUT_PERIOD / 50)
     wave = run_ip(run, corner, name)
     first = np.interp(run.start, wave["time"], wave["vctl"])
@@ -356,7 +362,12 @@ def loop_bench():
     spice.figure("free_period_ps", point["period"] / PS)
     spice.figure("track_sign_fast_mv", fast * 1e3)
     spice.figure("track_sign_slow_mv", slow * 1e3)
-    spice.figure("track_sign_ok", int(fast < -1e-3 and slow > 1e-3))
+
+    # A loop that starts in lock hides a reversed or dead tracking path, because injection alone
+    # holds the phase, so the bench fails unless vctl moved back toward lock from both sides.
+    if not (fast < -SIGN_MOVE and slow > SIGN_MOVE):
+        raise spice.SimulationError(f"tracking path: vctl moved {fast * 1e3:+.2f} mV from above and "
+                                    f"{slow * 1e3:+.2f} mV from below its locked value")
 
 
 def main(argv=None):

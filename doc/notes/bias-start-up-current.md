@@ -9,4 +9,5 @@ which must be near 0 V with en high.
 
 The square-law estimate of the resistor (9 kohm for 10 uA a branch) then gave 14.9 uA, because M1
 and M2 are closer to moderate inversion than the estimate assumes. The resistor was set from
-simulation instead (rppd w=1u l=46u, about 12 kohm).
+simulation instead (rppd w=1u l=46u, about 12 kohm). It became l=49u when the core devices were
+enlarged for i_osc (osc-bias-flat.md).

@@ -7,5 +7,5 @@ width also jumped by 50 ps for a 15 % change of the delay resistor, since the bu
 amplifying a runt.
 
 The switch gate is now driven by its own NAND of two series 20 um NMOS and two parallel 12 um PMOS,
-and both of its inputs come from inv_16 cells. The gate edges are about 30 ps at ss, and the
-pulse bottoms within 60 mV of ground at every corner.
+and both of its inputs come from inv_16 cells. In the injection runs from the schematic the pulse
+bottoms within 75 mV of ground at every corner.

@@ -8,6 +8,7 @@ to 1.21, which leaves no room inside 80 to 120 ps for the gates that remain in t
 
 We now delay both edges of the pulse. The end comes through the RC, and the start comes through an
 inverter loaded with 18 fF of MIM. The loaded inverter slows down more at ss than the RC does, so
-the two spreads cancel to first order. The injection bench gives 101 ps at tt, 98 ps at ss and
-90 ps at ff. The MIM load on the start path is the knob: 3.5 um to 4 um on a side moves the ss
-width by about 30 ps, and below about 70 ps of internal pulse the ss pulse no longer reaches 0 V.
+the two spreads cancel to first order. The injection runs from the schematic give 102 ps at tt,
+98 ps at ss and 91 ps at ff. The MIM load on the start path is the knob: going from 3 um to 3.5 um
+on a side took about 40 ps off the ss width in scratch runs, and once the two paths come closer
+than about 70 ps at ss the pulse no longer reaches 0 V.

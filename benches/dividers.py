@@ -251,6 +251,7 @@ def main():
     spice.figure("divides_min_ghz", tested[low])
     spice.figure("divides_max_ghz", tested[high])
 
+
 if __name__ == "__main__":
     try:
         main()

@@ -50,7 +50,7 @@ xrbp tail ckp vss rppd w=0.5u l=40u                    ; about 20 kohm, 1 ns wit
 xrbn tail ckn vss rppd w=0.5u l=40u
 
 * master latch, transparent while inn is high
-xrml1 vdd mp vss rppd w=1u l=8.8u                      ; about 2.3 kohm, 0.45 V a side at 250 uA
+xrml1 vdd mp vss rppd w=1u l=8.8u                      ; about 2.3 kohm, 0.36 V a side at 250 uA at tt
 xrml2 vdd mn vss rppd w=1u l=8.8u
 xmmt1 mn sn mtrack vss sg13_lv_nmos w=2.5u l=0.13u ng=2    ; sn into the positive side closes the divide-by-2 loop
 xmmt2 mp sp mtrack vss sg13_lv_nmos w=2.5u l=0.13u ng=2
@@ -76,7 +76,7 @@ xmstail stail ngate vss vss sg13_lv_nmos w=4u l=0.26u ng=2 m=5
 * follows the CML crossing and not the CML common mode.
 xcca sp ca cap_cmim w=8u l=8u                          ; 96 fF against about 8 fF of gate
 xrfb ca cb vss rppd w=0.5u l=38u                       ; about 20 kohm, short to keep its substrate capacitance low
-xmn1 cb ca vss vss sg13_lv_nmos w=1.5u l=0.13u         ; gain for 0.45 V of CML swing at 1.6 GHz
+xmn1 cb ca vss vss sg13_lv_nmos w=1.5u l=0.13u         ; gain for 0.36 V of CML swing at 1.6 GHz
 xmp1 cb ca vdd vdd sg13_lv_pmos w=3u l=0.13u
 xmn2 cc cb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmp2 cc cb vdd vdd sg13_lv_pmos w=3u l=0.13u

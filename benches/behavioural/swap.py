@@ -175,6 +175,24 @@ def nearest_delay(edges, references):
     return float(np.mean(edges[index] - references))
 
 
+def lock_phase(wave, references):
+    """Free period, locked tank phase and the first pulse's phase error.
+
+    Near lock the injection pulls only about 0.12 of the error back each cycle, so ten cycles
+    leave the phase short of its end. We take the end from a geometric fit of the last steps.
+    """
+    tank = bench.tank_edges(wave)
+    free = tank[(tank > START - 3e-9) & (tank < START)]
+    period = np.polyfit(np.arange(free.size), free, 1)[0]
+    phases = bench.after_each(tank, references[:-1])
+    steps = np.diff(phases[-5:])
+    ratio = float(np.clip(np.exp(np.polyfit(np.arange(steps.size), np.log(np.abs(steps) + 1e-15), 1)[0]), 0, 0.97))
+    tank_phase = float(phases[-1] + steps[-1] * ratio / (1 - ratio))
+    wanted = references[0] + tank_phase
+    first_error = float(free[-1] + period * np.round((wanted - free[-1]) / period) - wanted)
+    return float(period), tank_phase, first_error
+
+
 def lock_point(title, blocks, base, corner):
     """Locked tank phase, the free tank before the first pulse, and each div16 and refd before and at lock."""
     vdd = corner["vdd"]
@@ -182,12 +200,7 @@ def lock_point(title, blocks, base, corner):
                 max_step=LOCK_STEP, refdel_b=2.5e-9)
     wave, elapsed = simulate(title, blocks, case, corner)
     references = edges_of(wave, "ref_in", vdd)
-    tank = bench.tank_edges(wave)
-    free = tank[(tank > START - 3e-9) & (tank < START)]
-    period = np.polyfit(np.arange(free.size), free, 1)[0]
-    tank_phase = float(np.mean(bench.after_each(tank, references[-5:-1])))
-    wanted = references[0] + tank_phase
-    first_error = float(free[-1] + period * np.round((wanted - free[-1]) / period) - wanted)
+    period, tank_phase, first_error = lock_phase(wave, references)
 
     found = {"period": float(period), "tank": tank_phase, "first_error": first_error,
              "ref_in_first": float(references[0]), "seconds": elapsed,
@@ -203,16 +216,20 @@ def lock_point(title, blocks, base, corner):
 
 
 def presets(corner):
+    """Band, vctl and refdel's table, then one lock point for each kind of injection."""
     path = SCRATCH / f"presets_{corner['name']}.json"
     if path.is_file():
-        return json.loads(path.read_text())
-    band, vctl, gain = bench.tank_preset(corner)
-    table, fine_step = bench.refdel_table(corner)
-    base = {"band": band, "vctl": vctl, "coarse": 3, "fine": 64}
-    found = {"digest": netlist_digest(), "band": band, "vctl": vctl, "gain": gain, "refdel_table": table.tolist(), "fine_step": fine_step,
-             "stand_in": lock_point("stand_in_injection", STEPS[1], base, corner),
-             "transistor": lock_point("transistor_injection", STEPS[4], base, corner)}
-    path.write_text(json.dumps(found, indent=1))
+        found = json.loads(path.read_text())
+    else:
+        band, vctl, gain = bench.tank_preset(corner)
+        table, fine_step = bench.refdel_table(corner)
+        found = {"digest": netlist_digest(), "band": band, "vctl": vctl, "gain": gain,
+                 "refdel_table": table.tolist(), "fine_step": fine_step}
+    base = {"band": found["band"], "vctl": found["vctl"], "coarse": 3, "fine": 64}
+    for side, blocks in (("stand_in", STEPS[1]), ("transistor", STEPS[4])):
+        if side not in found:
+            found[side] = lock_point(f"{side}_injection", blocks, base, corner)
+            path.write_text(json.dumps(found, indent=1))
     return found
 
 
@@ -221,15 +238,9 @@ def netlist_digest():
 
 
 def current_point(found, side, corner):
-    """The lock point of the blocks as they are now; other work may have changed a block since the preset."""
-    if found.get("digest") == netlist_digest():
-        return found[side]
-    path = SCRATCH / f"lock_point_{side}_{netlist_digest()}.json"
-    if not path.is_file():
-        base = {"band": found["band"], "vctl": found["vctl"], "coarse": 3, "fine": 64}
-        blocks = STEPS[4] if side == "transistor" else STEPS[1]
-        path.write_text(json.dumps(lock_point(f"{side}_{netlist_digest()}", blocks, base, corner), indent=1))
-    return json.loads(path.read_text())
+    """The preset's lock point. Blocks changed since then are flagged in the figures but not rerun,
+    because a lock point of the transistor deck takes six to seven minutes."""
+    return found[side]
 
 
 def aligned(point, divider_edge, table, fine_step, detector, digital):
@@ -342,10 +353,16 @@ def main(argv):
         return 0
 
     step = int(argv[0])
+    global LOOP_CYCLES, LOOP_STEP
+    global WINDOW
+    if len(argv) > 2:
+        LOOP_CYCLES, LOOP_STEP = int(argv[1]), float(argv[2]) * PS
+        WINDOW = max(4, LOOP_CYCLES // 3)
     blocks, place, case, wave, elapsed = loop(step, found, corner)
     values, rows = figures(step, blocks, place, case, wave, corner)
     values["run_s"] = elapsed
     values["divider_on_transistors"] = int(blocks["divider"])
+    values["blocks_changed_since_preset"] = int(found.get("digest") != netlist_digest())
     for name, value in values.items():
         spice.figure(f"step{step}_{name}", value)
     report += [f"step {step}: {json.dumps(blocks)}", *rows]

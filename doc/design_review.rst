@@ -123,8 +123,11 @@ Cases of the second reading
      - hides a dead tracking path
      - The loop bench adds two short transistor runs with injection off and vctl detuned each
        way, and requires vctl to move toward the locked value both times.
-     - Bench ``loop`` (figures track_sign_fast and track_sign_slow, held by goals in
-       signoff/reuvix.toml).
+     - Bench ``loop``: two short runs with vctl 30 mV above and below its locked value print
+       track_sign_fast_mv and track_sign_slow_mv, and the bench fails unless vctl moved at
+       least 1 mV back toward lock in both, which voids every row of the loop. The runs keep
+       injection on, so injection holds the phase on the side of the detune and every
+       decision pumps the same way.
    * - S3
      - In LOCKED a 20 MHz offset slips a whole cycle every 0.8 us, yet the count is never off
        by 2 and the gated decisions alternate, so loss of lock is never flagged.

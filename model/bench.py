@@ -36,6 +36,7 @@ START = 5e-9
 LOCK_CYCLES = 12
 LOOP_CYCLES = 30
 SIGN_CYCLES = 8
+THRESHOLD_CYCLES = 28
 SIGN_DETUNE = 0.03
 SIGN_MOVE = 1e-3
 PHASE_ERROR = 20e-12
@@ -285,6 +286,50 @@ def aligned(setup, point, table, fine_step):
     return replace(setup, start=start, coarse=coarse, fine=fine), shift, delay
 
 
+def detector_threshold(wave, vdd):
+    """div16 minus refd at which the pump turns, from a run that drives the phase through it.
+
+    A decision's pump pulse starts within the reference cycle that follows its refd edge, and
+    the detector pumps dn while div16 leads its threshold.
+    """
+    delayed = rising(wave, "refd", vdd / 2)
+    divided = rising(wave, "div16", vdd / 2)
+    up = rising(wave, "up", vdd / 2)
+    dn = rising(wave, "dn", vdd / 2)
+    phases, directions = [], []
+    for edge, following in zip(delayed[:-1], delayed[1:]):
+        raised = np.any((up > edge) & (up < following))
+        lowered = np.any((dn > edge) & (dn < following))
+        if raised == lowered:
+            continue
+        phases.append(divided[np.argmin(np.abs(divided - edge))] - edge)
+        directions.append(1 if raised else -1)
+    for index in range(1, len(directions)):
+        if directions[index] != directions[index - 1]:
+            return (phases[index - 1] + phases[index]) / 2
+    raise measure.MeasureError(f"the pump never turned over {len(directions)} decisions")
+
+
+def threshold_run(setup, corner):
+    """The loop run's first cycles, in which the pump carries the phase slowly through the threshold."""
+    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, start=setup.start + PHASE_ERROR,
+                  cycles=THRESHOLD_CYCLES, max_step=OUT_PERIOD / 50)
+    wave = run_ip(run, corner, "threshold")
+    vdd = corner["vdd"]
+    references = rising(wave, "ref_in", vdd / 2)
+    delay = float(np.mean(after_each(rising(wave, "refd", vdd / 2), references[:-1])))
+    return detector_threshold(wave, vdd), delay
+
+
+def calibrated(setup, threshold, delay, table, fine_step):
+    """refdel moved by the threshold found in place, so that the pump turns on the locked phase."""
+    code = refdel_code(delay + threshold, delay, (setup.coarse, setup.fine), table, fine_step)
+    if code is None:
+        raise spice.SimulationError(f"refdel cannot move by {threshold / PS:+.1f} ps from code "
+                                    f"{setup.coarse}/{setup.fine}")
+    return replace(setup, coarse=code[0], fine=code[1])
+
+
 def loop_run(setup, corner):
     """Injection on, every decision pumping with the fine current, the reference 20 ps late at the first pulse."""
     run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, start=setup.start + PHASE_ERROR)
@@ -332,8 +377,16 @@ def loop_figures(run, wave, corner):
         "vctl_end_v": float(np.interp(window[-1], wave["time"], wave["vctl"])),
         "div16_after_ref_ps": float(np.mean(measure.edge_difference(references, divided, 10)) / PS),
         "first_error_ps": float(errors[0]),
-        "settle_cycles": measure.settling_time(series, cycles, 2, 2.0),
+        **settling(series, cycles),
     }
+
+
+def settling(series, cycles):
+    """Cycles until the clk_out error stays within 2 ps, or only a flag where it never does in the run."""
+    try:
+        return {"settled": 1, "settle_cycles": measure.settling_time(series, cycles, 2, 2.0)}
+    except measure.MeasureError:
+        return {"settled": 0}
 
 
 def loop_bench():
@@ -343,6 +396,9 @@ def loop_bench():
     setup = Setup(band=band, vctl=vctl)
     point = lock_point(setup, corner)
     setup, shift, delay = aligned(setup, point, table, fine_step)
+    threshold, in_place = threshold_run(setup, corner)
+    first_code = (setup.coarse, setup.fine)
+    setup = calibrated(setup, threshold, in_place, table, fine_step)
 
     run, wave = loop_run(setup, corner)
     figures = loop_figures(run, wave, corner)
@@ -354,6 +410,9 @@ def loop_bench():
     spice.figure("preset_band", band)
     spice.figure("preset_vctl_v", vctl)
     spice.figure("kvco_mhz_per_v", gain / 1e6)
+    spice.figure("threshold_ps", threshold / PS)
+    spice.figure("aligned_coarse", first_code[0])
+    spice.figure("aligned_fine", first_code[1])
     spice.figure("preset_coarse", setup.coarse)
     spice.figure("preset_fine", setup.fine)
     spice.figure("preset_shift_periods", shift)

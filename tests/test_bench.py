@@ -61,3 +61,38 @@ def test_reference_falls_before_its_first_rising_edge():
     assert rises[0] == pytest.approx(5e-9 + bench.REF_EDGE / 2)
     assert np.diff(rises) == pytest.approx([5e-9, 5e-9])
     assert falls[0] == pytest.approx(2.5e-9 + bench.REF_EDGE / 2)
+
+
+def pulses(time, starts, width):
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = 1.2
+    return wave
+
+
+def detector_wave(phases, directions):
+    """refd edges every 5 ns, div16 edges at the given phases, and one pump pulse per decision."""
+    time = np.arange(0, 5e-9 * (len(phases) + 1), 0.25e-12)
+    refd = 1e-9 + 5e-9 * np.arange(len(phases))
+    up = [edge + 2.7e-9 for edge, sign in zip(refd, directions) if sign > 0]
+    dn = [edge + 2.7e-9 for edge, sign in zip(refd, directions) if sign < 0]
+    return {"time": time, "refd": pulses(time, refd, 2.5e-9), "div16": pulses(time, refd + np.array(phases), 2.5e-9),
+            "up": pulses(time, up, 2.4e-9), "dn": pulses(time, dn, 2.4e-9)}
+
+
+def test_detector_threshold_is_where_the_pump_turns():
+    phases = np.array([-20, -14, -8, -2, 4, 10, 12]) * PS
+    wave = detector_wave(phases, [-1, -1, -1, -1, -1, 1, 1])
+    assert bench.detector_threshold(wave, 1.2) == pytest.approx(7 * PS, abs=0.2 * PS)
+
+
+def test_detector_threshold_turning_the_other_way():
+    phases = np.array([20, 14, 8, -2, -4]) * PS
+    wave = detector_wave(phases, [1, 1, 1, -1, -1])
+    assert bench.detector_threshold(wave, 1.2) == pytest.approx(3 * PS, abs=0.2 * PS)
+
+
+def test_detector_threshold_fails_when_the_pump_never_turns():
+    wave = detector_wave(np.array([-20, -14, -8]) * PS, [-1, -1, -1])
+    with pytest.raises(measure.MeasureError):
+        bench.detector_threshold(wave, 1.2)

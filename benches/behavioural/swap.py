@@ -25,9 +25,12 @@ KICK = 0.01
 LOCK_CYCLES = 10
 LOOP_CYCLES = 20
 LATE = 20e-12
+# Trap moves the tank's period with the step (0.11 ps from 6.25 to 4 ps), so a lock point
+# taken at this step is off in a loop run at another.
 LOCK_STEP = 6.25e-12
 LOOP_STEP = 3e-12
 WINDOW = 8
+REUSE = False
 
 # which blocks are transistors at each step
 STEPS = {
@@ -178,7 +181,7 @@ def nearest_delay(edges, references):
 def lock_phase(wave, references):
     """Free period, locked tank phase and the first pulse's phase error.
 
-    Near lock the injection pulls only about 0.12 of the error back each cycle, so ten cycles
+    Near lock the injection pulls only 0.12 to 0.17 of the error back each cycle, so ten cycles
     leave the phase short of its end. We take the end from a geometric fit of the last steps.
     """
     tank = bench.tank_edges(wave)
@@ -234,13 +237,9 @@ def presets(corner):
 
 
 def netlist_digest():
-    return hashlib.sha1(Path(spice.header()[1]).read_bytes()).hexdigest()[:12]
-
-
-def current_point(found, side, corner):
-    """The preset's lock point. Blocks changed since then are flagged in the figures but not rerun,
-    because a lock point of the transistor deck takes six to seven minutes."""
-    return found[side]
+    """Digest of the cells, without the comment lines, which name the bench."""
+    text = Path(spice.header()[1]).read_text().splitlines()
+    return hashlib.sha1("\n".join(line for line in text if not line.startswith("*")).encode()).hexdigest()[:12]
 
 
 def aligned(point, divider_edge, table, fine_step, detector, digital):
@@ -272,9 +271,9 @@ def aligned(point, divider_edge, table, fine_step, detector, digital):
 
 def loop(step, found, corner):
     blocks = dict(STEPS[step])
-    if blocks["divider"] and current_point(found, "transistor", corner)["div16_edges"] < LOCK_CYCLES:
+    if blocks["divider"] and found["transistor"]["div16_edges"] < LOCK_CYCLES:
         blocks["divider"] = False
-    point = current_point(found, "transistor" if blocks["inject"] else "stand_in", corner)
+    point = found["transistor" if blocks["inject"] else "stand_in"]
     divider_edge = point["div16_before" if blocks["divider"] else "div16b_before"]
     if divider_edge is None:
         raise spice.SimulationError("no div16 edge before the first pulse of the lock-point run")
@@ -286,6 +285,8 @@ def loop(step, found, corner):
     case = {"name": f"loop_step{step}", "band": found["band"], "vctl": found["vctl"], "coarse": coarse,
             "fine": fine, "start": place["start"] + LATE, "cycles": LOOP_CYCLES, "pump": True,
             "max_step": LOOP_STEP, "refdel_b": place["refdel_b"]}
+    if REUSE:
+        return blocks, place, case, spice.read_wrdata(SCRATCH / f"{case['name']}.dat", list(WAVES)), 0.0
     wave, elapsed = simulate(f"step {step}", blocks, case, corner)
     return blocks, place, case, wave, elapsed
 
@@ -352,6 +353,9 @@ def main(argv):
         spice.figure("kvco_mhz_per_v", found["gain"] / 1e6)
         return 0
 
+    global REUSE
+    REUSE = "reuse" in argv
+    argv = [word for word in argv if word != "reuse"]
     step = int(argv[0])
     global LOOP_CYCLES, LOOP_STEP
     global WINDOW
@@ -363,10 +367,12 @@ def main(argv):
     values["run_s"] = elapsed
     values["divider_on_transistors"] = int(blocks["divider"])
     values["blocks_changed_since_preset"] = int(found.get("digest") != netlist_digest())
-    for name, value in values.items():
-        spice.figure(f"step{step}_{name}", value)
+    values["settled_in_run"] = int(np.isfinite(values["settle_cycles"]))
     report += [f"step {step}: {json.dumps(blocks)}", *rows]
     (SCRATCH / f"loop_step{step}.txt").write_text("\n".join(report) + "\n")
+    for name, value in values.items():
+        if np.isfinite(value):
+            spice.figure(f"step{step}_{name}", value)
     return 0
 
 

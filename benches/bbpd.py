@@ -45,16 +45,16 @@ def level_source(name, node, changes, vdd):
     return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} 50"]
 
 
-def deck(title, leads, track, pump_en, stop, step, vdd, probes, preset=()):
-    """Detector driven by refd edges at FIRST + n PERIOD and div16 edges leads[n] earlier."""
+def deck(title, advances, track, pump_en, stop, step, vdd, probes, preset=()):
+    """Detector driven by refd edges at FIRST + n PERIOD and div16 edges advances[n] earlier."""
     model_header, cells = spice.header()
-    refd_rises = [FIRST + n * PERIOD for n in range(len(leads))]
+    refd_rises = [FIRST + n * PERIOD for n in range(len(advances))]
     lines = [f"* {title}", f".include {model_header}", f".include {cells}", "",
              "vdd vdd 0 'vdd'", "vload vload 0 'vdd'", ""]
 
     # stimulus
     lines += square("refd", "refd", refd_rises, PERIOD / 2, vdd, stop)
-    lines += square("div16", "div16", [r - lead for r, lead in zip(refd_rises, leads)], PERIOD / 2, vdd, stop)
+    lines += square("div16", "div16", [r - advance for r, advance in zip(refd_rises, advances)], PERIOD / 2, vdd, stop)
     lines += [f"vclk clk_src 0 pulse(0 {vdd} {FIRST - 0.1e-9:.4e} {EDGE} {EDGE} {PERIOD - EDGE:.4e} {2 * PERIOD:.4e})",
               "rclk clk_src clk_ctl 50"]
     lines += level_source("track", "track", [(0.0, track)], vdd)
@@ -78,20 +78,20 @@ def deck(title, leads, track, pump_en, stop, step, vdd, probes, preset=()):
 NAMES = ["refd", "div16", "up", "dn", "dec", "dec_prev", "supply"]
 
 
-def simulate(title, leads, track, pump_en, stop, step, vdd, probes=(), preset=()):
-    spice.run(deck(title, leads, track, pump_en, stop, step, vdd, list(probes), preset), title)
+def simulate(title, advances, track, pump_en, stop, step, vdd, probes=(), preset=()):
+    spice.run(deck(title, advances, track, pump_en, stop, step, vdd, list(probes), preset), title)
     path = spice.run_folder() / f"{title}.dat"
     return spice.read_wrdata(path, NAMES + [f"p{k}" for k in range(len(probes))])
 
 
-def decision(lead, index, vdd, pump_delay):
+def decision(advance, index, vdd, pump_delay):
     """dec after one refd edge, and whether it has settled when the pump window opens.
 
     The SR latch starts from dec = 0 (.ic), as after a late decision, which saves the
-    lead-in cycle. Settled means dec and its complement more than vdd/2 apart.
+    run-in cycle. Settled means dec and its complement more than vdd/2 apart.
     """
     stop = FIRST + PERIOD / 2 + pump_delay + 0.1e-9
-    wave = simulate(f"bisect{index:02d}", [lead], 1, [(0.0, 0)], stop, 5e-12, vdd,
+    wave = simulate(f"bisect{index:02d}", [advance], 1, [(0.0, 0)], stop, 5e-12, vdd,
                     ["v(xdut.decb)"], [f".ic v(xdut.dec)=0 v(xdut.decb)={vdd}"])
     t = wave["time"]
     falls = crossings(t, wave["refd"], vdd / 2, "fall")
@@ -104,14 +104,14 @@ def decision(lead, index, vdd, pump_delay):
 
 
 def threshold(vdd, pump_delay):
-    """Bisection on the lead of div16 for the flip of dec.
+    """Bisection on the advance of div16 for the flip of dec.
 
     The window is bounded by the closest settled runs either side of the threshold.
     """
     runs = []
     low, high = -BISECTION_SPAN, BISECTION_SPAN
-    for lead in (low, high):
-        runs.append((lead, *decision(lead, len(runs), vdd, pump_delay)))
+    for advance in (low, high):
+        runs.append((advance, *decision(advance, len(runs), vdd, pump_delay)))
     if runs[0][1] or not runs[1][1]:
         raise spice.SimulationError("decision does not flip within the bisection span")
     for _ in range(BISECTION_STEPS):
@@ -121,8 +121,8 @@ def threshold(vdd, pump_delay):
             high = middle
         else:
             low = middle
-    early = min(lead for lead, dec, settled in runs if dec and settled)
-    late = max(lead for lead, dec, settled in runs if not dec and settled)
+    early = min(advance for advance, dec, settled in runs if dec and settled)
+    late = max(advance for advance, dec, settled in runs if not dec and settled)
     return (low + high) / 2, early - late
 
 

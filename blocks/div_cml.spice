@@ -24,16 +24,16 @@ xn1n bn an vss vss sg13_lv_nmos w=1u l=0.13u m=5
 xp1n bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=5
 
 * preamp second stage
-xn2p cp bp vss vss sg13_lv_nmos w=1u l=0.13u m=2       ; 2 units, a light load keeps the first stage's bandwidth
-xp2p cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
-xn2n cn bn vss vss sg13_lv_nmos w=1u l=0.13u m=2
-xp2n cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+xn2p stage2p bp vss vss sg13_lv_nmos w=1u l=0.13u m=2       ; 2 units, a light load keeps the first stage's bandwidth
+xp2p stage2p bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+xn2n stage2n bn vss vss sg13_lv_nmos w=1u l=0.13u m=2
+xp2n stage2n bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
 
 * preamp third stage
-xn3p dp cp vss vss sg13_lv_nmos w=1u l=0.13u m=2       ; 2 units into the clock coupling caps
-xp3p dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
-xn3n dn cn vss vss sg13_lv_nmos w=1u l=0.13u m=2
-xp3n dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+xn3p dp stage2p vss vss sg13_lv_nmos w=1u l=0.13u m=2       ; 2 units into the clock coupling caps
+xp3p dp stage2p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
+xn3n dn stage2n vss vss sg13_lv_nmos w=1u l=0.13u m=2
+xp3n dn stage2n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=2
 
 * cross-coupled inverters on the third stage
 * Keep these small. At 0.5u/1u they held dp and dn in a static state at ss against the small swing.
@@ -84,8 +84,8 @@ xmn3 clk1g6 cc vss vss sg13_lv_nmos w=2u l=0.13u       ; drives the TSPC clock g
 xmp3 clk1g6 cc vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * wires
-cw_cp cp vss 1f                                        ; preamp stage to stage, estimate
-cw_cn cn vss 1f
+cw_stage2p stage2p vss 1f                                        ; preamp stage to stage, estimate
+cw_stage2n stage2n vss 1f
 cw_dp dp vss 2f                                        ; preamp to the coupling caps, estimate
 cw_dn dn vss 2f
 cw_ckp ckp vss 2f                                      ; clock routing to both latches, estimate

@@ -33,8 +33,8 @@ WAVES = {"ref_in": "v(ref_in)", "div16": "v(xdut.div16)", "refd": "v(xdut.refd)"
 KICK = 0.01
 
 START = 5e-9
-LOCK_CYCLES = 12
-LOOP_CYCLES = 30
+LOCK_CYCLES = 24
+LOOP_CYCLES = 36
 SIGN_CYCLES = 8
 THRESHOLD_CYCLES = 28
 SIGN_DETUNE = 0.03
@@ -67,7 +67,7 @@ class Setup:
     pre: int = 0
     start: float = START
     cycles: int = LOOP_CYCLES
-    max_step: float = OUT_PERIOD / 100
+    max_step: float = OUT_PERIOD / 50
 
     def levels(self):
         bits = {"en": 1, "inj_en": self.inj_en, "pump_en": self.pump_en, "track": self.track,
@@ -242,7 +242,7 @@ def refdel_code(wanted, measured, code, table, fine_step):
 
 def lock_point(setup, corner):
     """Locked phases with injection on and the pump held, and the free-running tank before the first pulse."""
-    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES, max_step=OUT_PERIOD / 50)
+    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES)
     wave = run_ip(run, corner, "lock_point")
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
@@ -261,7 +261,8 @@ def lock_point(setup, corner):
     wanted = references[0] + tank_phase
     predicted = free[-1] + period * np.round((wanted - free[-1]) / period)
     first_error = float(predicted - wanted)
-    return {"period": float(period), "tank": tank_phase, "div16": float(np.mean(locked_div)),
+    rise = float(np.interp(run.start, wave["time"], wave["vctl"])) - run.vctl
+    return {"period": float(period), "vctl_rise": rise, "tank": tank_phase, "div16": float(np.mean(locked_div)),
             "refd": float(np.mean(locked_refd)), "settled_ps": float(np.ptp(locked_div) / PS),
             "first_error": first_error}
 
@@ -284,6 +285,15 @@ def aligned(setup, point, table, fine_step):
     _, shift, (coarse, fine, delay) = min(choices)
     start = setup.start + shift * point["period"] + point["first_error"]
     return replace(setup, start=start, coarse=coarse, fine=fine), shift, delay
+
+
+def held_vctl(setup, point):
+    """The .ic of vctl less the rise that the varactor's charge gives it while the tank starts.
+
+    The tank preset holds vctl through a resistor, so the preset is the value vctl must have
+    once the tank runs, and the floating loop capacitor must start that much lower.
+    """
+    return replace(setup, vctl=setup.vctl - point["vctl_rise"])
 
 
 def detector_threshold(wave, vdd):
@@ -313,7 +323,7 @@ def detector_threshold(wave, vdd):
 def threshold_run(setup, corner):
     """The loop run's first cycles, in which the pump carries the phase slowly through the threshold."""
     run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, start=setup.start + PHASE_ERROR,
-                  cycles=THRESHOLD_CYCLES, max_step=OUT_PERIOD / 50)
+                  cycles=THRESHOLD_CYCLES)
     wave = run_ip(run, corner, "threshold")
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
@@ -343,7 +353,7 @@ def sign_run(setup, corner, detune, name):
     decision pumps the same way, and the fine current keeps the run short of an overshoot.
     """
     run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, vctl=setup.vctl + detune,
-                  cycles=SIGN_CYCLES, max_step=OUT_PERIOD / 50)
+                  cycles=SIGN_CYCLES)
     wave = run_ip(run, corner, name)
     first = np.interp(run.start, wave["time"], wave["vctl"])
     last = np.interp(run.stop, wave["time"], wave["vctl"])
@@ -396,6 +406,7 @@ def loop_bench():
     setup = Setup(band=band, vctl=vctl)
     point = lock_point(setup, corner)
     setup, shift, delay = aligned(setup, point, table, fine_step)
+    setup = held_vctl(setup, point)
     threshold, in_place = threshold_run(setup, corner)
     first_code = (setup.coarse, setup.fine)
     setup = calibrated(setup, threshold, in_place, table, fine_step)
@@ -409,6 +420,7 @@ def loop_bench():
         spice.figure(name, value)
     spice.figure("preset_band", band)
     spice.figure("preset_vctl_v", vctl)
+    spice.figure("vctl_start_rise_mv", point["vctl_rise"] * 1e3)
     spice.figure("kvco_mhz_per_v", gain / 1e6)
     spice.figure("threshold_ps", threshold / PS)
     spice.figure("aligned_coarse", first_code[0])

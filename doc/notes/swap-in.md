@@ -35,26 +35,29 @@ made with every block but cp on transistors and refdel at coarse 3, fine 64.
 
 ## Results
 
-All figures are from schematic runs at tt (27 C, 1.2 V, coil_q 11). e is the tank's first
-rising zero crossing after each reference edge, less its mean over the last four cycles.
+Every run is at tt (27 C, 1.2 V, coil_q 11) and mixed: the blocks of its step are schematics of
+kit devices and the rest are behavioural stand-ins. e is the tank's first rising zero crossing
+after each reference edge, less its mean over the last four cycles.
 
 | step | run | cycles, step | locked | settling to 2 ps | drift, last 4 cycles | what broke |
 |---|---|---|---|---|---|---|
-| 1 | loop_step1 | 12, 4 ps | no | not within the run | 16.0 ps | injection stand-in too weak for the real tank, threshold misplaced by the start-up faults below |
-| 2 | loop_step2 | 10, 4 ps | no | not within the run | 8.0 ps | as step 1; injgen and refbuf work |
-| 3 | loop_step3 | 10, 4 ps | no | not within the run | 8.6 ps | as step 2; the real divider divides and its delay is steady |
-| 4 | loop_step4 | 10, 4 ps | no | not within the run | 8.2 ps | as step 3; refdel and bbpd decide and pump the right way |
-| 5 | loop_step5 | 10, 4 ps | STEP5_LOCKED | STEP5_SETTLE | STEP5_DRIFT | STEP5_BROKE |
+| 1 | loop_step1 | 12, 4 ps | no | not within the run | 16.0 ps | the start-up faults below, and a stand-in injection weaker on the real tank |
+| 2 | loop_step2 | 10, 4 ps | no | not within the run | 8.0 ps | as step 1, while injgen and refbuf work |
+| 3 | loop_step3 | 10, 4 ps | no | not within the run | 8.6 ps | as step 2, while the real divider divides with a steady delay |
+| 4 | loop_step4 | 10, 4 ps | no | not within the run | 8.2 ps | as step 3, while refdel and bbpd pump the right way |
+| 5 | loop_step5 | 10, 4 ps | no | not within the run | 6.3 ps | as step 4, while cp pumps the right way but dips vctl in each pulse |
 
-No step locked within its run, and in every step the first failure is the same one. The loop
-itself moves the right way: div16 was early at the first decision (20 ps late reference), every
-decision was dn, and vctl fell by 0.59 mV a pulse (5.6 to 5.9 mV in ten cycles). The tank
+No step locked within its run, for the same reasons at every step. The loop itself moves the
+right way. div16 was early at the first decision (20 ps late reference), every decision was dn,
+and the stand-in pump lowered vctl by 0.57 to 0.59 mV a pulse in steps 1 to 4. The tank
 phase followed by only 2.2 to 2.7 ps a cycle, so ten to twelve cycles are too few to reach the
 threshold. In loop_step1 the decision turned at cycle 10 and e overshot to +8.9 ps a cycle
 later, the bang-bang limit cycle of the behavioural loop, only larger. In loop_step4 the real
 refdel (shifted by four tank periods to coarse 1, fine 55) and bbpd gave ten dn pulses of
 2.38 ns, and div16 minus refd went from -27.6 ps at the first decision to -0.1 ps at the last.
 Of those 27.6 ps, 20 ps are the step and the rest is the alignment error explained below.
+In loop_step5 the real cp moved vctl by 0.73 mV net a fine dn pulse, close to the 0.75 mV of
+its specification.
 
 ## What broke, and why
 
@@ -62,8 +65,11 @@ Of those 27.6 ps, 20 ps are the step and the rest is the alignment error explain
 varactor's charge changes as the swing builds up. In the lock-point runs vctl rose from its
 `.ic` by 3.2 to 3.7 mV within 2 ns and stayed there. The osc_tune deck that `tank_preset`
 uses holds vctl through 10 kohm, so its preset (0.7255 V, 500 MHz/V at band 4) came out
-2.6 MHz fast in our first lock-point runs. We lowered the `.ic` to 0.7203 V for the runs above.
-A preset must either be taken with vctl floating or lowered by this shift.
+2.6 MHz fast in the first lock-point runs (first_lock_point_stand_in_injection and
+first_lock_point_transistor_injection). We lowered the `.ic` to 0.7203 V for the runs above.
+The bias block was revised between those runs and these, so the loop runs still start with
+the tank 0.58 MHz slow (D = -0.9 ps a reference cycle at a 4 ps step). A preset must either be
+taken with vctl floating or lowered by this shift.
 
 **The time step changes the tank's period.** With trap, the free-running period was 312.667 ps
 at a 6.25 ps step limit (both lock-point runs) and 312.557 ps at 4 ps (every loop run). That
@@ -87,17 +93,25 @@ few ps.
 pumping, the loop therefore walks the locked phase by 2 ps a cycle, which is what the runs show,
 and overshoots by a similar amount once the decision turns.
 
+**vctl dips in every pulse of the real cp.** In loop_step5 vctl fell by 2.7 mV during each
+2.38 ns dn pulse and rose again by 1.8 mV over the next 2.5 ns, with prop low. The tank
+therefore sees a step of 3.7 times the net one for the length of the pulse, about 1 ps of phase
+at 500 MHz/V. Only vctl was saved, so we cannot yet say whether the charge lands first on
+vctl's own capacitance, behind the bypass switch, or comes from charge sharing when the steering
+switches change over. The cp bench should look at the vctl waveform within a pulse and not only
+at the net step.
+
 **div_cml divides.** The div_cml in the netlist of these runs (the one with an inverter
 preamp ahead of the latches) divided at the real tank's swing of 0.35 V peak-to-peak a side.
-div16 had a period of 5002 +- 1 ps, and its delay from the tank's rising edge stayed at
-147.5 +- 0.3 ps over loop_step3. In lock_point_transistor_injection the same delay stayed within 147.5 to 148.6 ps.
+div16 had a period of 5002 +- 1 ps, and its delay from the tank's rising edge stayed within
+147.5 to 147.9 ps over loop_step3 (147.5 to 148.6 ps in lock_point_transistor_injection).
 
 ## What remains
 
 The recipe needs three changes before the loop can be judged on transistors. The lock point and
 the loop must share one step, the vctl preset must allow for the start-up shift, and the lock
-point needs 25 to 30 cycles (at beta = 0.17, 20 ps falls to 0.2 ps in 26 cycles). A closed
-run then needs about 40 reference cycles, and at about 30 time steps a second on this deck
-(loop_step3, loop_step4) that is 25 to 35 minutes a step. With the pump on every decision the limit cycle will be about
-+-2 ps, so the settling figure should be taken with gating, as the behavioural note
-recommends.
+point needs 25 to 30 cycles (at beta = 0.17, 20 ps falls to 0.2 ps in 26 cycles). A closed run then needs
+about 40 reference cycles, and at about 30 time steps a second on this deck (loop_step3,
+loop_step4) that is 25 to 35 minutes a step. With the pump on every decision the limit cycle
+will be about +-2 ps, so the settling figure should be taken with gating, as
+`doc/notes/behavioural-loop.md` recommends.

@@ -28,7 +28,55 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
+is drawn yet) and comes from the bench named beside it, run by `signoff run signoff/reuvix.toml`
+at the corners of the locked limits (tt: 27 C, 1.2 V; ss: 105 C, 1.14 V; ff: -40 C, 1.26 V).
+The limit is the specification's. Figures of the z-domain model are missing because the model is
+not built yet.
+
+| row | figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency of the lowest band | at most 3.12 GHz | 2.965 | 2.880 | 3.025 | osc_tune |
+| range_high | highest frequency of the highest band | at least 3.28 GHz | 3.503 | 3.389 | 3.595 | osc_tune |
+| band_overlap | least overlap of adjacent bands | at least 20 % | 61.5 | 54.1 | 68.0 | osc_tune |
+| device_stress | largest voltage on a 1.2 V device on the tank | at most 1.5 V | 1.427 | 1.352 | 1.464 | osc_tune |
+| duty | clk_out duty cycle, mean of 10 mismatch samples (sigma) | 48 to 52 % at 3 sigma | 49.97 (0.33) | 50.00 (0.44) | 49.81 (0.26) | outbuf |
+| lock_tt | div16 drift over the last ten reference cycles | at most 5 ps | 8.7, then the bench failed | | | loop |
+| lock_corners | the same at every corner | at most 5 ps | as lock_tt | no lock | no lock | loop |
+| dj | deterministic jitter across one reference cycle | at most 2 ps | 8.7, then the bench failed | no lock | no lock | loop |
+| power | analog part only (the logic is not built) | at most 12 mW | 6.73, then the bench failed | | | loop |
+
+The loop bench starts the whole IP in lock from presets that it finds in short runs at the
+corner: band and vctl from the tank loaded by its next stages, the refdel table, a lock-point
+run with injection on, and a run that finds the detector's threshold in place. The reference
+then arrives 20 ps late at the first pulse, every decision pumps with the fine current, and the
+figures are taken over the last ten of 36 reference cycles. At ss and ff the presets are still
+several MHz off, so the loop does not lock there yet (doc/notes/loop-preset-corners.md). At tt
+the calibration moved refdel the wrong way, so the loop swung 46 ps past its lock point before
+it turned (the plot below), and the bench then failed its own check that vctl moves back toward
+lock from both sides (doc/notes/loop-threshold-sign.md). The figures at tt were printed before
+that check failed, and signoff takes none of them. The
+deterministic jitter at tt is set by the injection pulse, which moves the tank's edges by
+3 to 7 ps (bench injection). Both rows stand in signoff/pending.
+
+Other bench figures have no row, so `signoff run` does not run their benches. The ones below
+come from `make bench` runs of each bench at each corner, made while the blocks were designed
+(schematic). The injection, cp, refdel_range and bbpd runs predate the last change of the bias
+block and of div_cml, and have not been repeated since.
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| beta of one injection pulse | 0.27 | 0.19 | 0.37 | injection |
+| injection pulse width (ps) | 102 | 98 | 91 | injection |
+| oscillator power (mW) | 2.30 | 2.58 | 1.78 | osc_tune |
+| V_DS - V_dsat of M3/M4, the least of the core (mV) | 131 | 72 | 186 | osc_op |
+| tank start-up from a 1 mV imbalance (ns) | 7.4 | 11.4 | 7.6 | osc_op |
+| tank edge to div16 delay (ps) | 786 | 1072 | 579 | dividers |
+| refdel coarse step / fine step (ps) | 69 / 0.74 | 96 / 0.93 | 50 / 0.58 | refdel_range |
+| detector offset (ps) | -5 | -8 | -2 | bbpd |
+| fine pump step up / dn (mV) | 0.68 / 0.69 | 0.69 / 0.70 | 0.71 / 0.72 | cp |
+
+![Lock transient at tt](doc/lock_transient.png)
 
 ## Using it
 

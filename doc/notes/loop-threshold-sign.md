@@ -1,0 +1,15 @@
+# Sign of the threshold calibration
+
+The loop bench finds the detector's threshold in place: in a first run the pump carries the
+phase slowly through it, and the pump turns where div16 - refd equals the threshold (11.8 ps
+at tt, 13 ps in an earlier run). The bench then moved refdel by that threshold. It moved refd
+later, where it must move it earlier, because the pump must turn when div16 sits on its locked
+edge, so refd must lead that edge by the threshold. The error doubled the misplacement to
+about 24 ps. In the loop run at tt (schematic, bench loop) the phase then ran 46 ps past the
+lock point before the pump turned, the drift over the last ten cycles was 8.7 ps against the
+5 ps row, and the two short runs that check the tracking path's sign both moved vctl upward,
+so the bench failed, as it must when vctl does not return toward lock from both sides.
+
+The fix is to move refd ahead by the threshold (refdel_code with delay - threshold), with a
+unit test that a threshold of +10 ps moves the code's delay by -10 ps. It has not been run on
+the whole IP yet, so lock_tt stays open in signoff/pending.

@@ -10,6 +10,7 @@ lock point before the pump turned, the drift over the last ten cycles was 8.7 ps
 5 ps row, and the two short runs that check the tracking path's sign both moved vctl upward,
 so the bench failed, as it must when vctl does not return toward lock from both sides.
 
-The fix is to move refd ahead by the threshold (refdel_code with delay - threshold), with a
-unit test that a threshold of +10 ps moves the code's delay by -10 ps. It has not been run on
-the whole IP yet, so lock_tt stays open in signoff/pending.
+The fix is to move refd ahead by the threshold (refdel_code with delay - threshold in
+model/bench.py's calibrated), with a unit test that a threshold of +10 ps moves the code's
+delay by -10 ps. It is not in the bench yet, because it has not been run on the whole IP, so
+lock_tt stays open in signoff/pending.

@@ -14,3 +14,12 @@ The fix is to move refd ahead by the threshold (refdel_code with delay - thresho
 model/bench.py's calibrated), with a unit test that a threshold of +10 ps moves the code's
 delay by -10 ps. It is not in the bench yet, because it has not been run on the whole IP, so
 lock_tt stays open in signoff/pending.
+
+The tracking-sign runs have a fault of their own. They start with vctl 30 mV above or below
+its locked value, and that changes the tank's start-up, so the divider settles into another
+state and div16 lands four to eight output periods away from refd. A check of those runs with
+the threshold fix (schematic, tt, run by hand from the loop deck) pumped dn on all nine
+decisions in both, and vctl first rose by the varactor's start-up charge. A sound check keeps
+the tank's start as in the loop run and detunes the reference instead (a period 0.1 % short or
+long), then compares vctl at the end of the two runs with each other, so that the common
+start-up rise cancels.

@@ -128,6 +128,9 @@ Cases of the second reading
        least 1 mV back toward lock in both, which voids every row of the loop. The runs keep
        injection on, so injection holds the phase on the side of the detune and every
        decision pumps the same way.
+       The runs are not sound yet: the preset 30 mV off changes the divider state left by the
+       tank's start-up, so they are to detune the reference instead (doc/notes/
+       loop-threshold-sign.md), and the case stays open in signoff/pending under lock_tt.
    * - S3
      - In LOCKED a 20 MHz offset slips a whole cycle every 0.8 us, yet the count is never off
        by 2 and the gated decisions alternate, so loss of lock is never flagged.

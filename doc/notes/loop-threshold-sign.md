@@ -4,7 +4,7 @@ The loop bench finds the detector's threshold in place: in a first run the pump 
 phase slowly through it, and the pump turns where div16 - refd equals the threshold (11.8 ps
 at tt, 13 ps in an earlier run). The bench then moved refdel by that threshold. It moved refd
 later, where it must move it earlier, because the pump must turn when div16 sits on its locked
-edge, so refd must lead that edge by the threshold. The error doubled the misplacement to
+edge, so refd must come ahead of that edge by the threshold. The error doubled the misplacement to
 about 24 ps. In the loop run at tt (schematic, bench loop) the phase then ran 46 ps past the
 lock point before the pump turned, the drift over the last ten cycles was 8.7 ps against the
 5 ps row, and the two short runs that check the tracking path's sign both moved vctl upward,

@@ -42,25 +42,30 @@ XRP pbias pcas vss rppd w=1u l=180u                           ; about 46 k, 0.13
 XMP_rc pbias pcas pref vdd sg13_lv_pmos w=4u l=0.5u m=2        ; cascode at the density of the up cascodes
 XMP_rb pref pbias vdd vdd sg13_lv_pmos w=2u l=2u m=2           ; pmos unit, long for matching
 
-* up sources, fine unit plus seven track units
-XMP_fb upf pbias vdd vdd sg13_lv_pmos w=2u l=2u                ; fine unit, 1.43 uA
-XMP_fc nup pcas upf vdd sg13_lv_pmos w=2u l=0.5u             ; narrow drain, less charge sharing on nup
-XMP_tb upt7 pbias vdd vdd sg13_lv_pmos w=2u l=2u m=7           ; track adds 7 units, 8 times fine
+* up sources, half-unit fine plus seven track units
+* Each fine half unit is two mirror units in series. A single device of half the width carried
+* 6 % more than half a unit in the PMOS and 5 % less in the NMOS (narrow-width shift), which put
+* up and dn 11 % apart at every vctl.
+XMP_fb upf pbias upfm vdd sg13_lv_pmos w=2u l=2u               ; fine unit, two mirror units in series give half (0.71 uA) for a step near 0.15 MHz
+XMP_fs upfm pbias vdd vdd sg13_lv_pmos w=2u l=2u               ; lower half of the series pair, equal to the mirror unit
+XMP_fc nup pcas upf vdd sg13_lv_pmos w=1u l=0.5u             ; narrow drain, less charge sharing on nup
+XMP_tb upt7 pbias vdd vdd sg13_lv_pmos w=2u l=2u m=7           ; track adds 7 units, 15 times fine
 XMP_tc upx pcas upt7 vdd sg13_lv_pmos w=4u l=0.5u m=7          ; cascodes of the track units
 XMP_ts nup finet upx vdd sg13_lv_pmos w=2u l=0.13u            ; track units on when ifine is low
 
-* dn sinks, fine unit plus seven track units
-XMN_fc ndn i_cp dnf vss sg13_lv_nmos w=4u l=1u                 ; fine unit, 1.43 uA
-XMN_fb dnf nbias vss vss sg13_lv_nmos w=2u l=4u                ; long bottom as in the reference
-XMN_tc dnx i_cp dnt7 vss sg13_lv_nmos w=4u l=1u m=7            ; track adds 7 units, 8 times fine
+* dn sinks, half-unit fine plus seven track units
+XMN_fc ndn i_cp dnf vss sg13_lv_nmos w=2u l=1u                 ; fine cascode, half width at the density of the reference cascode
+XMN_fb dnf nbias dnfm vss sg13_lv_nmos w=2u l=4u               ; two reference bottoms in series give half, as on the up side
+XMN_fs dnfm nbias vss vss sg13_lv_nmos w=2u l=4u               ; lower half of the series pair, equal to the reference bottom
+XMN_tc dnx i_cp dnt7 vss sg13_lv_nmos w=4u l=1u m=7            ; track adds 7 units, 15 times fine
 XMN_tb dnt7 nbias vss vss sg13_lv_nmos w=2u l=4u m=7           ; bottoms of the track units
 XMN_ts ndn fineb dnx vss sg13_lv_nmos w=1u l=0.13u             ; track units on when ifine is low
 
 * steering switches, the idle current goes to the dump node
-XMS_uv vctl upb nup vdd sg13_lv_pmos w=1u l=0.13u            ; small, its node capacitance sets the charge sharing
-XMS_ud dump upt nup vdd sg13_lv_pmos w=1u l=0.13u              ; equal to its vctl switch, so the gate charges cancel
-XMS_dv vctl dnt ndn vss sg13_lv_nmos w=1u l=0.13u              ; smallest that passes the track current at the top of vctl
-XMS_dd dump dnb ndn vss sg13_lv_nmos w=1u l=0.13u              ; equal to its vctl switch
+XMS_uv vctl upb nup vdd sg13_lv_pmos w=0.5u l=0.13u          ; halved with the fine unit, its channel charge sets the balance at the top of vctl
+XMS_ud dump upt nup vdd sg13_lv_pmos w=0.5u l=0.13u            ; equal to its vctl switch, so the gate charges cancel
+XMS_dv vctl dnt ndn vss sg13_lv_nmos w=0.5u l=0.13u            ; halved with the fine unit, still passes the track current at the top of vctl
+XMS_dd dump dnb ndn vss sg13_lv_nmos w=0.5u l=0.13u            ; equal to its vctl switch
 
 * dump buffer
 * Two 5-transistor followers in parallel (nmos and pmos input) hold the dump node on vctl from 0.25 V

@@ -121,16 +121,14 @@ Cases of the second reading
      - With up and dn swapped at the top level, a loop run that starts in lock still passes,
        because injection alone holds the phase for 80 cycles.
      - hides a dead tracking path
-     - The loop bench adds two short transistor runs with injection off and vctl detuned each
-       way, and requires vctl to move toward the locked value both times.
-     - Bench ``loop``: two short runs with vctl 30 mV above and below its locked value print
-       track_sign_fast_mv and track_sign_slow_mv, and the bench fails unless vctl moved at
-       least 1 mV back toward lock in both, which voids every row of the loop. The runs keep
-       injection on, so injection holds the phase on the side of the detune and every
-       decision pumps the same way.
-       The runs are not sound yet: the preset 30 mV off changes the divider state left by the
-       tank's start-up, so they are to detune the reference instead (doc/notes/
-       loop-threshold-sign.md), and the case stays open in signoff/pending under lock_tt.
+     - The loop bench adds two transistor runs that settle for 12 cycles with the pump held and
+       then detune the reference by 0.03 % one way or the other, with every decision pumping
+       for 12 more cycles. Both runs are the same deck up to the detune.
+     - Bench ``loop`` at tt (sign_fast_phase_ps, sign_slow_phase_ps, sign_vctl_split_mv): the
+       bench fails, and with it every loop row at tt, unless the locked phase moves at least
+       2 ps further in the fast run than in the slow one and vctl ends at least 1 mV further
+       toward the faster tank. The check itself has unit tests in tests/test_bench.py, both
+       orders and a reversed gain among them.
    * - S3
      - In LOCKED a 20 MHz offset slips a whole cycle every 0.8 us, yet the count is never off
        by 2 and the gated decisions alternate, so loss of lock is never flagged.
@@ -152,3 +150,134 @@ Cases of the second reading
      - clk_ctl is a pin of the IP (blocks/reuvix.spice). Port setup and hold, and refbuf
        running in OFF with the 20 uA figure stated with ref_in stopped, go with ctrl.
      - Not built yet (ctrl, datasheet).
+
+Findings on the first loop
+--------------------------
+
+The first loop on transistors was read again after it landed, from its netlists, its benches
+and the sign-off run's waveforms. Most of the fixes below belong to blocks that are still to be
+repaired, and their tests are listed as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The tank swings 0.12 to 0.23 V a side, but the outbuf bench drives 0.6 V. At ss clk_out
+       never toggles, because the input latch holds, and the buffer's delay moves 0.54 ps per
+       % of swing, which each pulse dips by 11 %.
+     - no output at ss, misses dj and duty
+     - A first stage that switches at the differential zero crossing, no input latch, delay
+       moving at most 0.05 ps per % of swing, sigma of duty at most 0.6 %.
+     - Not built yet. The outbuf bench still drives 0.6 V a side, so the duty row passes on a
+       drive that never occurs.
+   * - L2
+     - i_osc is a difference of two currents and spreads 4.9:1 over the corners and crossings,
+       and the tank dies at one crossing.
+     - prevents start-up
+     - A floor current mirrored from the constant-gm reference and the amplitude block above
+       it (A3).
+     - Not built yet (bias, amplitude, osc_op rows, crossings).
+   * - L3
+     - The 100 ps pulse is past the width where beta peaks and dips the swing 11 %, and M3/M4
+       sit up to 155 mV inside triode at their current peaks.
+     - misses dj, ref_spur
+     - A shorter pulse on a switch sized for the corner spread, M3/M4 kept out of triode over
+       the whole cycle (A1).
+     - Not built yet (injgen, osc_core, injection and osc_op rows).
+   * - L4
+     - vctl ripples 28 to 58 mV at twice the tank frequency, each pulse kicks it, and the tank
+       benches hold vctl through 10 kohm to an ideal source.
+     - misses lock, dj
+     - An rppd and cap_cmim low-pass between the loop capacitor and the varactor; tuning and
+       presets with vctl on the real pump.
+     - Not built yet. The loop bench reads vctl as a mean over whole cycles
+       (measure.mean_between, unit tests in tests/test_measure.py).
+   * - L5
+     - The loop presets are 2 to 6 MHz off, and the threshold calibration moved refd by
+       delay + threshold where the detector needs delay - threshold.
+     - prevents lock
+     - The calibration puts refd the threshold ahead of the locked div16 edge, the threshold
+       is found in place with the pump held while a chirped reference sweeps the locked phase,
+       every run starts from the lock-point run's own vctl and tank edges, and the sign runs
+       detune the reference by 0.03 %. Presets at ss and ff from lock-point runs, and ctrl's
+       alignment in place of the calibration, are not built yet.
+     - Unit tests of the calibration's sign, the threshold, the start and the sign check
+       (tests/test_bench.py). Bench ``loop`` at tt; ss and ff stay open (lock_corners).
+   * - L6
+     - A fine step of 0.56 mV at 523 MHz/V is 0.29 MHz and gives a 4 to 8 ps limit cycle when
+       every decision pumps.
+     - misses lock_tt
+     - The fine charge is halved (0.34 to 0.36 mV, doc/notes/cp-fine-step.md). Pumping once
+       per gated decision goes with ctrl.
+     - Bench ``cp`` prints the step in mV at every corner and ``loop`` prints the gain; the
+       step in MHz at the local gain and its row are not built yet.
+   * - L7
+     - Only outbuf's duty touches the blocks around the tank, so a pump with up and dn swapped
+       or a divider that stops passes every bench.
+     - hides faults
+     - Project rows in signoff/reuvix.toml on the figures that show each block works.
+     - Not built yet. The loop bench's sign runs fail a reversed tracking path at tt.
+   * - L8
+     - The settling figure used the run's own final phase and two made-up zero samples, so
+       the void rule could never fire, and the calibration's sign had no test.
+     - misreports agree_settle
+     - Settling as the plan defines it, and tests that fail on either sign.
+     - tests/test_bench.py fails when the calibration's sign or the fine-code term of the
+       refdel look-up is flipped (both tried on a copy). Settling as defined: not built yet
+       (model).
+   * - L9
+     - Even a 40 ps pulse leaves the crossing under it about 1.7 ps off, against 0.4 ps in
+       the budget, and a 6.4 Gb/s pin uses both edges.
+     - misses dj
+     - Budget rewritten, dj_pp_ps on rising and falling edges each against its own line.
+     - Not built yet (loop figures, injection terms).
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - The switch's conductance spreads 1.9:1 from ss to ff, so one fixed pulse width cannot
+       hold beta and the crossing shift at every corner.
+     - misses injection_bw or dj
+     - beta 0.12 to 0.22, a pulse width set by gate delay, gate edges near 10 ps at ss.
+     - Not built yet (injection rows).
+   * - A2
+     - The deterministic-jitter budget added up to 2.3 to 2.5 ps at tt.
+     - misses dj
+     - Budget rebalanced (crossing 0.8, detune 0.4, recovery 0.3, outbuf 0.2, the rest 0.3).
+     - Not built yet (loop and injection figures).
+   * - A3
+     - A plain mirror spreads 2.8:1 with the coil and the bands against a 2.4:1 window between
+       0.1 V a side and the stress limit.
+     - misses device_stress or a swing row
+     - The amplitude block holds the swing near 0.17 V a side.
+     - Not built yet (amplitude, osc_op rows, crossings).
+   * - A4
+     - The loop run's last ten cycles fell 5 to 15 cycles after the step, and a 1 MHz detune
+       never slips a count in a short run.
+     - misreports lock and dj
+     - The next gated decision 34 cycles after the step, lock figures from the last ten of
+       about 44 cycles, sign runs judged by the locked phase and the pump's direction.
+     - The sign runs are judged this way (bench ``loop``, tests/test_bench.py). The gated
+       run with ctrl: not built yet.
+   * - A5
+     - Lock point, step run and two sign runs take about 100 CPU-minutes over three corners.
+     - CI time-out
+     - Sign runs at tt only, one 6.25 ps step, dj at 1.56 ps as a recorded make target, CI
+       under 180 CPU-minutes.
+     - .ci/run prints its wall and CPU time. The 1.56 ps make target is not built yet.

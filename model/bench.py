@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -26,7 +27,7 @@ LEVELS = ["en", "b0", "b1", "b2", "c0", "c1", "c2", "f0", "f1", "f2", "f3", "f4"
 INPUTS = ["dec", "dec_prev", "win_lo", "win_hi", "edge", "div32"]
 WAVES = {"ref_in": "v(ref_in)", "div16": "v(xdut.div16)", "refd": "v(xdut.refd)", "clk_out": "v(clk_out)",
          "vctl": "v(xdut.vctl)", "outp": "v(xdut.outp)", "outn": "v(xdut.outn)", "up": "v(xdut.up)",
-         "dn": "v(xdut.dn)", "idda": "i(vdda)", "iddd": "i(vddd)"}
+         "dn": "v(xdut.dn)", "dec": "v(dec)", "idda": "i(vdda)", "iddd": "i(vddd)"}
 
 # Holding the tank 10 mV off vdd during the operating point leaves a few mA in the coil, so the
 # tank starts near its full swing and has settled within 4 ns.
@@ -35,12 +36,23 @@ KICK = 0.01
 START = 5e-9
 LOCK_CYCLES = 24
 LOOP_CYCLES = 36
-SIGN_CYCLES = 8
+SIGN_SETTLE = 12
+SIGN_CYCLES = 12
 THRESHOLD_CYCLES = 28
-SIGN_DETUNE = 0.03
-SIGN_MOVE = 1e-3
 PHASE_ERROR = 20e-12
+LOCK_SETTLED = 2e-12
+PRESET_DETUNE = 1e6
 REFDEL_MARGIN = 8
+
+# The threshold run sweeps the reference period by +-0.15 %, which moves the injection-locked
+# phase by about +-7.5 ps / beta, across any threshold the detector can have.
+THRESHOLD_CHIRP = 1.5e-3
+THRESHOLD_SPREAD = 8e-12
+
+# sign runs: 1 MHz at the output, D = 1.5 ps a cycle
+SIGN_DETUNE = 3e-4
+SIGN_MOVE = 1e-3
+SIGN_PHASE = 2e-12
 
 
 def bench_module(name):
@@ -67,6 +79,11 @@ class Setup:
     pre: int = 0
     start: float = START
     cycles: int = LOOP_CYCLES
+    period: float = REF_PERIOD
+    chirp: float = 0.0
+    detune: float = 0.0
+    detune_from: int = 0
+    track_from: int = 0
     max_step: float = OUT_PERIOD / 50
 
     def levels(self):
@@ -78,11 +95,20 @@ class Setup:
         return bits
 
     def reference_edges(self):
-        return self.start + REF_PERIOD * np.arange(self.cycles + 1)
+        """Rising edges; with a chirp the period moves linearly from (1 - chirp) to (1 + chirp) times its own,
+        and from cycle detune_from on it is (1 - detune) times as long."""
+        periods = self.period * (1 + self.chirp * np.linspace(-1, 1, self.cycles))
+        periods[self.detune_from:] *= 1 - self.detune
+        return self.start + np.concatenate([[0.0], np.cumsum(periods)])
+
+    def track_rise(self):
+        """When track rises, a third of the way into the cycle before track_from, so that bbpd
+        captures it on the falling refd edge ahead of that cycle's decision."""
+        return self.reference_edges()[self.track_from - 1] + self.period / 3
 
     @property
     def stop(self):
-        return self.start + (self.cycles + 0.5) * REF_PERIOD
+        return self.reference_edges()[-1] + self.period / 2
 
 
 # whole IP deck
@@ -93,12 +119,18 @@ def reference_pwl(setup, vdd):
     The flip-flops that retime inj_en, pump_en and track on the falling edge then hold their
     levels before the first pulse.
     """
-    first_fall = setup.start - REF_PERIOD / 2
+    first_fall = setup.start - setup.period / 2
     points = [(0.0, vdd), (first_fall, vdd), (first_fall + REF_EDGE, 0.0)]
     for rise in setup.reference_edges():
-        fall = rise + REF_PERIOD / 2
+        fall = rise + setup.period / 2
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
     return " ".join(f"{time * 1e12:.3f}p {value:g}" for time, value in points)
+
+
+def divider_state(vdd):
+    nodes = [f"v(xdut.xdivstatic.{flop}.net5)=0 v(xdut.xdivstatic.{flop}.net2)={vdd:g}"
+             for flop in ("xff1", "xff2", "xff3")]
+    return ".ic " + " ".join(nodes)
 
 
 def ip_deck(setup, corner, title):
@@ -106,6 +138,14 @@ def ip_deck(setup, corner, title):
     levels = setup.levels()
     step = f"{setup.max_step * 1e12:.4f}p"
     tie = {1: "tie_hi", 0: "tie_lo"}
+    ports = {name: tie[levels[name]] for name in LEVELS}
+    switched = []
+    if setup.track_from > 0:
+        rise = setup.track_rise() * 1e12
+        ports["track"] = "track_late"
+        switched = ["* track raised late through a kit buffer, as ctrl's output",
+                    f"vtrack track_src 0 PWL(0 0 {rise:.3f}p 0 {rise + 50:.3f}p {corner['vdd']:g})",
+                    "xbuftrack track_late track_src vddd 0 sg13g2_buf_1", ""]
     lines = [f"* reuvix {title} at {corner['name']}, every analog block on transistors",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'blocks/osc.spice'}", f".include {ROOT / 'blocks/reuvix.spice'}",
@@ -123,6 +163,7 @@ def ip_deck(setup, corner, title):
              "xtiehi tie_hi vddd 0 sg13g2_tiehi",
              "xtielo tie_lo vddd 0 sg13g2_tielo",
              "",
+             *switched,
              "* ctrl's inputs: the dec synchroniser, the band counter's first flip-flop, and pin loads",
              "xsync_dec sync_dec nc_dec clk_ctl dec tie_hi vddd 0 sg13g2_dfrbp_1",
              "xcount count count_n div32 count_n tie_hi vddd 0 sg13g2_dfrbp_1",
@@ -133,13 +174,19 @@ def ip_deck(setup, corner, title):
              "cpin_clk clk_ctl 0 110f $ about 30 flip-flop clock pins of 3.75 fF",
              "",
              "* the IP, clk_out into 50 fF",
-             "xdut vdda vddd 0 ref_in clk_out clk_ctl " + " ".join(tie[levels[name]] for name in LEVELS)
+             "xdut vdda vddd 0 ref_in clk_out clk_ctl " + " ".join(ports[name] for name in LEVELS)
              + " " + " ".join(INPUTS) + " reuvix",
              "cload clk_out 0 50f",
              "",
              "* preset vctl, and the tank started from a small imbalance",
              f".ic v(xdut.vctl)={setup.vctl:.5f}",
              f".ic v(xdut.outp)={corner['vdd'] + KICK:.4f} v(xdut.outn)={corner['vdd'] - KICK:.4f}",
+             "",
+             "* divider count at the operating point",
+             "* The operating point leaves div_static's flip-flops in whatever state the solver finds, so two",
+             "* runs that differ only in a code started div16 four tank periods apart. Each slave latch",
+             "* (net5, and net2 its inverse, in the kit's flip-flop) starts at 0.",
+             divider_state(corner["vdd"]),
              "",
              ".control",
              f"tran {step} {setup.stop * 1e9:.4f}n 0 {step}",
@@ -161,6 +208,11 @@ def rising(wave, name, level):
 
 def tank_edges(wave):
     return measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
+
+
+def unwrapped(offsets, period):
+    """Edge offsets freed of the whole periods that an edge near a reference edge gains or loses."""
+    return np.unwrap(np.asarray(offsets) * 2 * np.pi / period) * period / (2 * np.pi)
 
 
 def after_each(edges, references):
@@ -241,89 +293,98 @@ def refdel_code(wanted, measured, code, table, fine_step):
 # runs of the whole IP
 
 def lock_point(setup, corner):
-    """Locked phases with injection on and the pump held, and the free-running tank before the first pulse."""
-    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES)
+    """Locked phases with injection on and the pump held, and the free-running tank before the first pulse.
+
+    The first pulse comes one reference period after the later runs' earliest start, so the tank
+    runs free through every instant at which a later run can start, and those starts are taken
+    from its observed edges rather than from a line through a tank that is still settling.
+    """
+    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES, start=setup.start + REF_PERIOD)
     wave = run_ip(run, corner, "lock_point")
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
     tank = tank_edges(wave)
-    free = tank[(tank > run.start - 3e-9) & (tank < run.start)]
-    if free.size < 8:
+    free = tank[(tank > setup.start - 2 * OUT_PERIOD) & (tank < run.start)]
+    recent = free[free > run.start - 3e-9]
+    if recent.size < 8:
         raise measure.MeasureError("the tank is not running before the first reference edge")
-    period = np.polyfit(np.arange(free.size), free, 1)[0]
+    period = np.polyfit(np.arange(recent.size), recent, 1)[0]
     last = references[-5:-1]
     locked_tank = after_each(tank, last)
     locked_div = after_each(rising(wave, "div16", vdd / 2), last)
     locked_refd = after_each(rising(wave, "refd", vdd / 2), last)
     tank_phase = float(np.mean(locked_tank))
+    running = measure.mean_between(wave["time"], wave["vctl"], recent[0], recent[-1])
 
-    # phase error of the first pulse: the free-running edge nearest the locked one, extrapolated
+    # the free-running edge nearest the locked one at the first pulse; injection pulled it by pull
     wanted = references[0] + tank_phase
     predicted = free[-1] + period * np.round((wanted - free[-1]) / period)
-    first_error = float(predicted - wanted)
-    rise = float(np.interp(run.start, wave["time"], wave["vctl"])) - run.vctl
-    return {"period": float(period), "vctl_rise": rise, "tank": tank_phase, "div16": float(np.mean(locked_div)),
-            "refd": float(np.mean(locked_refd)), "settled_ps": float(np.ptp(locked_div) / PS),
-            "first_error": first_error}
+
+    # tank period between pulses in lock, the median of each cycle's edge spacings
+    between = [np.median(np.diff(tank[(tank > first) & (tank < second)])) for first, second in zip(last[:-1], last[1:])]
+    return {"period": float(period), "vctl_rise": running - run.vctl, "tank": tank_phase,
+            "div16": float(np.mean(locked_div)), "refd": float(np.mean(locked_refd)),
+            "settled_ps": float(np.ptp(locked_div) / PS), "first": float(references[0]),
+            "pull": float(wanted - predicted), "free": free, "between": float(np.mean(between))}
 
 
 def aligned(setup, point, table, fine_step):
     """Start and refdel codes that put refd on the locked div16 edge, with the tank already in phase.
 
-    Moving the first reference edge by whole tank periods moves div16 against the reference by
-    the same amount and leaves the lock phase alone, so we pick the shift that brings the locked
-    div16 edge within refdel's range.
+    A later run starts at one of the lock-point run's free-running tank edges less the locked
+    tank phase, so its first pulse meets the tank in phase and pulls nothing. Starting the
+    reference whole tank periods earlier moves div16 against it by as much and leaves the lock
+    phase alone, so we pick the start that brings the locked div16 edge within refdel's range.
     """
+    # div16 runs where it was locked, less the pull that the unpulled tank is spared
+    divided = point["first"] + point["div16"] - point["pull"]
     choices = []
-    for shift in range(RATIO):
-        wanted = (point["div16"] - shift * point["period"]) % REF_PERIOD
+    for edge in point["free"]:
+        start = edge - point["tank"]
+        if not setup.start <= start < point["first"]:
+            continue
+        wanted = (divided - start) % REF_PERIOD
         code = refdel_code(wanted, point["refd"], (setup.coarse, setup.fine), table, fine_step)
         if code:
-            choices.append((abs(code[1] - 64), shift, code))
+            choices.append((abs(code[1] - 64), start, wanted, code))
     if not choices:
-        raise spice.SimulationError("no shift of the reference brings div16 within refdel's range")
-    _, shift, (coarse, fine, delay) = min(choices)
-    start = setup.start + shift * point["period"] + point["first_error"]
-    return replace(setup, start=start, coarse=coarse, fine=fine), shift, delay
-
-
-def held_vctl(setup, point):
-    """The .ic of vctl less the rise that the varactor's charge gives it while the tank starts.
-
-    The tank preset holds vctl through a resistor, so the preset is the value vctl must have
-    once the tank runs, and the floating loop capacitor must start that much lower.
-    """
-    return replace(setup, vctl=setup.vctl - point["vctl_rise"])
+        raise spice.SimulationError("no start of the reference brings div16 within refdel's range")
+    _, start, wanted, (coarse, fine, _) = min(choices)
+    shift = round((point["first"] - start) / point["period"])
+    return replace(setup, start=start, coarse=coarse, fine=fine), shift, wanted
 
 
 def detector_threshold(wave, vdd):
-    """div16 minus refd at which the pump turns, from a run that drives the phase through it.
+    """div16 minus refd at which the detector's decision flips, from a run that sweeps the phase through it.
 
-    A decision's pump pulse starts within the reference cycle that follows its refd edge, and
-    the detector pumps dn while div16 leads its threshold.
+    dec settles within a few hundred ps of each refd edge and holds until the next one. Each flip
+    between two decisions puts the threshold between the phases of those two decisions, so the
+    threshold is the middle of what every flip's bracket shares. A rising and a falling flip can
+    miss each other by a few ps, because the latch remembers a little of its last decision, and
+    the threshold is then the middle of the gap. A gap over THRESHOLD_SPREAD fails the run.
     """
     delayed = rising(wave, "refd", vdd / 2)
     divided = rising(wave, "div16", vdd / 2)
-    up = rising(wave, "up", vdd / 2)
-    dn = rising(wave, "dn", vdd / 2)
-    phases, directions = [], []
-    for edge, following in zip(delayed[:-1], delayed[1:]):
-        raised = np.any((up > edge) & (up < following))
-        lowered = np.any((dn > edge) & (dn < following))
-        if raised == lowered:
-            continue
-        phases.append(divided[np.argmin(np.abs(divided - edge))] - edge)
-        directions.append(1 if raised else -1)
-    for index in range(1, len(directions)):
-        if directions[index] != directions[index - 1]:
-            return (phases[index - 1] + phases[index]) / 2
-    raise measure.MeasureError(f"the pump never turned over {len(directions)} decisions")
+    if delayed.size < 3 or divided.size == 0:
+        raise measure.MeasureError("too few refd or div16 edges to find the threshold")
+    settled = delayed + np.median(np.diff(delayed)) / 2
+    delayed = delayed[settled <= wave["time"][-1]]
+    decisions = np.interp(settled[:delayed.size], wave["time"], wave["dec"]) > vdd / 2
+    phases = np.array([divided[np.argmin(np.abs(divided - edge))] - edge for edge in delayed])
+    flips = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if flips.size == 0:
+        raise measure.MeasureError(f"the decision never flipped over {decisions.size} cycles")
+    brackets = np.sort(np.stack([phases[flips], phases[flips + 1]], axis=1), axis=1)
+    low, high = brackets[:, 0].max(), brackets[:, 1].min()
+    if low - high > THRESHOLD_SPREAD:
+        raise measure.MeasureError(f"the decision flipped between phases {np.round(brackets / PS, 1).tolist()} ps, "
+                                   f"which miss each other by more than {THRESHOLD_SPREAD / PS:g} ps")
+    return float((low + high) / 2)
 
 
 def threshold_run(setup, corner):
-    """The loop run's first cycles, in which the pump carries the phase slowly through the threshold."""
-    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, start=setup.start + PHASE_ERROR,
-                  cycles=THRESHOLD_CYCLES)
+    """Injection on, pump held, the reference period swept so that the locked phase crosses the threshold."""
+    run = replace(setup, inj_en=1, track=0, pump_en=0, chirp=THRESHOLD_CHIRP, cycles=THRESHOLD_CYCLES)
     wave = run_ip(run, corner, "threshold")
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
@@ -331,12 +392,16 @@ def threshold_run(setup, corner):
     return detector_threshold(wave, vdd), delay
 
 
-def calibrated(setup, threshold, delay, table, fine_step):
-    """refdel moved by the threshold found in place, so that the pump turns on the locked phase."""
-    code = refdel_code(delay + threshold, delay, (setup.coarse, setup.fine), table, fine_step)
+def calibrated(setup, threshold, in_place, div16, table, fine_step):
+    """refdel moved so that the decision flips with div16 on its locked edge.
+
+    The detector flips where div16 - refd equals the threshold, so refd must sit the threshold
+    ahead of the locked div16 edge. in_place is refd's delay at the present code, as measured.
+    """
+    code = refdel_code(div16 - threshold, in_place, (setup.coarse, setup.fine), table, fine_step)
     if code is None:
-        raise spice.SimulationError(f"refdel cannot move by {threshold / PS:+.1f} ps from code "
-                                    f"{setup.coarse}/{setup.fine}")
+        raise spice.SimulationError(f"refdel cannot put refd {threshold / PS:+.1f} ps from the locked "
+                                    f"div16 edge from code {setup.coarse}/{setup.fine}")
     return replace(setup, coarse=code[0], fine=code[1])
 
 
@@ -347,17 +412,42 @@ def loop_run(setup, corner):
 
 
 def sign_run(setup, corner, detune, name):
-    """vctl preset off its locked value with injection on: vctl must move back toward it.
+    """Injection alone for SIGN_SETTLE cycles, then the reference detuned and every decision pumping.
 
-    Injection holds the phase D / beta away from the threshold on the side of the detune, so every
-    decision pumps the same way, and the fine current keeps the run short of an overshoot.
+    Injection alone would hold the phase and hide a reversed tracking path. With the reference
+    detuned, the locked phase moves by about D / beta to the side of the detune, and the pump must
+    then move vctl toward the frequency that the reference asks for. The first cycles let the
+    start of the tank settle with the pump held, and the fast and slow runs are the same deck up
+    to the detune, so what differs between them comes from the detune alone. The phase is read
+    as its mean over the detuned cycles, because the pump pulls it back before the run ends.
     """
-    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, vctl=setup.vctl + detune,
-                  cycles=SIGN_CYCLES)
+    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, detune=detune, detune_from=SIGN_SETTLE,
+                  track_from=SIGN_SETTLE, cycles=SIGN_SETTLE + SIGN_CYCLES)
     wave = run_ip(run, corner, name)
-    first = np.interp(run.start, wave["time"], wave["vctl"])
-    last = np.interp(run.stop, wave["time"], wave["vctl"])
-    return last - first
+    vdd = corner["vdd"]
+    references = rising(wave, "ref_in", vdd / 2)
+    phases = unwrapped(after_each(rising(wave, "div16", vdd / 2), references[:-1]), REF_PERIOD)
+    before = np.mean(phases[SIGN_SETTLE - 1:SIGN_SETTLE + 1])
+    return {"phase": float(np.mean(phases[SIGN_SETTLE + 1:]) - before),
+            "vctl": measure.mean_between(wave["time"], wave["vctl"], references[-2], references[-1])}
+
+
+def sign_check(fast, slow, gain):
+    """The two sign runs: the locked phase and vctl must move opposite ways, each the right way.
+
+    With the reference fast, div16 falls later behind its edge, and vctl must move the tank up in
+    frequency, which is up or down in vctl as the gain's sign says.
+    """
+    phase = fast["phase"] - slow["phase"]
+    vctl = (fast["vctl"] - slow["vctl"]) * np.sign(gain)
+    faults = []
+    if phase < SIGN_PHASE:
+        faults.append(f"the locked phase moved {phase / PS:+.2f} ps from the slow to the fast reference")
+    if vctl < SIGN_MOVE:
+        faults.append(f"vctl ended {vctl * 1e3:+.2f} mV toward the faster tank with the fast reference")
+    if faults:
+        raise spice.SimulationError("tracking path: " + "; ".join(faults))
+    return phase, vctl
 
 
 # figures
@@ -375,20 +465,25 @@ def loop_figures(run, wave, corner):
 
     # error of each cycle against the settled phase; the tank starts in phase, so the late
     # reference is a step at the first pulse and the two samples before it are zero
-    offsets = after_each(clock, references[:-1])
-    settled = OUT_PERIOD / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offsets[-10:] / OUT_PERIOD)))
-    errors = ((offsets - settled + OUT_PERIOD / 2) % OUT_PERIOD - OUT_PERIOD / 2) / PS
+    errors = clock_errors(clock, references)
     series = np.concatenate([[0.0, 0.0], errors])
     cycles = np.arange(series.size, dtype=float)
     return {
         "lock_drift_ps": measure.lock_drift_ps(references, divided, 10),
         "dj_pp_ps": measure.tie_dj_pp_ps(references, clock, 10),
         "analog_power_mw": power * 1e3,
-        "vctl_end_v": float(np.interp(window[-1], wave["time"], wave["vctl"])),
+        "vctl_end_v": measure.mean_between(wave["time"], wave["vctl"], window[-2], window[-1]),
         "div16_after_ref_ps": float(np.mean(measure.edge_difference(references, divided, 10)) / PS),
         "first_error_ps": float(errors[0]),
         **settling(series, cycles),
     }
+
+
+def clock_errors(clock, references):
+    """clk_out's first edge after each reference edge against its settled phase over the last ten, in ps."""
+    offsets = after_each(clock, references[:-1])
+    settled = OUT_PERIOD / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offsets[-10:] / OUT_PERIOD)))
+    return ((offsets - settled + OUT_PERIOD / 2) % OUT_PERIOD - OUT_PERIOD / 2) / PS
 
 
 def settling(series, cycles):
@@ -405,22 +500,35 @@ def loop_bench():
     table, fine_step = refdel_table(corner)
     setup = Setup(band=band, vctl=vctl)
     point = lock_point(setup, corner)
-    setup, shift, delay = aligned(setup, point, table, fine_step)
-    setup = held_vctl(setup, point)
+    # The later runs need the tank near 3.2 GHz between pulses, because the threshold run sweeps
+    # the detune around zero and the pump takes about 0.2 MHz a decision.
+    detune = 1 / point["between"] - TARGET
+    if point["settled_ps"] * PS > LOCK_SETTLED or abs(detune) > PRESET_DETUNE:
+        raise spice.SimulationError(f"the presets are off: in the lock-point run div16 moved {point['settled_ps']:.1f} ps "
+                                    f"over its last four cycles and the tank ran {detune / 1e6:+.2f} MHz off "
+                                    f"3.2 GHz between pulses")
+    setup, shift, div16 = aligned(setup, point, table, fine_step)
     threshold, in_place = threshold_run(setup, corner)
     first_code = (setup.coarse, setup.fine)
-    setup = calibrated(setup, threshold, in_place, table, fine_step)
+    setup = calibrated(setup, threshold, in_place, div16, table, fine_step)
 
-    run, wave = loop_run(setup, corner)
+    # the loop and, at tt, the two sign runs are independent and run side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        looped = pool.submit(loop_run, setup, corner)
+        signs = None
+        if corner["name"] == "tt":
+            signs = [pool.submit(sign_run, setup, corner, detune, name)
+                     for detune, name in ((SIGN_DETUNE, "sign_fast"), (-SIGN_DETUNE, "sign_slow"))]
+        run, wave = looped.result()
+        signs = signs and [future.result() for future in signs]
+
     figures = loop_figures(run, wave, corner)
-    fast = sign_run(setup, corner, +SIGN_DETUNE, "sign_fast")
-    slow = sign_run(setup, corner, -SIGN_DETUNE, "sign_slow")
-
     for name, value in figures.items():
         spice.figure(name, value)
     spice.figure("preset_band", band)
     spice.figure("preset_vctl_v", vctl)
     spice.figure("vctl_start_rise_mv", point["vctl_rise"] * 1e3)
+    spice.figure("lock_point_between_mhz", (1 / point["between"] - TARGET) / 1e6)
     spice.figure("kvco_mhz_per_v", gain / 1e6)
     spice.figure("threshold_ps", threshold / PS)
     spice.figure("aligned_coarse", first_code[0])
@@ -431,14 +539,13 @@ def loop_bench():
     spice.figure("lock_point_tank_ps", point["tank"] / PS)
     spice.figure("lock_point_div16_ps", point["div16"] / PS)
     spice.figure("free_period_ps", point["period"] / PS)
-    spice.figure("track_sign_fast_mv", fast * 1e3)
-    spice.figure("track_sign_slow_mv", slow * 1e3)
-
-    # A loop that starts in lock hides a reversed or dead tracking path, because injection alone
-    # holds the phase, so the bench fails unless vctl moved back toward lock from both sides.
-    if not (fast < -SIGN_MOVE and slow > SIGN_MOVE):
-        raise spice.SimulationError(f"tracking path: vctl moved {fast * 1e3:+.2f} mV from above and "
-                                    f"{slow * 1e3:+.2f} mV from below its locked value")
+    spice.figure("lock_point_pull_ps", point["pull"] / PS)
+    if signs:
+        fast, slow = signs
+        spice.figure("sign_fast_phase_ps", fast["phase"] / PS)
+        spice.figure("sign_slow_phase_ps", slow["phase"] / PS)
+        spice.figure("sign_vctl_split_mv", (fast["vctl"] - slow["vctl"]) * 1e3)
+        sign_check(fast, slow, gain)
 
 
 def main(argv=None):

@@ -120,6 +120,24 @@ def duty_cycle(time, value, level, start, stop):
     return 100.0 * float(np.mean((after - rises[:-1]) / np.diff(rises)))
 
 
+def mean_between(time, value, start, stop):
+    """Time-weighted mean of value from start to stop, the ends interpolated.
+
+    A node that ripples is read over whole cycles of its ripple, never as one sample.
+    """
+    time = _increasing(time, "time", 2)
+    value = _series(value, "value", 2)
+    if value.size != time.size:
+        raise MeasureError(f"{time.size} time samples against {value.size} values")
+    start, stop = _series([start, stop], "start and stop", 2)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is empty or outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 # locked loop
 
 def edge_difference(ref_edges, div_edges, window_cycles=10):

@@ -1,6 +1,6 @@
 """Plots for the datasheet from a bench's run folder, e.g. the lock transient of the loop bench at tt.
 
-    python3 model/plots.py lock build/signoff/reuvix.sim.loop/spec/loop/tt doc/lock_transient.png
+    python3 model/plots.py lock build/signoff/reuvix/spec/loop/tt doc/lock_transient.png
 """
 
 import sys
@@ -21,9 +21,7 @@ def lock_transient(folder, output, vdd=1.2):
     references = measure.crossings(wave["time"], wave["ref_in"], vdd / 2, "rise")
     divided = measure.crossings(wave["time"], wave["div16"], vdd / 2, "rise")
     clock = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, "rise")
-    offsets = bench.after_each(clock, references[:-1])
-    settled = bench.OUT_PERIOD / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offsets[-10:] / bench.OUT_PERIOD)))
-    errors = ((offsets - settled + bench.OUT_PERIOD / 2) % bench.OUT_PERIOD - bench.OUT_PERIOD / 2) / bench.PS
+    errors = bench.clock_errors(clock, references)
     drift = bench.after_each(divided, references[:-1]) / bench.PS
     cycles = np.arange(errors.size)
 
@@ -33,9 +31,10 @@ def lock_transient(folder, output, vdd=1.2):
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
     top.legend(fontsize=8)
-    vctl = np.interp(references[:-1], wave["time"], wave["vctl"]) * 1e3
+    vctl = np.array([measure.mean_between(wave["time"], wave["vctl"], first, second)
+                     for first, second in zip(references[:-1], references[1:])]) * 1e3
     bottom.plot(cycles, vctl - vctl[0], "o-", markersize=3, color="tab:green")
-    bottom.set_ylabel("vctl change (mV)")
+    bottom.set_ylabel("vctl change (mV),\nmean of each cycle")
     bottom.set_xlabel("reference cycle after the first pulse")
     top.set_title("Lock transient, 20 ps late reference at the first pulse\n"
                   "bench loop at tt, schematic (every analog block on transistors)", fontsize=9)

@@ -70,29 +70,149 @@ def pulses(time, starts, width):
     return wave
 
 
-def detector_wave(phases, directions):
-    """refd edges every 5 ns, div16 edges at the given phases, and one pump pulse per decision."""
+def detector_wave(phases, decisions):
+    """refd edges every 5 ns, div16 edges at the given phases, and dec settled 0.4 ns after each refd edge."""
     time = np.arange(0, 5e-9 * (len(phases) + 1), 0.25e-12)
     refd = 1e-9 + 5e-9 * np.arange(len(phases))
-    up = [edge + 2.7e-9 for edge, sign in zip(refd, directions) if sign > 0]
-    dn = [edge + 2.7e-9 for edge, sign in zip(refd, directions) if sign < 0]
+    dec = np.zeros_like(time)
+    for edge, decision in zip(refd, decisions):
+        dec[time >= edge + 0.4e-9] = 1.2 * decision
     return {"time": time, "refd": pulses(time, refd, 2.5e-9), "div16": pulses(time, refd + np.array(phases), 2.5e-9),
-            "up": pulses(time, up, 2.4e-9), "dn": pulses(time, dn, 2.4e-9)}
+            "dec": dec}
 
 
-def test_detector_threshold_is_where_the_pump_turns():
+def test_detector_threshold_is_where_the_decision_flips():
     phases = np.array([-20, -14, -8, -2, 4, 10, 12]) * PS
-    wave = detector_wave(phases, [-1, -1, -1, -1, -1, 1, 1])
+    wave = detector_wave(phases, [1, 1, 1, 1, 1, 0, 0])
     assert bench.detector_threshold(wave, 1.2) == pytest.approx(7 * PS, abs=0.2 * PS)
 
 
-def test_detector_threshold_turning_the_other_way():
+def test_detector_threshold_sweeping_the_other_way():
     phases = np.array([20, 14, 8, -2, -4]) * PS
-    wave = detector_wave(phases, [1, 1, 1, -1, -1])
+    wave = detector_wave(phases, [0, 0, 0, 1, 1])
     assert bench.detector_threshold(wave, 1.2) == pytest.approx(3 * PS, abs=0.2 * PS)
 
 
-def test_detector_threshold_fails_when_the_pump_never_turns():
-    wave = detector_wave(np.array([-20, -14, -8]) * PS, [-1, -1, -1])
+def test_detector_threshold_takes_the_mean_of_agreeing_flips():
+    phases = np.array([-6, -2, 2, 6, 2, -2]) * PS
+    wave = detector_wave(phases, [1, 1, 0, 0, 0, 1])
+    assert bench.detector_threshold(wave, 1.2) == pytest.approx(0.0, abs=0.2 * PS)
+
+
+def test_detector_threshold_fails_when_the_decision_never_flips():
+    wave = detector_wave(np.array([-20, -14, -8]) * PS, [1, 1, 1])
     with pytest.raises(measure.MeasureError):
         bench.detector_threshold(wave, 1.2)
+
+
+def test_detector_threshold_is_what_every_flip_shares():
+    # the flips bracket 4 to 13.25 ps and 2.25 to 6 ps, which share 4 to 6 ps
+    phases = np.array([4, 13.25, 20, 6, 2.25]) * PS
+    wave = detector_wave(phases, [1, 0, 0, 0, 1])
+    assert bench.detector_threshold(wave, 1.2) == pytest.approx(5 * PS, abs=0.1 * PS)
+
+
+def test_detector_threshold_splits_a_small_gap_between_flips():
+    # rising through 11.5 to 13.75 ps and falling through 7 to 5.25 ps leave a gap from 7 to 11.5 ps
+    phases = np.array([-20, 11.5, 13.75, 15, 7, 5.25]) * PS
+    wave = detector_wave(phases, [1, 1, 0, 0, 0, 1])
+    assert bench.detector_threshold(wave, 1.2) == pytest.approx(9.25 * PS, abs=0.1 * PS)
+
+
+def test_detector_threshold_fails_on_flips_far_apart():
+    wave = detector_wave(np.array([-20, -14, 8, 14]) * PS, [1, 0, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        bench.detector_threshold(wave, 1.2)
+
+
+# calibration and sign runs
+
+def code_delay(setup):
+    return 400 * PS + setup.coarse * 50 * PS + setup.fine * FINE
+
+
+def test_calibration_puts_refd_the_threshold_ahead_of_div16():
+    setup = bench.Setup(coarse=3, fine=64)
+    here = code_delay(setup)
+    later = bench.calibrated(setup, 10 * PS, here, here, TABLE, FINE)
+    earlier = bench.calibrated(setup, -10 * PS, here, here, TABLE, FINE)
+    assert code_delay(later) - here == pytest.approx(-10 * PS, abs=FINE)
+    assert code_delay(earlier) - here == pytest.approx(10 * PS, abs=FINE)
+
+
+def test_calibration_aims_at_the_locked_div16_edge():
+    setup = bench.Setup(coarse=3, fine=64)
+    here = code_delay(setup)
+    moved = bench.calibrated(setup, 0.0, here, here + 30 * PS, TABLE, FINE)
+    assert code_delay(moved) - here == pytest.approx(30 * PS, abs=FINE)
+
+
+def test_calibration_out_of_range_fails():
+    setup = bench.Setup(coarse=0, fine=10)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.calibrated(setup, 200 * PS, code_delay(setup), code_delay(setup), TABLE, FINE)
+
+
+def test_chirped_reference_sweeps_its_period():
+    setup = bench.Setup(start=5e-9, cycles=5, chirp=1e-3)
+    periods = np.diff(setup.reference_edges())
+    assert periods == pytest.approx(5e-9 * (1 + 1e-3 * np.array([-1, -0.5, 0, 0.5, 1])))
+    detuned = bench.Setup(start=5e-9, cycles=3, period=5e-9 * (1 - 3e-4))
+    assert np.diff(detuned.reference_edges()) == pytest.approx([4.9985e-9] * 3)
+    assert detuned.stop == pytest.approx(5e-9 + 3 * 4.9985e-9 + 2.49925e-9)
+
+
+def test_detuned_reference_changes_its_period_from_one_cycle_on():
+    setup = bench.Setup(start=5e-9, cycles=4, detune=1e-3, detune_from=2, track_from=2)
+    assert np.diff(setup.reference_edges()) == pytest.approx([5e-9, 5e-9, 4.995e-9, 4.995e-9])
+    assert setup.track_rise() == pytest.approx(10e-9 + 5e-9 / 3)
+
+
+def test_late_track_reaches_the_ip_through_a_kit_buffer(monkeypatch):
+    monkeypatch.setattr(bench.spice, "header", lambda: ("header.sp", "cells.sp"))
+    corner = {"name": "tt", "vdd": 1.2}
+    held = bench.ip_deck(bench.Setup(track=1, cycles=4), corner, "held")
+    late = bench.ip_deck(bench.Setup(track=1, cycles=4, track_from=2), corner, "late")
+    ports = lambda deck: next(line for line in deck.splitlines() if line.startswith("xdut")).split()
+    track = 7 + bench.LEVELS.index("track")
+    assert ports(held)[track] == "tie_hi"
+    assert ports(late)[track] == "track_late"
+    assert "xbuftrack track_late track_src vddd 0 sg13g2_buf_1" in late
+
+
+def test_unwrapped_offsets_keep_their_steps():
+    offsets = np.array([4.99e-9, 4.998e-9, 0.004e-9, 0.012e-9])
+    assert bench.unwrapped(offsets, 5e-9) == pytest.approx([4.99e-9, 4.998e-9, 5.004e-9, 5.012e-9])
+
+
+def test_sign_check_passes_opposite_moves_the_right_way():
+    fast = {"phase": 5 * PS, "vctl": 0.603}
+    slow = {"phase": -5 * PS, "vctl": 0.597}
+    phase, vctl = bench.sign_check(fast, slow, 500e6)
+    assert phase == pytest.approx(10 * PS)
+    assert vctl == pytest.approx(6e-3)
+    # a varactor whose frequency falls with vctl asks for the other way
+    bench.sign_check({"phase": 5 * PS, "vctl": 0.597}, {"phase": -5 * PS, "vctl": 0.603}, -500e6)
+
+
+def test_sign_check_fails_a_reversed_pump_or_phase():
+    fast = {"phase": 5 * PS, "vctl": 0.603}
+    slow = {"phase": -5 * PS, "vctl": 0.597}
+    with pytest.raises(bench.spice.SimulationError, match="vctl"):
+        bench.sign_check(fast, slow, -500e6)
+    with pytest.raises(bench.spice.SimulationError, match="phase"):
+        bench.sign_check(slow | {"vctl": 0.603}, fast | {"vctl": 0.597}, 500e6)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.sign_check({"phase": 0.0, "vctl": 0.6}, {"phase": 0.0, "vctl": 0.6}, 500e6)
+
+
+def test_aligned_starts_on_a_free_edge_with_div16_on_refd():
+    free = 4.0e-9 + 312.5 * PS * np.arange(20)
+    point = {"free": free, "tank": 190 * PS, "first": 10.05e-9, "div16": 338 * PS, "pull": 69 * PS,
+             "refd": 400 * PS + 150 * PS + 64 * FINE, "period": 312.5 * PS}
+    setup, shift, wanted = bench.aligned(bench.Setup(start=5e-9), point, TABLE, FINE)
+    assert 5e-9 <= setup.start < 10.05e-9
+    assert np.min(np.abs(free - point["tank"] - setup.start)) == pytest.approx(0, abs=1e-15)
+    assert wanted == pytest.approx((10.05e-9 + 338 * PS - 69 * PS - setup.start) % 5e-9)
+    assert code_delay(setup) == pytest.approx(wanted, abs=FINE)
+    assert shift == round((10.05e-9 - setup.start) / (312.5 * PS))

@@ -352,3 +352,28 @@ def test_worst_fails_on_nothing_or_an_unknown_sense():
         measure.worst([1.0, np.nan], "max")
     with pytest.raises(MeasureError):
         measure.worst([1.0], "largest")
+
+
+# mean over whole cycles
+
+def test_mean_between_whole_cycles_of_a_ripple_is_its_level():
+    time = np.linspace(0, 10e-9, 20001)
+    value = 0.6 + 0.02 * np.sin(2 * np.pi * time / 0.15625e-9)
+    assert measure.mean_between(time, value, 1e-9, 1e-9 + 32 * 0.15625e-9) == pytest.approx(0.6, abs=1e-5)
+
+
+def test_mean_between_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 4e-9, 401)
+    value = 0.25e9 * time
+    assert measure.mean_between(time, value, 1.003e-9, 3e-9) == pytest.approx(0.25e9 * 2.0015e-9)
+    assert measure.mean_between(time, value, 2e-9, 3e-9) > measure.mean_between(time, value, 1e-9, 2e-9)
+
+
+def test_mean_between_an_empty_or_outside_window_fails():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, time, 3e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, time, 3e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, np.full(400, 0.6), 1e-9, 2e-9)

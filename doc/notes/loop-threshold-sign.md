@@ -1,25 +1,24 @@
 # Sign of the threshold calibration
 
-The loop bench finds the detector's threshold in place: in a first run the pump carries the
-phase slowly through it, and the pump turns where div16 - refd equals the threshold (11.8 ps
-at tt, 13 ps in an earlier run). The bench then moved refdel by that threshold. It moved refd
-later, where it must move it earlier, because the pump must turn when div16 sits on its locked
-edge, so refd must come ahead of that edge by the threshold. The error doubled the misplacement to
-about 24 ps. In the loop run at tt (schematic, bench loop) the phase then ran 46 ps past the
-lock point before the pump turned, the drift over the last ten cycles was 8.7 ps against the
-5 ps row, and the two short runs that check the tracking path's sign both moved vctl upward,
-so the bench failed, as it must when vctl does not return toward lock from both sides.
+The loop bench finds the detector's threshold in place, as the value of div16 - refd at which
+the decision flips, and then moves refdel so that the flip falls on the locked div16 edge. The
+first version moved refd later by the threshold, where it must move it earlier: the decision
+must flip with div16 on its locked edge, so refd has to come the threshold ahead of that edge.
+The error doubled the misplacement to about 24 ps. In the loop run at tt (schematic, bench
+loop) the phase then ran 46 ps past the lock point before the pump turned, the drift over the
+last ten cycles was 8.7 ps against the 5 ps row, and the bench failed its tracking-sign check.
 
-The fix is to move refd ahead by the threshold (refdel_code with delay - threshold in
-model/bench.py's calibrated), with a unit test that a threshold of +10 ps moves the code's
-delay by -10 ps. It is not in the bench yet, because it has not been run on the whole IP, so
-lock_tt stays open in signoff/pending.
+The calibration now aims refd at the locked div16 edge less the threshold (`calibrated` in
+model/bench.py), and two unit tests fail if its sign or the fine-code term of the refdel
+look-up is flipped.
 
-The tracking-sign runs have a fault of their own. They start with vctl 30 mV above or below
-its locked value, and that changes the tank's start-up, so the divider settles into another
-state and div16 lands four to eight output periods away from refd. A check of those runs with
-the threshold fix (schematic, tt, run by hand from the loop deck) pumped dn on all nine
-decisions in both, and vctl first rose by the varactor's start-up charge. A sound check keeps
-the tank's start as in the loop run and detunes the reference instead (a period 0.1 % short or
-long), then compares vctl at the end of the two runs with each other, so that the common
-start-up rise cancels.
+The way the threshold is found changed too. The first version let every decision pump and
+waited for the pump to carry the locked phase through the threshold. With the fine step halved
+(cp-fine-step.md) that takes about twice as many cycles, and the pump's own steps blur the
+turning point. The threshold run now holds the pump and sweeps the reference period linearly
+from 0.15 % short to 0.15 % long over 28 cycles. Injection then carries the locked phase across
+about +-7.5 ps / beta, and the decision flips where div16 - refd crosses the threshold. Each
+flip brackets the threshold between the phases of two decisions, and the bench takes the middle
+of what every bracket shares. Brackets that miss each other by more than 2 ps fail the run.
+In the first pass of this run at tt (schematic, bench loop) the two flips bracketed 3.9 to
+13.3 ps and 2.2 to 5.9 ps, which gives 4.9 ps.

@@ -1,0 +1,28 @@
+# Sign runs that did not start in lock
+
+The loop bench checks the tracking path with two short runs that start in lock with the
+reference period 0.03 % short and 0.03 % long. The locked phase must move by about D/beta to
+opposite sides, and the pump must then move vctl toward the frequency that the reference asks
+for. In the first run of these (schematic, bench loop at tt, before the fine pump step was
+rebalanced) the phase moved +4.4 ps and -4.2 ps as it should, but vctl ended 0.01 mV apart,
+because both runs pumped up on all twelve decisions. div16 sat 8.7 ps after refd at the first
+decision of both runs and drifted up to 11 and 19 ps over the next four cycles, far past the
+threshold of about 5 ps, so neither run ever started in lock.
+
+Two things put the tank off its locked phase at the first pulse.
+
+- The later runs started vctl 3.5 mV below the lock-point run, because the bench took the rise
+  that the varactor's charge gives the floating vctl at start-up away from the preset. The
+  lock-point run had measured its locked phase with the higher vctl, so the later runs' tank ran
+  about 1.8 MHz slower (523 MHz/V) than the one whose phase they were aligned to, which moves
+  the tank about 5.6 ps over the 10 ns before the first pulse.
+- The first pulse was placed by a line through the free-running tank edges from 2 to 5 ns after
+  start, extrapolated by up to 16 tank periods. The tank's period was still falling then (315.9
+  ps in the first period, 312.3 ps at 5 ns), so the line ran slow.
+
+The fix keeps every run of the bench on the lock-point run's own vctl, so the whole IP runs
+from one preset, and moves the lock-point run's first pulse one reference period later. Its tank
+then runs free through every instant at which a later run can start, and a later run starts at
+one of those observed edges less the locked tank phase, with no extrapolation. The same run
+prints the tank's frequency between pulses in lock (0.1 MHz above 3.2 GHz at tt), which tells
+how far the preset is from zero detune.

@@ -229,8 +229,8 @@ repaired, and their tests are listed as not built yet.
      - misreports agree_settle
      - Settling as the plan defines it, and tests that fail on either sign.
      - tests/test_bench.py fails when the calibration's sign or the fine-code term of the
-       refdel look-up is flipped (both tried on a copy). Settling as defined: not built yet
-       (model).
+       refdel look-up in model/bench.py is flipped (each tried once and reverted). Settling as
+       defined: not built yet (model).
    * - L9
      - Even a 40 ps pulse leaves the crossing under it about 1.7 ps off, against 0.4 ps in
        the budget, and a 6.4 Gb/s pin uses both edges.
@@ -280,4 +280,6 @@ Findings on the revised plan
      - CI time-out
      - Sign runs at tt only, one 6.25 ps step, dj at 1.56 ps as a recorded make target, CI
        under 180 CPU-minutes.
-     - .ci/run prints its wall and CPU time. The 1.56 ps make target is not built yet.
+     - .ci/run prints its wall and CPU time. The last clean-clone run took 3929 s and 235
+       CPU-minutes, over the bound, and stands in signoff/pending (ci_cpu_time). The 1.56 ps
+       make target is not built yet.

@@ -359,9 +359,9 @@ def detector_threshold(wave, vdd):
 
     dec settles within a few hundred ps of each refd edge and holds until the next one. Each flip
     between two decisions puts the threshold between the phases of those two decisions, so the
-    threshold is the middle of what every flip's bracket shares. A rising and a falling flip can
-    miss each other by a few ps, because the latch remembers a little of its last decision, and
-    the threshold is then the middle of the gap. A gap over THRESHOLD_SPREAD fails the run.
+    threshold is the middle of what every flip's bracket shares. In place, a rising and a falling
+    flip miss each other by a few ps (4.4 ps at tt), and the threshold is then the middle of the
+    gap. A gap over THRESHOLD_SPREAD fails the run.
     """
     delayed = rising(wave, "refd", vdd / 2)
     divided = rising(wave, "div16", vdd / 2)
@@ -497,7 +497,6 @@ def settling(series, cycles):
 def loop_bench():
     corner = spice.corner()
     band, vctl, gain = tank_preset(corner)
-    table, fine_step = refdel_table(corner)
     setup = Setup(band=band, vctl=vctl)
     point = lock_point(setup, corner)
     # The later runs need the tank near 3.2 GHz between pulses, because the threshold run sweeps
@@ -507,6 +506,7 @@ def loop_bench():
         raise spice.SimulationError(f"the presets are off: in the lock-point run div16 moved {point['settled_ps']:.1f} ps "
                                     f"over its last four cycles and the tank ran {detune / 1e6:+.2f} MHz off "
                                     f"3.2 GHz between pulses")
+    table, fine_step = refdel_table(corner)
     setup, shift, div16 = aligned(setup, point, table, fine_step)
     threshold, in_place = threshold_run(setup, corner)
     first_code = (setup.coarse, setup.fine)

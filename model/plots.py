@@ -36,8 +36,8 @@ def lock_transient(folder, output, vdd=1.2):
     bottom.plot(cycles, vctl - vctl[0], "o-", markersize=3, color="tab:green")
     bottom.set_ylabel("vctl change (mV),\nmean of each cycle")
     bottom.set_xlabel("reference cycle after the first pulse")
-    top.set_title("Lock transient, 20 ps late reference at the first pulse\n"
-                  "bench loop at tt, schematic (every analog block on transistors)", fontsize=9)
+    top.set_title("Lock transient: reference 20 ps late at the first pulse, on top of the tank's\n"
+                  "start under pulses; bench loop at tt, schematic (every analog block on transistors)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 

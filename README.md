@@ -41,28 +41,43 @@ not built yet.
 | band_overlap | least overlap of adjacent bands | at least 20 % | 61.5 | 54.1 | 68.0 | osc_tune |
 | device_stress | largest voltage on a 1.2 V device on the tank | at most 1.5 V | 1.427 | 1.352 | 1.464 | osc_tune |
 | duty | clk_out duty cycle, mean of 10 mismatch samples (sigma) | 48 to 52 % at 3 sigma | 49.97 (0.33) | 50.00 (0.44) | 49.81 (0.26) | outbuf |
-| lock_tt | div16 drift over the last ten reference cycles | at most 5 ps | 8.7, then the bench failed | | | loop |
-| lock_corners | the same at every corner | at most 5 ps | as lock_tt | no lock | no lock | loop |
-| dj | deterministic jitter across one reference cycle | at most 2 ps | 8.7, then the bench failed | no lock | no lock | loop |
-| power | analog part only (the logic is not built) | at most 12 mW | 6.73, then the bench failed | | | loop |
+| lock_tt | div16 drift over the last ten reference cycles | at most 5 ps | 2.36 | | | loop |
+| lock_corners | the same at every corner | at most 5 ps | 2.36 | presets off, no run | presets off, no run | loop |
+| dj | deterministic jitter across one reference cycle (rising edges) | at most 2 ps | 10.4 | no run | no run | loop |
+| power | analog part only (the logic is not built) | at most 12 mW | 6.73 | no run | no run | loop |
 
-The loop bench starts the whole IP in lock from presets that it finds in short runs at the
-corner: band and vctl from the tank loaded by its next stages, the refdel table, a lock-point
-run with injection on, and a run that finds the detector's threshold in place. The reference
-then arrives 20 ps late at the first pulse, every decision pumps with the fine current, and the
-figures are taken over the last ten of 36 reference cycles. At ss and ff the presets are still
-several MHz off, so the loop does not lock there yet (doc/notes/loop-preset-corners.md). At tt
-the calibration moved refdel the wrong way, so the loop swung 46 ps past its lock point before
-it turned (the plot below), and the bench then failed its own check that vctl moves back toward
-lock from both sides (doc/notes/loop-threshold-sign.md). The figures at tt were printed before
-that check failed, and signoff takes none of them. The
-deterministic jitter at tt is set by the injection pulse, which moves the tank's edges by
-3 to 7 ps (bench injection). Both rows stand in signoff/pending.
+The loop bench runs the whole IP on transistors with ctrl's outputs held by kit tie cells. It
+takes its presets in short runs at the corner: band and vctl from the tank loaded by its next
+stages, the refdel table, and a lock-point run of the whole IP with injection on and the pump
+held. Every later run starts the reference on one of the lock-point run's free-running tank
+edges, so the first pulse meets the tank on its locked phase, and starts the divider from the
+same count (doc/notes/loop-divider-start.md). The tank still starts about 40 ps off, because it
+runs about 2 MHz slower under pulses than free, and injection removes that over 10 to 15
+cycles (doc/notes/loop-sign-run-start.md). A threshold run then holds the pump and sweeps
+the reference period by +-0.15 %, which carries the locked phase through the detector's
+threshold (9.2 ps at tt), and refdel is set so that the decision flips with div16 on its
+locked edge (doc/notes/loop-threshold-sign.md). In the loop run the reference arrives 20 ps
+late at the first pulse, every decision pumps with the fine current, and the figures are taken
+over the last ten of 36 reference cycles. At tt two more runs settle for 12 cycles with the
+pump held and then detune the reference by 0.03 % either way with every decision pumping. The
+bench fails unless the fast reference moves the locked phase later than the slow one and
+leaves vctl further toward the faster tank (3.8 ps and 6.3 mV at tt), which catches a reversed
+tracking path that injection alone would hide.
+
+At ss and ff the presets from the tank's own deck leave the whole IP's tank 3.1 MHz fast and
+16.6 MHz slow between pulses, so the bench stops after the lock-point run
+(doc/notes/loop-preset-corners.md). The deterministic jitter at tt comes mostly from the injection
+pulse and the output buffer, whose delay follows the swing that each pulse dips (review
+findings L1 and L3 in doc/design_review.rst). Both rows
+stand in signoff/pending, as does every part not built yet. The duty row is met on an outbuf
+bench that drives 0.6 V a side, more than the tank's real swing of 0.12 to 0.23 V, so it is
+not yet a test of the buffer as it is used (block_rows in signoff/pending).
 
 Other bench figures have no row, so `signoff run` does not run their benches. The ones below
 come from `make bench` runs of each bench at each corner, made while the blocks were designed
-(schematic). The injection, cp, refdel_range and bbpd runs predate the last change of the bias
-block and of div_cml, and have not been repeated since.
+(schematic). The injection, refdel_range and bbpd runs predate the last change of the bias
+block and of div_cml, and have not been repeated since. The cp runs are those of the halved
+fine step (doc/notes/cp-fine-step.md).
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -74,7 +89,8 @@ block and of div_cml, and have not been repeated since.
 | tank edge to div16 delay (ps) | 786 | 1072 | 579 | dividers |
 | refdel coarse step / fine step (ps) | 69 / 0.74 | 96 / 0.93 | 50 / 0.58 | refdel_range |
 | detector offset (ps) | -5 | -8 | -2 | bbpd |
-| fine pump step up / dn (mV) | 0.68 / 0.69 | 0.69 / 0.70 | 0.71 / 0.72 | cp |
+| fine pump step up / dn (mV) | 0.345 / 0.344 | 0.354 / 0.349 | 0.356 / 0.355 | cp |
+| fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | 0.2, 4.0, 0.4 | 1.3, 3.4, -5.3 | 0.4, 1.7, -4.0 | cp |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -89,7 +105,8 @@ matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the 
 command of this machine. `signoff run` ends with one verdict line, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason. `.ci/run` installs the Python packages into a virtual
-environment of its own, runs `make test` and prints `signoff/pending`.
+environment of its own, runs `make test`, prints its wall and CPU time and then
+`signoff/pending`.
 
 ## Repository
 

@@ -26,3 +26,19 @@ then runs free through every instant at which a later run can start, and a later
 one of those observed edges less the locked tank phase, with no extrapolation. The same run
 prints the tank's frequency between pulses in lock (0.1 MHz above 3.2 GHz at tt), which tells
 how far the preset is from zero detune.
+
+That was not enough. In the next pass (schematic, bench loop at tt) the first pulse met the
+free-running tank on its locked phase, yet the first decision still found div16 38 to 46 ps off
+its locked place. The tank edges of the two decks agree to 0.1 ps up to the first pulse. After
+it the tank jumps 9.4 ps and then falls further behind by 1.7, 1.5, 1.3 ps and so on at each of
+its next edges, because each pulse dips the swing and the tank runs slow while it recovers. The
+free-running tank runs at 3.202 GHz, and in lock between pulses at 3.200 GHz. A run therefore
+starts about 40 ps off its locked phase, and injection removes that over 10 to 15 cycles, whatever its
+start.
+
+The sign runs now hold the pump for their first 12 cycles, so this start settles by injection
+alone, and then detune the reference and raise track (through a kit buffer, as ctrl's output
+would be) for 12 more cycles. The fast and slow runs are the same deck up to the detune. The
+pump pulls the phase back before the run ends, so the phase is compared as its mean over the
+detuned cycles. The pass at tt gave a split of 3.8 ps in phase and 6.3 mV in vctl, both toward
+the faster tank with the fast reference.

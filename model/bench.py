@@ -433,7 +433,8 @@ def sign_run(setup, corner, detune, name):
 
 
 def sign_check(fast, slow, gain):
-    """The two sign runs: the locked phase and vctl must move opposite ways, each the right way.
+    """The two sign runs, compared with each other: against the slow run, the fast run's locked
+    phase must sit later and its vctl further toward a faster tank.
 
     With the reference fast, div16 falls later behind its edge, and vctl must move the tank up in
     frequency, which is up or down in vctl as the gain's sign says.

@@ -79,7 +79,6 @@ class Setup:
     pre: int = 0
     start: float = START
     cycles: int = LOOP_CYCLES
-    period: float = REF_PERIOD
     chirp: float = 0.0
     detune: float = 0.0
     detune_from: int = 0
@@ -95,20 +94,20 @@ class Setup:
         return bits
 
     def reference_edges(self):
-        """Rising edges; with a chirp the period moves linearly from (1 - chirp) to (1 + chirp) times its own,
-        and from cycle detune_from on it is (1 - detune) times as long."""
-        periods = self.period * (1 + self.chirp * np.linspace(-1, 1, self.cycles))
+        """Rising edges; with a chirp the period moves linearly from (1 - chirp) to (1 + chirp) times the
+        reference period, and from cycle detune_from on it is (1 - detune) times as long."""
+        periods = REF_PERIOD * (1 + self.chirp * np.linspace(-1, 1, self.cycles))
         periods[self.detune_from:] *= 1 - self.detune
         return self.start + np.concatenate([[0.0], np.cumsum(periods)])
 
     def track_rise(self):
         """When track rises, a third of the way into the cycle before track_from, so that bbpd
         captures it on the falling refd edge ahead of that cycle's decision."""
-        return self.reference_edges()[self.track_from - 1] + self.period / 3
+        return self.reference_edges()[self.track_from - 1] + REF_PERIOD / 3
 
     @property
     def stop(self):
-        return self.reference_edges()[-1] + self.period / 2
+        return self.reference_edges()[-1] + REF_PERIOD / 2
 
 
 # whole IP deck
@@ -119,10 +118,10 @@ def reference_pwl(setup, vdd):
     The flip-flops that retime inj_en, pump_en and track on the falling edge then hold their
     levels before the first pulse.
     """
-    first_fall = setup.start - setup.period / 2
+    first_fall = setup.start - REF_PERIOD / 2
     points = [(0.0, vdd), (first_fall, vdd), (first_fall + REF_EDGE, 0.0)]
     for rise in setup.reference_edges():
-        fall = rise + setup.period / 2
+        fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
     return " ".join(f"{time * 1e12:.3f}p {value:g}" for time, value in points)
 

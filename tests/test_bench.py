@@ -157,9 +157,9 @@ def test_chirped_reference_sweeps_its_period():
     setup = bench.Setup(start=5e-9, cycles=5, chirp=1e-3)
     periods = np.diff(setup.reference_edges())
     assert periods == pytest.approx(5e-9 * (1 + 1e-3 * np.array([-1, -0.5, 0, 0.5, 1])))
-    detuned = bench.Setup(start=5e-9, cycles=3, period=5e-9 * (1 - 3e-4))
+    detuned = bench.Setup(start=5e-9, cycles=3, detune=3e-4)
     assert np.diff(detuned.reference_edges()) == pytest.approx([4.9985e-9] * 3)
-    assert detuned.stop == pytest.approx(5e-9 + 3 * 4.9985e-9 + 2.49925e-9)
+    assert detuned.stop == pytest.approx(5e-9 + 3 * 4.9985e-9 + 2.5e-9)
 
 
 def test_detuned_reference_changes_its_period_from_one_cycle_on():

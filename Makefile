@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop bench test unit signoff lock clean
+.PHONY: all loop bench logic dj-fine test unit signoff lock clean
 
 all: loop
 
@@ -17,6 +17,16 @@ bench:
 	signoff sim signoff/reuvix.toml $(BENCH) --corner $(CORNER)
 
 test: unit signoff
+
+# ctrl around the loop plant, and the reset test
+logic:
+	signoff sim signoff/reuvix.toml logic
+
+# deterministic jitter at a 1.56 ps step, outside CI; the result is recorded, a failure too
+dj-fine:
+	mkdir -p doc/runs
+	REUVIX_STEP_PS=1.5625 signoff sim signoff/reuvix.toml loop --corner tt -j 1 --out build/dj_fine \
+		> doc/runs/loop-dj-fine-tt.txt 2>&1; echo "exit $$?" >> doc/runs/loop-dj-fine-tt.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests

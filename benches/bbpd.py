@@ -177,10 +177,24 @@ def main():
     span = (t >= refd_rise[1]) & (t < refd_rise[1] + (cycles - 1) * PERIOD)
     power = -vdd * float(np.trapezoid(wave["supply"][span], t[span])) / ((cycles - 1) * PERIOD)
 
-    # one pump_en rise with track low, held for a whole logic cycle
-    raise_at = FIRST + 2 * PERIOD + 0.4e-9
-    gated = simulate("gated", pattern, 0, [(0.0, 0), (raise_at, 1), (raise_at + 2 * PERIOD, 0)], stop, 10e-12, vdd)
-    gated_pulses = pulses(gated, vdd, start, stop)
+    # two pump_en pulses with track low, each held for a whole logic cycle as ctrl does
+    # The first is captured ahead of the early decision of cycle 2 and the second ahead of the
+    # late decision of cycle 5. Each must give exactly one pulse, dn and then up, and nothing
+    # until the next enable or the end of the run.
+    enables = [FIRST + PERIOD + 0.4e-9, FIRST + 4 * PERIOD + 0.4e-9]
+    levels = [(0.0, 0)] + [change for rise in enables for change in ((rise, 1), (rise + 2 * PERIOD, 0))]
+    gated = simulate("gated", pattern, 0, levels, stop, 10e-12, vdd)
+    gated_time = gated["time"]
+    gated_fall = crossings(gated_time, gated["refd"], vdd / 2, "fall")
+    if gated_fall.size < cycles:
+        raise spice.SimulationError("refd edges missing in the gated run")
+    pumped = [gated_fall[2], gated_fall[5]]
+    bounds = [start, pumped[1] - 0.1e-9, stop]
+    per_enable = [pulses(gated, vdd, low, high) for low, high in zip(bounds[:-1], bounds[1:])]
+    expected = [("dn", "up"), ("up", "dn")]
+    gated_direction_ok = all(level_at(gated_time, gated[right], opens + PERIOD / 4) > vdd / 2
+                             and level_at(gated_time, gated[wrong], opens + PERIOD / 4) < vdd / 2
+                             for opens, (right, wrong) in zip(pumped, expected))
 
     # threshold and metastable window
     offset, window = threshold(vdd, pump_delay)
@@ -192,7 +206,10 @@ def main():
     spice.figure("pump_width_ns", pump_width * 1e9)
     spice.figure("pump_delay_ps", pump_delay * 1e12)
     spice.figure("track_pulses", track_pulses)
-    spice.figure("gated_pulses", gated_pulses)
+    spice.figure("pumps_per_decision", track_pulses / (cycles - 1))
+    spice.figure("pumps_per_enable_min", min(per_enable))
+    spice.figure("pumps_per_enable_max", max(per_enable))
+    spice.figure("gated_direction_ok", int(gated_direction_ok))
     spice.figure("dec_prev_ok", int(dec_prev_ok))
     spice.figure("bbpd_power_mw", power * 1e3)
 

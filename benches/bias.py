@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, ".")
 from model import spice  # noqa: E402
 
-# output, consumer diode (w, l) at the current density of a 4u/0.5u diode at 100 uA
+# output, consumer diode (w, l): amplitude's floor diode, and elsewhere the density of a 4u/0.5u diode at 100 uA
 OUTPUTS = {
-    "i_osc": ("4u", "0.5u"),
+    "i_osc": ("8u", "2u"),
     "i_cml": ("2u", "0.5u"),
     "i_cp": ("0.4u", "0.5u"),
     "i_buf": ("2u", "0.5u"),
@@ -100,7 +100,7 @@ def main():
     spice.figure("off_current_ua", -1e6 * off["isupply"])
     spice.figure("startup_ns", 1e9 * settling_time(start["time"], start, finals, SETTLED))
 
-    # i_osc is a difference of two currents, so it carries more mismatch than the other outputs
+    # mismatch of the tank's floor and of a plain output
     samples = {name: [] for name in ("i_osc", "i_cml")}
     for seed in range(1, SAMPLES + 1):
         values = operating_point(mismatch_header(header, seed), netlist, vdd, vdd, f"bias_mismatch_{seed}")

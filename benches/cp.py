@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge pump bench: pump steps, balance, proportional step, precharge, window trip points and power."""
+"""Charge pump bench: pump steps and their size at the varactor, balance, kicks, precharge, window trip points."""
 
 import sys
 from pathlib import Path
@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import spice  # noqa: E402
-from model.measure import MeasureError, crossings  # noqa: E402
+from model.measure import MeasureError, crossings, mean_between  # noqa: E402
+import osc_tune  # noqa: E402
 
 BENCH_CURRENT = 10e-6
 VMID_SOURCE_OHM = 600e3
@@ -16,10 +18,10 @@ EDGE = 60e-12
 WIDTH = 2.5e-9
 PERIOD = 5e-9
 PULSES = 6
-QUIET = (30e-9, 130e-9)
-TRAIN_UP = 140e-9
-TRAIN_DN = 180e-9
-STEP_STOP = 215e-9
+QUIET = (30e-9, 80e-9)
+TRAIN_UP = 90e-9
+TRAIN_DN = 130e-9
+STEP_STOP = 165e-9
 PRE_AT = 50e-9
 PRE_STOP = 1.0e-6
 PRE_BAND = 5e-3
@@ -27,7 +29,26 @@ RAMP_MARGIN = 0.25
 RAMP_TIME = 10e-6
 RAMP_HOLD = 2e-6
 RAMP_OHM = 100e3
-STEP_VECTORS = ["v(vctl)", "v(xcp.vcap)", "i(vvddcp)"]
+STEP_VECTORS = ["v(xcp.vloop)", "v(xcp.vcap)", "i(vvddcp)"]
+
+# tank runs for the local gain and the kicks
+TARGET = 3.2e9
+OUT_PERIOD = 1 / TARGET
+KICK_BAND = 3
+KICK_STEP = 5e-12
+KICK_SETTLE = 4e-9
+GAIN_SPAN = 0.1
+REF_PERIOD = 5e-9
+REF_START = 2.6e-9
+INJ_EN_AT = 3e-9
+FIRST_PULSE = REF_START + REF_PERIOD
+GAIN_STOP = FIRST_PULSE + 1e-9
+KICK_STOP = FIRST_PULSE + REF_PERIOD + 3.6e-9
+KICK_AFTER = 2.5e-9
+KICK_BEFORE = 4
+PUMP_TAIL = 0.1e-9
+KICK_VECTORS = ["v(outp)", "v(outn)", "v(vctl)", "v(xcp.vloop)", "v(xinj.gate)"]
+KICK_NAMES = ["outp", "outn", "vctl", "vloop", "gate"]
 
 
 def as_file(text, name):
@@ -109,7 +130,7 @@ def deck(title, header, netlist, vdd, controls, initial, stop, step, vectors, da
         "",
     ]
     if initial is not None:
-        lines.append(f".ic v(vctl)={initial:.6g} v(xcp.vcap)={initial:.6g}")
+        lines.append(f".ic v(vctl)={initial:.6g} v(xcp.vloop)={initial:.6g} v(xcp.vcap)={initial:.6g}")
     lines += [
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
@@ -136,7 +157,7 @@ def drift(waves, start, stop):
     window = (waves["time"] >= start) & (waves["time"] <= stop)
     if np.count_nonzero(window) < 10:
         raise MeasureError(f"{np.count_nonzero(window)} samples in the quiet window")
-    return float(np.polyfit(waves["time"][window], waves["v(vctl)"][window], 1)[0])
+    return float(np.polyfit(waves["time"][window], waves["v(xcp.vloop)"][window], 1)[0])
 
 
 def train_step(waves, start, leak):
@@ -147,7 +168,7 @@ def train_step(waves, start, leak):
     """
     first = start + PERIOD - 0.2e-9
     last = start + (PULSES - 1) * PERIOD + PERIOD - 0.2e-9
-    change = at(waves, "v(vctl)", last) - at(waves, "v(vctl)", first)
+    change = at(waves, "v(xcp.vloop)", last) - at(waves, "v(xcp.vloop)", first)
     return (change - leak * (last - first)) / (PULSES - 1)
 
 
@@ -157,7 +178,7 @@ def mismatch_pct(up, dn):
 
 def prop_step(waves, start):
     """Mean largest voltage across the proportional resistor during the up pulses of a train."""
-    across = waves["v(vctl)"] - waves["v(xcp.vcap)"]
+    across = waves["v(xcp.vloop)"] - waves["v(xcp.vcap)"]
     peaks = []
     for pulse in range(PULSES):
         window = (waves["time"] >= start + pulse * PERIOD) & (waves["time"] <= start + pulse * PERIOD + WIDTH)
@@ -175,6 +196,89 @@ def settle_time(waves, start, target, band):
     if late[-1] == waves["time"].size - 1:
         raise MeasureError("vctl never settles within the band")
     return float(waves["time"][late[-1] + 1] - start)
+
+
+def running_mean(time, value, period):
+    """Mean of value over the one period that ends at each sample, NaN within the first period."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or value.shape != time.shape:
+        raise MeasureError(f"{time.size} time samples against {value.size} values")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(value)):
+        raise MeasureError("time does not increase or value is not finite")
+    if not 0 < period < time[-1] - time[0]:
+        raise MeasureError(f"period {period:.3g} s does not fit the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    start = time - period
+    valid = start >= time[0]
+    result = np.full(time.size, np.nan)
+    result[valid] = (integral[valid] - np.interp(start[valid], time, integral)) / period
+    return result
+
+
+def excursion(time, value, period, event, before=KICK_BEFORE, after=KICK_AFTER):
+    """Largest deviation, with its sign, of the one-period mean of value from event to event + after.
+
+    The deviation is taken from the mean over the whole periods just before event.
+    """
+    if event - before * period < time[0] or event + after > time[-1]:
+        raise MeasureError(f"the window around {event:.4g} s runs outside the record")
+    base = mean_between(time, value, event - before * period, event)
+    smooth = running_mean(time, value, period)
+    window = (time >= event) & (time <= event + after)
+    deviation = smooth[window] - base
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def excursion_area(time, value, period, event, before=KICK_BEFORE, after=KICK_AFTER):
+    """Integral of value less its mean over the whole periods before event, from event to event + after, in V s."""
+    if event - before * period < time[0] or event + after > time[-1]:
+        raise MeasureError(f"the window around {event:.4g} s runs outside the record")
+    base = mean_between(time, value, event - before * period, event)
+    return (mean_between(time, value, event, event + after) - base) * after
+
+
+def local_gain(vctl, freq, target=TARGET):
+    """Steepest df/dvctl between adjacent runs, in Hz/V with its sign.
+
+    Each slope is scaled by (target / f)^3 to the target frequency, because a varactor's share of
+    a tank tuned to f goes as f^3 for the same capacitance slope.
+    """
+    vctl = np.asarray(vctl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctl.ndim != 1 or vctl.size < 2 or freq.shape != vctl.shape:
+        raise MeasureError(f"{vctl.size} vctl values against {freq.size} frequencies")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(freq)) and np.all(freq > 0)):
+        raise MeasureError("vctl or frequency holds values that are not finite or positive")
+    order = np.argsort(vctl)
+    vctl, freq = vctl[order], freq[order]
+    if np.any(np.diff(vctl) <= 0):
+        raise MeasureError("two runs ended at the same vctl")
+    slopes = np.diff(freq) / np.diff(vctl) * (target / ((freq[1:] + freq[:-1]) / 2)) ** 3
+    return float(slopes[np.argmax(np.abs(slopes))])
+
+
+def pulse_centre(time, gate, vdd, after):
+    """Midpoint of the first low-going pulse on the switch gate after a time, at vdd/2."""
+    falls = crossings(time, gate, vdd / 2, "fall")
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise MeasureError(f"no injection pulse after {after:.4g} s")
+    rises = crossings(time, gate, vdd / 2, "rise")
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise MeasureError(f"the injection pulse at {falls[0]:.4g} s never ends")
+    return float((falls[0] + rises[0]) / 2)
+
+
+def crossing_delay(edges, when, spacing):
+    """Time from when to the next tank zero crossing, from a line through earlier crossings."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 4:
+        raise MeasureError(f"{edges.size} tank crossings before the pulse")
+    index = np.round((edges - edges[0]) / spacing)
+    slope, intercept = np.polyfit(index, edges, 1)
+    return float((intercept - when) % slope)
 
 
 def trip(waves, flag, vdd, edge, after, before):
@@ -237,9 +341,88 @@ def ramp_run(header, netlist, vdd):
     return trips
 
 
+def tank_runs(corner, header, netlist, present, folder):
+    """Local gain above vmid and the kicks on vctl, with the real tank on the varactor.
+
+    The first deck runs the tank at vmid and 0.1 V above, where the gain is steeper, and injects
+    once after the frequency has been read. The second one moves the reference so that the first
+    pulse falls on a zero crossing, as in lock, and pumps one fine up pulse across the next
+    injection, as bbpd's pump window does.
+    """
+    vdd = corner["vdd"]
+    levels = [vdd / 2, vdd / 2 + GAIN_SPAN]
+    inj_en = f"pwl(0 0 {INJ_EN_AT:.4g} 0 {INJ_EN_AT + EDGE:.4g} {vdd})"
+
+    # The reference starts high and falls once before inj_en rises, so injgen's flip-flop holds 0 until
+    # FIRST_PULSE whatever state the operating point left it in.
+    def deck(name, ref_delay, up, stop, runs):
+        body = osc_tune.deck_body(corner, netlist, present, inj_en="inj_en", pump="up 0 fine 0")
+        body = [line if not line.startswith("vref ") else
+                f"vref refs 0 pulse({vdd} 0 {REF_START - REF_PERIOD / 2 + ref_delay:.6g} 100p 100p "
+                f"{REF_PERIOD / 2 - 100e-12:.4g} {REF_PERIOD:.4g})" for line in body]
+        lines = [f"* cp bench: {name}", f".include {header}", *body,
+                 *source("inj_en", "inj_en", inj_en), *source("up", "up", up), *source("fine", "fine", vdd),
+                 *osc_tune.start_lines(body, vdd),
+                 ".control", "save " + " ".join(KICK_VECTORS),
+                 *[f"alter vb{bit} dc = {vdd if KICK_BAND >> bit & 1 else 0}" for bit in range(3)]]
+        for index, level in enumerate(runs):
+            lines += [f"alter vctlsrc dc = {level:.4f}", f"tran {KICK_STEP:.3g} {stop:.6g} 0 {KICK_STEP:.3g}",
+                      *spice.wrdata_lines(folder / f"{name}_{index}.data", KICK_VECTORS), "destroy all"]
+        lines += [".endc", ".end", ""]
+        spice.run("\n".join(lines), name, folder)
+        return [spice.read_wrdata(folder / f"{name}_{index}.data", KICK_NAMES) for index in range(len(runs))]
+
+    # local gain, then where the first pulse falls against the tank
+    vctl, freq = [], []
+    for waves in deck("cp_gain", 0.0, 0, GAIN_STOP, levels):
+        time = waves["time"]
+        edges = osc_tune.cycle_window(time, waves["outp"] - waves["outn"], KICK_SETTLE)
+        edges = edges[edges < FIRST_PULSE]
+        freq.append((edges.size - 1) / (edges[-1] - edges[0]))
+        vctl.append(mean_between(time, waves["vctl"], edges[0], edges[-1]))
+    gain = local_gain(vctl, freq)
+
+    middle = spice.read_wrdata(folder / "cp_gain_0.data", KICK_NAMES)
+    time = middle["time"]
+    diff = middle["outp"] - middle["outn"]
+    centre = pulse_centre(time, middle["gate"], vdd, FIRST_PULSE - 1e-9)
+    both = crossings(time, diff, 0.0, "both")
+    both = both[(both > KICK_SETTLE) & (both < centre - 0.1e-9)]
+    half = 0.5 / freq[0]
+    shift = crossing_delay(both, centre, half)
+    swing = float(np.max(np.abs(diff[(time >= KICK_SETTLE) & (time < centre - 0.1e-9)]))) / 2
+
+    # kick alone at the first pulse, then a fine up pulse that holds the second one
+    second = centre + shift + REF_PERIOD
+    pump = f"pwl(0 0 {second - REF_PERIOD / 2:.6g} 0 {second - REF_PERIOD / 2 + EDGE:.6g} {vdd} " \
+           f"{second + PUMP_TAIL:.6g} {vdd} {second + PUMP_TAIL + EDGE:.6g} 0)"
+    (waves,) = deck("cp_kick", shift, pump, KICK_STOP, [vdd / 2])
+    time = waves["time"]
+    first = pulse_centre(time, waves["gate"], vdd, FIRST_PULSE - 1e-9)
+    pumped = pulse_centre(time, waves["gate"], vdd, first + REF_PERIOD / 2)
+    edges = crossings(time, waves["outp"] - waves["outn"], 0.0, "both")
+    before = edges[(edges > KICK_SETTLE) & (edges < first - 0.1e-9)]
+    miss = crossing_delay(before, first, half)
+    period = 1 / freq[0]
+    start = second - REF_PERIOD / 2
+    return {
+        "gain": gain, "swing": swing, "pulse_phase": min(miss, half - miss),
+        "kick_vctl": excursion(time, waves["vctl"], period, first - period / 2),
+        "kick_loop": excursion(time, waves["vloop"], period, first - period / 2),
+        "kick_area": excursion_area(time, waves["vctl"], period, first - period / 2),
+        "inpulse_vctl": excursion(time, waves["vctl"], period, start, after=pumped + KICK_AFTER - start),
+        "inpulse_loop": excursion(time, waves["vloop"], period, start, after=pumped + KICK_AFTER - start),
+    }
+
+
 def main():
     header, netlist = (as_file(text, name) for text, name in zip(spice.header(), ["header.sp", "cells.sp"]))
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    present = osc_tune.netlist_blocks(Path(netlist).read_text())
+    missing = {"osc_core", "osc_bank", "coil", "injgen"} - set(osc_tune.parse(Path(netlist).read_text()))
+    if missing:
+        raise spice.SimulationError(f"{', '.join(sorted(missing))} not in the netlist: the tank runs need the real tank")
 
     # precharge and vmid
     vmid, pre_settle = pre_run(header, netlist, vdd)
@@ -252,24 +435,35 @@ def main():
         leaks.append(leak)
         fine[label] = (up, dn)
 
-    # track steps and supply power
-    waves, leak, track_up, track_dn = step_run(header, netlist, vdd, "track", vmid, "mid")
+    # track steps through the proportional path, as in TRACK, and supply power
+    waves, leak, track_up, track_dn = step_run(header, netlist, vdd, "prop", vmid, "mid")
     leaks.append(leak)
+    prop = prop_step(waves, TRAIN_UP)
     window = (waves["time"] >= TRAIN_UP) & (waves["time"] <= TRAIN_DN + PULSES * PERIOD)
     supply = -np.trapezoid(waves["i(vvddcp)"][window], waves["time"][window]) / (
         waves["time"][window][-1] - waves["time"][window][0])
 
-    # proportional path
-    waves, _, _, _ = step_run(header, netlist, vdd, "prop", vmid, "mid")
-    prop = prop_step(waves, TRAIN_UP)
-
     trips = ramp_run(header, netlist, vdd)
+    tank = tank_runs(corner, header, netlist, present, spice.run_folder())
 
     up, dn = fine["mid"]
     spice.figure("step_fine_up_mv", up * 1e3)
     spice.figure("step_fine_dn_mv", dn * 1e3)
     spice.figure("step_track_up_mv", track_up * 1e3)
     spice.figure("step_track_dn_mv", track_dn * 1e3)
+    gain = tank["gain"]
+    spice.figure("kvco_mhz_per_v", gain / 1e6)
+    spice.figure("step_fine_up_mhz", up * gain / 1e6)
+    spice.figure("step_fine_dn_mhz", dn * gain / 1e6)
+    spice.figure("step_fine_mhz", max(abs(up), abs(dn)) * abs(gain) / 1e6)
+    spice.figure("step_track_mhz", max(abs(track_up), abs(track_dn)) * abs(gain) / 1e6)
+    spice.figure("tank_swing_v", tank["swing"])
+    spice.figure("pulse_phase_ps", tank["pulse_phase"] * 1e12)
+    spice.figure("kick_vctl_mv", tank["kick_vctl"] * 1e3)
+    spice.figure("kick_loop_mv", tank["kick_loop"] * 1e3)
+    spice.figure("kick_shift_ps", tank["kick_area"] * gain / TARGET * 1e12)
+    spice.figure("inpulse_peak_mv", tank["inpulse_vctl"] * 1e3)
+    spice.figure("inpulse_loop_mv", tank["inpulse_loop"] * 1e3)
     spice.figure("mismatch_fine_pct", mismatch_pct(up, dn))
     spice.figure("mismatch_fine_low_pct", mismatch_pct(*fine["low"]))
     spice.figure("mismatch_fine_high_pct", mismatch_pct(*fine["high"]))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider chain bench: div_cml, div_tspc and div_static driven from a tank-like source."""
+"""Divider chain bench: div_cml, div_tspc and div_static driven at the tank's least swing."""
 
 import sys
 from pathlib import Path
@@ -8,15 +8,28 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
-from model.measure import MeasureError, crossings  # noqa: E402
+from model.measure import MeasureError, crossings, divides_by  # noqa: E402
 
 # The tank's parallel resistance is Q w L, about 330 ohm across it at 3.2 GHz, so 170 ohm a side.
 TANK_OHM = 170
-NOMINAL_AMPLITUDE = 0.1
-RANGE_AMPLITUDES = [0.075, 0.25]
 BENCH_CURRENT = 50e-6
 NOMINAL_GHZ = 3.2
-RANGE_GHZ = [2.9, 3.2, 3.5]
+
+# Drive, the least swing a side that the whole tank gives at each corner. It is half of swing_v
+# from the osc_op bench (signoff sim signoff/reuvix.toml osc_op --corner X, schematic), which
+# takes the tank at band 7 and vctl 0.3 V, where its loss is highest.
+#
+# The count is also taken at the ends of the tank's range at that corner, osc_tune's cover_low_ghz
+# and cover_high_ghz (schematic, doc/notes/osc-bias-flat.md) widened by 2 %, because the band
+# search counts div32 in every band.
+#
+# | corner | osc_op swing_v (V, differential) | drive (V a side) | osc_tune cover (GHz) | counted at (GHz) |
+# |---|---|---|---|---|
+# | tt | 0.2866 | 0.143 | 2.968 to 3.499 | 2.90 and 3.57 |
+# | ss | 0.2411 | 0.120 | 2.880 to 3.383 | 2.82 and 3.46 |
+# | ff | 0.2484 | 0.124 | 3.033 to 3.598 | 2.97 and 3.67 |
+DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124}
+RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67)}
 SETTLE_NS = 4
 WINDOW_NS = {True: 24, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
@@ -57,11 +70,7 @@ def divides(found, frequency):
     Rising div16 edges must lie 16 periods apart within a tenth of one. div32 is judged on both
     edges, 16 periods apart within half of one, so that a short window still holds two of them.
     """
-    rising = np.diff(found["div16"]) * frequency
-    either = np.diff(found["div32_both"]) * frequency
-    if rising.size < 1 or either.size < 1:
-        return False
-    return bool(np.all(np.abs(rising - 16) < 0.1) and np.all(np.abs(either - 16) < 0.5))
+    return divides_by(found["div16"], frequency, 16) and divides_by(found["div32_both"], frequency, 16, 0.5)
 
 
 def input_capacitance(time, current, pin, frequency):
@@ -193,14 +202,23 @@ def edges(waves, vdd):
 
 def main():
     header, netlist = spice.header()
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    if corner["name"] not in DRIVE:
+        raise spice.SimulationError(f"no tank swing is known for corner {corner['name']}")
+    amplitude = DRIVE[corner["name"]]
+    spice.figure("drive_mv", amplitude * 1e3)
 
-    # nominal input
+    # count at the least swing, with the detector as div16's load
     frequency = NOMINAL_GHZ * 1e9
-    waves, measured = simulate(NOMINAL_GHZ, NOMINAL_AMPLITUDE, True, header, netlist)
+    waves, measured = simulate(NOMINAL_GHZ, amplitude, True, header, netlist)
     found = edges(waves, vdd)
-    if not divides(found, frequency):
-        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz")
+    ratio16 = divides_by(found["div16"], frequency, 16)
+    ratio32 = divides_by(found["div32"], frequency, 32)
+    spice.figure("ratio16_ok", int(ratio16))
+    spice.figure("ratio32_ok", int(ratio32))
+    if not (ratio16 and ratio32):
+        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz and {amplitude * 1e3:.0f} mV a side")
 
     # div_delay_ps is the time from the rising zero crossing of v(inp) - v(inn) at the div_cml pins to
     # the div16 rising edge at vdd/2 that it causes. From each div16 edge we step back to the last
@@ -229,27 +247,11 @@ def main():
     capacitance = input_capacitance(time, -waves["i(vtankp)"], waves["v(inp)"], frequency)
     spice.figure("div_cml_cin_ff", 1e15 * capacitance)
 
-    # range
-    # The lower amplitude is the ss tank's swing less some margin, the higher one that of the top bands at ff.
-    passed = {}
-    for amplitude in RANGE_AMPLITUDES:
-        for frequency_ghz in RANGE_GHZ:
-            waves, _ = simulate(frequency_ghz, amplitude, False, header, netlist)
-            found = edges(waves, vdd)
-            divided = divides(found, frequency_ghz * 1e9)
-            passed[frequency_ghz] = passed.get(frequency_ghz, True) and divided
-            spice.figure(f"divides_{round(amplitude * 1000)}mv_{round(frequency_ghz * 1000)}mhz", int(divided))
-    tested = sorted(passed)
-    if not passed[NOMINAL_GHZ]:
-        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz at every amplitude")
-    low = tested.index(NOMINAL_GHZ)
-    high = low
-    while low > 0 and passed[tested[low - 1]]:
-        low -= 1
-    while high < len(tested) - 1 and passed[tested[high + 1]]:
-        high += 1
-    spice.figure("divides_min_ghz", tested[low])
-    spice.figure("divides_max_ghz", tested[high])
+    # count at the ends of the tank's range, same swing
+    for end, frequency_ghz in zip(("low", "high"), RANGE_GHZ[corner["name"]]):
+        waves, _ = simulate(frequency_ghz, amplitude, False, header, netlist)
+        spice.figure(f"count_{end}_ghz", frequency_ghz)
+        spice.figure(f"count_{end}_ok", int(divides(edges(waves, vdd), frequency_ghz * 1e9)))
 
 
 if __name__ == "__main__":

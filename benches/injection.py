@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Injection generator: the pulse at the switch gate, then beta and the lock point on the real tank."""
+"""Injection generator: the pulse at the switch gate, then beta and the pulse's own disturbance on the real tank."""
 
 import re
 import sys
@@ -9,24 +9,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
-from model.measure import crossings  # noqa: E402
+from model.measure import MeasureError, crossings  # noqa: E402
 
 ROOT = Path.cwd()
 REF_PERIOD = 5e-9
 REF_EDGE = 100e-12
-STEP = 1.5e-12
-PULSE_STEP = 2e-12
-SETTLE = 4.5e-9
-AFTER = 2e-9
-SKIP = 3
-BAND = 4
-SEARCH_STEPS = 3
-SEARCH_TOLERANCE = 0.3e-12
-BETA_GUESS = 0.25
-LOCK_GUESS = -10e-12
-OFFSETS = {"early20": -20e-12, "early10": -10e-12, "late10": 10e-12, "late20": 20e-12}
-TANK_BLOCKS = ("osc_core", "osc_bank", "coil")
+STEP = 6.25e-12
 PULSE_FALL = 0.5e-9
+PULSE_AT = 10.5e-9
+AFTER = REF_PERIOD + 0.4e-9
+OFFSET = 10e-12
+BAND = 4
+TANK_BLOCKS = ("osc_core", "osc_bank", "coil")
+NEEDED = ("injgen", "bias", "div_cml", "outbuf") + TANK_BLOCKS
+UNDRAWN = ("cp", "amplitude")
 PS = 1e-12
 
 
@@ -37,6 +33,21 @@ def present_blocks(netlist_text):
         if re.search(r"^\s*[xXlLrRcC]\w*\s", match.group(2), re.M):
             found.add(match.group(1).lower())
     return found
+
+
+def grounded_caps(netlist_text, cell):
+    """Nodes of cell that carry a cap_cmim to vss: the loop capacitor and every capacitor that follows it."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimulationError(f"{cell} is not in the netlist")
+    nodes = []
+    for line in match.group(2).splitlines():
+        words = line.split(";")[0].split()
+        if len(words) >= 4 and words[0][0] in "xX" and words[3].lower() == "cap_cmim" and words[2].lower() == "vss":
+            nodes.append(words[1].lower())
+    if not nodes:
+        raise spice.SimulationError(f"{cell} has no capacitor to vss")
+    return nodes
 
 
 def reference(corner, present, fall, period=1.0):
@@ -67,16 +78,18 @@ def reference(corner, present, fall, period=1.0):
     ]
 
 
-def title_and_models(title):
+def title_and_models(title, present):
+    """Title, models and netlist, and the blocks that are never drawn when the cell list leaves them out."""
     header, netlist = spice.header()
-    return [title, f".include {header}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    return lines + [f".include {ROOT / 'blocks' / (block + '.spice')}" for block in UNDRAWN if block not in present]
 
 
 # pulse alone
 
 def pulse_deck(corner, present):
     vdd = corner["vdd"]
-    lines = title_and_models(f"* injection pulse at {corner['name']}")
+    lines = title_and_models(f"* injection pulse at {corner['name']}", present)
     lines += [
         ".options method=trap",
         f"vsup vdd 0 {vdd}",
@@ -92,7 +105,7 @@ def pulse_deck(corner, present):
         "xinj vdd_inj 0 ref inj_en outp outn injgen",
         "",
         ".control",
-        f"tran {PULSE_STEP:.3g} {PULSE_FALL + 1.6 * REF_PERIOD:.6g} 0 {PULSE_STEP:.3g}",
+        f"tran {STEP:.3g} {PULSE_FALL + 1.6 * REF_PERIOD:.6g} 0 {STEP:.3g}",
         *spice.wrdata_lines("pulse.dat", ["v(ref)", "v(xinj.gate)", "i(vinj)"]),
         ".endc",
         ".end",
@@ -101,10 +114,21 @@ def pulse_deck(corner, present):
     return "\n".join(lines)
 
 
-def pulse_figures(columns, vdd):
-    """Width at vdd/2 and delay from the ref edge to the centre of the first pulse, and power.
+def edge_time(time, wave, vdd, edge, after):
+    """10 to 90 % time of the first edge of wave after the time after."""
+    low = crossings(time, wave, 0.1 * vdd, edge)
+    high = crossings(time, wave, 0.9 * vdd, edge)
+    first, last = (low, high) if edge == "rise" else (high, low)
+    first, last = first[first > after], last[last > after]
+    if first.size < 1 or last.size < 1 or last[0] < first[0]:
+        raise MeasureError(f"no whole {edge} edge after {after:.4g} s")
+    return float(last[0] - first[0])
 
-    Also the time from ref_in's falling edge to that centre, with which the tank runs place the pulse.
+
+def pulse_figures(columns, vdd):
+    """Width at vdd/2, the 10 to 90 % fall and rise of the switch gate, delay from ref, power and bottom.
+
+    Also the time from ref_in's falling edge to the pulse centre, with which the tank runs place the pulse.
     """
     time = columns["time"]
     level = vdd / 2
@@ -116,7 +140,8 @@ def pulse_figures(columns, vdd):
                                     f"{gate_rise.size} rising gate edges)")
     width = gate_rise[0] - gate_fall[0]
     centre = (gate_rise[0] + gate_fall[0]) / 2
-    delay = centre - ref_rise[0]
+    fall = edge_time(time, columns["gate"], vdd, "fall", ref_rise[0])
+    rise = edge_time(time, columns["gate"], vdd, "rise", gate_fall[0])
 
     # one whole ref period from just before the rising edge
     start = ref_rise[0] - 0.2e-9
@@ -125,45 +150,33 @@ def pulse_figures(columns, vdd):
         raise spice.SimulationError("the pulse run is shorter than one ref period after the edge")
     current = np.trapezoid(columns["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     bottom = float(np.min(columns["gate"][(time > gate_fall[0]) & (time < gate_rise[0])]))
-    return width, delay, vdd * current, bottom, centre - PULSE_FALL
+    return {"width": width, "fall": fall, "rise": rise, "delay": centre - ref_rise[0], "power": vdd * current,
+            "bottom": bottom, "lag": centre - PULSE_FALL}
 
 
 # oscillator runs
 
-def tank_lines(corner, present, enable):
+def tank_lines(corner, netlist_text, enable):
     vdd = corner["vdd"]
+    vctl = vdd / 2
     lines = [
         ".options method=trap",
         f"vsup vdd 0 {vdd}",
         "",
-        f"* band {BAND}, vctl at vdd/2 through the pump's loop capacitor",
+        f"* band {BAND}, vctl on the pump's loop capacitor with the pump off, at the band plan's centre",
         *[f"vb{bit} b{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(3)],
-        f"vctlsrc vctls 0 {vdd / 2}",
-        "rctl vctls vctl 10k",
-        "cctl vctl 0 4p",
+        "xcp vdd 0 0 0 0 0 0 vmid i_cp vctl win_lo win_hi edge cp",
+        *[f".ic v(xcp.{node})={vctl:.4f}" for node in grounded_caps(netlist_text, "cp") if node != "vctl"],
+        f".ic v(vctl)={vctl:.4f}",
         "",
-    ]
-    if "bias" in present:
-        lines += [
-            "* bias block feeds every consumer",
-            "xbias vdd 0 vdd vmid i_osc i_cml i_cp i_buf bias",
-            "xcpload i_cp i_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
-        ]
-    else:
-        # Constant-gm current goes as T^1.5 (1/(mu R^2)), about 70 uA at -40 C and 140 uA at 105 C.
-        current = 100e-6 * ((corner["temp"] + 273.15) / 300.15) ** 1.5
-        lines += [
-            f"* bench currents through a kit PMOS mirror, {current * 1e6:.1f} uA for the tank",
-            f"iref pref 0 {current:.4g}",
-            "xmpr pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=4",
-            "xmpo i_osc pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=4",
-            "xmpc i_cml pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2",
-            "xmpb i_buf pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2",
-        ]
-    lines += [
+        "* bias, and the amplitude loop on the tank's tail started at its settled integrator",
+        "xbias vdd 0 vdd vmid i_osc i_cml i_cp i_buf bias",
+        "xamp vdd 0 outp outn i_osc tail swing_ok amplitude",
+        "cswing_ok swing_ok 0 5f",
+        amplitude_ic("xamp", corner["name"]),
         "",
         "* tank and its loads",
-        "xosc vdd 0 outp outn vctl i_osc b0 b1 b2 osc",
+        "xosc vdd 0 outp outn vctl tail b0 b1 b2 osc",
         "xdiv vdd 0 outp outn i_cml clk1g6 div_cml",
         "cdivload clk1g6 0 10f",
         "xbuf vdd 0 outp outn clk_out i_buf outbuf",
@@ -179,10 +192,18 @@ def tank_lines(corner, present, enable):
     return lines
 
 
-def tank_deck(corner, present, name, fall, stop, enable):
-    lines = title_and_models(f"* injection into the tank, {name}, at {corner['name']}")
+def amplitude_ic(instance, corner_name):
+    try:
+        from model.amplitude_preset import ic_line
+    except ImportError as error:
+        raise spice.SimulationError(f"no amplitude preset ({error})") from None
+    return ic_line(instance, corner_name)
+
+
+def tank_deck(corner, present, netlist_text, name, fall, stop, enable):
+    lines = title_and_models(f"* injection into the tank, {name}, at {corner['name']}", present)
     lines += [f".include {ROOT / 'blocks' / 'osc.spice'}"]
-    lines += tank_lines(corner, present, enable)
+    lines += tank_lines(corner, netlist_text, enable)
     lines += ["", *reference(corner, present, fall)]
     lines += [
         "",
@@ -197,61 +218,100 @@ def tank_deck(corner, present, name, fall, stop, enable):
     return "\n".join(lines)
 
 
-def tank_run(corner, present, folder, name, fall, stop, enable):
-    spice.run(tank_deck(corner, present, name, fall, stop, enable), name, folder)
+def tank_run(corner, present, netlist_text, folder, name, fall, stop, enable):
+    spice.run(tank_deck(corner, present, netlist_text, name, fall, stop, enable), name, folder)
     columns = spice.read_wrdata(folder / f"{name}.dat", ["outp", "outn", "ref", "gate"])
     keep = np.concatenate(([True], np.diff(columns["time"]) > 0))
     return {key: value[keep] for key, value in columns.items()}
 
 
-def zero_crossings(columns, edge="both"):
-    return crossings(columns["time"], columns["outp"] - columns["outn"], 0.0, edge)
+# what the pulse does to the tank
 
-
-def phase_shift(free, pulsed, pulse_start, pulse_end, period):
-    """What a pulse does to the tank's zero crossings against the free run, in s.
-
-    A pulse pulls the crossings at once and then, while the amplitude recovers, moves them on
-    slowly. A line through the displacement of the crossings from SKIP tank periods after the pulse
-    to the end of the run separates the two: its value at the pulse centre is the shift, and its
-    slope is the drift. Also returned are the largest displacement of any crossing from the pulse
-    on, and the spread of the displacement before the pulse, which is what the runs' different time
-    steps leave. Every displacement is taken against its mean before the pulse.
-    """
-    free_edges = zero_crossings(free)
-    pulsed_edges = zero_crossings(pulsed)
-    count = min(free_edges.size, pulsed_edges.size)
-    if count < 40 or np.max(np.abs(free_edges[:count] - pulsed_edges[:count])) > period / 4:
-        raise spice.SimulationError("the pulsed run lost track of the free run's crossings")
-    difference = pulsed_edges[:count] - free_edges[:count]
-    times = free_edges[:count]
-    before = (times > SETTLE - 2e-9) & (times < pulse_start - 0.2e-9)
-    after = times > pulse_end + SKIP * period
-    near = times > pulse_start - 0.2e-9
-    if before.sum() < 4 or after.sum() < 8:
-        raise spice.SimulationError("too few crossings before or after the pulse")
-    difference = difference - np.mean(difference[before])
-    slope, intercept = np.polyfit(times[after] - (pulse_start + pulse_end) / 2, difference[after], 1)
-    largest = difference[near][np.argmax(np.abs(difference[near]))]
-    return intercept, slope, largest, np.ptp(difference[before])
+def zero_crossings(columns):
+    return crossings(columns["time"], columns["outp"] - columns["outn"], 0.0, "both")
 
 
 def gate_pulse(columns, vdd):
+    """Start and end of the one pulse at the switch gate, at vdd/2."""
     time, gate = columns["time"], columns["gate"]
     fall = crossings(time, gate, vdd / 2, "fall")
     rise = crossings(time, gate, vdd / 2, "rise")
-    if fall.size != 1 or rise.size != 1:
-        raise spice.SimulationError(f"{fall.size} pulses at the switch gate, not one")
-    ref_rise = crossings(time, columns["ref"], vdd / 2, "rise")
-    if ref_rise.size != 1:
-        raise spice.SimulationError(f"{ref_rise.size} rising ref edges, not one")
-    return fall[0], rise[0], ref_rise[0]
+    if fall.size != 1 or rise.size != 1 or rise[0] < fall[0]:
+        raise MeasureError(f"{fall.size} falling and {rise.size} rising edges at the switch gate, not one pulse")
+    return float(fall[0]), float(rise[0])
 
 
-def stress(columns, vdd):
-    """Largest voltage between two terminals of the switch (drain, source, gate, n-well at vdd)."""
-    waves = [columns["outp"], columns["outn"], columns["gate"], np.full_like(columns["outp"], vdd)]
-    return max(float(np.max(np.abs(a - b))) for i, a in enumerate(waves) for b in waves[i + 1:])
+def displacement(free_edges, pulsed_edges, pulse_start, period):
+    """Each zero crossing of the pulsed run minus the same crossing of the free run, in s.
+
+    The runs differ only from the pulse on, so the crossings before it pair up one to one. Returns
+    the crossing times of the free run, the displacements, and the largest displacement before the
+    pulse, which is the floor that the time step leaves.
+    """
+    free_edges = np.asarray(free_edges, dtype=float)
+    pulsed_edges = np.asarray(pulsed_edges, dtype=float)
+    count = min(free_edges.size, pulsed_edges.size)
+    before = free_edges[:count] < pulse_start - period
+    if before.sum() < 4:
+        raise MeasureError(f"{int(before.sum())} crossings before the pulse, fewer than 4")
+    difference = pulsed_edges[:count] - free_edges[:count]
+    if np.max(np.abs(difference)) > period / 4:
+        raise MeasureError("the pulsed run lost track of the free run's crossings")
+    return free_edges[:count], difference, float(np.max(np.abs(difference[before])))
+
+
+def at_time(times, values, when, period):
+    """Mean of the values of the two crossings (one tank period) nearest to when; never past the record."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 2 or when > times[-1] or when < times[0]:
+        raise MeasureError(f"no crossings around {when:.4g} s")
+    nearest = np.argsort(np.abs(times - when))[:2]
+    if np.ptp(times[nearest]) > 0.75 * period:
+        raise MeasureError(f"the crossings around {when:.4g} s are not one tank period")
+    return float(np.mean(np.asarray(values)[nearest]))
+
+
+def half_cycle_peaks(time, diff):
+    """Largest |diff| between each pair of neighbouring zero crossings."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    edges = crossings(time, diff, 0.0, "both")
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} zero crossings, too few for half-cycle peaks")
+    index = np.searchsorted(time, edges)
+    peaks = [np.max(np.abs(diff[first:last])) if last > first else 0.0 for first, last in zip(index[:-1], index[1:])]
+    return edges[:-1], np.array(peaks)
+
+
+def swing_dip(free, pulsed, pulse_centre):
+    """Largest fall of the pulsed run's half-cycle peaks below the free run's, within one reference period
+    of the pulse, in % of the free run's. Each half cycle is compared with the same one of the free run,
+    so a swing that still drifts in both runs drops out.
+    """
+    free_starts, free_peaks = half_cycle_peaks(*free)
+    pulsed_starts, pulsed_peaks = half_cycle_peaks(*pulsed)
+    count = min(free_peaks.size, pulsed_peaks.size)
+    window = (free_starts[:count] > pulse_centre - 0.5e-9) & (free_starts[:count] < pulse_centre + REF_PERIOD)
+    if window.sum() < 4:
+        raise MeasureError("too few half cycles after the pulse for the swing")
+    ratio = pulsed_peaks[:count][window] / free_peaks[:count][window]
+    return 100.0 * float(1.0 - np.min(ratio))
+
+
+def beta_line(errors, displacements):
+    """beta and the pulse's own displacement at zero error, from a line through displacement against error.
+
+    A pulse late on the crossing (error > 0) pulls the crossing later, so the displacement a reference
+    period on is about beta x error plus what the pulse does at zero error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    displacements = np.asarray(displacements, dtype=float)
+    if errors.size < 2 or errors.size != displacements.size or np.ptp(errors) <= 0:
+        raise MeasureError("beta needs displacements at two or more distinct errors")
+    slope, intercept = np.polyfit(errors, displacements, 1)
+    if not 0 < slope < 1:
+        raise MeasureError(f"beta {slope:.3g} is outside 0 to 1")
+    return float(slope), float(intercept)
 
 
 def main():
@@ -260,96 +320,74 @@ def main():
     folder = spice.run_folder()
     netlist_text = Path(spice.header()[1]).read_text()
     present = present_blocks(netlist_text)
-    for block in ("injgen",) + TANK_BLOCKS + ("div_cml", "outbuf"):
+    for block in UNDRAWN:
+        if block not in present:
+            netlist_text += (ROOT / "blocks" / f"{block}.spice").read_text()
+    for block in NEEDED:
         if block not in present:
             raise spice.SimulationError(f"{block} is not in the netlist")
 
     # pulse alone
     spice.run(pulse_deck(corner, present), "pulse", folder)
-    pulse = spice.read_wrdata(folder / "pulse.dat", ["ref", "gate", "supply"])
-    width, delay, power, bottom, lag = pulse_figures(pulse, vdd)
-    spice.figure("pulse_width_ps", width / PS)
-    spice.figure("pulse_delay_ps", delay / PS)
-    spice.figure("pulse_bottom_v", bottom)
-    spice.figure("injgen_power_mw", power * 1e3)
+    pulse = pulse_figures(spice.read_wrdata(folder / "pulse.dat", ["ref", "gate", "supply"]), vdd)
+    spice.figure("pulse_width_ps", pulse["width"] / PS)
+    spice.figure("gate_fall_ps", pulse["fall"] / PS)
+    spice.figure("gate_rise_ps", pulse["rise"] / PS)
+    spice.figure("pulse_delay_ps", pulse["delay"] / PS)
+    spice.figure("pulse_bottom_v", pulse["bottom"])
+    spice.figure("injgen_power_mw", pulse["power"] * 1e3)
 
-    # free run, long enough for the latest pulse run
-    # The pulsed runs stop short of the free run so that every one of their crossings has a partner.
-    horizon = SETTLE + 1e-9 + AFTER
-    free = tank_run(corner, present, folder, "free", SETTLE - REF_PERIOD / 2, horizon + 0.4e-9, False)
-    rising = zero_crossings(free, "rise")
-    late = rising[rising > SETTLE - 2e-9]
-    period = float(np.mean(np.diff(late)))
+    # free run, the same deck with inj_en low
+    stop = PULSE_AT + AFTER + 0.5e-9
+    free = tank_run(corner, present, netlist_text, folder, "free", PULSE_AT - pulse["lag"], stop + 0.3e-9, False)
+    free_edges = zero_crossings(free)
+    period = 2 * float(np.median(np.diff(free_edges[free_edges > PULSE_AT - 3e-9])))
+    target = free_edges[free_edges > PULSE_AT][0]
 
-    # first guess: pulse centre LOCK_GUESS from the first rising crossing after SETTLE
-    target = late[late > SETTLE + 0.4e-9][0]
-    runs = {}
+    def shot(name, centre):
+        columns = tank_run(corner, present, netlist_text, folder, name, centre - pulse["lag"], stop, True)
+        start, end = gate_pulse(columns, vdd)
+        times, shift, floor = displacement(free_edges, zero_crossings(columns), start, period)
+        middle = (start + end) / 2
+        nearest = int(np.argmin(np.abs(times - middle)))
+        return {"columns": columns, "start": start, "end": end, "middle": middle, "times": times, "shift": shift,
+                "floor": floor, "error": middle - times[nearest], "under": nearest,
+                "later": at_time(times, shift, middle + REF_PERIOD, period)}
 
-    def shot(centre, name):
-        fall = centre - lag
-        columns = tank_run(corner, present, folder, name, fall, horizon, True)
-        start, end, ref_edge = gate_pulse(columns, vdd)
-        settled, drift, largest, noise = phase_shift(free, columns, start, end, period)
-        runs[name] = dict(start=start, end=end, ref=ref_edge, settled=settled, drift=drift, largest=largest,
-                          noise=noise, columns=columns)
-        return start, settled
+    # beta from pulses early and late of a crossing
+    early = shot("early", target - OFFSET)
+    late = shot("late", target + OFFSET)
+    beta, zero = beta_line([early["error"], late["error"]], [early["later"], late["later"]])
 
-    # lock point: a Newton step from a guessed beta, then secant steps, bounded by SEARCH_STEPS runs
-    aim = target + LOCK_GUESS
-    points = [shot(aim, "search0")]
-    points.append(shot(aim - points[0][1] / BETA_GUESS, "search1"))
-    for step in range(2, SEARCH_STEPS):
-        (t1, s1), (t2, s2) = points[-2], points[-1]
-        if abs(s2) < SEARCH_TOLERANCE:
-            break
-        if s2 == s1:
-            raise spice.SimulationError("the shift does not change with the pulse time")
-        points.append(shot(aim + (t2 - s2 * (t2 - t1) / (s2 - s1) - points[0][0]), f"search{step}"))
-    estimate = points[-1][0]
+    # the lock point: where a pulse leaves the phase one reference period on where it found it
+    first = shot("lock0", target - zero / beta)
+    beta, zero = beta_line([early["error"], late["error"], first["error"]],
+                           [early["later"], late["later"], first["later"]])
 
-    # pulses early and late of the estimate, then t0 refined from a parabola through every run
-    for label, offset in OFFSETS.items():
-        points.append(shot(aim + (estimate - points[0][0]) + offset, label))
-    starts = np.array([point[0] for point in points])
-    shifts = np.array([point[1] for point in points])
-    roots = np.roots(np.polyfit((starts - estimate) / PS, shifts / PS, 2))
-    roots = roots[np.isreal(roots)].real
-    if roots.size == 0:
-        raise spice.SimulationError("the shift has no zero near the estimate")
-    t0 = estimate + roots[np.argmin(np.abs(roots))] * PS
-    if abs(t0 - estimate) > 3 * PS:
-        raise spice.SimulationError(f"the lock point moved {(t0 - estimate) / PS:.1f} ps from its estimate")
-    betas = {}
-    for label in OFFSETS:
-        run = runs[label]
-        betas[label] = run["settled"] / (run["start"] - t0)
-    locked = min((run for name, run in runs.items() if name.startswith("search")),
-                 key=lambda run: abs(run["start"] - t0))
-
-    beta = float(np.mean(list(betas.values())))
-    for label in ("early10", "early20", "late10", "late20"):
-        spice.figure(f"beta_{label}", betas[label])
+    # The displacement bends with the error, so one secant step from the first try finds the point.
+    lock = shot("lock", target + first["error"] - first["later"] / beta)
     spice.figure("beta", beta)
     spice.figure("inj_bw_mhz", -np.log(1 - beta) / REF_PERIOD / (2 * np.pi) / 1e6)
-    spice.figure("pulse_shift_ps", locked["largest"] / PS)
-    # a linear extrapolation of the first AFTER seconds, so an upper bound: the drift decays
-    spice.figure("pulse_drift_ps", locked["drift"] * REF_PERIOD / PS)
+    spice.figure("lock_offset_ps", lock["error"] / PS)
 
-    # lock phase: the free tank's rising zero crossing (outp - outn) under a pulse at t0, after the ref edge
-    # A differential short pulls both directions alike. The search aims at a rising crossing, so the
-    # figure names that one; the falling crossing half a tank period later is an equal lock point.
-    centre = t0 + (locked["end"] - locked["start"]) / 2
-    ref_edge = t0 - (locked["start"] - locked["ref"])
-    nearest = rising[np.argmin(np.abs(rising - centre))]
-    spice.figure("lock_phase_ps", ((nearest - ref_edge) % period) / PS)
+    # the pulse's own disturbance in lock
+    shift = lock["shift"]
+    under = lock["under"]
+    cycle = (lock["times"] > lock["middle"]) & (lock["times"] < lock["middle"] + REF_PERIOD)
+    cycle[under] = False
+    spice.figure("crossing_shift_ps", abs(shift[under]) / PS)
+    spice.figure("recovery_pp_ps", np.ptp(shift[cycle]) / PS)
+    spice.figure("displacement_lock_ps", lock["later"] / PS)
+    spice.figure("displacement_zero_ps", zero / PS)
+    waves = [(run["time"], run["outp"] - run["outn"]) for run in (free, lock["columns"])]
+    spice.figure("swing_dip_pct", swing_dip(*waves, lock["middle"]))
     spice.figure("tank_period_ps", period / PS)
-    spice.figure("switch_vstress_v", max(stress(run["columns"], vdd) for run in runs.values()))
-    spice.figure("numeric_floor_ps", max(run["noise"] for run in runs.values()) / PS)
+    spice.figure("numeric_floor_ps", max(run["floor"] for run in (early, late, first, lock)) / PS)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, MeasureError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

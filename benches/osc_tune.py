@@ -4,24 +4,30 @@
 import csv
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
-from model.measure import crossings  # noqa: E402
+from model.measure import MeasureError, crossings, mean_between  # noqa: E402
 
 ROOT = Path.cwd()
 CODES = range(8)
-POINTS = 5
-STOP = 16e-9
-SETTLE = 8e-9
-STEP = 5e-12
-PARALLEL = 3
+OUT_PERIOD = 5e-9 / 16
+STEP = OUT_PERIOD / 50
+STOP = 10e-9
+SETTLE = 5e-9
+KICK = 0.01
 LOADS = ("div_cml", "outbuf", "injgen")
 STRESS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# The curve is smooth and monotonic, so both ends and the middle of the compliance range are enough.
+# The ends start 35 mV outside it, because the varactor moves vctl once the tank swings, and the
+# figures are interpolated at the ends from the measured means.
+COMPLIANCE = 0.3
+OUTSIDE = 0.035
+EXTRAPOLATE = 0.03
 
 # stand-ins for next stages not yet in the netlist
 STAND_IN = {
@@ -107,6 +113,8 @@ def tank_devices(subckts, top):
         if group == "xosc":
             chosen += [m for m in members if m[2] in STRESS_MODELS]
             continue
+        if group == "xcp":
+            continue
         reach = set(tank)
         for _, nodes, model in members:
             if model == "cap_cmim" and set(nodes) & tank:
@@ -133,10 +141,23 @@ def load_name(load, present):
     return load if load in present else f"{load}_standin"
 
 
-def deck_body(corner, netlist, present):
+def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
+    """The tank, its loads and the pump that holds vctl, for decks of this bench and others.
+
+    vctl is set by the source vctlsrc through the pump's own precharge path, which holds the loop
+    capacitor during the operating point and lets go 40 ps into a transient. From then on vctl
+    floats on the loop capacitor, as in the loop with the pump idle. pump names the nodes of up,
+    dn, ifine and prop, all low by default.
+    """
     vdd = corner["vdd"]
     div, buf, inj = (load_name(load, present) for load in LOADS)
     lines = [f".include {netlist}", f".include {ROOT / 'blocks' / 'osc.spice'}"]
+
+    # cp and amplitude are never drawn, so a bench whose cell list leaves them out reads them from blocks/
+    amplitude = "amplitude" in present or (ROOT / "blocks" / "amplitude.spice").is_file()
+    for block in ("cp", "amplitude") if amplitude else ("cp",):
+        if block not in present:
+            lines.append(f".include {ROOT / 'blocks' / (block + '.spice')}")
     lines += [STAND_IN[load] for load in LOADS if load not in present]
     lines += [
         ".options method=trap",
@@ -145,18 +166,24 @@ def deck_body(corner, netlist, present):
         f"vsup vdd 0 {vdd}",
         "vmeas vdd vdd_osc 0",
         "",
-        "* band code and varactor control through the pump's loop capacitor",
+        "* band code",
         *[f"vb{bit} b{bit} 0 0" for bit in range(3)],
-        "vctlsrc vctls 0 0.6",
-        "rctl vctls vctl 10k",
-        "cctl vctl 0 4p",
+        "",
+        "* pump, precharged to vctlsrc and released",
+        "vctlsrc vset 0 0.6",
+        "rset vset vset_cp 10k",
+        f"vpre pre_src 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
+        "rpre pre_src pre 50",
+        f"xcp vdd 0 {pump} pre vset_cp i_cp vctl win_lo win_hi edge cp",
+        "cwin_lo win_lo 0 2f",
+        "cwin_hi win_hi 0 2f",
+        "cedge edge 0 2f",
         "",
     ]
     if "bias" in present:
         lines += [
             "* bias block feeds every consumer",
             "xbias vdd 0 vdd vmid i_osc i_cml i_cp i_buf bias",
-            "xcpload i_cp i_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
         ]
     else:
         current = bench_current(corner["temp"])
@@ -167,52 +194,126 @@ def deck_body(corner, netlist, present):
             "xmpo i_osc pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=4",
             "xmpc i_cml pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2",
             "xmpb i_buf pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2",
+            "xmpp i_cp pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1",
         ]
     ref_period = 5e-9
+    if amplitude:
+        lines += [
+            "",
+            "* amplitude loop, swing_ok into ctrl's synchroniser",
+            "xamp vdd 0 outp outn i_osc tail swing_ok amplitude",
+            "cswing swing_ok 0 2f",
+        ]
     lines += [
         "",
         "* tank and its loads",
-        "xosc vdd_osc 0 outp outn vctl i_osc b0 b1 b2 osc",
+        f"xosc vdd_osc 0 outp outn vctl {'tail' if amplitude else 'i_osc'} b0 b1 b2 osc",
         f"xdiv vdd 0 outp outn i_cml clk1g6 {div}",
         "cdivload clk1g6 0 10f",
         f"xbuf vdd 0 outp outn clk_out i_buf {buf}",
         "cbufload clk_out 0 50f",
         f"vref refs 0 pulse(0 {vdd} 1n 100p 100p {ref_period / 2 - 100e-12:.4g} {ref_period:.4g})",
         "rref refs ref 50",
-        f"xinj vdd 0 ref 0 outp outn {inj}",
+        f"xinj vdd 0 ref {inj_en} outp outn {inj}",
         "cw_outp outp 0 25f",
         "cw_outn outn 0 25f",
-        "",
-        "* start-up kick",
-        "ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)",
     ]
     return lines
 
 
-def code_deck(title, body, code, levels, vectors, folder):
-    vdd = float(re.search(r"vsup vdd 0 (\S+)", "\n".join(body)).group(1))
-    control = [".control", "save " + " ".join(vectors)]
-    for bit in range(3):
-        control.append(f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}")
+def code_runs(code, levels, vectors, folder, vdd):
+    """Control lines that run the tank at one band code for each starting level of vctl."""
+    lines = [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
     for index, level in enumerate(levels):
-        control += [
+        lines += [
             f"alter vctlsrc dc = {level:.4f}",
-            f"tran {STEP:.3g} {STOP:.3g} 0 {STEP:.3g}",
+            f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
             *spice.wrdata_lines(folder / f"tune_c{code}_p{index}.dat", vectors),
             "destroy all",
         ]
+    return lines
+
+
+def start_lines(body, vdd):
+    """.ic lines that start the tank near its swing.
+
+    The tank starts 10 mV off balance, which leaves a few mA in the coil, so it reaches its
+    swing within a few ns. The amplitude loop's integrator starts at its settled value for the
+    corner, because its own settling takes microseconds.
+    """
+    lines = [f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}"]
+    if any(line.startswith("xamp ") for line in body):
+        from model import amplitude_preset
+        lines.append(amplitude_preset.ic_line("xamp", spice.corner()["name"]))
+    return lines
+
+
+def code_deck(title, body, codes, levels, vectors, folder):
+    """One deck that runs the tank at each band code and starting level of vctl."""
+    vdd = float(re.search(r"vsup vdd 0 (\S+)", "\n".join(body)).group(1))
+    control = [".control", "save " + " ".join(vectors)]
+    for code in np.atleast_1d(codes):
+        control += code_runs(int(code), levels, vectors, folder, vdd)
     control.append(".endc")
-    return "\n".join([title, f".include {spice.header()[0]}", *body, *control, ".end", ""])
+    return "\n".join([title, f".include {spice.header()[0]}", *body, *start_lines(body, vdd), *control, ".end", ""])
 
 
-def frequency(time, diff, start):
-    """Mean frequency from the rising zero crossings of the differential output after start."""
+def cycle_window(time, diff, start):
+    """First and last rising zero crossings of the differential output after start."""
     keep = np.concatenate(([True], np.diff(time) > 0))
     edges = crossings(time[keep], diff[keep], 0.0, "rise")
     edges = edges[edges >= start]
     if edges.size < 10:
-        raise spice.SimulationError(f"{edges.size} rising crossings after {start * 1e9:.0f} ns: no oscillation")
+        raise spice.SimulationError(f"{edges.size} rising crossings after {start * 1e9:.1f} ns: no oscillation")
+    return edges
+
+
+def frequency(time, diff, start):
+    """Mean frequency over the whole cycles after start."""
+    edges = cycle_window(time, diff, start)
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def range_ends(vctl, freq, low, high, reach=EXTRAPOLATE):
+    """Least and greatest frequency of one code over vctl from low to high.
+
+    vctl and freq are the measured means of the runs. The ends are interpolated between runs,
+    or extrapolated by at most reach beyond the outermost run.
+    """
+    vctl = np.asarray(vctl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctl.ndim != 1 or vctl.size < 2 or vctl.size != freq.size:
+        raise MeasureError(f"{vctl.size} vctl values against {freq.size} frequencies")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(freq))):
+        raise MeasureError("vctl or frequency holds values that are not finite")
+    if not low < high:
+        raise MeasureError(f"the range {low} to {high} V is empty")
+    order = np.argsort(vctl)
+    vctl, freq = vctl[order], freq[order]
+    if np.any(np.diff(vctl) <= 0):
+        raise MeasureError("two runs ended at the same vctl")
+    if vctl[0] > low + reach or vctl[-1] < high - reach:
+        raise MeasureError(f"runs span {vctl[0]:.3f} to {vctl[-1]:.3f} V, short of {low:.3f} to {high:.3f} V")
+
+    def at(point):
+        index = np.clip(np.searchsorted(vctl, point), 1, vctl.size - 1)
+        x0, x1, f0, f1 = vctl[index - 1], vctl[index], freq[index - 1], freq[index]
+        return f0 + (f1 - f0) * (point - x0) / (x1 - x0)
+
+    inside = freq[(vctl > low) & (vctl < high)]
+    values = np.concatenate(([at(low), at(high)], inside))
+    return float(values.min()), float(values.max())
+
+
+def overlap_pct(low, high):
+    """Least overlap of adjacent codes, (f_hi(c+1) - f_lo(c)) over the narrower width, by code order."""
+    codes = sorted(low)
+    if len(codes) < 2 or sorted(high) != codes:
+        raise MeasureError("overlap needs the ends of at least two codes")
+    width = {c: high[c] - low[c] for c in codes}
+    if min(width.values()) <= 0:
+        raise MeasureError("a code has no tuning width")
+    return min((high[c + 1] - low[c]) / min(width[c], width[c + 1]) * 100 for c in codes if c + 1 in high)
 
 
 def stress(columns, devices):
@@ -237,62 +338,62 @@ def main():
 
     body = deck_body(corner, netlist, present)
     instances = "\n".join(line for line in body if line.startswith("x"))
-    top = parse("\n".join([netlist_text, (ROOT / "blocks" / "osc.spice").read_text(),
-                            *(STAND_IN[load] for load in LOADS if load not in present),
+    included = [Path(line.split(None, 1)[1]).read_text() for line in body if line.startswith(".include ")]
+    top = parse("\n".join([*included, *(STAND_IN[load] for load in LOADS if load not in present),
                             ".subckt bench_top", instances, ".ends"]))
     devices = tank_devices(top, "bench_top")
-    nodes = sorted({n for _, device_nodes, _ in devices for n in device_nodes if n != "0"} | {"outp", "outn"})
+    nodes = sorted({n for _, device_nodes, _ in devices for n in device_nodes if n != "0"} | {"outp", "outn", "vctl"})
     vectors = [f"v({n})" for n in nodes] + ["i(vmeas)"]
     names = nodes + ["i_osc_supply"]
 
     vdd = corner["vdd"]
-    levels = np.linspace(0.3, vdd - 0.3, POINTS)
+    low, high = COMPLIANCE, vdd - COMPLIANCE
+    levels = [low - OUTSIDE, vdd / 2, high + OUTSIDE]
 
-    def run_code(code):
-        deck = code_deck(f"osc_tune code {code} at {corner['name']}", body, code, levels, vectors, folder)
-        spice.run(deck, f"osc_tune_c{code}", folder)
-        rows = []
+    # every code in one ngspice run
+    deck = code_deck(f"* osc_tune at {corner['name']}", body, list(CODES), levels, vectors, folder)
+    spice.run(deck, "osc_tune", folder)
+
+    results = []
+    for code in CODES:
         for index, level in enumerate(levels):
             columns = spice.read_wrdata(folder / f"tune_c{code}_p{index}.dat", names)
-            diff = columns["outp"] - columns["outn"]
-            late = columns["time"] >= SETTLE
-            rows.append({
-                "code": code, "vctl": level,
-                "f": frequency(columns["time"], diff, SETTLE),
+            time = columns["time"]
+            edges = cycle_window(time, columns["outp"] - columns["outn"], SETTLE)
+            results.append({
+                "code": code, "start": level,
+                "f": (edges.size - 1) / (edges[-1] - edges[0]),
+                "vctl": mean_between(time, columns["vctl"], edges[0], edges[-1]),
                 "stress": stress(columns, devices),
-                "supply": float(np.mean(columns["i_osc_supply"][late])),
+                "supply": mean_between(time, columns["i_osc_supply"], edges[0], edges[-1]),
             })
-        return rows
-
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        results = [row for rows in pool.map(run_code, CODES) for row in rows]
 
     with open(folder / "tune.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["code", "vctl_v", "f_ghz"])
+        writer.writerow(["code", "vctl_start_v", "vctl_v", "f_ghz"])
         for row in results:
-            writer.writerow([row["code"], f"{row['vctl']:.4f}", f"{row['f'] / 1e9:.5f}"])
+            writer.writerow([row["code"], f"{row['start']:.4f}", f"{row['vctl']:.4f}", f"{row['f'] / 1e9:.5f}"])
 
-    curve = {c: np.array([r["f"] for r in results if r["code"] == c]) for c in CODES}
-    low = {c: curve[c].min() for c in CODES}
-    high = {c: curve[c].max() for c in CODES}
-    width = {c: high[c] - low[c] for c in CODES}
-    overlap = min((high[c + 1] - low[c]) / min(width[c], width[c + 1]) * 100 for c in CODES if c + 1 in curve)
+    low_f, high_f, kvco = {}, {}, {}
+    for code in CODES:
+        rows = [r for r in results if r["code"] == code]
+        vctl = np.array([r["vctl"] for r in rows])
+        freq = np.array([r["f"] for r in rows])
+        low_f[code], high_f[code] = range_ends(vctl, freq, low, high)
+        slope = np.polyder(np.polyfit(vctl, freq, 2))
+        kvco[code] = float(np.polyval(slope, vdd / 2)) / 1e6
 
-    middle = POINTS // 2
-    span = levels[middle + 1] - levels[middle - 1]
-    kvco = {c: (curve[c][middle + 1] - curve[c][middle - 1]) / span / 1e6 for c in CODES}
-
-    spice.figure("cover_low_ghz", min(low.values()) / 1e9)
-    spice.figure("cover_high_ghz", max(high.values()) / 1e9)
-    spice.figure("overlap_min_pct", overlap)
+    spice.figure("cover_low_ghz", min(low_f.values()) / 1e9)
+    spice.figure("cover_high_ghz", max(high_f.values()) / 1e9)
+    spice.figure("overlap_min_pct", overlap_pct(low_f, high_f))
     spice.figure("vstress_v", max(r["stress"] for r in results))
     for c in CODES:
-        spice.figure(f"f_c{c}_lo_ghz", low[c] / 1e9)
-        spice.figure(f"f_c{c}_hi_ghz", high[c] / 1e9)
+        spice.figure(f"f_c{c}_lo_ghz", low_f[c] / 1e9)
+        spice.figure(f"f_c{c}_hi_ghz", high_f[c] / 1e9)
     for c in CODES:
         spice.figure(f"kvco_c{c}_mhz_per_v", kvco[c])
     spice.figure("kvco_mhz_per_v", (kvco[3] + kvco[4]) / 2)
+    spice.figure("vctl_shift_mv", max((r["vctl"] - r["start"] for r in results), key=abs) * 1e3)
     spice.figure("osc_power_mw", vdd * float(np.mean([r["supply"] for r in results])) * 1e3)
 
 

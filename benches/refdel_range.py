@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Testbench refdel_range: minimum delay, coarse and fine steps and power of refdel."""
+"""Testbench refdel_range: minimum delay, span, coarse and fine steps and power of refdel."""
 
 import sys
 from pathlib import Path
@@ -62,7 +62,7 @@ def monotonic(delays):
 
 def main():
     vdd = spice.corner()["vdd"]
-    codes = [(coarse, 0) for coarse in COARSE] + [(0, fine) for fine in FINE]
+    codes = [(coarse, 0) for coarse in COARSE] + [(0, fine) for fine in FINE] + [(COARSE[-1], FINE[-1])]
     power_code = (7, 127)
     values = spice.measures(spice.run(deck(codes, power_code, vdd), "refdel_range"))
     names = [f"delay{index}" for index in range(len(codes))] + ["supply"]
@@ -73,12 +73,20 @@ def main():
 
     coarse = delay[:len(COARSE)]
     fine_codes = np.array([0] + FINE)
-    fine = np.concatenate([[delay[0]], delay[len(COARSE):]])
+    fine = np.concatenate([[delay[0]], delay[len(COARSE):-1]])
     slope = np.polyfit(fine_codes, fine, 1)[0]
 
+    # The alignment needs the fine code to bridge the largest coarse step, so that a coarse step
+    # with an opposite fine jump leaves the threshold in place.
+    span = delay[-1] - delay[0]
+    fine_over_coarse = (fine[-1] - fine[0]) / np.max(np.diff(coarse))
+
     spice.figure("refdel_min_ps", delay[0] * 1e12)
+    spice.figure("span_ps", span * 1e12)
+    spice.figure("fine_over_coarse", fine_over_coarse)
     spice.figure("coarse_step_ps", np.mean(np.diff(coarse)) * 1e12)
     spice.figure("coarse_step_min_ps", np.min(np.diff(coarse)) * 1e12)
+    spice.figure("coarse_monotonic", int(monotonic(coarse)))
     spice.figure("coarse_span_ps", (coarse[-1] - coarse[0]) * 1e12)
     spice.figure("fine_step_ps", (fine[-1] - fine[0]) / 127 * 1e12)
     spice.figure("fine_step_fit_ps", slope * 1e12)

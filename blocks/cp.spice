@@ -1,9 +1,9 @@
-* cp: current-steering charge pump on vctl, with proportional path, precharge and vctl window flags
+* cp: current-steering charge pump with proportional path, precharge, vctl window flags and varactor filter
 .subckt cp vdd vss up dn ifine prop pre vmid i_cp vctl win_lo win_hi edge
 
 * switch drive
 * Each pair of steering gates must cross at the same instant, so that the gate charge of the dump
-* switch cancels that of the vctl switch on the shared source node. One leg has two inverters, the
+* switch cancels that of the output switch on the shared source node. One leg has two inverters, the
 * other a transmission gate of about one inverter delay and then an inverter, so both switch gates
 * see the same driver. The up/dn balance at the two ends of vctl moves by several percent for 10 ps
 * of skew, in opposite directions, so the gate width was set in simulation at both ends.
@@ -62,18 +62,18 @@ XMN_tb dnt7 nbias vss vss sg13_lv_nmos w=2u l=4u m=7           ; bottoms of the 
 XMN_ts ndn fineb dnx vss sg13_lv_nmos w=1u l=0.13u             ; track units on when ifine is low
 
 * steering switches, the idle current goes to the dump node
-XMS_uv vctl upb nup vdd sg13_lv_pmos w=0.5u l=0.13u          ; halved with the fine unit, its channel charge sets the balance at the top of vctl
-XMS_ud dump upt nup vdd sg13_lv_pmos w=0.5u l=0.13u            ; equal to its vctl switch, so the gate charges cancel
-XMS_dv vctl dnt ndn vss sg13_lv_nmos w=0.5u l=0.13u            ; halved with the fine unit, still passes the track current at the top of vctl
-XMS_dd dump dnb ndn vss sg13_lv_nmos w=0.5u l=0.13u            ; equal to its vctl switch
+XMS_uv vloop upb nup vdd sg13_lv_pmos w=0.5u l=0.13u         ; halved with the fine unit, its channel charge sets the balance at the top of vctl
+XMS_ud dump upt nup vdd sg13_lv_pmos w=0.5u l=0.13u            ; equal to its vloop switch, so the gate charges cancel
+XMS_dv vloop dnt ndn vss sg13_lv_nmos w=0.5u l=0.13u           ; halved with the fine unit, still passes the track current at the top of vctl
+XMS_dd dump dnb ndn vss sg13_lv_nmos w=0.5u l=0.13u            ; equal to its vloop switch
 
 * dump buffer
-* Two 5-transistor followers in parallel (nmos and pmos input) hold the dump node on vctl from 0.25 V
+* Two 5-transistor followers in parallel (nmos and pmos input) hold the dump node on vloop from 0.25 V
 * to vdd - 0.25 V, so the source nodes never jump when a pulse starts. With pre high its input is
-* switched to vmid and the dump node drives vctl, which keeps the high-impedance vmid unloaded.
-XMX_vn bufin preb vctl vss sg13_lv_nmos w=0.5u l=0.5u          ; long to keep the off leakage from vctl low
-XMX_vp bufin pret vctl vdd sg13_lv_pmos w=1u l=0.5u            ; twice the nmos for a flat on-resistance
-XMX_mn bufin pret vmid vss sg13_lv_nmos w=0.5u l=0.5u          ; long, as the vctl side
+* switched to vmid and the dump node drives vloop, which keeps the high-impedance vmid unloaded.
+XMX_vn bufin preb vloop vss sg13_lv_nmos w=0.5u l=0.5u         ; long to keep the off leakage from vloop low
+XMX_vp bufin pret vloop vdd sg13_lv_pmos w=1u l=0.5u           ; twice the nmos for a flat on-resistance
+XMX_mn bufin pret vmid vss sg13_lv_nmos w=0.5u l=0.5u          ; long, as the vloop side
 XMX_mp bufin preb vmid vdd sg13_lv_pmos w=1u l=0.5u            ; twice the nmos
 XMB_nt bnt nbias vss vss sg13_lv_nmos w=2u l=4u m=4            ; 5.7 uA tail
 XMB_n1 bna bufin bnt vss sg13_lv_nmos w=4u l=1u                ; weak inversion, about 80 uS each side
@@ -86,14 +86,23 @@ XMB_p2 dump dump bpt vdd sg13_lv_pmos w=4u l=1u                ; follower input,
 XMB_p3 bpa bpa vss vss sg13_lv_nmos w=1u l=1u                  ; mirror load
 XMB_p4 dump bpa vss vss sg13_lv_nmos w=1u l=1u                 ; mirror load
 XCD dump vss cap_cmim w=12u l=12u                             ; 0.22 pF absorbs a track pulse beyond the tails
-XMS_pn vctl pret dump vss sg13_lv_nmos w=1u l=0.13u            ; precharge gate
-XMS_pp vctl preb dump vdd sg13_lv_pmos w=2u l=0.13u            ; twice the nmos, the buffer sets the settling time
+XMS_pn vloop pret dump vss sg13_lv_nmos w=1u l=0.13u           ; precharge gate
+XMS_pp vloop preb dump vdd sg13_lv_pmos w=2u l=0.13u           ; twice the nmos, the buffer sets the settling time
 
 * loop capacitor and proportional resistor
 XCL vcap vss cap_cmim w=52u l=52u                             ; 4.06 pF
-XRZ vcap vctl vss rppd w=1u l=11u                             ; about 2.9 k, prop step about 3 integral steps in track
-XMZ_n vctl propb vcap vss sg13_lv_nmos w=20u l=0.13u           ; bypass, at most 0.5 k at ss
-XMZ_p vctl propt vcap vdd sg13_lv_pmos w=40u l=0.13u           ; twice the nmos
+XRZ vcap vloop vss rppd w=1u l=11u                            ; about 2.9 k, prop step about 3 integral steps in track
+XMZ_n vloop propb vcap vss sg13_lv_nmos w=20u l=0.13u          ; bypass, at most 0.5 k at ss
+XMZ_p vloop propt vcap vdd sg13_lv_pmos w=40u l=0.13u          ; twice the nmos
+
+* varactor filter
+* Each injection pulse pulls vctl down for about a nanosecond through the varactor, by 0.4 mV at
+* 0.12 V a side and 2 mV at 0.6 V. The filter keeps that kick off the loop capacitor and the pump's
+* switches, and XCF keeps it small at the varactor. Its time constant stays under 3 ns, so that a
+* pump step has settled before the next reference cycle. With 5 k and 10 k, up and dn steps in a
+* train came out 3 % and 9 % apart.
+XRF vloop vctl vss rppd w=1u l=8u                             ; about 2.1 k, 2.7 ns with XCF in series with XCL
+XCF vctl vss cap_cmim w=36u l=36u                             ; about 2 pF, cuts the kick at the varactor by 30 %
 
 * reference ladder, 24 units of about 25 k (2 uA)
 XRL1 ref_el vss vss rppd w=0.5u l=336u                        ; 7/24 vdd, 0.35 V at 1.2 V
@@ -104,7 +113,7 @@ XRL5 vdd ref_eh vss rppd w=0.5u l=336u                         ; 7 units
 
 * win_lo comparator, pmos pair (vctl below ref_wl)
 XMCa_t cat pbias vdd vdd sg13_lv_pmos w=2u l=2u                 ; 1.43 uA tail
-XMCa_1 caa vctl cat vdd sg13_lv_pmos w=2u l=1u                 ; 2 um by 1 um for a few mV of offset
+XMCa_1 caa vloop cat vdd sg13_lv_pmos w=2u l=1u                ; 2 um by 1 um for a few mV of offset
 XMCa_2 ca1 ref_wl cat vdd sg13_lv_pmos w=2u l=1u               ; matched to XMCa_1
 XMCa_3 caa caa vss vss sg13_lv_nmos w=1u l=1u                  ; mirror load
 XMCa_4 ca1 caa vss vss sg13_lv_nmos w=1u l=1u                  ; mirror load
@@ -114,7 +123,7 @@ Xu_ca win_lo ca2 vdd vss sg13g2_buf_1
 
 * win_hi comparator, nmos pair (vctl above ref_wh)
 XMCb_t cbt nbias vss vss sg13_lv_nmos w=2u l=4u                ; 1.43 uA tail
-XMCb_1 cba vctl cbt vss sg13_lv_nmos w=2u l=1u                 ; 2 um by 1 um for a few mV of offset
+XMCb_1 cba vloop cbt vss sg13_lv_nmos w=2u l=1u                ; 2 um by 1 um for a few mV of offset
 XMCb_2 cb1 ref_wh cbt vss sg13_lv_nmos w=2u l=1u               ; matched to XMCb_1
 XMCb_3 cba cba vdd vdd sg13_lv_pmos w=2u l=1u                  ; mirror load
 XMCb_4 cb1 cba vdd vdd sg13_lv_pmos w=2u l=1u                  ; mirror load
@@ -124,7 +133,7 @@ Xu_cb win_hi cb2 vdd vss sg13g2_inv_1
 
 * low edge comparator, pmos pair (vctl below ref_el), sized as win_lo
 XMCc_t cct pbias vdd vdd sg13_lv_pmos w=2u l=2u
-XMCc_1 cca vctl cct vdd sg13_lv_pmos w=2u l=1u
+XMCc_1 cca vloop cct vdd sg13_lv_pmos w=2u l=1u
 XMCc_2 cc1 ref_el cct vdd sg13_lv_pmos w=2u l=1u
 XMCc_3 cca cca vss vss sg13_lv_nmos w=1u l=1u
 XMCc_4 cc1 cca vss vss sg13_lv_nmos w=1u l=1u
@@ -133,7 +142,7 @@ XMCc_6 cc2 pbias vdd vdd sg13_lv_pmos w=2u l=2u
 
 * high edge comparator, nmos pair (vctl above ref_eh), sized as win_hi
 XMCd_t cdt nbias vss vss sg13_lv_nmos w=2u l=4u
-XMCd_1 cda vctl cdt vss sg13_lv_nmos w=2u l=1u
+XMCd_1 cda vloop cdt vss sg13_lv_nmos w=2u l=1u
 XMCd_2 cd1 ref_eh cdt vss sg13_lv_nmos w=2u l=1u
 XMCd_3 cda cda vdd vdd sg13_lv_pmos w=2u l=1u
 XMCd_4 cd1 cda vdd vdd sg13_lv_pmos w=2u l=1u
@@ -145,7 +154,8 @@ Xu_cc ccb cc2 vdd vss sg13g2_inv_1
 Xu_ce edge ccb cd2 vdd vss sg13g2_nand2_1
 
 * wire loads
-cw_vctl vctl vss 15f                                          ; vctl across the loop capacitor to the comparators
+cw_loop vloop vss 15f                                         ; loop capacitor to the comparators and the filter
+cw_vctl vctl vss 5f
 cw_dump dump vss 5f
 
 .ends cp

@@ -23,16 +23,16 @@ XCc4 outp g4 cap_cmim w=60u l=60u
 XRb3 g3 vg3 vss rppd w=0.5u l=20u  ; about 10 kohm, far above the coupling cap's reactance
 XRb4 g4 vg3 vss rppd w=0.5u l=20u
 
-* tail mirror
-* The tail stays at 1.8 mA nominal and not 2.5 mA because the swing is near its current-limited value,
-* and at ff (-40 C, 1.26 V) a larger tail pushes the tank past 1.5 V.
-XMd tail tail vss vss sg13_lv_nmos w=16u l=0.26u ng=8
-XMt cs tail vss vss sg13_lv_nmos w=16u l=0.26u ng=8 m=18  ; 1:18, wide so the tail keeps 180 mV over V_dsat at ss
+* tail mirror, 1:18 from the amplitude loop's current
+* vg3 sits low to keep M3/M4 saturated at their current peaks, which leaves the tail little room
+* at ss, so both mirror devices are doubled for a lower V_dsat at the same ratio.
+XMd tail tail vss vss sg13_lv_nmos w=16u l=0.26u ng=8 m=2
+XMt cs tail vss vss sg13_lv_nmos w=16u l=0.26u ng=8 m=36  ; keeps 60 mV over V_dsat over the cycle at ss and 0.17 V a side
 
 * gate bias divider
 XRa vdd vg1 vss rppd w=0.5u l=1u   ; vg1 at 0.99 vdd
-XRb vg1 vg3 vss rppd w=0.5u l=34u  ; vg3 about 0.35 V below vg1
-XRc vg3 vss vss rppd w=0.5u l=80u  ; about 60 kohm in all, 20 uA
+XRb vg1 vg3 vss rppd w=0.5u l=56u  ; vg3 about 0.58 V below vg1, so M3/M4 stay saturated at their current peaks
+XRc vg3 vss vss rppd w=0.5u l=58u  ; about 60 kohm in all, 20 uA
 XCg1 vg1 vss cap_cmim w=20u l=20u  ; 0.6 pF decoupling
 XCg3 vg3 vss cap_cmim w=20u l=20u
 

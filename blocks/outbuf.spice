@@ -1,129 +1,199 @@
-* outbuf: tank to CMOS clock through self-biased inverters on both phases and a cross-coupled latch
+* outbuf: tank to CMOS clock through three differential pairs and self-biased inverters
 .subckt outbuf vdd vss inp inn clk_out i_buf
 
-* Every inverter is drawn as parallel unit devices, because the kit draws one length error per
-* instance. A single wide device would carry the whole 2 nm length error into the duty cycle.
+* Devices are drawn as parallel units, because the kit draws one length error per instance.
 
-* input coupling
-XCp inp ap cap_cmim w=10u l=10u  ; 150 fF, far above the gate load so the tank swing reaches ap
-XCn inn an cap_cmim w=10u l=10u
+* tail mirrors
+XMb i_buf i_buf vss vss sg13_lv_nmos w=2u l=0.5u  ; takes the 50 uA of i_buf, unit of every tail
+XMt1u1 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u  ; 8 units, 400 uA
+XMt1u2 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1u3 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1u4 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1u5 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1u6 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1u7 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1u8 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt2u1 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u  ; 6 units, 300 uA
+XMt2u2 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt2u3 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt2u4 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt2u5 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt2u6 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt3u1 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u  ; 6 units, 300 uA
+XMt3u2 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt3u3 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt3u4 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt3u5 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt3u6 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u
 
-* self-bias of the first stage at its own trip point
-XRp bp ap vss rppd w=0.5u l=95u  ; about 50 kohm, coupling corner near 200 MHz with the Miller-reduced load
-XRn bn an vss rppd w=0.5u l=95u
+* input pair
+* The gates sit on the tank, so the pair switches at the differential zero crossing and the tank's
+* common-mode ripple stays out. Wide devices at low current density keep the switching window
+* narrow against the smallest swing.
+XM1u1 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 16 units, 48 um a side at about 4 uA/um
+XM1u2 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u3 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u4 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u5 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u6 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u7 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u8 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u9 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u10 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u11 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u12 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u13 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u14 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u15 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1u16 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u1 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u2 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u3 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u4 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u5 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u6 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u7 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u8 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u9 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u10 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u11 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u12 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u13 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u14 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u15 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2u16 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XR1p vdd p1 vss rppd w=1u l=5u  ; common mode high enough for the second pair's tail
+XR1n vdd n1 vss rppd w=1u l=5u
 
-* first stage
-XN1p1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u  ; 4 units, wide first stage, its mismatch sets the crossing of every later stage
-XP1p1 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1p2 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
-XP1p2 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1p3 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
-XP1p3 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1p4 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
-XP1p4 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1n1 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XP1n1 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1n2 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XP1n2 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1n3 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XP1n3 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN1n4 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XP1n4 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* limiting pairs
+* Two more pairs hold the swing into the inverters nearly constant, so their delay cannot follow
+* the tank's swing. Each pair on its own is bandwidth-limited to a gain near 1 at 3.2 GHz.
+XM3u1 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 8 units, half the input pair's load
+XM3u2 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3u3 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3u4 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3u5 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3u6 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3u7 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3u8 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u1 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u2 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u3 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u4 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u5 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u6 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u7 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4u8 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XR2p vdd p2 vss rppd w=1u l=6u  ; keeps the third pair's tail above 0.3 V at ss
+XR2n vdd n2 vss rppd w=1u l=6u
+XM5u1 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2  ; 8 units, as the second pair
+XM5u2 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5u3 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5u4 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5u5 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5u6 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5u7 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5u8 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u1 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u2 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u3 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u4 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u5 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u6 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u7 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6u8 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XR3p vdd p3 vss rppd w=1u l=8u  ; largest swing into the inverters
+XR3n vdd n3 vss rppd w=1u l=8u
 
-* second stage
-XN2p1 cp bp vss vss sg13_lv_nmos w=1u l=0.13u  ; 6 units, squares the edges of the first stage
-XP2p1 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2p2 cp bp vss vss sg13_lv_nmos w=1u l=0.13u
-XP2p2 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2p3 cp bp vss vss sg13_lv_nmos w=1u l=0.13u
-XP2p3 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2p4 cp bp vss vss sg13_lv_nmos w=1u l=0.13u
-XP2p4 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2p5 cp bp vss vss sg13_lv_nmos w=1u l=0.13u
-XP2p5 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2p6 cp bp vss vss sg13_lv_nmos w=1u l=0.13u
-XP2p6 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2n1 cn bn vss vss sg13_lv_nmos w=1u l=0.13u
-XP2n1 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2n2 cn bn vss vss sg13_lv_nmos w=1u l=0.13u
-XP2n2 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2n3 cn bn vss vss sg13_lv_nmos w=1u l=0.13u
-XP2n3 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2n4 cn bn vss vss sg13_lv_nmos w=1u l=0.13u
-XP2n4 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2n5 cn bn vss vss sg13_lv_nmos w=1u l=0.13u
-XP2n5 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN2n6 cn bn vss vss sg13_lv_nmos w=1u l=0.13u
-XP2n6 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* two self-biased inverters on each phase
+* Each inverter is AC-coupled and held at its own trip point, so neither its threshold mismatch
+* nor the pairs' common mode reaches the duty cycle. With only the first of them, the second
+* inverter's threshold mismatch gave a duty-cycle sigma of 0.65 %.
+XCap p3 ap cap_cmim w=10u l=10u  ; 150 fF, about ten times the inverter's input
+XCan n3 an cap_cmim w=10u l=10u
+XRap bp ap vss rppd w=0.5u l=20u  ; sets the coupling corner well below 3.2 GHz
+XRan bn an vss rppd w=0.5u l=20u
+XNap1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u  ; 4 units, gain at ss
+XPap1 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNap2 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
+XPap2 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNap3 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
+XPap3 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNap4 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
+XPap4 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNan1 bn an vss vss sg13_lv_nmos w=1u l=0.13u
+XPan1 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNan2 bn an vss vss sg13_lv_nmos w=1u l=0.13u
+XPan2 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNan3 bn an vss vss sg13_lv_nmos w=1u l=0.13u
+XPan3 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNan4 bn an vss vss sg13_lv_nmos w=1u l=0.13u
+XPan4 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XCcp bp cp cap_cmim w=10u l=10u  ; as the first coupling
+XCcn bn cn cap_cmim w=10u l=10u
+XRcp dp cp vss rppd w=0.5u l=20u
+XRcn dn cn vss rppd w=0.5u l=20u
+XNcp1 dp cp vss vss sg13_lv_nmos w=1u l=0.13u  ; 4 units, the same load on both phases
+XPcp1 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcp2 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
+XPcp2 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcp3 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
+XPcp3 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcp4 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
+XPcp4 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcn1 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
+XPcn1 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcn2 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
+XPcn2 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcn3 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
+XPcn3 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNcn4 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
+XPcn4 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
-* third stage
-XN3p1 dp cp vss vss sg13_lv_nmos w=1u l=0.13u  ; 6 units, fan-out of about 3 into the output stage
-XP3p1 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3p2 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XP3p2 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3p3 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XP3p3 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3p4 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XP3p4 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3p5 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XP3p5 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3p6 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XP3p6 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3n1 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XP3n1 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3n2 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XP3n2 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3n3 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XP3n3 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3n4 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XP3n4 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3n5 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XP3n5 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XN3n6 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XP3n6 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-
-* output stage, the inn side into a dummy load equal to clk_out's
-XN4p1 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u  ; 8 units, 50 fF with about 25 ps edges, the NMOS width sets the mean duty cycle
-XP4p1 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p2 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p2 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p3 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p3 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p4 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p4 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p5 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p5 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p6 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p6 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p7 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p7 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4p8 clk_out dp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4p8 clk_out dp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n1 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n1 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n2 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n2 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n3 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n3 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n4 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n4 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n5 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n5 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n6 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n6 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n7 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n7 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XN4n8 dummy dn vss vss sg13_lv_nmos w=0.97u l=0.13u
-XP4n8 dummy dn vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XCd dummy vss cap_cmim w=5.8u l=5.8u  ; 50 fF
-
-* cross-coupled latch, holds cp and cn complementary
-XNxp cn cp vss vss sg13_lv_nmos w=1.5u l=0.13u  ; a quarter of the second stage, pulls the edges together without fighting them
-XPxp cn cp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-XNxn cp cn vss vss sg13_lv_nmos w=1.5u l=0.13u
-XPxn cp cn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-
-* bias current sink
-XNb i_buf i_buf vss vss sg13_lv_nmos w=2u l=0.5u  ; takes the 50 uA of i_buf, which no stage needs
+* output chain
+XNdp1 ep dp vss vss sg13_lv_nmos w=1u l=0.13u  ; 6 units, fan-out of 1.5
+XPdp1 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNdp2 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
+XPdp2 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNdp3 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
+XPdp3 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNdp4 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
+XPdp4 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNdp5 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
+XPdp5 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNdp6 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
+XPdp6 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep1 fp ep vss vss sg13_lv_nmos w=1u l=0.13u  ; 8 units, drives the output stage
+XPep1 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep2 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep2 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep3 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep3 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep4 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep4 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep5 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep5 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep6 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep6 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep7 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep7 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNep8 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
+XPep8 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XNfp1 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u  ; 8 units, 58 fF with about 25 ps edges
+XPfp1 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp2 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp2 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp3 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp3 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp4 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp4 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp5 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp5 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp6 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp6 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp7 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp7 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNfp8 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPfp8 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
 
 .ends outbuf

@@ -37,17 +37,20 @@ Findings of the first review
      - Bench ``refdel_range`` at every corner (exists). The coarse span is 350 ps at ff, over
        one output period. The divider chain itself spans 456 to 863 ps from ff to ss (bench
        ``dividers``), more than the review assumed, and the loop bench aligns it by whole
-       output periods of the reference's start. Model and cocotb cases with a pull of
-       +-150 ps: not built yet (model, ctrl). The loop run's final code distance from either
-       end: not built yet (alignment runs in ctrl).
+       output periods of the reference's start. cocotb cases align_pull_plus and
+       align_pull_minus (ctrl around the loop plant, bench ``logic``) lock at every corner's
+       parameters with the fine code 8 or more from either end. ctrl's alignment steps coarse
+       first and jumps fine the other way near either fine end.
    * - R3
      - The alignment dithers in step with each gate, so frequency tracking settles at a
        detune of 0.4 to 1.75 ps per cycle, missing dj and ref_spur.
      - misses dj, ref_spur, jitter
      - refdel held at the rounded running average around each gated decision, fine step
        0.75 ps, bbpd pumps only the first decision after pump_en.
-     - bbpd's single pulse per pump_en: bench ``bbpd`` (gated_pulses). The offset sweep in
-       cocotb with the model plant: not built yet (ctrl, model).
+     - bbpd's single pulse per pump_en: bench ``bbpd`` (rows bbpd_enable_min,
+       bbpd_enable_max). The offset sweep in cocotb (bench ``logic``): the settled |D| stays
+       within 0.34 ps, but the largest |D| reaches 0.48 ps against 0.4 ps, so the case
+       offset_sweep_peak fails and stands in signoff/pending (doc/notes/ctrl-gated-drift.md).
    * - R4
      - Settling after a 20 ps step depends on where the step falls against the gating, so
        model and transistors disagree by 20 % or more.
@@ -63,15 +66,16 @@ Findings of the first review
      - prevents lock, erodes margin
      - Binary search over 128 cycles, final band chosen from vctl with at most two refine
        steps, band plan widened to about 65 % overlap.
-     - Band overlap: bench ``osc_tune`` (row band_overlap). The sweep of 16 x fref in the
-       model and cocotb: not built yet.
+     - Band overlap: bench ``osc_tune`` (row band_overlap). cocotb cases fref_195, fref_200,
+       fref_203p09 and fref_205 (bench ``logic``) lock on the loop plant.
    * - R6
      - With the tank 6 % fast at 195 MHz, TRACK drives vctl to its end and neither LOCKED nor
        CAL_FAIL is ever set.
      - misses logic_bench
      - vctl window and compliance comparators as cp outputs, time-outs and CAL_FAIL in ctrl.
-     - Trip points: bench ``cp`` at every corner (exists). CAL_FAIL cases in cocotb: not
-       built yet (ctrl).
+     - Trip points: bench ``cp`` at every corner (exists). cocotb cases cal_fail_fast_195 and
+       cal_fail_slow_205 (bench ``logic``) end in CAL_FAIL with inj_en and lock low within
+       20 us.
    * - R7
      - With the boost pair's gates DC-coupled to the opposite drains, M3/M4 sit in triode and
        the core may not start at ss, 1.14 V, 105 C, Q of 10.
@@ -115,8 +119,8 @@ Cases of the second reading
      - prevents lock
      - bbpd has a ``track`` input. With it high every decision pumps, with it low only the
        first decision after pump_en does.
-     - Bench ``bbpd`` (track_pulses and gated_pulses). The model's two pump modes: not built
-       yet.
+     - Bench ``bbpd`` (rows bbpd_pump_per_decision, bbpd_enable_min, bbpd_enable_max). The
+       plant of model/loop.py pumps in both modes, and the cocotb cases lock through TRACK.
    * - S2
      - With up and dn swapped at the top level, a loop run that starts in lock still passes,
        because injection alone holds the phase for 80 cycles.
@@ -135,28 +139,30 @@ Cases of the second reading
      - hides loss of lock
      - ctrl's counters run on without restarting each window in LOCKED, and a change of 2 or
        more in their running difference sets loss of lock.
-     - Not built yet (ctrl).
+     - cocotb case lol_offset_20mhz (bench ``logic``) raises loss of lock.
    * - S4
      - ctrl samples dec on every second reference cycle, so a settled TRACK loop that dithers
        early, late, early, late looks stuck and times out.
      - false CAL_FAIL
      - bbpd passes dec and dec_prev, the decisions of both reference cycles in each clk_ctl
        cycle. ctrl detects alternation across both.
-     - Bench ``bbpd`` (dec_prev_ok). ctrl's use of both: not built yet.
+     - Bench ``bbpd`` (dec_prev_ok). ctrl detects lock from alternation across both; every
+       cocotb lock case depends on it.
    * - S5
      - The register port is synchronous to clk_ctl, which is internal, and OFF either stops
        clk_ctl or breaks the 20 uA figure.
      - corrupts registers
      - clk_ctl is a pin of the IP (blocks/reuvix.spice). Port setup and hold, and refbuf
        running in OFF with the 20 uA figure stated with ref_in stopped, go with ctrl.
-     - Not built yet (ctrl, datasheet).
+     - Setup and hold stated in rtl/README.md and checked by no timing run yet (flow not
+       built). refbuf in OFF and the datasheet: not built yet.
 
 Findings on the first loop
 --------------------------
 
 The first loop on transistors was read again after it landed, from its netlists, its benches
-and the sign-off run's waveforms. Most of the fixes below belong to blocks that are still to be
-repaired, and their tests are listed as not built yet.
+and the sign-off run's waveforms. Each fix below has a project row in signoff/reuvix.toml,
+judged at tt, ss and ff. A row that misses stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -172,71 +178,81 @@ repaired, and their tests are listed as not built yet.
        never toggles, because the input latch holds, and the buffer's delay moves 0.54 ps per
        % of swing, which each pulse dips by 11 %.
      - no output at ss, misses dj and duty
-     - A first stage that switches at the differential zero crossing, no input latch, delay
-       moving at most 0.05 ps per % of swing, sigma of duty at most 0.6 %.
-     - Not built yet. The outbuf bench still drives 0.6 V a side, so the duty row passes on a
-       drive that never occurs.
+     - Three differential pairs, the first on the tank's two sides, so the buffer switches at
+       the differential zero crossing with no latch, then AC-coupled self-biased inverters
+       (blocks/outbuf.spice).
+     - Bench ``outbuf`` driven through the coil at the least swing of osc_op at the corner:
+       rows outbuf_toggles (0.1 V a side), outbuf_delay_slope, outbuf_duty_sigma and the
+       locked duty row. The duty's mismatch at ss misses (signoff/pending).
    * - L2
      - i_osc is a difference of two currents and spreads 4.9:1 over the corners and crossings,
        and the tank dies at one crossing.
      - prevents start-up
-     - A floor current mirrored from the constant-gm reference and the amplitude block above
-       it (A3).
-     - Not built yet (bias, amplitude, osc_op rows, crossings).
+     - i_osc is a plain 20 uA floor (blocks/bias.spice), and the amplitude block adds tail
+       current above it (A3).
+     - Bench ``osc_op``: rows tank_swing, tank_startup and swing_ok_time. Crossings: not run
+       yet (corner_crossings).
    * - L3
      - The 100 ps pulse is past the width where beta peaks and dips the swing 11 %, and M3/M4
        sit up to 155 mV inside triode at their current peaks.
      - misses dj, ref_spur
-     - A shorter pulse on a switch sized for the corner spread, M3/M4 kept out of triode over
-       the whole cycle (A1).
-     - Not built yet (injgen, osc_core, injection and osc_op rows).
+     - A pulse formed at the switch gate from two skewed edges, 27 to 38 ps wide, a 23 um
+       switch, and vg3 0.58 V below vg1 (blocks/injgen.spice, blocks/osc_core.spice).
+     - Bench ``injection``: rows inj_beta, inj_crossing_shift and inj_pulse_width. Bench
+       ``osc_op``: rows margin_m1 to margin_m4 and margin_tail.
    * - L4
      - vctl ripples 28 to 58 mV at twice the tank frequency, each pulse kicks it, and the tank
        benches hold vctl through 10 kohm to an ideal source.
      - misses lock, dj
-     - An rppd and cap_cmim low-pass between the loop capacitor and the varactor; tuning and
-       presets with vctl on the real pump.
-     - Not built yet. The loop bench reads vctl as a mean over whole cycles
-       (measure.mean_between, unit tests in tests/test_measure.py).
+     - An rppd of 2.1 kohm and a 2 pF cap_cmim between the loop capacitor (inner node vloop)
+       and the varactor inside cp; osc_tune and the injection bench hold vctl on cp with its
+       pump idle.
+     - Bench ``cp`` with the tank on the varactor at a 5 ps step: row cp_kick_loop, and the
+       in-pulse peak printed. Bench ``osc_tune`` rows on the real pump.
    * - L5
      - The loop presets are 2 to 6 MHz off, and the threshold calibration moved refd by
        delay + threshold where the detector needs delay - threshold.
      - prevents lock
-     - The calibration puts refd the threshold ahead of the locked div16 edge, the threshold
-       is found in place with the pump held while a chirped reference sweeps the locked phase,
-       every run starts from the lock-point run's own vctl and tank edges, and the sign runs
-       detune the reference by 0.03 %. Presets at ss and ff from lock-point runs, and ctrl's
-       alignment in place of the calibration, are not built yet.
-     - Unit tests of the calibration's sign, the threshold, the start and the sign check
-       (tests/test_bench.py). Bench ``loop`` at tt; ss and ff stay open (lock_corners).
+     - Presets from probes of the whole IP and up to two lock-point runs at the corner, and
+       ctrl's alignment through d_cosim in place of the threshold run.
+     - Bench ``loop``: rows loop_preset_detune and loop_lock_point_span at every corner;
+       unit tests of the refd placement's sign (tests/test_bench.py).
    * - L6
      - A fine step of 0.56 mV at 523 MHz/V is 0.29 MHz and gives a 4 to 8 ps limit cycle when
        every decision pumps.
      - misses lock_tt
-     - The fine charge is halved (0.34 to 0.36 mV, doc/notes/cp-fine-step.md). Pumping once
-       per gated decision goes with ctrl.
-     - Bench ``cp`` prints the step in mV at every corner and ``loop`` prints the gain; the
-       step in MHz at the local gain and its row are not built yet.
+     - 2 pF more on the pump through the vctl filter; the fine step is about 0.26 mV. ctrl
+       pumps only the first decision after a gate.
+     - Bench ``cp``: rows cp_fine_step (MHz at the local gain), cp_fine_up, cp_fine_dn,
+       cp_track_up, cp_track_dn, cp_track_step and cp_balance_mid, cp_balance_low,
+       cp_balance_high.
    * - L7
      - Only outbuf's duty touches the blocks around the tank, so a pump with up and dn swapped
        or a divider that stops passes every bench.
      - hides faults
      - Project rows in signoff/reuvix.toml on the figures that show each block works.
-     - Not built yet. The loop bench's sign runs fail a reversed tracking path at tt.
+     - Rows bbpd_early, bbpd_late, bbpd_pump_per_decision, bbpd_enable_min, bbpd_enable_max,
+       bbpd_enable_direction, refdel_span, refdel_fine_bridge, refdel_coarse_monotonic,
+       refdel_fine_monotonic, div_ratio16, div_ratio32, div_count_low, div_count_high and
+       refbuf_clk_ctl. Swapped up and dn, a removed one-shot, a miswired divider and miswired
+       coarse taps were each planted once in a copy and caught by these rows.
    * - L8
      - The settling figure used the run's own final phase and two made-up zero samples, so
        the void rule could never fire, and the calibration's sign had no test.
      - misreports agree_settle
-     - Settling as the plan defines it, and tests that fail on either sign.
-     - tests/test_bench.py fails when the calibration's sign or the fine-code term of the
-       refdel look-up in model/bench.py is flipped (each tried once and reverted). Settling as
-       defined: not built yet (model).
+     - e on the stepped grid against the lock point's phase, the clk_out edge nearest
+       mid-cycle, no samples added (model/measure.py locked_phase, grid_errors_ps).
+     - tests/test_measure.py, with seven slips each planted once in a copy and caught; the
+       void rule's own case. tests/test_bench.py fails on a flipped sign of the refd
+       placement and on a flipped fine-code term of the refdel look-up.
    * - L9
      - Even a 40 ps pulse leaves the crossing under it about 1.7 ps off, against 0.4 ps in
        the budget, and a 6.4 Gb/s pin uses both edges.
      - misses dj
-     - Budget rewritten, dj_pp_ps on rising and falling edges each against its own line.
-     - Not built yet (loop figures, injection terms).
+     - A shorter pulse (L3); dj_pp_ps from rising and falling clk_out edges, each against its
+       own line.
+     - Row inj_crossing_shift (0.8 ps) at every corner; the loop bench's dj_pp_ps on both
+       edges (tests/test_measure.py, both orders).
 
 Findings on the revised plan
 ----------------------------
@@ -254,32 +270,38 @@ Findings on the revised plan
      - The switch's conductance spreads 1.9:1 from ss to ff, so one fixed pulse width cannot
        hold beta and the crossing shift at every corner.
      - misses injection_bw or dj
-     - beta 0.12 to 0.22, a pulse width set by gate delay, gate edges near 10 ps at ss.
-     - Not built yet (injection rows).
+     - The pulse width follows gate delay (37.8 ps at ss, 27.2 ps at ff), so beta stays
+       within 0.12 to 0.22. The gate's edges at ss are 23 and 33 ps, not near 10 ps.
+     - Bench ``injection``: rows inj_beta, inj_pulse_width, inj_crossing_shift. The ss edges
+       stand in signoff/pending (injgen_gate_edges).
    * - A2
      - The deterministic-jitter budget added up to 2.3 to 2.5 ps at tt.
      - misses dj
      - Budget rebalanced (crossing 0.8, detune 0.4, recovery 0.3, outbuf 0.2, the rest 0.3).
-     - Not built yet (loop and injection figures).
+     - Row inj_crossing_shift for the crossing term and outbuf_delay_slope for the buffer's;
+       the loop bench's dj row for the sum.
    * - A3
      - A plain mirror spreads 2.8:1 with the coil and the bands against a 2.4:1 window between
        0.1 V a side and the stress limit.
      - misses device_stress or a swing row
-     - The amplitude block holds the swing near 0.17 V a side.
-     - Not built yet (amplitude, osc_op rows, crossings).
+     - The amplitude block (blocks/amplitude.spice) holds the swing at 0.16 to 0.18 V a side
+       with a peak detector and an integrator, and raises swing_ok within 10 % of target.
+     - Bench ``osc_op``: rows tank_swing, tank_swing_stress, tank_startup and swing_ok_time.
+       Short runs start the integrator from model/amplitude_preset.py, one value a corner,
+       which overstates the swing in bands far from code 3 (signoff/pending).
    * - A4
      - The loop run's last ten cycles fell 5 to 15 cycles after the step, and a 1 MHz detune
        never slips a count in a short run.
      - misreports lock and dj
-     - The next gated decision 34 cycles after the step, lock figures from the last ten of
-       about 44 cycles, sign runs judged by the locked phase and the pump's direction.
-     - The sign runs are judged this way (bench ``loop``, tests/test_bench.py). The gated
-       run with ctrl: not built yet.
+     - ctrl in the deck through d_cosim, started in FTL with K = 32 and its gate counter set so
+       that the gated decision falls 34 cycles after the step; lock figures from the last ten
+       of 44 cycles; sign runs judged by the locked phase and the pump's direction.
+     - Bench ``loop``: row loop_gate_cycle, and the sign rows loop_sign_phase and
+       loop_sign_pump at tt.
    * - A5
      - Lock point, step run and two sign runs take about 100 CPU-minutes over three corners.
      - CI time-out
-     - Sign runs at tt only, one 6.25 ps step, dj at 1.56 ps as a recorded make target, CI
-       under 180 CPU-minutes.
-     - .ci/run prints its wall and CPU time. The last clean-clone run took 3929 s and 235
-       CPU-minutes, over the bound, and stands in signoff/pending (ci_cpu_time). The 1.56 ps
-       make target is not built yet.
+     - Sign runs at tt only, the threshold run dropped, one 6.25 ps step, dj at 1.56 ps as the
+       recorded make target dj-fine.
+     - .ci/run prints its wall and CPU time; the figure stands in signoff/pending
+       (ci_cpu_time) while it is over 180 CPU-minutes.

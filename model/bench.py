@@ -1,7 +1,10 @@
-"""Reuvix loop bench: presets from short block runs, then the whole IP on transistors."""
+"""Reuvix loop bench: presets from a lock-point run of the whole IP, then the loop with ctrl's RTL in the deck."""
 
 import argparse
 import importlib.util
+import inspect
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -20,39 +23,59 @@ OUT_PERIOD = REF_PERIOD / RATIO
 TARGET = RATIO / REF_PERIOD
 REF_EDGE = 100e-12
 PS = 1e-12
+# One step for every run of the bench; REUVIX_STEP_PS repeats the whole bench at a finer one.
+MAX_STEP = float(os.environ.get("REUVIX_STEP_PS", OUT_PERIOD / 50 / 1e-12)) * 1e-12
 
-# ports of reuvix after ref_in, clk_out and clk_ctl
+# ctrl's outputs into the IP, and the IP's ports that are not ctrl's
 LEVELS = ["en", "b0", "b1", "b2", "c0", "c1", "c2", "f0", "f1", "f2", "f3", "f4", "f5", "f6",
           "inj_en", "pump_en", "track", "ifine", "prop", "pre"]
-INPUTS = ["dec", "dec_prev", "win_lo", "win_hi", "edge", "div32"]
+OWN_PORTS = {"vdda": "vdda", "vddd": "vddd", "vss": "0", "ref_in": "ref_in", "clk_out": "clk_out"}
+
+# ctrl's own pins, which leave the IP beside clk_out and go to bench loads only
+PINS = ["lock", "lol", "cal_fail"]
+
+# loads that ctrl puts on the IP's outputs; every other one sees one flip-flop D pin
+INPUT_LOADS = {
+    "dec": "xsync_dec sync_dec nc_dec clk_ctl dec tie_hi vlogic 0 sg13g2_dfrbp_1 $ first flop of the synchroniser",
+    "div32": "xcount count count_n div32 count_n tie_hi vlogic 0 sg13g2_dfrbp_1 $ the band counter's first flop",
+    "clk_ctl": "cpin_clk clk_ctl 0 110f $ about 30 flip-flop clock pins of 3.75 fF",
+}
+
 WAVES = {"ref_in": "v(ref_in)", "div16": "v(xdut.div16)", "refd": "v(xdut.refd)", "clk_out": "v(clk_out)",
          "vctl": "v(xdut.vctl)", "outp": "v(xdut.outp)", "outn": "v(xdut.outn)", "up": "v(xdut.up)",
-         "dn": "v(xdut.dn)", "dec": "v(dec)", "idda": "i(vdda)", "iddd": "i(vddd)"}
+         "dn": "v(xdut.dn)", "dec": "v(dec)", "inj_en": "v(inj_en)", "pump_en": "v(pump_en)",
+         "idda": "i(vdda)", "iddd": "i(vddd)"}
 
 # Holding the tank 10 mV off vdd during the operating point leaves a few mA in the coil, so the
 # tank starts near its full swing and has settled within 4 ns.
 KICK = 0.01
 
-START = 5e-9
-LOCK_CYCLES = 24
-LOOP_CYCLES = 36
-SIGN_SETTLE = 12
-SIGN_CYCLES = 12
-THRESHOLD_CYCLES = 28
-PHASE_ERROR = 20e-12
-LOCK_SETTLED = 2e-12
-PRESET_DETUNE = 1e6
+# lock-point run
+PROBE_LEVELS = (-0.075, 0.075)
+TANK_START = 2.5e-9
+PROBE_STOP = 5e-9
+# a band serves while the target lies 50 mV inside the pump's compliance (0.3 V from either rail)
+BAND_REACH = 0.25
+LOCK_START = 10e-9
+LOCK_CYCLES = 22
+SETTLED_CYCLES = 10
+WELL_LOCKED = 2e-12
+PRESET_DETUNE = 2e6
+LOCKED_GAIN_SPAN = 5e-3
 REFDEL_MARGIN = 8
+VOID_SPAN = 0.5
 
-# The threshold run sweeps the reference period by +-0.15 %, which moves the injection-locked
-# phase by about +-7.5 ps / beta, across any threshold the detector can have.
-THRESHOLD_CHIRP = 1.5e-3
-THRESHOLD_SPREAD = 8e-12
-
-# sign runs: 1 MHz at the output, D = 1.5 ps a cycle
+# loop and sign runs
+LOOP_CYCLES = 44
+PHASE_STEP = 20e-12
+GATE_PERIOD = 32
+GATE_AFTER_STEP = 34
+SETTLE_BAND = 2.0
+SIGN_CYCLES = 12
+SIGN_GATE = 8
 SIGN_DETUNE = 3e-4
-SIGN_MOVE = 1e-3
 SIGN_PHASE = 2e-12
+SIGN_MOVE = 0.05e-3
 
 
 def bench_module(name):
@@ -61,6 +84,69 @@ def bench_module(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def file_module(path, name):
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ports
+
+def subckt_ports(text, name):
+    """Port names of .subckt name, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise spice.SimulationError(f"no .subckt {name} line found")
+
+
+def ip_ports():
+    return subckt_ports((ROOT / "blocks" / "reuvix.spice").read_text(), "reuvix")
+
+
+def ctrl_facing(ports):
+    """The IP's ports that ctrl drives, and those that go to ctrl, checked against each other."""
+    missing = [name for name in OWN_PORTS if name not in ports]
+    if missing:
+        raise spice.SimulationError(f"reuvix lacks the ports {missing}")
+    unknown = [name for name in LEVELS if name not in ports]
+    if unknown:
+        raise spice.SimulationError(f"reuvix lacks ctrl's outputs {unknown}")
+    inputs = [name for name in ports if name not in OWN_PORTS and name not in LEVELS]
+    return LEVELS, inputs
+
+
+def cosim_ports(ports_module, ip):
+    """ctrl_cosim's vectors, each bit checked against the IP's port list and ctrl's pins.
+
+    A bit that names no port of the IP, or an IP port that no bit names, would leave a pin
+    unconnected or tie it to the wrong net without any error from ngspice, so both fail here.
+    """
+    driven, sensed = ctrl_facing(ip)
+    inputs, outputs = list(ports_module.INPUTS), list(ports_module.OUTPUTS)
+    strangers = [name for name in inputs if name not in sensed] + \
+                [name for name in outputs if name not in driven and name not in PINS]
+    if strangers:
+        raise spice.SimulationError(f"tb/cosim/ports.py names {strangers}, which the IP's port list "
+                                    f"(blocks/reuvix.spice) lacks")
+    unserved = [name for name in sensed if name not in inputs] + [name for name in driven if name not in outputs]
+    if unserved:
+        raise spice.SimulationError(f"the IP's ports {unserved} have no bit in tb/cosim/ports.py")
+    if len(set(inputs)) != len(inputs) or len(set(outputs)) != len(outputs):
+        raise spice.SimulationError("tb/cosim/ports.py repeats a name")
+    return inputs, outputs
 
 
 @dataclass
@@ -73,17 +159,13 @@ class Setup:
     vctl: float = 0.6
     inj_en: int = 1
     pump_en: int = 0
-    track: int = 1
+    track: int = 0
     ifine: int = 1
     prop: int = 0
     pre: int = 0
-    start: float = START
+    start: float = 2.5e-9
     cycles: int = LOOP_CYCLES
-    chirp: float = 0.0
     detune: float = 0.0
-    detune_from: int = 0
-    track_from: int = 0
-    max_step: float = OUT_PERIOD / 50
 
     def levels(self):
         bits = {"en": 1, "inj_en": self.inj_en, "pump_en": self.pump_en, "track": self.track,
@@ -94,16 +176,9 @@ class Setup:
         return bits
 
     def reference_edges(self):
-        """Rising edges; with a chirp the period moves linearly from (1 - chirp) to (1 + chirp) times the
-        reference period, and from cycle detune_from on it is (1 - detune) times as long."""
-        periods = REF_PERIOD * (1 + self.chirp * np.linspace(-1, 1, self.cycles))
-        periods[self.detune_from:] *= 1 - self.detune
+        """Rising edges, every period (1 - detune) times the reference period."""
+        periods = np.full(self.cycles, REF_PERIOD * (1 - self.detune))
         return self.start + np.concatenate([[0.0], np.cumsum(periods)])
-
-    def track_rise(self):
-        """When track rises, a third of the way into the cycle before track_from, so that bbpd
-        captures it on the falling refd edge ahead of that cycle's decision."""
-        return self.reference_edges()[self.track_from - 1] + REF_PERIOD / 3
 
     @property
     def stop(self):
@@ -118,7 +193,7 @@ def reference_pwl(setup, vdd):
     The flip-flops that retime inj_en, pump_en and track on the falling edge then hold their
     levels before the first pulse.
     """
-    first_fall = setup.start - REF_PERIOD / 2
+    first_fall = max(setup.start - REF_PERIOD / 2, REF_EDGE)
     points = [(0.0, vdd), (first_fall, vdd), (first_fall + REF_EDGE, 0.0)]
     for rise in setup.reference_edges():
         fall = rise + REF_PERIOD / 2
@@ -132,74 +207,137 @@ def divider_state(vdd):
     return ".ic " + " ".join(nodes)
 
 
-def ip_deck(setup, corner, title):
+def loop_nodes():
+    """The pump's own nodes that hold vctl: the loop capacitor and, with the varactor filter, its far side."""
+    netlist = Path(spice.header()[1]).read_text()
+    body = re.search(r"^\.subckt\s+cp\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise spice.SimulationError("the netlist holds no cp")
+    nodes = ["xdut.vctl"]
+    for node in ("vloop", "vcap"):
+        if re.search(rf"^X\S*\s+(\S+\s+)*{node}\s", body.group(0), re.M | re.I):
+            nodes.append(f"xdut.xcp.{node}")
+    return nodes
+
+
+def amplitude_ic(corner):
+    """.ic of the amplitude loop's integrator, where the block and its preset exist."""
+    path = ROOT / "model" / "amplitude_preset.py"
+    if not path.is_file():
+        return []
+    if "xamp" not in (ROOT / "blocks" / "reuvix.spice").read_text():
+        return []
+    module = file_module(path, "amplitude_preset")
+    return ["* amplitude loop's integrator at its settled value", module.ic_line("xdut.xamp", corner["name"]), ""]
+
+
+def ip_instance(ports, nodes):
+    return "xdut " + " ".join(nodes[name] for name in ports) + " reuvix"
+
+
+def supply_lines():
+    return ["* supplies; ctrl's buffers and pin loads on their own",
+            "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vlogic vlogic 0 {vdd}",
+            "xtiehi tie_hi vlogic 0 sg13g2_tiehi", "xtielo tie_lo vlogic 0 sg13g2_tielo", ""]
+
+
+def input_loads(sensed):
+    lines = ["* ctrl's inputs: first flip-flops and pin loads"]
+    for name in sensed:
+        lines.append(INPUT_LOADS.get(name, f"cpin_{name} {name} 0 2f $ one flip-flop D pin"))
+    return lines + [""]
+
+
+def start_lines(setup, corner):
+    vdd = corner["vdd"]
+    held = " ".join(f"v({node})={setup.vctl:.5f}" for node in loop_nodes())
+    return ["* preset vctl, and the tank started from a small imbalance",
+            f".ic {held}",
+            f".ic v(xdut.outp)={vdd + KICK:.4f} v(xdut.outn)={vdd - KICK:.4f}",
+            "",
+            "* divider count at the operating point",
+            "* The operating point leaves div_static's flip-flops in whatever state the solver finds, so two",
+            "* runs that differ only in a code started div16 four tank periods apart. Each slave latch",
+            "* (net5, and net2 its inverse, in the kit's flip-flop) starts at 0.",
+            divider_state(vdd), "", *amplitude_ic(corner)]
+
+
+def deck_head(setup, corner, title):
     header, netlist = spice.header()
+    return [f"* reuvix {title} at {corner['name']}, every analog block on transistors",
+            f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'blocks/osc.spice'}", f".include {ROOT / 'blocks/reuvix.spice'}",
+            ".options method=trap klu", "",
+            *supply_lines(),
+            "* reference through 50 ohm, 100 ps edges",
+            f"vref ref_src 0 PWL({reference_pwl(setup, corner['vdd'])})",
+            "rref ref_src ref_in 50", ""]
+
+
+def tran_line(setup):
+    step = f"{MAX_STEP * 1e12:.4f}p"
+    return f"tran {step} {setup.stop * 1e9:.4f}n 0 {step}"
+
+
+def tie_deck(setup, corner, title):
+    """The IP with ctrl's outputs held by kit tie cells, for the probe and lock-point runs."""
+    ports = ip_ports()
+    driven, sensed = ctrl_facing(ports)
     levels = setup.levels()
-    step = f"{setup.max_step * 1e12:.4f}p"
-    tie = {1: "tie_hi", 0: "tie_lo"}
-    ports = {name: tie[levels[name]] for name in LEVELS}
-    switched = []
-    if setup.track_from > 0:
-        rise = setup.track_rise() * 1e12
-        ports["track"] = "track_late"
-        switched = ["* track raised late through a kit buffer, as ctrl's output",
-                    f"vtrack track_src 0 PWL(0 0 {rise:.3f}p 0 {rise + 50:.3f}p {corner['vdd']:g})",
-                    "xbuftrack track_late track_src vddd 0 sg13g2_buf_1", ""]
-    lines = [f"* reuvix {title} at {corner['name']}, every analog block on transistors",
-             f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'blocks/osc.spice'}", f".include {ROOT / 'blocks/reuvix.spice'}",
-             ".options method=trap klu",
-             "",
-             "* supplies",
-             "vdda vdda 0 {vdd}",
-             "vddd vddd 0 {vdd}",
-             "",
-             "* reference through 50 ohm, 100 ps edges",
-             f"vref ref_src 0 PWL({reference_pwl(setup, corner['vdd'])})",
-             "rref ref_src ref_in 50",
-             "",
-             "* ctrl's outputs held by kit tie cells",
-             "xtiehi tie_hi vddd 0 sg13g2_tiehi",
-             "xtielo tie_lo vddd 0 sg13g2_tielo",
-             "",
-             *switched,
-             "* ctrl's inputs: the dec synchroniser, the band counter's first flip-flop, and pin loads",
-             "xsync_dec sync_dec nc_dec clk_ctl dec tie_hi vddd 0 sg13g2_dfrbp_1",
-             "xcount count count_n div32 count_n tie_hi vddd 0 sg13g2_dfrbp_1",
-             "cpin_prev dec_prev 0 2f $ one flip-flop D pin",
-             "cpin_lo win_lo 0 2f",
-             "cpin_hi win_hi 0 2f",
-             "cpin_edge edge 0 2f",
-             "cpin_clk clk_ctl 0 110f $ about 30 flip-flop clock pins of 3.75 fF",
-             "",
-             "* the IP, clk_out into 50 fF",
-             "xdut vdda vddd 0 ref_in clk_out clk_ctl " + " ".join(ports[name] for name in LEVELS)
-             + " " + " ".join(INPUTS) + " reuvix",
-             "cload clk_out 0 50f",
-             "",
-             "* preset vctl, and the tank started from a small imbalance",
-             f".ic v(xdut.vctl)={setup.vctl:.5f}",
-             f".ic v(xdut.outp)={corner['vdd'] + KICK:.4f} v(xdut.outn)={corner['vdd'] - KICK:.4f}",
-             "",
-             "* divider count at the operating point",
-             "* The operating point leaves div_static's flip-flops in whatever state the solver finds, so two",
-             "* runs that differ only in a code started div16 four tank periods apart. Each slave latch",
-             "* (net5, and net2 its inverse, in the kit's flip-flop) starts at 0.",
-             divider_state(corner["vdd"]),
-             "",
-             ".control",
-             f"tran {step} {setup.stop * 1e9:.4f}n 0 {step}",
-             *spice.wrdata_lines("wave.txt", list(WAVES.values())),
-             ".endc",
-             ".end", ""]
+    nodes = dict(OWN_PORTS, **{name: name for name in driven + sensed})
+    lines = deck_head(setup, corner, title)
+    lines += ["* ctrl's outputs held by kit tie cells, one each"]
+    lines += [f"xtie_{name} {name} vlogic 0 sg13g2_tie{'hi' if levels[name] else 'lo'}" for name in driven]
+    lines += ["", *input_loads(sensed),
+              "* the IP, clk_out into 50 fF", ip_instance(ports, nodes), "cload clk_out 0 50f", "",
+              *start_lines(setup, corner),
+              ".control", tran_line(setup), *spice.wrdata_lines("wave.txt", list(WAVES.values())), ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
-def run_ip(setup, corner, name):
+def cosim_deck(setup, corner, title, vvp):
+    """The IP with ctrl's RTL through d_cosim, one input and one output vector, outputs through kit buffers."""
+    ports = ip_ports()
+    inputs, outputs = cosim_ports(file_module(ROOT / "tb" / "cosim" / "ports.py", "cosim_ports"), ports)
+    driven, sensed = ctrl_facing(ports)
+    vdd = corner["vdd"]
+    levels = setup.levels()
+    nodes = dict(OWN_PORTS, **{name: name for name in driven + sensed})
+    lines = deck_head(setup, corner, title)
+    lines += [
+        "* ctrl's RTL in Icarus; bridges switch at vdd/2 with no unknown band, so a slow edge is one event",
+        f".model ctrl_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
+        f".model ctrl_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20p t_fall=20p)",
+        f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
+        f"actrl_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] ctrl_in",
+        f"actrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] ctrl_rtl",
+        f"actrl_out [{' '.join('q_' + name for name in outputs)}] [{' '.join('a_' + name for name in outputs)}] ctrl_out",
+        "",
+        "* ctrl's outputs through kit buffers; its pins into pin loads"]
+    for name in outputs:
+        if name in PINS:
+            lines += [f"xbuf_{name} {name} a_{name} vlogic 0 sg13g2_buf_1", f"cpin_{name} {name} 0 20f"]
+        else:
+            lines.append(f"xbuf_{name} {name} a_{name} vlogic 0 sg13g2_buf_1")
+    lines += ["", *input_loads(sensed),
+              "* the IP, clk_out into 50 fF", ip_instance(ports, nodes), "cload clk_out 0 50f", "",
+              *start_lines(setup, corner),
+              "* ctrl's outputs at their preset levels during the operating point, before the RTL has run",
+              ".ic " + " ".join(f"v({name})={vdd * levels[name]:g}" for name in driven), "",
+              ".control", "set xtrtol=7", tran_line(setup), *spice.wrdata_lines("wave.txt", list(WAVES.values())),
+              *spice.wrdata_lines("pins.txt", [f"v({name})" for name in outputs if name in PINS] or ["v(clk_ctl)"]),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ip(deck, name):
     folder = spice.run_folder() / name
-    spice.run(ip_deck(setup, corner, name), name, folder)
+    spice.run(deck, name, folder)
     return spice.read_wrdata(folder / "wave.txt", list(WAVES))
 
+
+# edges
 
 def rising(wave, name, level):
     return measure.crossings(wave["time"], wave[name], level, "rise")
@@ -207,11 +345,6 @@ def rising(wave, name, level):
 
 def tank_edges(wave):
     return measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
-
-
-def unwrapped(offsets, period):
-    """Edge offsets freed of the whole periods that an edge near a reference edge gains or loses."""
-    return np.unwrap(np.asarray(offsets) * 2 * np.pi / period) * period / (2 * np.pi)
 
 
 def after_each(edges, references):
@@ -225,49 +358,46 @@ def after_each(edges, references):
     return np.array(found)
 
 
-# presets from block runs
+def free_period(edges, start, stop):
+    """Mean tank period from the rising edges between start and stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise measure.MeasureError(f"{inside.size} tank edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.polyfit(np.arange(inside.size), inside, 1)[0])
 
-def tank_preset(corner):
-    """Band and vctl for 16 x fref, from the tank loaded by its next stages (the osc_tune bench's deck)."""
-    tune = bench_module("osc_tune")
-    header, netlist = spice.header()
-    present = tune.netlist_blocks(Path(netlist).read_text())
-    body = tune.deck_body(corner, netlist, present)
-    folder = spice.run_folder() / "tank"
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = corner["vdd"]
-    levels = np.array([0.45, 0.6, 0.75]) * vdd / 1.2
 
-    def curve(band):
-        deck = tune.code_deck(f"* loop preset: band {band} at {corner['name']}", body, band, levels,
-                              ["v(outp)", "v(outn)"], folder)
-        spice.run(deck, f"tank_c{band}", folder)
-        result = []
-        for index in range(len(levels)):
-            columns = spice.read_wrdata(folder / f"tune_c{band}_p{index}.dat", ["outp", "outn"])
-            result.append(tune.frequency(columns["time"], columns["outp"] - columns["outn"], tune.SETTLE))
-        return np.array(result)
+def between_pulses(edges, references):
+    """Tank frequency between pulses: each cycle's median edge spacing, averaged over the cycles given."""
+    spacings = []
+    for first, second in zip(references[:-1], references[1:]):
+        inside = edges[(edges > first) & (edges < second)]
+        if inside.size < 8:
+            raise measure.MeasureError(f"{inside.size} tank edges in the reference cycle at {first * 1e9:.2f} ns")
+        spacings.append(np.median(np.diff(inside)))
+    return 1 / float(np.mean(spacings))
 
-    band, tried = 4, {}
-    for attempt in range(4):
-        tried[band] = curve(band)
-        low, high = tried[band].min(), tried[band].max()
-        if low <= TARGET <= high:
-            break
-        band = band + 1 if low > TARGET else band - 1
-        if not 0 <= band <= 7 or band in tried:
-            raise spice.SimulationError(f"no band reaches {TARGET / 1e9:.3f} GHz between vctl "
-                                        f"{levels[0]:.2f} and {levels[-1]:.2f} V")
-    else:
-        raise spice.SimulationError("band search did not end within four bands")
-    fit = np.polyfit(levels, tried[band] - TARGET, 2)
-    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and levels[0] <= root.real <= levels[-1]]
-    if not roots:
-        raise spice.SimulationError(f"band {band}: no vctl in range gives the target")
-    vctl = min(roots, key=lambda root: abs(root - levels[1]))
-    gain = np.polyval(np.polyder(fit), vctl)
-    return band, float(vctl), float(gain)
 
+def divider_position(tank, divided):
+    """Where div16's first and last edges fall in the count of tank edges from the start, modulo 16.
+
+    Every run starts the tank and the dividers from the same state, so the same tank edge drives
+    div16 in each of them, and a later run's div16 can be placed from its tank edges alone.
+    """
+    later = divided[divided > tank[0]]
+    if later.size < 2:
+        raise measure.MeasureError("too few div16 edges after the tank's first edge")
+    index = np.searchsorted(tank, later, side="right") - 1
+    period = np.median(np.diff(tank))
+    position = index + (later - tank[index]) / period
+    return float(position[0] % RATIO), float(position[-1] % RATIO)
+
+
+def cycle_means(wave, name, references):
+    return np.array([measure.mean_between(wave["time"], wave[name], first, second)
+                     for first, second in zip(references[:-1], references[1:])])
+
+
+# presets from the whole IP
 
 def refdel_table(corner):
     """Delay of refdel against its coarse code at fine 0, and its fine step (the refdel_range bench's deck)."""
@@ -289,263 +419,350 @@ def refdel_code(wanted, measured, code, table, fine_step):
     return None
 
 
-# runs of the whole IP
+def band_step(vctl, middle, gain):
+    """Bands to move so that vctl comes back toward the middle; a higher code is a slower tank."""
+    if abs(vctl - middle) <= BAND_REACH:
+        return 0
+    faster = (vctl - middle) * np.sign(gain) > 0
+    return -1 if faster else 1
 
-def lock_point(setup, corner):
-    """Locked phases with injection on and the pump held, and the free-running tank before the first pulse.
 
-    The first pulse comes one reference period after the later runs' earliest start, so the tank
-    runs free through every instant at which a later run can start, and those starts are taken
-    from its observed edges rather than from a line through a tank that is still settling.
+def probe(corner, band, name):
+    """The free tank of the whole IP, injection off, from two vctl presets around the middle.
+
+    vctl floats from its .ic, as in every later run, and no bench source touches it. The tank's
+    frequency follows its swing, which takes a few ns to settle after the start, so it is read
+    from TANK_START on. Returns the gain, the vctl at which the free tank runs at 16 x fref, and the
+    frequencies at both presets.
     """
-    run = replace(setup, inj_en=1, track=0, pump_en=0, cycles=LOCK_CYCLES, start=setup.start + REF_PERIOD)
-    wave = run_ip(run, corner, "lock_point")
     vdd = corner["vdd"]
+    levels = [vdd / 2 + offset for offset in PROBE_LEVELS]
+    setups = [Setup(band=band, vctl=level, inj_en=0, start=PROBE_STOP - REF_PERIOD / 2, cycles=0) for level in levels]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(lambda pair: run_ip(tie_deck(pair[1], corner, f"{name}_{pair[0]}"), f"{name}_{pair[0]}"),
+                              enumerate(setups)))
+    frequencies, held = [], []
+    for wave in waves:
+        frequencies.append(1 / free_period(tank_edges(wave), TANK_START, PROBE_STOP))
+        held.append(measure.mean_between(wave["time"], wave["vctl"], TANK_START, PROBE_STOP))
+    frequencies = np.array(frequencies)
+    gain = (frequencies[1] - frequencies[0]) / (held[1] - held[0])
+    if abs(gain) < 20e6:
+        raise spice.SimulationError(f"band {band}: the varactor moved the free tank by only {gain / 1e6:.1f} MHz/V")
+
+    # the preset that gives the wanted vctl, allowing for the rise that the varactor gives it at the start
+    rise = float(np.mean(np.array(held) - np.array(levels)))
+    wanted = float(np.mean(held) + (TARGET - np.mean(frequencies)) / gain - rise)
+    return float(gain), wanted, frequencies
+
+
+def lock_point(corner, band, vctl, gain, name):
+    """Injection on, pump held, vctl floating from its preset; the tank runs free until the first pulse.
+
+    The locked figures come from the last SETTLED_CYCLES cycles. The tank's frequency between
+    pulses is each cycle's median edge spacing, as a mean over those whole cycles.
+    """
+    vdd = corner["vdd"]
+    setup = Setup(band=band, vctl=vctl, inj_en=1, start=LOCK_START, cycles=LOCK_CYCLES)
+    wave = run_ip(tie_deck(setup, corner, name), name)
     references = rising(wave, "ref_in", vdd / 2)
     tank = tank_edges(wave)
-    free = tank[(tank > setup.start - 2 * OUT_PERIOD) & (tank < run.start)]
-    recent = free[free > run.start - 3e-9]
-    if recent.size < 8:
-        raise measure.MeasureError("the tank is not running before the first reference edge")
-    period = np.polyfit(np.arange(recent.size), recent, 1)[0]
-    last = references[-5:-1]
-    locked_tank = after_each(tank, last)
-    locked_div = after_each(rising(wave, "div16", vdd / 2), last)
-    locked_refd = after_each(rising(wave, "refd", vdd / 2), last)
-    tank_phase = float(np.mean(locked_tank))
-    running = measure.mean_between(wave["time"], wave["vctl"], recent[0], recent[-1])
+    divided = rising(wave, "div16", vdd / 2)
+    last = references[-SETTLED_CYCLES - 1:]
+    detune = between_pulses(tank, last) - TARGET
+    held = float(np.mean(cycle_means(wave, "vctl", last)))
+    # clk_out may be missing here (an outbuf that does not toggle), which the loop run reports
+    clock = rising(wave, "clk_out", vdd / 2)
+    phase = span = None
+    if clock.size > RATIO * SETTLED_CYCLES:
+        phase = measure.locked_phase(last, clock, SETTLED_CYCLES)
+        span = float(np.ptp(measure.grid_errors_ps(last, clock, phase)))
+    early, late = divider_position(tank, divided)
+    if abs((late - early + RATIO / 2) % RATIO - RATIO / 2) > 0.5:
+        raise spice.SimulationError(f"{name}: div16 moved from tank edge {early:.2f} to {late:.2f} (mod 16), "
+                                    f"so the divider gained or lost a count")
+    return {
+        "band": band, "vctl": vctl, "vctl_held": held, "gain": gain, "detune": detune,
+        "tank": float(np.mean(after_each(tank, last[:-1]))),
+        "drift_ps": float(np.ptp(after_each(divided, last[:-1])) / PS),
+        "span_ps": span, "phase": phase, "divider": float(late),
+        "free": tank[tank < references[0]],
+        "refd": float(np.mean(after_each(rising(wave, "refd", vdd / 2), last[:-1]))), "wave": name,
+    }
 
-    # the free-running edge nearest the locked one at the first pulse; injection pulled it by pull
-    wanted = references[0] + tank_phase
-    predicted = free[-1] + period * np.round((wanted - free[-1]) / period)
 
-    # tank period between pulses in lock, the median of each cycle's edge spacings
-    between = [np.median(np.diff(tank[(tank > first) & (tank < second)])) for first, second in zip(last[:-1], last[1:])]
-    return {"period": float(period), "vctl_rise": running - run.vctl, "tank": tank_phase,
-            "div16": float(np.mean(locked_div)), "refd": float(np.mean(locked_refd)),
-            "settled_ps": float(np.ptp(locked_div) / PS), "first": float(references[0]),
-            "pull": float(wanted - predicted), "free": free, "between": float(np.mean(between))}
+def presets(corner):
+    """Band and vctl from probes of the free tank, then lock-point runs until the tank runs on target.
 
-
-def aligned(setup, point, table, fine_step):
-    """Start and refdel codes that put refd on the locked div16 edge, with the tank already in phase.
-
-    A later run starts at one of the lock-point run's free-running tank edges less the locked
-    tank phase, so its first pulse meets the tank in phase and pulls nothing. Starting the
-    reference whole tank periods earlier moves div16 against it by as much and leaves the lock
-    phase alone, so we pick the start that brings the locked div16 edge within refdel's range.
+    The first lock-point run starts from the vctl that the free tank asks for. Injection slows the
+    tank between pulses by a few MHz, so where that run ends more than PRESET_DETUNE / 4 off, a
+    second one starts from vctl moved by the offset over the gain, and serves as the lock point.
     """
-    # div16 runs where it was locked, less the pull that the unpulled tank is spared
-    divided = point["first"] + point["div16"] - point["pull"]
+    band, tried, log = 4, set(), []
+    while True:
+        tried.add(band)
+        gain, wanted, frequencies = probe(corner, band, f"probe_b{band}")
+        log.append(f"band {band}: free tank {frequencies[0] / 1e9:.4f} and {frequencies[1] / 1e9:.4f} GHz, "
+                   f"{gain / 1e6:.0f} MHz/V, 3.2 GHz at vctl {wanted:.3f} V")
+        move = band_step(wanted, corner["vdd"] / 2, gain)
+        if move == 0:
+            break
+        band += move
+        if not 0 <= band <= 7 or band in tried:
+            raise spice.SimulationError("no band reaches 3.2 GHz within the pump's compliance: " + "; ".join(log))
+
+    point = lock_point(corner, band, wanted, gain, "lock_point")
+    log.append(f"lock point at vctl {wanted:.4f} V: {point['detune'] / 1e6:+.2f} MHz between pulses, "
+               f"div16 within {point['drift_ps']:.2f} ps")
+    if abs(point["detune"]) > PRESET_DETUNE / 4:
+        moved = point["vctl"] - point["detune"] / gain
+        again = lock_point(corner, band, moved, gain, "lock_point_2")
+        log.append(f"lock point at vctl {moved:.4f} V: {again['detune'] / 1e6:+.2f} MHz between pulses, "
+                   f"div16 within {again['drift_ps']:.2f} ps")
+        if abs(again["vctl"] - point["vctl"]) > LOCKED_GAIN_SPAN:
+            locked_gain = (again["detune"] - point["detune"]) / (again["vctl"] - point["vctl"])
+            if locked_gain * gain > 0:
+                again["gain"] = locked_gain
+        point = again
+    # The loop starts from the vctl that zero detune asks for, by the gain, from the lock point's own.
+    point["vctl_loop"] = point["vctl"] - point["detune"] / point["gain"]
+    point["log"] = log
+    return point
+
+
+def aligned(point, table, fine_step, code=(3, 64), earliest=2.5e-9, latest=LOCK_START):
+    """Start of the reference and refdel codes for a run that starts in lock.
+
+    A later run starts from the lock point's band and vctl, so its tank runs free along the lock
+    point's own free edges until the first pulse. The reference starts on one of those edges less
+    the locked tank phase, so that the first pulse meets the tank in phase, and div16 then sits
+    where its count of tank edges from the start puts it. Of the starts that bring div16 within
+    refdel's range we take the one nearest the middle of the fine code.
+    """
     choices = []
-    for edge in point["free"]:
-        start = edge - point["tank"]
-        if not setup.start <= start < point["first"]:
+    for edge, tank in enumerate(point["free"]):
+        start = tank - point["tank"]
+        if not earliest <= start <= latest:
             continue
-        wanted = (divided - start) % REF_PERIOD
-        code = refdel_code(wanted, point["refd"], (setup.coarse, setup.fine), table, fine_step)
-        if code:
-            choices.append((abs(code[1] - 64), start, wanted, code))
+        behind = (point["divider"] - edge) % RATIO
+        wanted = (point["tank"] + behind * OUT_PERIOD) % REF_PERIOD
+        found = refdel_code(wanted, point["refd"], code, table, fine_step)
+        if found:
+            choices.append((abs(found[1] - 64), start, wanted, found))
     if not choices:
         raise spice.SimulationError("no start of the reference brings div16 within refdel's range")
     _, start, wanted, (coarse, fine, _) = min(choices)
-    shift = round((point["first"] - start) / point["period"])
-    return replace(setup, start=start, coarse=coarse, fine=fine), shift, wanted
+    return start, coarse, fine, wanted
 
 
-def detector_threshold(wave, vdd):
-    """div16 minus refd at which the detector's decision flips, from a run that sweeps the phase through it.
+# runs with ctrl
 
-    dec settles within a few hundred ps of each refd edge and holds until the next one. Each flip
-    between two decisions puts the threshold between the phases of those two decisions, so the
-    threshold is the middle of what every flip's bracket shares. In place, a rising and a falling
-    flip miss each other by a few ps (4.4 ps at tt), and the threshold is then the middle of the
-    gap. A gap over THRESHOLD_SPREAD fails the run.
-    """
-    delayed = rising(wave, "refd", vdd / 2)
-    divided = rising(wave, "div16", vdd / 2)
-    if delayed.size < 3 or divided.size == 0:
-        raise measure.MeasureError("too few refd or div16 edges to find the threshold")
-    settled = delayed + np.median(np.diff(delayed)) / 2
-    delayed = delayed[settled <= wave["time"][-1]]
-    decisions = np.interp(settled[:delayed.size], wave["time"], wave["dec"]) > vdd / 2
-    phases = np.array([divided[np.argmin(np.abs(divided - edge))] - edge for edge in delayed])
-    flips = np.flatnonzero(decisions[1:] != decisions[:-1])
-    if flips.size == 0:
-        raise measure.MeasureError(f"the decision never flipped over {decisions.size} cycles")
-    brackets = np.sort(np.stack([phases[flips], phases[flips + 1]], axis=1), axis=1)
-    low, high = brackets[:, 0].max(), brackets[:, 1].min()
-    if low - high > THRESHOLD_SPREAD:
-        raise measure.MeasureError(f"the decision flipped between phases {np.round(brackets / PS, 1).tolist()} ps, "
-                                   f"which miss each other by more than {THRESHOLD_SPREAD / PS:g} ps")
-    return float((low + high) / 2)
+def ctrl_build(preset, name):
+    build = file_module(ROOT / "tb" / "cosim" / "build.py", "cosim_build")
+    folder = spice.run_folder() / name
+    return build.build(preset, folder), build
 
 
-def threshold_run(setup, corner):
-    """Injection on, pump held, the reference period swept so that the locked phase crosses the threshold."""
-    run = replace(setup, inj_en=1, track=0, pump_en=0, chirp=THRESHOLD_CHIRP, cycles=THRESHOLD_CYCLES)
-    wave = run_ip(run, corner, "threshold")
-    vdd = corner["vdd"]
-    references = rising(wave, "ref_in", vdd / 2)
-    delay = float(np.mean(after_each(rising(wave, "refd", vdd / 2), references[:-1])))
-    return detector_threshold(wave, vdd), delay
+def gated_preset(build, setup, cycles_to_gate):
+    """ctrl's preset with the next gated decision that many reference cycles after the first pulse."""
+    since = 2 * GATE_PERIOD - cycles_to_gate
+    return {"band": setup.band, "coarse": setup.coarse, "fine": setup.fine, "gate_period": GATE_PERIOD,
+            "gate_phase": build.gate_phase(since)}
 
 
-def calibrated(setup, threshold, in_place, div16, table, fine_step):
-    """refdel moved so that the decision flips with div16 on its locked edge.
-
-    The detector flips where div16 - refd equals the threshold, so refd must sit the threshold
-    ahead of the locked div16 edge. in_place is refd's delay at the present code, as measured.
-    """
-    code = refdel_code(div16 - threshold, in_place, (setup.coarse, setup.fine), table, fine_step)
-    if code is None:
-        raise spice.SimulationError(f"refdel cannot put refd {threshold / PS:+.1f} ps from the locked "
-                                    f"div16 edge from code {setup.coarse}/{setup.fine}")
-    return replace(setup, coarse=code[0], fine=code[1])
+def ctrl_run(setup, corner, name, cycles_to_gate):
+    folder = spice.run_folder() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    build = file_module(ROOT / "tb" / "cosim" / "build.py", "cosim_build")
+    vvp = build.build(gated_preset(build, setup, cycles_to_gate), folder)
+    return run_ip(cosim_deck(setup, corner, name, vvp), name)
 
 
-def loop_run(setup, corner):
-    """Injection on, every decision pumping with the fine current, the reference 20 ps late at the first pulse."""
-    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, start=setup.start + PHASE_ERROR)
-    return run, run_ip(run, corner, "loop")
+def gate_cycles(wave, references, vdd):
+    """Reference cycles (from the first) whose pulse ctrl's gating skipped, from inj_en at the IP's port."""
+    low = np.interp(references - REF_PERIOD / 2, wave["time"], wave["inj_en"]) < vdd / 2
+    return np.flatnonzero(low)
 
+
+def pumped_cycles(wave, references, vdd):
+    """Reference cycles in which the pump moved (up or dn high)."""
+    return np.array([index for index, way in enumerate(pump_ways(wave, references, vdd)) if way], dtype=int)
+
+
+def pump_ways(wave, references, vdd):
+    """+1 for a cycle in which the pump went up, -1 down, 0 idle, and 2 for both."""
+    ways = []
+    for first, second in zip(references[:-1], references[1:]):
+        inside = (wave["time"] >= first) & (wave["time"] < second)
+        up, down = np.any(wave["up"][inside] > vdd / 2), np.any(wave["dn"][inside] > vdd / 2)
+        ways.append(2 if up and down else int(up) - int(down))
+    return ways
+
+
+# sign runs
 
 def sign_run(setup, corner, detune, name):
-    """Injection alone for SIGN_SETTLE cycles, then the reference detuned and every decision pumping.
+    """Starts in lock with the reference detuned and ctrl gating at cycle SIGN_GATE.
 
     Injection alone would hold the phase and hide a reversed tracking path. With the reference
-    detuned, the locked phase moves by about D / beta to the side of the detune, and the pump must
-    then move vctl toward the frequency that the reference asks for. The first cycles let the
-    start of the tank settle with the pump held, and the fast and slow runs are the same deck up
-    to the detune, so what differs between them comes from the detune alone. The phase is read
-    as its mean over the detuned cycles, because the pump pulls it back before the run ends.
+    detuned, the locked phase moves by about D / beta to the side of the detune, and the gated
+    pump must then move vctl toward the frequency that the reference asks for.
     """
-    run = replace(setup, inj_en=1, track=1, pump_en=0, ifine=1, detune=detune, detune_from=SIGN_SETTLE,
-                  track_from=SIGN_SETTLE, cycles=SIGN_SETTLE + SIGN_CYCLES)
-    wave = run_ip(run, corner, name)
+    run = replace(setup, detune=detune, cycles=SIGN_CYCLES)
+    wave = ctrl_run(run, corner, name, SIGN_GATE)
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
-    phases = unwrapped(after_each(rising(wave, "div16", vdd / 2), references[:-1]), REF_PERIOD)
-    before = np.mean(phases[SIGN_SETTLE - 1:SIGN_SETTLE + 1])
-    return {"phase": float(np.mean(phases[SIGN_SETTLE + 1:]) - before),
-            "vctl": measure.mean_between(wave["time"], wave["vctl"], references[-2], references[-1])}
+    phases = after_each(rising(wave, "div16", vdd / 2), references[:-1])
+    pumped = pumped_cycles(wave, references, vdd)
+    if pumped.size == 0:
+        raise spice.SimulationError(f"{name}: the pump never moved")
+    pump = int(pumped[0])
+    if pump + 1 >= references.size - 1:
+        raise spice.SimulationError(f"{name}: the gated pump came in cycle {pump}, too late to read vctl after it")
+    # vctl trails the loop capacitor through the varactor filter, so it is read two cycles on
+    means = cycle_means(wave, "vctl", references)
+    after = min(pump + 2, means.size - 1)
+    return {"phase": float(np.mean(phases[pump - 3:pump]) - np.mean(phases[:2])), "pump": pump,
+            "way": pump_ways(wave, references, vdd)[pump], "vctl": float(means[after] - means[pump - 1]),
+            "gates": gate_cycles(wave, references, vdd).tolist()}
 
 
 def sign_check(fast, slow, gain):
-    """The two sign runs, compared with each other: against the slow run, the fast run's locked
-    phase must sit later and its vctl further toward a faster tank.
-
-    With the reference fast, div16 falls later behind its edge, and vctl must move the tank up in
-    frequency, which is up or down in vctl as the gain's sign says.
-    """
+    """The fast reference must move the locked phase later than the slow one, each run's gated
+    decision must pump toward the tank that its reference asks for, and vctl must end apart
+    that way. With a rising gain the fast reference asks for up."""
     phase = fast["phase"] - slow["phase"]
-    vctl = (fast["vctl"] - slow["vctl"]) * np.sign(gain)
+    toward = 1 if gain > 0 else -1
+    split = (fast["vctl"] - slow["vctl"]) * toward
     faults = []
     if phase < SIGN_PHASE:
         faults.append(f"the locked phase moved {phase / PS:+.2f} ps from the slow to the fast reference")
-    if vctl < SIGN_MOVE:
-        faults.append(f"vctl ended {vctl * 1e3:+.2f} mV toward the faster tank with the fast reference")
+    if fast["way"] != toward:
+        faults.append(f"with the fast reference the gated decision pumped {WAYS[fast['way']]}")
+    if slow["way"] != -toward:
+        faults.append(f"with the slow reference the gated decision pumped {WAYS[slow['way']]}")
+    if split < SIGN_MOVE:
+        faults.append(f"vctl ended {split * 1e3:+.3f} mV apart toward the faster tank")
     if faults:
         raise spice.SimulationError("tracking path: " + "; ".join(faults))
-    return phase, vctl
+    return phase, split
+
+
+WAYS = {1: "up", -1: "down", 0: "not at all", 2: "both ways"}
 
 
 # figures
 
-def loop_figures(run, wave, corner):
+def dj_pp_ps(references, wave, vdd):
+    rises = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, "rise")
+    if "falling_edges" in inspect.signature(measure.tie_dj_pp_ps).parameters:
+        falls = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, "fall")
+        return measure.tie_dj_pp_ps(references, rises, 10, falling_edges=falls), 1
+    return measure.tie_dj_pp_ps(references, rises, 10), 0
+
+
+def step_series(point, lock_wave, wave, vdd):
+    """e[n] of the lock-point run's last ten cycles followed by the loop run's, against the locked phase."""
+    lock_refs = rising(lock_wave, "ref_in", vdd / 2)[-SETTLED_CYCLES - 1:]
+    lock_clock = rising(lock_wave, "clk_out", vdd / 2)
+    references = rising(wave, "ref_in", vdd / 2)
+    clock = rising(wave, "clk_out", vdd / 2)
+    before = measure.grid_errors_ps(lock_refs, lock_clock, point["phase"])
+    after = measure.grid_errors_ps(references, clock, point["phase"])
+    return np.concatenate([before, after]), before.size
+
+
+def loop_figures(point, lock_wave, wave, corner):
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
     divided = rising(wave, "div16", vdd / 2)
-    clock = rising(wave, "clk_out", vdd / 2)
     window = references[-11:]
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[-1])
-    time = wave["time"][inside]
     current = -(wave["idda"][inside] + wave["iddd"][inside])
-    power = vdd * np.trapezoid(current, time) / (time[-1] - time[0])
-
-    # error of each cycle against the settled phase; the tank starts in phase, so the late
-    # reference is a step at the first pulse and the two samples before it are zero
-    errors = clock_errors(clock, references)
-    series = np.concatenate([[0.0, 0.0], errors])
-    cycles = np.arange(series.size, dtype=float)
-    return {
+    power = vdd * np.trapezoid(current, wave["time"][inside]) / (window[-1] - window[0])
+    ripple = [np.ptp(wave["vctl"][(wave["time"] >= first) & (wave["time"] < second)])
+              for first, second in zip(window[:-1], window[1:])]
+    dj, both = dj_pp_ps(references, wave, vdd)
+    figures = {
         "lock_drift_ps": measure.lock_drift_ps(references, divided, 10),
-        "dj_pp_ps": measure.tie_dj_pp_ps(references, clock, 10),
+        "dj_pp_ps": dj,
+        "dj_both_edges": both,
         "analog_power_mw": power * 1e3,
+        "vctl_ripple_mv": float(np.max(ripple)) * 1e3,
         "vctl_end_v": measure.mean_between(wave["time"], wave["vctl"], window[-2], window[-1]),
         "div16_after_ref_ps": float(np.mean(measure.edge_difference(references, divided, 10)) / PS),
-        "first_error_ps": float(errors[0]),
-        **settling(series, cycles),
     }
-
-
-def clock_errors(clock, references):
-    """clk_out's first edge after each reference edge against its settled phase over the last ten, in ps."""
-    offsets = after_each(clock, references[:-1])
-    settled = OUT_PERIOD / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offsets[-10:] / OUT_PERIOD)))
-    return ((offsets - settled + OUT_PERIOD / 2) % OUT_PERIOD - OUT_PERIOD / 2) / PS
-
-
-def settling(series, cycles):
-    """Cycles until the clk_out error stays within 2 ps, or only a flag where it never does in the run."""
-    try:
-        return {"settled": 1, "settle_cycles": measure.settling_time(series, cycles, 2, 2.0)}
-    except measure.MeasureError:
-        return {"settled": 0}
+    if point["phase"] is not None:
+        series, step_index = step_series(point, lock_wave, wave, vdd)
+        times = np.arange(series.size) * REF_PERIOD * 1e9
+        figures["void"] = int(measure.is_void(series, step_index, VOID_SPAN))
+        figures["peak_error_ps"] = measure.peak_error_ps(series, step_index)
+        figures["first_error_ps"] = float(series[step_index])
+        try:
+            figures["settle_ns"] = measure.settling_time(series, times, step_index, SETTLE_BAND)
+            figures["settled"] = 1
+        except measure.MeasureError:
+            figures["settled"] = 0
+    return figures
 
 
 def loop_bench():
     corner = spice.corner()
-    band, vctl, gain = tank_preset(corner)
-    setup = Setup(band=band, vctl=vctl)
-    point = lock_point(setup, corner)
-    # The later runs need the tank near 3.2 GHz between pulses, because the threshold run sweeps
-    # the detune around zero and the pump takes about 0.2 MHz a decision.
-    detune = 1 / point["between"] - TARGET
-    if point["settled_ps"] * PS > LOCK_SETTLED or abs(detune) > PRESET_DETUNE:
-        raise spice.SimulationError(f"the presets are off: in the lock-point run div16 moved {point['settled_ps']:.1f} ps "
-                                    f"over its last four cycles and the tank ran {detune / 1e6:+.2f} MHz off "
-                                    f"3.2 GHz between pulses")
-    table, fine_step = refdel_table(corner)
-    setup, shift, div16 = aligned(setup, point, table, fine_step)
-    threshold, in_place = threshold_run(setup, corner)
-    first_code = (setup.coarse, setup.fine)
-    setup = calibrated(setup, threshold, in_place, div16, table, fine_step)
+    point = presets(corner)
+    lock_wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
+    for line in point["log"]:
+        print(f"lock point: {line}", file=sys.stderr)
+    spice.figure("preset_band", point["band"])
+    spice.figure("lock_point_vctl_v", point["vctl"])
+    spice.figure("preset_vctl_v", point["vctl_loop"])
+    spice.figure("kvco_mhz_per_v", point["gain"] / 1e6)
+    spice.figure("lock_point_detune_mhz", point["detune"] / 1e6)
+    spice.figure("lock_point_drift_ps", point["drift_ps"])
+    if point["span_ps"] is not None:
+        spice.figure("lock_point_span_ps", point["span_ps"])
+    spice.figure("lock_point_tank_ps", point["tank"] / PS)
+    if point["drift_ps"] * PS > WELL_LOCKED or abs(point["detune"]) > PRESET_DETUNE:
+        raise spice.SimulationError(f"the lock-point run did not settle: div16 moved {point['drift_ps']:.1f} ps over "
+                                    f"its last {SETTLED_CYCLES} cycles and the tank ran {point['detune'] / 1e6:+.2f} MHz "
+                                    f"off 3.2 GHz between pulses")
 
-    # the loop and, at tt, the two sign runs are independent and run side by side
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        looped = pool.submit(loop_run, setup, corner)
-        signs = None
+    table, fine_step = refdel_table(corner)
+    start, coarse, fine, wanted = aligned(point, table, fine_step)
+    setup = Setup(band=point["band"], coarse=coarse, fine=fine, vctl=point["vctl_loop"], start=start)
+    spice.figure("preset_coarse", coarse)
+    spice.figure("preset_fine", fine)
+
+    # loop run beside one sign run, then the other, so that at most two ngspice runs share the machine
+    loop = replace(setup, start=start + PHASE_STEP, cycles=LOOP_CYCLES)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        looped = pool.submit(ctrl_run, loop, corner, "loop", GATE_AFTER_STEP)
+        signs = []
         if corner["name"] == "tt":
             signs = [pool.submit(sign_run, setup, corner, detune, name)
                      for detune, name in ((SIGN_DETUNE, "sign_fast"), (-SIGN_DETUNE, "sign_slow"))]
-        run, wave = looped.result()
-        signs = signs and [future.result() for future in signs]
+        wave = looped.result()
+        signs = [future.result() for future in signs]
 
-    figures = loop_figures(run, wave, corner)
+    references = rising(wave, "ref_in", corner["vdd"] / 2)
+    gates = gate_cycles(wave, references, corner["vdd"])
+    pumped = pumped_cycles(wave, references, corner["vdd"])
+    figures = loop_figures(point, lock_wave, wave, corner)
     for name, value in figures.items():
         spice.figure(name, value)
-    spice.figure("preset_band", band)
-    spice.figure("preset_vctl_v", vctl)
-    spice.figure("vctl_start_rise_mv", point["vctl_rise"] * 1e3)
-    spice.figure("lock_point_between_mhz", (1 / point["between"] - TARGET) / 1e6)
-    spice.figure("kvco_mhz_per_v", gain / 1e6)
-    spice.figure("threshold_ps", threshold / PS)
-    spice.figure("aligned_coarse", first_code[0])
-    spice.figure("aligned_fine", first_code[1])
-    spice.figure("preset_coarse", setup.coarse)
-    spice.figure("preset_fine", setup.fine)
-    spice.figure("preset_shift_periods", shift)
-    spice.figure("lock_point_tank_ps", point["tank"] / PS)
-    spice.figure("lock_point_div16_ps", point["div16"] / PS)
-    spice.figure("free_period_ps", point["period"] / PS)
-    spice.figure("lock_point_pull_ps", point["pull"] / PS)
+    spice.figure("gate_cycle", gates[0] if gates.size else -1)
+    spice.figure("pump_cycles", pumped.size)
     if signs:
         fast, slow = signs
         spice.figure("sign_fast_phase_ps", fast["phase"] / PS)
         spice.figure("sign_slow_phase_ps", slow["phase"] / PS)
-        spice.figure("sign_vctl_split_mv", (fast["vctl"] - slow["vctl"]) * 1e3)
-        sign_check(fast, slow, gain)
+        spice.figure("sign_fast_vctl_mv", fast["vctl"] * 1e3)
+        spice.figure("sign_slow_vctl_mv", slow["vctl"] * 1e3)
+        spice.figure("sign_pump_cycle", fast["pump"])
+        spice.figure("sign_phase_split_ps", (fast["phase"] - slow["phase"]) / PS)
+        spice.figure("sign_vctl_split_mv", (fast["vctl"] - slow["vctl"]) * np.sign(point["gain"]) * 1e3)
+        spice.figure("sign_fast_pump", fast["way"])
+        spice.figure("sign_slow_pump", slow["way"])
+        sign_check(fast, slow, point["gain"])
 
 
 def main(argv=None):
@@ -554,7 +771,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         loop_bench()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, RuntimeError, ValueError) as error:
         print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
         return 1
     return 0

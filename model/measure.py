@@ -44,9 +44,10 @@ def _count(value, name, minimum):
     return int(value)
 
 
-def _stepped(e, step_index):
-    e = _series(e, "e", 3)
-    step_index = _count(step_index, "step_index", 2)
+def _stepped(e, step_index, before=0):
+    """e and the index of its first sample after the step, with at least before samples ahead of it."""
+    e = _series(e, "e", before + 1)
+    step_index = _count(step_index, "step_index", before)
     if step_index >= e.size:
         raise MeasureError(f"step_index {step_index} leaves no sample after the step in {e.size}")
     return e, step_index
@@ -138,6 +139,21 @@ def mean_between(time, value, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def divides_by(edges, frequency, ratio, tolerance=0.1):
+    """True when there are at least two edges and each lies ratio input periods after the last.
+
+    A divider that stops or skips gives False, not an error.
+    """
+    edges = _series(edges, "edges", 0)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not strictly increasing")
+    frequency, ratio, tolerance = _series([frequency, ratio, tolerance], "frequency, ratio and tolerance", 3)
+    if min(frequency, ratio, tolerance) <= 0:
+        raise MeasureError("frequency, ratio and tolerance must be positive")
+    spacing = np.diff(edges) * frequency
+    return bool(spacing.size >= 1 and np.all(np.abs(spacing - ratio) < tolerance))
+
+
 # locked loop
 
 def edge_difference(ref_edges, div_edges, window_cycles=10):
@@ -160,42 +176,101 @@ def lock_drift_ps(ref_edges, div_edges, window_cycles=10):
     return float(np.ptp(edge_difference(ref_edges, div_edges, window_cycles))) / PS
 
 
-def tie_dj_pp_ps(ref_edges, clk_edges, window_cycles=10, per_cycle=16):
-    """Largest peak-to-peak time-interval error of one reference cycle's clk_out edges, in ps.
+def _cycle_errors(ref, clk, window_cycles, per_cycle, kind):
+    """Time-interval error of one kind of clk_out edge, in s, a row for each reference cycle of the window.
 
-    The error is taken against one line fitted to every clk_out edge of the last window_cycles
-    reference cycles.
+    The error is taken against one line fitted to every edge of that kind in the window.
     """
-    window_cycles = _count(window_cycles, "window_cycles", 1)
-    per_cycle = _count(per_cycle, "per_cycle", 2)
-    ref = _increasing(ref_edges, "ref_edges", window_cycles + 1)[-window_cycles - 1:]
-    clk = _increasing(clk_edges, "clk_edges", 1)
-
     # Cycle bounds are moved from the reference edges to midway between clk_out edges. An edge
     # that sits close to a reference edge would otherwise change cycles with a fraction of a ps.
     spacing = np.mean(np.diff(ref)) / per_cycle
     inside = clk[(clk >= ref[0]) & (clk < ref[-1])]
     if inside.size == 0:
-        raise MeasureError("no clk_out edge in the window")
+        raise MeasureError(f"no {kind} clk_out edge in the window")
     owner = np.searchsorted(ref, inside, side="right") - 1
     bounds = ref + _circular_mean(inside - ref[owner], spacing) - spacing / 2
 
     counts = np.diff(np.searchsorted(clk, bounds))
     if np.any(counts != per_cycle):
-        raise MeasureError(f"clk_out edges per reference cycle are {counts.tolist()}, not {per_cycle}")
+        raise MeasureError(f"{kind} clk_out edges per reference cycle are {counts.tolist()}, not {per_cycle}")
 
     first = np.searchsorted(clk, bounds[0])
     edges = clk[first:first + per_cycle * window_cycles]
     slope, intercept = _line(edges)
     error = edges - (intercept + slope * np.arange(edges.size))
-    spans = np.ptp(error.reshape(window_cycles, per_cycle), axis=1)
+    return error.reshape(window_cycles, per_cycle)
+
+
+def tie_dj_pp_ps(ref_edges, clk_edges, window_cycles=10, per_cycle=16, falling_edges=None):
+    """Largest peak-to-peak time-interval error of one reference cycle's clk_out edges, in ps.
+
+    clk_edges are the rising edges. With falling_edges, each cycle's peak-to-peak is taken over
+    its rising and falling edges together, each kind against its own line, so that a steady
+    duty-cycle offset is left to the duty row. Without them, rising edges alone are judged.
+    """
+    window_cycles = _count(window_cycles, "window_cycles", 1)
+    per_cycle = _count(per_cycle, "per_cycle", 2)
+    ref = _increasing(ref_edges, "ref_edges", window_cycles + 1)[-window_cycles - 1:]
+    errors = [_cycle_errors(ref, _increasing(clk_edges, "clk_edges", 1), window_cycles, per_cycle, "rising")]
+    if falling_edges is not None:
+        falling = _increasing(falling_edges, "falling_edges", 1)
+        errors.append(_cycle_errors(ref, falling, window_cycles, per_cycle, "falling"))
+    spans = np.ptp(np.hstack(errors), axis=1)
     return worst(spans, "max") / PS
 
 
 # step response
 
-def phase_error_series(ref_edges, clk_edges, step_index, step_ps, per_cycle=16):
+def _mid_cycle_offsets(starts, period, clk, per_cycle):
+    """The clk_out edge nearest the middle of each cycle, less that cycle's start on the grid, in s."""
+    spacing = period / per_cycle
+    middle = starts + period / 2
+    edge = _nearest(clk, middle)
+    lost = np.flatnonzero(np.abs(edge - middle) > spacing / 2)
+    if lost.size:
+        raise MeasureError(f"no clk_out edge near the middle of reference cycle {lost[0]}")
+    return edge - starts
+
+
+def _off_grid(offsets, phase, spacing):
+    """Offsets less the grid point nearest the held phase, so that an error up to half a spacing keeps its sign."""
+    return offsets - phase - np.round((offsets - phase) / spacing) * spacing
+
+
+def locked_phase(ref_edges, clk_edges, window_cycles=10, per_cycle=16):
+    """clk_out's phase against the reference grid in lock, in s within one clk_out period.
+
+    It is the circular mean, over the last window_cycles reference cycles, of the clk_out edge
+    nearest each cycle's middle less that cycle's reference edge.
+    """
+    window_cycles = _count(window_cycles, "window_cycles", 2)
+    per_cycle = _count(per_cycle, "per_cycle", 1)
+    ref = _increasing(ref_edges, "ref_edges", window_cycles + 1)[-window_cycles - 1:]
+    clk = _increasing(clk_edges, "clk_edges", 1)
+    period = np.median(np.diff(ref))
+    offsets = _mid_cycle_offsets(ref[:-1], period, clk, per_cycle)
+    return float(_circular_mean(offsets, period / per_cycle))
+
+
+def grid_errors_ps(ref_edges, clk_edges, phase, per_cycle=16):
     """e[n] in ps for every whole reference cycle n of the record.
+
+    e[n] is the clk_out edge nearest the middle of cycle n minus its ideal time, the reference
+    edge of cycle n plus phase plus whole clk_out periods. ref_edges are the edges as driven, so
+    a reference that steps carries the grid with it. phase comes from a run in lock (locked_phase),
+    never from the record itself, so a clk_out that stops short of the stepped grid keeps its error.
+    """
+    ref = _increasing(ref_edges, "ref_edges", 2)
+    clk = _increasing(clk_edges, "clk_edges", 1)
+    per_cycle = _count(per_cycle, "per_cycle", 1)
+    phase = _series([phase], "phase")[0]
+    period = np.median(np.diff(ref))
+    offsets = _mid_cycle_offsets(ref[:-1], period, clk, per_cycle)
+    return _off_grid(offsets, phase, period / per_cycle) / PS
+
+
+def phase_error_series(ref_edges, clk_edges, step_index, step_ps, per_cycle=16):
+    """e[n] in ps for every whole reference cycle n of a record whose step falls inside it.
 
     e[n] is the clk_out edge nearest the middle of cycle n minus its ideal time on the stepped
     grid, less the mean before the step. The grid is the line through the reference edges before
@@ -214,19 +289,12 @@ def phase_error_series(ref_edges, clk_edges, step_index, step_ps, per_cycle=16):
     period, origin = _line(ref[:step_index])
     n = np.arange(cycles)
     start = origin + period * n + np.where(n >= step_index, step, 0.0)
-    middle = start + period / 2
     spacing = period / per_cycle
-
-    edge = _nearest(clk, middle)
-    lost = np.flatnonzero(np.abs(edge - middle) > spacing / 2)
-    if lost.size:
-        raise MeasureError(f"no clk_out edge near the middle of reference cycle {lost[0]}")
+    offset = _mid_cycle_offsets(start, period, clk, per_cycle)
 
     # Grid points are counted from the phase held before the step, not taken as the nearest one.
     # A clk_out phase near half a spacing off the grid would otherwise wrap by a whole spacing.
-    offset = edge - start
-    phase = _circular_mean(offset[:step_index], spacing)
-    error = offset - np.round((offset - phase) / spacing) * spacing
+    error = _off_grid(offset, _circular_mean(offset[:step_index], spacing), spacing)
     return (error - error[:step_index].mean()) / PS
 
 
@@ -263,8 +331,12 @@ def settling_time(e, times, step_index, band_ps=2.0):
 
 
 def is_void(e, step_index, span_ps=0.5):
-    """True when e spans more than span_ps before the step."""
-    e, step_index = _stepped(e, step_index)
+    """True when e spans more than span_ps over its samples before step_index.
+
+    For a record that starts with the step, those are the lock-point run's last cycles, taken
+    against the same locked phase and placed ahead of the step record's samples.
+    """
+    e, step_index = _stepped(e, step_index, 2)
     return bool(np.ptp(e[:step_index]) > span_ps)
 
 

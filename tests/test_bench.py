@@ -1,9 +1,12 @@
+import types
+
 import numpy as np
 import pytest
 
 from model import bench, measure
 
 PS = 1e-12
+T0 = 312.5 * PS
 
 
 def test_after_each_gives_the_first_later_edge():
@@ -25,29 +28,10 @@ def test_levels_put_each_code_on_its_own_bits():
     assert set(levels) == set(bench.LEVELS)
 
 
-# refdel: coarse steps of 50 ps from 400 ps, fine steps of 0.75 ps
-TABLE = 400 * PS + 50 * PS * np.arange(8)
-FINE = 0.75 * PS
-
-
-def test_refdel_code_reaches_a_wanted_delay():
-    coarse, fine, delay = bench.refdel_code(560 * PS, 400 * PS, (0, 0), TABLE, FINE)
-    assert delay == pytest.approx(560 * PS, abs=FINE / 2)
-    assert 400 * PS + coarse * 50 * PS + fine * FINE == pytest.approx(delay)
-    assert bench.REFDEL_MARGIN <= fine <= 127 - bench.REFDEL_MARGIN
-
-
-def test_refdel_code_follows_the_measured_offset():
-    # the same wanted delay with refd measured 20 ps later at code (3, 64) needs 20 ps less of code
-    reference = bench.refdel_code(600 * PS, 550 * PS + 64 * FINE, (3, 64), TABLE, FINE)
-    later = bench.refdel_code(600 * PS, 570 * PS + 64 * FINE, (3, 64), TABLE, FINE)
-    code_delay = lambda code: code[0] * 50 * PS + code[1] * FINE
-    assert code_delay(reference) - code_delay(later) == pytest.approx(20 * PS, abs=FINE)
-
-
-def test_refdel_code_out_of_range_is_none():
-    assert bench.refdel_code(300 * PS, 400 * PS, (0, 0), TABLE, FINE) is None
-    assert bench.refdel_code(900 * PS, 400 * PS, (0, 0), TABLE, FINE) is None
+def test_detuned_reference_is_short_by_the_detune():
+    setup = bench.Setup(start=5e-9, cycles=3, detune=3e-4)
+    assert np.diff(setup.reference_edges()) == pytest.approx([4.9985e-9] * 3)
+    assert setup.stop == pytest.approx(5e-9 + 3 * 4.9985e-9 + 2.5e-9)
 
 
 def test_reference_falls_before_its_first_rising_edge():
@@ -63,156 +47,228 @@ def test_reference_falls_before_its_first_rising_edge():
     assert falls[0] == pytest.approx(2.5e-9 + bench.REF_EDGE / 2)
 
 
-def pulses(time, starts, width):
-    wave = np.zeros_like(time)
-    for start in starts:
-        wave[(time >= start) & (time < start + width)] = 1.2
-    return wave
+# ports
+
+SUBCKT = """* top
+.subckt other a b
+.subckt reuvix vdda vddd vss ref_in clk_out clk_ctl en b0 b1 b2 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
++ inj_en pump_en track ifine prop pre dec dec_prev win_lo win_hi edge div32
++ swing_ok
+xbias vdda vss en vmid bias
+.ends reuvix
+"""
+IP = bench.subckt_ports(SUBCKT, "reuvix")
+GOOD = types.SimpleNamespace(
+    INPUTS=["clk_ctl", "swing_ok", "dec", "dec_prev", "win_lo", "win_hi", "edge", "div32"],
+    OUTPUTS=["en", "b2", "b1", "b0", "c2", "c1", "c0", "f6", "f5", "f4", "f3", "f2", "f1", "f0",
+             "inj_en", "pump_en", "track", "ifine", "prop", "pre", "lock", "lol", "cal_fail"])
 
 
-def detector_wave(phases, decisions):
-    """refd edges every 5 ns, div16 edges at the given phases, and dec settled 0.4 ns after each refd edge."""
-    time = np.arange(0, 5e-9 * (len(phases) + 1), 0.25e-12)
-    refd = 1e-9 + 5e-9 * np.arange(len(phases))
-    dec = np.zeros_like(time)
-    for edge, decision in zip(refd, decisions):
-        dec[time >= edge + 0.4e-9] = 1.2 * decision
-    return {"time": time, "refd": pulses(time, refd, 2.5e-9), "div16": pulses(time, refd + np.array(phases), 2.5e-9),
-            "dec": dec}
-
-
-def test_detector_threshold_is_where_the_decision_flips():
-    phases = np.array([-20, -14, -8, -2, 4, 10, 12]) * PS
-    wave = detector_wave(phases, [1, 1, 1, 1, 1, 0, 0])
-    assert bench.detector_threshold(wave, 1.2) == pytest.approx(7 * PS, abs=0.2 * PS)
-
-
-def test_detector_threshold_sweeping_the_other_way():
-    phases = np.array([20, 14, 8, -2, -4]) * PS
-    wave = detector_wave(phases, [0, 0, 0, 1, 1])
-    assert bench.detector_threshold(wave, 1.2) == pytest.approx(3 * PS, abs=0.2 * PS)
-
-
-def test_detector_threshold_takes_the_mean_of_agreeing_flips():
-    phases = np.array([-6, -2, 2, 6, 2, -2]) * PS
-    wave = detector_wave(phases, [1, 1, 0, 0, 0, 1])
-    assert bench.detector_threshold(wave, 1.2) == pytest.approx(0.0, abs=0.2 * PS)
-
-
-def test_detector_threshold_fails_when_the_decision_never_flips():
-    wave = detector_wave(np.array([-20, -14, -8]) * PS, [1, 1, 1])
-    with pytest.raises(measure.MeasureError):
-        bench.detector_threshold(wave, 1.2)
-
-
-def test_detector_threshold_is_what_every_flip_shares():
-    # the flips bracket 4 to 13.25 ps and 2.25 to 6 ps, which share 4 to 6 ps
-    phases = np.array([4, 13.25, 20, 6, 2.25]) * PS
-    wave = detector_wave(phases, [1, 0, 0, 0, 1])
-    assert bench.detector_threshold(wave, 1.2) == pytest.approx(5 * PS, abs=0.1 * PS)
-
-
-def test_detector_threshold_splits_a_small_gap_between_flips():
-    # rising through 11.5 to 13.75 ps and falling through 7 to 5.25 ps leave a gap from 7 to 11.5 ps
-    phases = np.array([-20, 11.5, 13.75, 15, 7, 5.25]) * PS
-    wave = detector_wave(phases, [1, 1, 0, 0, 0, 1])
-    assert bench.detector_threshold(wave, 1.2) == pytest.approx(9.25 * PS, abs=0.1 * PS)
-
-
-def test_detector_threshold_fails_on_flips_far_apart():
-    wave = detector_wave(np.array([-20, -14, 8, 14]) * PS, [1, 0, 0, 1])
-    with pytest.raises(measure.MeasureError):
-        bench.detector_threshold(wave, 1.2)
-
-
-# calibration and sign runs
-
-def code_delay(setup):
-    return 400 * PS + setup.coarse * 50 * PS + setup.fine * FINE
-
-
-def test_calibration_puts_refd_the_threshold_ahead_of_div16():
-    setup = bench.Setup(coarse=3, fine=64)
-    here = code_delay(setup)
-    later = bench.calibrated(setup, 10 * PS, here, here, TABLE, FINE)
-    earlier = bench.calibrated(setup, -10 * PS, here, here, TABLE, FINE)
-    assert code_delay(later) - here == pytest.approx(-10 * PS, abs=FINE)
-    assert code_delay(earlier) - here == pytest.approx(10 * PS, abs=FINE)
-
-
-def test_calibration_aims_at_the_locked_div16_edge():
-    setup = bench.Setup(coarse=3, fine=64)
-    here = code_delay(setup)
-    moved = bench.calibrated(setup, 0.0, here, here + 30 * PS, TABLE, FINE)
-    assert code_delay(moved) - here == pytest.approx(30 * PS, abs=FINE)
-
-
-def test_calibration_out_of_range_fails():
-    setup = bench.Setup(coarse=0, fine=10)
+def test_subckt_ports_follow_continuation_lines():
+    assert IP[:6] == ["vdda", "vddd", "vss", "ref_in", "clk_out", "clk_ctl"]
+    assert IP[-2:] == ["div32", "swing_ok"]
+    assert len(IP) == 33
     with pytest.raises(bench.spice.SimulationError):
-        bench.calibrated(setup, 200 * PS, code_delay(setup), code_delay(setup), TABLE, FINE)
+        bench.subckt_ports(SUBCKT, "missing")
 
 
-def test_chirped_reference_sweeps_its_period():
-    setup = bench.Setup(start=5e-9, cycles=5, chirp=1e-3)
-    periods = np.diff(setup.reference_edges())
-    assert periods == pytest.approx(5e-9 * (1 + 1e-3 * np.array([-1, -0.5, 0, 0.5, 1])))
-    detuned = bench.Setup(start=5e-9, cycles=3, detune=3e-4)
-    assert np.diff(detuned.reference_edges()) == pytest.approx([4.9985e-9] * 3)
-    assert detuned.stop == pytest.approx(5e-9 + 3 * 4.9985e-9 + 2.5e-9)
+def test_cosim_ports_keep_the_order_of_ports_py():
+    inputs, outputs = bench.cosim_ports(GOOD, IP)
+    assert inputs == GOOD.INPUTS
+    assert outputs == GOOD.OUTPUTS
 
 
-def test_detuned_reference_changes_its_period_from_one_cycle_on():
-    setup = bench.Setup(start=5e-9, cycles=4, detune=1e-3, detune_from=2, track_from=2)
-    assert np.diff(setup.reference_edges()) == pytest.approx([5e-9, 5e-9, 4.995e-9, 4.995e-9])
-    assert setup.track_rise() == pytest.approx(10e-9 + 5e-9 / 3)
+def test_cosim_ports_fail_on_a_name_the_ip_lacks():
+    renamed = types.SimpleNamespace(INPUTS=[name if name != "edge" else "vctl_edge" for name in GOOD.INPUTS],
+                                    OUTPUTS=GOOD.OUTPUTS)
+    with pytest.raises(bench.spice.SimulationError, match="vctl_edge"):
+        bench.cosim_ports(renamed, IP)
+    stranger = types.SimpleNamespace(INPUTS=GOOD.INPUTS, OUTPUTS=GOOD.OUTPUTS + ["spare"])
+    with pytest.raises(bench.spice.SimulationError, match="spare"):
+        bench.cosim_ports(stranger, IP)
 
 
-def test_late_track_reaches_the_ip_through_a_kit_buffer(monkeypatch):
-    monkeypatch.setattr(bench.spice, "header", lambda: ("header.sp", "cells.sp"))
-    corner = {"name": "tt", "vdd": 1.2}
-    held = bench.ip_deck(bench.Setup(track=1, cycles=4), corner, "held")
-    late = bench.ip_deck(bench.Setup(track=1, cycles=4, track_from=2), corner, "late")
-    ports = lambda deck: next(line for line in deck.splitlines() if line.startswith("xdut")).split()
-    track = 7 + bench.LEVELS.index("track")
-    assert ports(held)[track] == "tie_hi"
-    assert ports(late)[track] == "track_late"
-    assert "xbuftrack track_late track_src vddd 0 sg13g2_buf_1" in late
+def test_cosim_ports_fail_on_an_ip_port_without_a_bit():
+    short = types.SimpleNamespace(INPUTS=GOOD.INPUTS[:-1], OUTPUTS=GOOD.OUTPUTS)
+    with pytest.raises(bench.spice.SimulationError, match="div32"):
+        bench.cosim_ports(short, IP)
+    without = bench.subckt_ports(SUBCKT.replace("+ swing_ok\n", ""), "reuvix")
+    with pytest.raises(bench.spice.SimulationError, match="swing_ok"):
+        bench.cosim_ports(GOOD, without)
 
 
-def test_unwrapped_offsets_keep_their_steps():
-    offsets = np.array([4.99e-9, 4.998e-9, 0.004e-9, 0.012e-9])
-    assert bench.unwrapped(offsets, 5e-9) == pytest.approx([4.99e-9, 4.998e-9, 5.004e-9, 5.012e-9])
+def test_cosim_ports_fail_on_an_ip_without_ctrl_outputs():
+    with pytest.raises(bench.spice.SimulationError, match="prop"):
+        bench.cosim_ports(GOOD, [name for name in IP if name != "prop"])
+
+
+def test_ip_instance_follows_the_subckt_line():
+    driven, sensed = bench.ctrl_facing(IP)
+    nodes = dict(bench.OWN_PORTS, **{name: name for name in driven + sensed})
+    words = bench.ip_instance(IP, nodes).split()
+    assert words[0] == "xdut" and words[-1] == "reuvix"
+    assert words[1:4] == ["vdda", "vddd", "0"]
+    assert words[-2] == "swing_ok"
+    assert len(words) == len(IP) + 2
+
+
+# lock-point measurements
+
+def test_between_pulses_reads_the_spacing_away_from_the_pulse():
+    references = np.array([0.0, 5e-9, 10e-9])
+    period = 1 / 3.201e9
+    edges = []
+    for reference in references[:-1]:
+        # a pulse pulls the first edge of each cycle 9 ps late, the rest run at 3.201 GHz
+        edges += list(reference + 100 * PS + 9 * PS + period * np.arange(16))
+    frequency = bench.between_pulses(np.array(edges), references)
+    assert frequency == pytest.approx(3.201e9, rel=1e-7)
+
+
+def test_between_pulses_fails_on_a_missing_tank():
+    with pytest.raises(measure.MeasureError):
+        bench.between_pulses(np.array([1e-9, 2e-9]), np.array([0.0, 5e-9]))
+
+
+def test_free_period_fits_the_edges_in_its_window():
+    edges = 1e-9 + 313 * PS * np.arange(40)
+    assert bench.free_period(edges, 2e-9, 8e-9) == pytest.approx(313 * PS)
+    with pytest.raises(measure.MeasureError):
+        bench.free_period(edges, 2e-9, 2.5e-9)
+
+
+def test_band_step_moves_toward_the_middle():
+    # a higher band code is a slower tank; vctl that must go high on a rising gain asks for a faster band
+    assert bench.band_step(0.84, 0.6, 400e6) == 0
+    assert bench.band_step(0.86, 0.6, 400e6) == -1
+    assert bench.band_step(0.34, 0.6, 400e6) == 1
+    assert bench.band_step(0.86, 0.6, -400e6) == 1
+
+
+def test_divider_position_counts_tank_edges_from_the_start():
+    tank = 0.25e-9 + T0 * np.arange(200)
+    divided = tank[5::16] + 100 * PS
+    early, late = bench.divider_position(tank, divided)
+    assert early == pytest.approx(5 + 100 / 312.5)
+    assert late == pytest.approx(early)
+    slipped = np.concatenate([divided[:4], divided[4:] + T0])
+    assert bench.divider_position(tank, slipped)[1] == pytest.approx(6 + 100 / 312.5)
+
+
+# refdel codes: coarse steps of 50 ps from 400 ps, fine steps of 0.75 ps
+TABLE = 400 * PS + 50 * PS * np.arange(8)
+FINE = 0.75 * PS
+
+
+def true_delay(code, offset=7 * PS):
+    return TABLE[code[0]] + code[1] * FINE + offset
+
+
+def test_refdel_code_reaches_a_wanted_delay():
+    coarse, fine, delay = bench.refdel_code(560 * PS, 400 * PS, (0, 0), TABLE, FINE)
+    assert delay == pytest.approx(560 * PS, abs=FINE / 2)
+    assert 400 * PS + coarse * 50 * PS + fine * FINE == pytest.approx(delay)
+    assert bench.REFDEL_MARGIN <= fine <= 127 - bench.REFDEL_MARGIN
+
+
+@pytest.mark.parametrize("measured_at", [(3, 64), (3, 20), (5, 100), (1, 10)])
+def test_refdel_code_is_the_same_from_any_measured_code(measured_at):
+    # refd measured at different codes of one refdel must lead to one code for one wanted delay;
+    # a wrong sign on the measured code's fine term moves the answer by up to 2 x 127 fine steps
+    wanted = 612 * PS
+    code = bench.refdel_code(wanted, true_delay(measured_at), measured_at, TABLE, FINE)
+    assert true_delay(code[:2]) == pytest.approx(wanted, abs=FINE / 2)
+
+
+def test_refdel_code_follows_the_measured_offset():
+    # refd measured 20 ps later at the same code needs 20 ps less of code for the same wanted delay
+    reference = bench.refdel_code(600 * PS, true_delay((3, 64)), (3, 64), TABLE, FINE)
+    later = bench.refdel_code(600 * PS, true_delay((3, 64)) + 20 * PS, (3, 64), TABLE, FINE)
+    code_delay = lambda code: code[0] * 50 * PS + code[1] * FINE
+    assert code_delay(reference) - code_delay(later) == pytest.approx(20 * PS, abs=FINE)
+
+
+def test_refdel_code_out_of_range_is_none():
+    assert bench.refdel_code(300 * PS, 400 * PS, (0, 0), TABLE, FINE) is None
+    assert bench.refdel_code(900 * PS, 400 * PS, (0, 0), TABLE, FINE) is None
+
+
+def lock_point(divider=5.3, tank=190 * PS):
+    return {"free": 0.25e-9 + T0 * np.arange(32), "tank": tank, "divider": divider, "refd": true_delay((3, 64))}
+
+
+def test_aligned_starts_on_a_free_edge_with_refd_on_div16():
+    start, coarse, fine, wanted = bench.aligned(lock_point(), TABLE, FINE)
+    edge = round((start + 190 * PS - 0.25e-9) / T0)
+    assert start == pytest.approx(0.25e-9 + edge * T0 - 190 * PS)
+    assert wanted == pytest.approx(190 * PS + ((5.3 - edge) % 16) * T0)
+    assert true_delay((coarse, fine)) == pytest.approx(wanted, abs=FINE)
+
+
+def test_aligned_moves_refd_with_div16():
+    # div16 a quarter tank period later must put refd a quarter period later, never earlier
+    first = bench.aligned(lock_point(5.3), TABLE, FINE)
+    later = bench.aligned(lock_point(5.55), TABLE, FINE)
+    assert first[0] == pytest.approx(later[0])
+    moved = true_delay(later[1:3]) - true_delay(first[1:3])
+    assert moved == pytest.approx(0.25 * T0, abs=FINE)
+
+
+def test_aligned_fails_without_a_start_in_range():
+    with pytest.raises(bench.spice.SimulationError):
+        bench.aligned(lock_point(), TABLE, FINE, earliest=20e-9, latest=21e-9)
+
+
+# ctrl and sign runs
+
+def test_gated_preset_places_the_gate_from_the_first_pulse():
+    build = types.SimpleNamespace(gate_phase=lambda since: since // 2)
+    preset = bench.gated_preset(build, bench.Setup(band=3, coarse=2, fine=70), 34)
+    assert preset == {"band": 3, "coarse": 2, "fine": 70, "gate_period": 32, "gate_phase": 15}
+    assert bench.gated_preset(build, bench.Setup(), 8)["gate_phase"] == 28
 
 
 def test_sign_check_passes_opposite_moves_the_right_way():
-    fast = {"phase": 5 * PS, "vctl": 0.603}
-    slow = {"phase": -5 * PS, "vctl": 0.597}
-    phase, vctl = bench.sign_check(fast, slow, 500e6)
+    fast = {"phase": 5 * PS, "vctl": 0.4e-3, "way": 1}
+    slow = {"phase": -5 * PS, "vctl": -0.4e-3, "way": -1}
+    phase, split = bench.sign_check(fast, slow, 500e6)
     assert phase == pytest.approx(10 * PS)
-    assert vctl == pytest.approx(6e-3)
+    assert split == pytest.approx(0.8e-3)
     # a varactor whose frequency falls with vctl asks for the other way
-    bench.sign_check({"phase": 5 * PS, "vctl": 0.597}, {"phase": -5 * PS, "vctl": 0.603}, -500e6)
+    bench.sign_check(fast | {"vctl": -0.4e-3, "way": -1}, slow | {"vctl": 0.4e-3, "way": 1}, -500e6)
 
 
 def test_sign_check_fails_a_reversed_pump_or_phase():
-    fast = {"phase": 5 * PS, "vctl": 0.603}
-    slow = {"phase": -5 * PS, "vctl": 0.597}
+    fast = {"phase": 5 * PS, "vctl": 0.4e-3, "way": 1}
+    slow = {"phase": -5 * PS, "vctl": -0.4e-3, "way": -1}
     with pytest.raises(bench.spice.SimulationError, match="vctl"):
         bench.sign_check(fast, slow, -500e6)
     with pytest.raises(bench.spice.SimulationError, match="phase"):
-        bench.sign_check(slow | {"vctl": 0.603}, fast | {"vctl": 0.597}, 500e6)
-    with pytest.raises(bench.spice.SimulationError):
-        bench.sign_check({"phase": 0.0, "vctl": 0.6}, {"phase": 0.0, "vctl": 0.6}, 500e6)
+        bench.sign_check(slow | {"vctl": 0.4e-3, "way": 1}, fast | {"vctl": -0.4e-3, "way": -1}, 500e6)
+    with pytest.raises(bench.spice.SimulationError, match="slow reference the gated decision pumped up"):
+        bench.sign_check(fast, slow | {"way": 1}, 500e6)
+    with pytest.raises(bench.spice.SimulationError, match="fast reference the gated decision pumped not"):
+        bench.sign_check(fast | {"way": 0}, slow, 500e6)
+    with pytest.raises(bench.spice.SimulationError, match="apart"):
+        bench.sign_check(fast | {"vctl": 0.0}, slow | {"vctl": 0.0}, 500e6)
 
 
-def test_aligned_starts_on_a_free_edge_with_div16_on_refd():
-    free = 4.0e-9 + 312.5 * PS * np.arange(20)
-    point = {"free": free, "tank": 190 * PS, "first": 10.05e-9, "div16": 338 * PS, "pull": 69 * PS,
-             "refd": 400 * PS + 150 * PS + 64 * FINE, "period": 312.5 * PS}
-    setup, shift, wanted = bench.aligned(bench.Setup(start=5e-9), point, TABLE, FINE)
-    assert 5e-9 <= setup.start < 10.05e-9
-    assert np.min(np.abs(free - point["tank"] - setup.start)) == pytest.approx(0, abs=1e-15)
-    assert wanted == pytest.approx((10.05e-9 + 338 * PS - 69 * PS - setup.start) % 5e-9)
-    assert code_delay(setup) == pytest.approx(wanted, abs=FINE)
-    assert shift == round((10.05e-9 - setup.start) / (312.5 * PS))
+def ctrl_wave(references, gated, pumped, vdd=1.2):
+    time = np.arange(0, references[-1] + 2.5e-9, 10 * PS)
+    inj_en = np.full_like(time, vdd)
+    up = np.zeros_like(time)
+    for cycle in gated:
+        inj_en[(time > references[cycle] - 3e-9) & (time < references[cycle] - 1e-9)] = 0
+    for cycle in pumped:
+        up[(time > references[cycle] + 2.6e-9) & (time < references[cycle] + 2.8e-9)] = vdd
+    return {"time": time, "inj_en": inj_en, "up": up, "dn": np.zeros_like(time)}
+
+
+def test_gate_and_pump_cycles_are_read_from_the_waves():
+    references = 1e-9 + 5e-9 * np.arange(12)
+    wave = ctrl_wave(references, [7, 8], [9])
+    assert bench.gate_cycles(wave, references, 1.2).tolist() == [7, 8]
+    assert bench.pumped_cycles(wave, references, 1.2).tolist() == [9]
+    assert bench.pump_ways(wave, references, 1.2)[9] == 1
+    down = wave | {"up": wave["dn"], "dn": wave["up"]}
+    assert bench.pump_ways(down, references, 1.2)[9] == -1

@@ -137,6 +137,42 @@ def test_duty_cycle_needs_two_whole_periods():
         measure.duty_cycle(time, value, VDD / 2, rises[3], rises[4] + 0.5 * period)
 
 
+# divider count
+
+def test_divider_count_of_a_known_train():
+    f = 3.2e9
+    div16 = 1e-9 + 16 / f * np.arange(6)
+    assert measure.divides_by(div16, f, 16)
+    assert not measure.divides_by(div16, f, 32)
+    assert not measure.divides_by(div16, f, 8)
+    assert measure.divides_by(1e-9 + 32 / f * np.arange(3), f, 32)
+    assert not measure.divides_by(1e-9 + 15 / f * np.arange(6), f, 16)
+
+
+def test_divider_that_skips_or_stops_fails_the_count():
+    f = 3.2e9
+    div16 = 1e-9 + 16 / f * np.arange(6)
+    assert not measure.divides_by(np.delete(div16, 3), f, 16)
+    assert not measure.divides_by(div16[:1], f, 16)
+    assert not measure.divides_by([], f, 16)
+    late = div16.copy()
+    late[2] += 0.15 / f
+    assert not measure.divides_by(late, f, 16)
+    assert measure.divides_by(late, f, 16, 0.2)
+
+
+def test_divider_count_fails_on_garbled_input():
+    f = 3.2e9
+    div16 = 1e-9 + 16 / f * np.arange(6)
+    with pytest.raises(MeasureError):
+        measure.divides_by(div16[::-1], f, 16)
+    with pytest.raises(MeasureError):
+        measure.divides_by(np.append(div16, np.nan), f, 16)
+    for frequency, ratio in ((0.0, 16), (f, -16), (np.nan, 16), (f, None)):
+        with pytest.raises(MeasureError):
+            measure.divides_by(div16, frequency, ratio)
+
+
 # lock drift
 
 @pytest.mark.parametrize("late", [-10, -5, -1])
@@ -223,6 +259,49 @@ def test_wrong_edge_count_fails():
         measure.tie_dj_pp_ps(ref[-10:], clk)
 
 
+def falling_train(ref, duty=0.5, error=None):
+    """Falling clk_out edges a duty fraction of a spacing after rising edges at -80 ps, plus error[n][j] in ps."""
+    return clk_train(ref, -80 * PS + duty * SPACING, error)
+
+
+def test_falling_edges_are_judged_against_their_own_line():
+    ref = reference(14)
+    rising = clk_train(ref, -80 * PS)
+    error = np.zeros((15, 16))
+    error[9] = sawtooth(1.2)
+    falling = falling_train(ref, 0.47, error)
+    assert measure.tie_dj_pp_ps(ref, rising, 10) == pytest.approx(0.0, abs=1e-3)
+    assert measure.tie_dj_pp_ps(ref, rising, 10, falling_edges=falling) == pytest.approx(1.2, abs=0.01)
+    assert measure.tie_dj_pp_ps(ref, rising, 10, falling_edges=falling_train(ref, 0.47)) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(1.5, 0.9), (0.9, 1.5)])
+def test_larger_kind_wins_in_either_order(rise_ps, fall_ps):
+    ref = reference(14)
+    rise_error, fall_error = np.zeros((15, 16)), np.zeros((15, 16))
+    rise_error[7], fall_error[11] = sawtooth(rise_ps), sawtooth(fall_ps)
+    dj = measure.tie_dj_pp_ps(ref, clk_train(ref, -80 * PS, rise_error), 10, 16, falling_train(ref, 0.5, fall_error))
+    assert dj == pytest.approx(1.5, abs=0.01)
+
+
+def test_rising_and_falling_errors_of_one_cycle_add():
+    ref = reference(14)
+    rise_error, fall_error = np.zeros((15, 16)), np.zeros((15, 16))
+    rise_error[8, 5], fall_error[8, 5] = 0.6, -0.6
+    dj = measure.tie_dj_pp_ps(ref, clk_train(ref, -80 * PS, rise_error), 10,
+                              falling_edges=falling_train(ref, 0.5, fall_error))
+    assert dj == pytest.approx(1.2, abs=0.02)
+
+
+def test_bad_falling_edges_fail():
+    ref = reference(14)
+    rising = clk_train(ref, -80 * PS)
+    falling = falling_train(ref)
+    for bad in (np.delete(falling, 16 * 9 + 4), [], falling[:16 * 10], np.where(np.arange(falling.size) == 50, np.nan, falling)):
+        with pytest.raises(MeasureError):
+            measure.tie_dj_pp_ps(ref, rising, 10, falling_edges=bad)
+
+
 # step response
 
 def stepped_run(phase, decay=None, step_index=30, cycles=60):
@@ -244,6 +323,15 @@ def test_phase_error_follows_the_stepped_grid(phase):
         assert e.size == 60
         assert np.allclose(e, lag, atol=1e-3)
         assert e[30] == pytest.approx(-20.0, abs=1e-3)
+
+
+def test_phase_error_keeps_a_step_that_clk_out_never_follows():
+    nominal, stepped, clk, lag = stepped_run(60 * PS, decay=lambda m: 0.0 * m)
+    e = measure.phase_error_series(stepped, clk - np.where(np.arange(clk.size) >= 16 * 30, 20 * PS, 0.0), 30, 20.0)
+    assert np.allclose(e[:30], 0.0, atol=1e-3)
+    assert np.allclose(e[30:], -20.0, atol=1e-3)
+    with pytest.raises(MeasureError):
+        measure.settling_time(e, np.arange(e.size, dtype=float), 30)
 
 
 def test_phase_error_removes_the_mean_before_the_step():
@@ -275,10 +363,119 @@ def test_phase_error_fails_on_bad_input():
         measure.phase_error_series(nominal, clk, 30, np.nan)
 
 
+# step on the stepped reference grid
+
+def lock_and_step(phase, follow=None, square_ps=0.0, lock_cycles=20, step_cycles=40):
+    """A lock-point record, and a record that starts with the reference 20 ps late.
+
+    clk_out sits follow(n) ps off the stepped grid in cycle n of the step record (by default
+    -20 x 0.8^n, injection pulling it in), and both records carry a gating square wave of
+    square_ps peak-to-peak.
+    """
+    lock_ref = reference(lock_cycles)
+    lock_error = gating_square(np.arange(lock_cycles + 1), square_ps) if square_ps else np.zeros(lock_cycles + 1)
+    lock_clk = clk_train(lock_ref, phase, np.tile(lock_error[:, None], (1, 16)))
+
+    step_ref = reference(step_cycles, start=1e-9 + 37 * T_REF + 20 * PS)
+    n = np.arange(step_cycles + 1)
+    lag = -20 * 0.8 ** n if follow is None else follow(n)
+    if square_ps:
+        lag = lag + gating_square(n + lock_cycles, square_ps)
+    step_clk = clk_train(step_ref, phase, np.tile(lag[:, None], (1, 16)))
+    return lock_ref, lock_clk, step_ref, step_clk, lag[:step_cycles]
+
+
+@pytest.mark.parametrize("phase", [100 * PS, -145 * PS, 150 * PS, 290 * PS])
+def test_grid_error_follows_the_stepped_reference(phase):
+    lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(phase)
+    held = measure.locked_phase(lock_ref, lock_clk)
+    e = measure.grid_errors_ps(step_ref, step_clk, held)
+    assert e.size == step_ref.size - 1
+    assert e[0] == pytest.approx(-20.0, abs=1e-3)
+    assert np.allclose(e, lag, atol=1e-3)
+
+
+def test_locked_phase_is_within_one_clk_out_period():
+    ref = reference(12)
+    assert measure.locked_phase(ref, clk_train(ref, 100 * PS)) == pytest.approx(100 * PS, abs=1e-15)
+    assert measure.locked_phase(ref, clk_train(ref, 200 * PS)) == pytest.approx(200 * PS - SPACING, abs=1e-15)
+    late = clk_train(ref, 100 * PS, np.where(np.arange(13) >= 7, 1.0, 0.0)[:, None] * np.ones(16))
+    assert measure.locked_phase(ref, late, 5) == pytest.approx(101 * PS, abs=1e-15)
+
+
+def test_a_clk_out_that_misses_the_step_keeps_its_error():
+    lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS, follow=lambda n: -20.0 + 0 * n)
+    held = measure.locked_phase(lock_ref, lock_clk)
+    e = measure.grid_errors_ps(step_ref, step_clk, held)
+    assert np.allclose(e, -20.0, atol=1e-3)
+    with pytest.raises(MeasureError):
+        measure.settling_time(e, np.arange(e.size, dtype=float), 0)
+
+    short = lambda n: -5.0 - 15.0 * 0.8 ** n
+    lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS, follow=short)
+    e = measure.grid_errors_ps(step_ref, step_clk, measure.locked_phase(lock_ref, lock_clk))
+    assert np.allclose(e, lag, atol=1e-3)
+    assert e[-1] == pytest.approx(-5.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.settling_time(e, np.arange(e.size, dtype=float), 0)
+
+
+def test_settling_runs_from_the_first_stepped_cycle():
+    lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS)
+    held = measure.locked_phase(lock_ref, lock_clk)
+    e = measure.grid_errors_ps(step_ref, step_clk, held)
+    linear = 10 + (20 * 0.8 ** 10 - 2) / (20 * 0.8 ** 10 - 20 * 0.8 ** 11)
+    assert measure.settling_time(e, step_ref[:-1], 0) == pytest.approx(linear * T_REF, rel=1e-4)
+    assert measure.peak_error_ps(e, 0) == pytest.approx(20.0, abs=1e-3)
+
+
+def test_grid_error_takes_the_edge_nearest_the_middle():
+    lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS)
+    step_clk[16 * 12 + 8] += 1.0 * PS
+    step_clk[16 * 13] += 5.0 * PS
+    e = measure.grid_errors_ps(step_ref, step_clk, measure.locked_phase(lock_ref, lock_clk))
+    assert e[12] - lag[12] == pytest.approx(1.0, abs=1e-3)
+    assert e[13] == pytest.approx(lag[13], abs=1e-3)
+
+
+def test_lock_point_gating_voids_the_step_run():
+    for square, void in ((1.56, True), (0.0, False)):
+        lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS, square_ps=square)
+        held = measure.locked_phase(lock_ref, lock_clk)
+        before = measure.grid_errors_ps(lock_ref, lock_clk, held)[-10:]
+        e = np.concatenate([before, measure.grid_errors_ps(step_ref, step_clk, held)])
+        assert measure.is_void(e, 10) is void
+
+
+def test_grid_error_fails_on_bad_input():
+    lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS)
+    held = measure.locked_phase(lock_ref, lock_clk)
+    with pytest.raises(MeasureError):
+        measure.grid_errors_ps(step_ref, np.delete(step_clk, 16 * 20 + 8), held)
+    with pytest.raises(MeasureError):
+        measure.grid_errors_ps(step_ref, step_clk[:16 * 30], held)
+    with pytest.raises(MeasureError):
+        measure.grid_errors_ps(step_ref[:1], step_clk, held)
+    for bad in (np.nan, None, "late"):
+        with pytest.raises(MeasureError):
+            measure.grid_errors_ps(step_ref, step_clk, bad)
+    with pytest.raises(MeasureError):
+        measure.grid_errors_ps(step_ref, step_clk, held, 0)
+    with pytest.raises(MeasureError):
+        measure.locked_phase(lock_ref[:5], lock_clk)
+    with pytest.raises(MeasureError):
+        measure.locked_phase(lock_ref, [])
+
+
 def step_response(square_ps=0.0):
     before = square_ps * (np.arange(30) // 4 % 2)
     after = 20 * 0.8 ** np.arange(50)
     return np.concatenate([before - before.mean(), after])
+
+
+def gating_square(n, span_ps=1.56):
+    """A square wave of span_ps peak-to-peak, four cycles high and four low, as a wrong-way gated pump leaves."""
+    return span_ps * (np.asarray(n) // 4 % 2 - 0.5)
 
 
 def test_a_gating_square_wave_before_the_step_voids_the_run():
@@ -286,6 +483,13 @@ def test_a_gating_square_wave_before_the_step_voids_the_run():
     assert not measure.is_void(step_response(0.0), 30)
     assert measure.is_void(step_response(0.6), 30)
     assert not measure.is_void(step_response(0.45), 30)
+
+
+def test_a_decay_on_a_gating_square_wave_is_void():
+    n = np.arange(-10, 40)
+    decay = np.where(n >= 0, 20 * 0.8 ** np.clip(n, 0, None), 0.0)
+    assert measure.is_void(decay + gating_square(n), 10)
+    assert not measure.is_void(decay, 10)
 
 
 def test_peak_and_settling_of_a_clean_step():

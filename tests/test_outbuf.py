@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from benches import outbuf
+from model.measure import MeasureError
+
+PS = 1e-12
+FREQUENCY = 3.2e9
+PERIOD = 1 / FREQUENCY
+VDD = 1.2
+
+
+def tank(cycles=12, swing=0.15, step=PERIOD / 1000):
+    time = np.arange(0, cycles * PERIOD, step)
+    return time, 2 * swing * np.sin(2 * np.pi * FREQUENCY * time)
+
+
+def clock(time, rise_delay, fall_delay, edge=10 * PS):
+    """A clock that rises rise_delay after each rising tank crossing and falls fall_delay after each falling one."""
+    phase = np.mod(time, PERIOD)
+    high = (phase >= rise_delay) & (phase < PERIOD / 2 + fall_delay)
+    level = high.astype(float) * VDD
+    kernel = np.ones(max(int(edge / (time[1] - time[0])), 1))
+    return np.convolve(level, kernel / kernel.size, mode="same")
+
+
+# swing
+
+def test_cycle_swing_is_half_the_differential_peak():
+    time, diff = tank(swing=0.137)
+    assert outbuf.cycle_swing(time, diff, 2 * PERIOD, 10 * PERIOD) == pytest.approx(0.137, rel=1e-3)
+
+
+def test_cycle_swing_fails_without_cycles():
+    time, diff = tank()
+    with pytest.raises(MeasureError):
+        outbuf.cycle_swing(time, np.full_like(diff, 0.1), 0, time[-1])
+
+
+# delays
+
+def test_edge_delays_keep_rising_and_falling_apart():
+    time, diff = tank()
+    out = clock(time, 40 * PS, 55 * PS)
+    rising, falling = outbuf.edge_delays(time, diff, out, VDD / 2, 2 * PERIOD, 11 * PERIOD)
+    assert rising == pytest.approx(40 * PS, abs=1 * PS)
+    assert falling == pytest.approx(55 * PS, abs=1 * PS)
+
+
+def test_edge_delays_of_an_inverted_clock_are_half_a_period_longer():
+    time, diff = tank()
+    out = clock(time, 40 * PS, 40 * PS)
+    rising, falling = outbuf.edge_delays(time, -diff, out, VDD / 2, 2 * PERIOD, 11 * PERIOD)
+    assert rising == pytest.approx(40 * PS + PERIOD / 2, abs=1 * PS)
+    assert falling == pytest.approx(40 * PS + PERIOD / 2, abs=1 * PS)
+
+
+def test_edge_delays_fail_on_a_stuck_output():
+    time, diff = tank()
+    with pytest.raises(MeasureError):
+        outbuf.edge_delays(time, diff, np.full_like(time, VDD), VDD / 2, 2 * PERIOD, 11 * PERIOD)
+
+
+# toggling
+
+def test_toggles_on_a_clock_that_follows_every_cycle():
+    time, diff = tank()
+    assert outbuf.toggles(time, diff, clock(time, 40 * PS, 40 * PS), VDD / 2, 2 * PERIOD, 11 * PERIOD) == 1
+
+
+def test_toggles_is_zero_for_a_stuck_or_halved_clock():
+    time, diff = tank()
+    assert outbuf.toggles(time, diff, np.zeros_like(time), VDD / 2, 2 * PERIOD, 11 * PERIOD) == 0
+    halved = VDD * (np.mod(time, 2 * PERIOD) < PERIOD)
+    assert outbuf.toggles(time, diff, halved, VDD / 2, 2 * PERIOD, 11 * PERIOD) == 0
+
+
+# slope
+
+def test_delay_slope_reads_ps_per_percent_of_the_middle_swing():
+    swings = [0.09, 0.10, 0.11]
+    delays = [50.2 * PS, 50.0 * PS, 49.8 * PS]
+    assert outbuf.delay_slope(swings, delays) == pytest.approx(-0.02 * PS)
+
+
+def test_delay_slope_keeps_its_sign():
+    assert outbuf.delay_slope([0.09, 0.10, 0.11], [49.0 * PS, 50.0 * PS, 51.0 * PS]) == pytest.approx(0.1 * PS)
+
+
+def test_delay_slope_fails_on_missing_or_flat_input():
+    with pytest.raises(MeasureError):
+        outbuf.delay_slope([0.1, 0.11], [1 * PS, 2 * PS])
+    with pytest.raises(MeasureError):
+        outbuf.delay_slope([0.1, 0.1, 0.1], [1 * PS, 2 * PS, 3 * PS])
+    with pytest.raises(MeasureError):
+        outbuf.delay_slope([0.09, 0.1, 0.11], [1 * PS, np.nan, 3 * PS])
+
+
+def test_worst_slope_takes_the_larger_magnitude_in_either_order():
+    assert outbuf.worst_slope(0.01, -0.04) == pytest.approx(0.04)
+    assert outbuf.worst_slope(-0.04, 0.01) == pytest.approx(0.04)
+    assert outbuf.worst_slope(0.03, 0.02) == pytest.approx(0.03)
+    assert outbuf.worst_slope(0.02, 0.03) == pytest.approx(0.03)

@@ -13,3 +13,9 @@ Isolated pulses 40 ns apart give the same mismatch as the trains (scratch runs a
 so the buffer's lag during a train is not the cause. What is left at the ends comes mostly
 from the drive skew (see cp-steering-skew.md) and then from this offset. A buffer with a
 smaller offset at the ends would remove the second part.
+
+These sizes were halved again with the fine current (cp-fine-step.md). The fine up cascode
+is now 1 um and all four steering switches 0.5 um. The dump buffer now follows vloop, the
+loop capacitor's node behind the varactor filter (cp-varactor-filter.md). The top end sits
+at 0.3, -5.3 and -4.0 % at tt, ss and ff (cp bench, schematic, build/runs/cp/cp_tt, cp_ss
+and cp_ff).

@@ -1,7 +1,8 @@
 # cp fine step at half a unit
 
 The fine up source and dn sink of cp carry half a mirror unit, about 0.71 uA, so that one
-fine pump step moves the tank by about 0.15 MHz instead of 0.29 MHz. When every decision
+fine pump step moves the tank by about 0.11 MHz instead of 0.29 MHz (0.26 mV on the 6.1 pF
+behind the pump, at about 410 MHz/V). When every decision
 pumps, the loop's limit cycle grows with the step, and at 0.29 MHz the loop's equations give
 4 to 8 ps of div16 drift against the 5 ps lock row. Each half unit is two
 mirror units in series (PMOS 2u/2u, NMOS bottom 2u/4u). The four steering switches are 0.5 um
@@ -72,25 +73,30 @@ was kept.
 
 ## Results
 
-These are from the cp bench at each corner (signoff sim signoff/reuvix.toml cp --corner tt, ss
-and ff, schematic):
+These tables are from the cp bench at each corner with the varactor filter in place
+(cp-varactor-filter.md), which added 2 pF to the 4.06 pF loop capacitor (signoff sim with
+build/runs/cp/cp.toml, runs build/runs/cp/cp_tt, cp_ss and cp_ff, schematic). The steps are
+taken on the loop capacitor's node, vloop.
 
 | corner | step_fine_up_mv | step_fine_dn_mv | mismatch_fine_pct | mismatch_fine_low_pct | mismatch_fine_high_pct | step_track_up_mv | step_track_dn_mv | leak_mv_per_us | pre_settle_ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.345 | 0.344 | 0.16 | 4.00 | 0.41 | 5.127 | 5.137 | 0.496 | 384 |
-| ss | 0.354 | 0.349 | 1.31 | 3.41 | -5.35 | 5.164 | 5.169 | 0.380 | 565 |
-| ff | 0.356 | 0.355 | 0.37 | 1.65 | -3.98 | 5.285 | 5.284 | 1.952 | 285 |
+| tt | 0.256 | 0.256 | -0.09 | 3.75 | 0.26 | 3.81 | 3.84 | 0.364 | 537 |
+| ss | 0.261 | 0.258 | 0.91 | 2.92 | -5.28 | 3.83 | 3.87 | 0.277 | 793 |
+| ff | 0.266 | 0.266 | 0.23 | 1.50 | -3.96 | 3.94 | 3.95 | 1.448 | 394 |
 
-The bound is 5 % at vmid and 10 % at both ends. The trip points, vmid and leak are unchanged
-from the runs before this change, and the power is within 0.7 %. The bench's 50 ps time step
-is coarse against the switch drive, so we repeated the worst ends in scratch runs with a 10 ps
-step (schematic). They gave -4.2 % at the top at ss, +2.9 % at the bottom at tt and -2.6 % at
-the top at ff, so the bench's step does not flatter the ends.
+The track steps are now measured with the proportional path on, as TRACK uses them. The
+precharge is slower than before because it charges 6.1 pF instead of 4.1 pF.
 
-Two things moved. The precharge now takes 384 ns instead of 367 ns at tt (565 instead of 526 at
-ss, 285 instead of 277 at ff), because the old 80 nA excess of the fine up current flowed into
-the dump node and helped the buffer pull vctl up. A scratch run with the series pairs and the
-old switches gives the same 384 ns. The narrower PMOS switch also drops 113 mV instead of
-63 mV at the full track current at ss and vctl = 0.79 V. There the up track current is 3.7 %
-below dn in DC (schematic), against 0.8 % before. The bench measures the track steps at vmid
-only, where they still agree within 0.2 %.
+## Step at the varactor's gain
+
+The bench prints the step in MHz at the varactor's local gain. It runs the real tank at band 3
+with vctl at vmid and 0.1 V above, where the curve is steeper, and scales the slope to 3.2 GHz
+(a varactor's share of the tank goes as f^3 for the same capacitance slope). The gain falls as
+the swing grows, so it depends on the amplitude loop's preset. With the preset for tt in place
+(run build/runs/cp/cp2_tt, tank at 0.12 V a side) the gain was 460 MHz/V and the larger fine
+step 0.118 MHz, against the bound of 0.2 MHz, and the track step 1.76 MHz. The runs in the
+table above still had the integrator at 0 V, where the tank swung 0.57, 0.38 and 0.72 V a side
+at tt, ss and ff and the gain was only 172, 233 and 141 MHz/V. At ss and ff the bench has not
+been run with the presets in place. Scratch runs on the blocks of the last commit, with the tank
+at 0.16 and 0.15 V a side, gave 403 and 373 MHz/V there (build/runs/cp/dev_cp_ss and
+dev_kick_ff), which puts the fine step near 0.11 MHz.

@@ -21,5 +21,7 @@ The balance at the two ends of vctl still moves by several percent for each 10 p
 in opposite directions, because there one switch of each pair turns on near the end of its
 gate swing. A transmission gate of 0.2 um balances the top end at ff but puts +8 % on the
 bottom end at tt, so 0.4 um was kept.
-The cp bench (schematic) now gives -1.7, -1.2 and -1.3 % at vmid and -4.1, -8.1 and -6.6 % at
-vdd - 0.35 V at tt, ss and ff.
+With the fine current halved, the switches narrowed to 0.5 um (cp-fine-step.md) and the
+varactor filter added (cp-varactor-filter.md), the cp bench gives -0.1, 0.9 and 0.2 % at vmid
+and 0.3, -5.3 and -4.0 % at vdd - 0.35 V at tt, ss and ff (schematic, build/runs/cp/cp_tt,
+cp_ss and cp_ff).

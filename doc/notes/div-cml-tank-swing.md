@@ -36,3 +36,22 @@ the preamp rests at its trip point and clk1g6 sits near mid-rail. In a scratch r
 tank growing slowly from zero, clk1g6 followed the tank itself for a few cycles at about 35 mV a
 side, when clock feedthrough on the slave outputs was enough for the converter. It divided by 2
 from about 67 mV on. Counts taken before the oscillator has settled must therefore be discarded.
+
+## Drive from the whole tank
+
+The dividers bench now drives the chain at the least swing that the whole tank gives at each
+corner, which is half of osc_op's swing_v (band 7 at vctl 0.3 V, where the tank's loss is
+highest). It counts at 3.2 GHz with the detector on div16, and again without it at the ends of
+that corner's tuning range widened by 2 %, since the band search counts div32 in every band.
+The 75 and 250 mV cases are gone, because the tank never gives either. The figures below are
+from the schematic (signoff sim signoff/reuvix.toml dividers, with osc_op run the same way at
+each corner for the drive).
+
+| corner | drive (mV a side) | divides by 16 and 32 at 3.2 GHz | counted at (GHz) | div_cml_delay_ps | div_delay_ps | div_cml_power_mw | div_cml_cin_ff |
+|---|---|---|---|---|---|---|---|
+| tt | 143 | yes | 2.90 and 3.57, both correct | 321 | 773 | 1.30 | 25.9 |
+| ss | 120 | yes | 2.82 and 3.46, both correct | 434 | 1066 | 0.99 | 21.7 |
+| ff | 124 | yes | 2.97 and 3.67, both correct | 247 | 573 | 1.66 | 31.8 |
+
+Once the amplitude loop holds the tank near 0.17 V a side, the drive table in the bench must
+follow osc_op again.

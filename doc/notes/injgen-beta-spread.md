@@ -1,16 +1,27 @@
-# injgen: beta spread over corners
+# injgen: beta spread over the corners
 
-With a 24 um switch and the pulse width held at 91 to 102 ps, the injection runs from the schematic
-give beta 0.19 at ss, 0.27 at tt and 0.37 at ff, against 0.2 to 0.3. beta follows the switch's
-on-conductance, and that of a minimum-length PMOS at Vgs = vdd moves about 2:1 from ss (105 C,
-1.14 V, slow) to ff (-40 C, 1.26 V, fast), mostly through mobility.
+With a 24 um switch and the pulse held at 91 to 102 ps, beta ran from 0.19 at ss to 0.37 at ff
+(schematic, first injection bench), which put the injection bandwidth at ff at 14.9 MHz and
+moved the crossing under the pulse by several ps. beta follows the switch's on-conductance, and
+that of a minimum-length PMOS at Vgs = vdd moves about 1.9:1 from ss (105 C, 1.14 V) to ff
+(-40 C, 1.26 V), mostly through mobility.
 
-This is not fixed yet. Holding the width flat cannot help, and skewing it within 80 to 120 ps
-(wider at ss, narrower at ff) recovers at most 1.5:1 of the 2:1. The way we see is to put rppd in
-series with a wider switch, so that the resistor, which moves only 0.9 to 1.1 over the corners,
-carries about half of the on-resistance, and then to skew the width for the rest. A scratch run from
-the schematic with a 48 um switch between two rppd of 10 um by 0.8 um gave beta 0.18 at ss and 0.29
-at ff, so the spread fell from 2:1 to 1.6:1. In that run the doubled gate load left the ss pulse at
-92 ps with a 0.2 V bottom, so the driver must grow with the switch before the width is skewed. A
-wider switch also adds off-capacitance on the tank (about 1 fF per um of width), which the band
-plan must absorb.
+The pulse width now follows gate delay (injgen-pulse-width.md), about 1.4:1 from ff to ss,
+which takes the spread of beta down to 1.6:1. The switch was then sized for the middle of
+0.12 to 0.22. An 18 um switch gave 0.107 at ss and 0.171 at ff, a 21 um switch 0.120 and
+0.193, and beta grows a little slower than the width because the larger gate load slows the
+edges. We kept 23 um.
+
+| corner | pulse width | beta | injection bandwidth | crossing shift in lock |
+|---|---|---|---|---|
+| ss | 37.8 ps | 0.126 | 4.29 MHz | 0.47 ps |
+| tt | 32.7 ps | 0.165 | 5.73 MHz | 0.54 ps |
+| ff | 27.2 ps | 0.209 | 7.47 MHz | 0.68 ps |
+
+These come from the injection bench on the schematic (build/runs/injection/final_tt, final_ss,
+final_ff), with the amplitude loop's integrator started at its presets. ss has the least
+margin, 5 % above 0.12. beta also moves with the swing: with the integrator started at 0 V
+(about 0.43 V a side) a 22.5 um switch gave 0.120 at ss, against 0.125 near 0.17 V a side.
+Putting rppd in series with a wider switch would flatten G further, but it adds capacitance and
+resistance to the tank's short, and the width skew was enough. The crossings of the ranges
+were not run.

@@ -1,14 +1,28 @@
-# injgen: pulse width spread over corners
+# injgen: pulse width over the corners
 
-The first pulse generator was ref AND NOT ref delayed by three kit inverters with a MIM load. Its
-width at the switch gate ran from 106 ps at ff to 276 ps at ss (scratch runs from the schematic),
-because gate delay spreads about 2.6:1 between those corners. Putting the delay into an rppd and
-cap_cmim RC did not cure it on its own: the kit's resistor and MIM corners alone move an RC by 0.81
-to 1.21, which leaves no room inside 80 to 120 ps for the gates that remain in the path.
+The switch's conductance G spreads about 1.9:1 from ss to ff, and for a short centred on a
+crossing beta goes as G sin(omega Tp). The pulse must therefore be wider where the switch is
+weak and narrower where it is strong, and it must stay short, because the crossing under the
+pulse moves about as beta Tp. We aim for about 36 ps at ss and 27 ps at ff.
 
-We now delay both edges of the pulse. The end comes through the RC, and the start comes through an
-inverter loaded with 18 fF of MIM. The loaded inverter slows down more at ss than the RC does, so
-the two spreads cancel to first order. The injection runs from the schematic give 102 ps at tt,
-98 ps at ss and 91 ps at ff. The MIM load on the start path is the knob: going from 3 um to 3.5 um
-on a side took about 40 ps off the ss width in scratch runs, and once the two paths come closer
-than about 70 ps at ss the pulse no longer reaches 0 V.
+The first cut held 91 to 102 ps. Gate delay alone spreads 1.87:1 from ff to ss (two FO4 stages
+of inv_2, scratch run from the schematic), an rppd and cap_cmim RC 1.50:1, and an inv_1 loaded
+with MIM about 2.5:1. A width made of plain gate delays (one extra inverter in the end path)
+gave 29.6 ps at ff and 52.4 ps at ss, far too wide at ss.
+
+The width is the end path's delay minus the start path's. The start path begins with an inv_1
+loaded by about 3 fF of MIM (XCa), which slows down most at ss and so takes most off the width
+there. The end path has an rppd and MIM RC and two more inverters. XCa and the length of XRd
+were set by a few scratch runs (build/runs/injection/scratch, 1 ps step):
+
+| corner | width at vdd/2 | bottom of the gate |
+|---|---|---|
+| ff | 27.2 ps | 14 mV |
+| tt | 32.7 ps | 15 mV |
+| ss | 37.8 ps | 87 mV |
+
+These are the injection bench's figures from the schematic at its 6.25 ps step
+(build/runs/injection/final_tt, final_ss and final_ff), with the 23 um switch. Each 0.1 um on a side
+of XCa takes about 1.7 ps off the ss width and 0.7 ps off the ff width. Narrower pulses at ss
+did not reach 0 V (see injgen-gate-edges.md), so ss sits near the upper end of 25 to 40 ps.
+The crossings of the ranges were not run.

@@ -1,15 +1,31 @@
-# injgen: phase shift that depends on the averaging window
+# injgen: what a pulse does to the tank's crossings
 
-The first injection bench took the shift of a pulse as the mean displacement of the tank's zero
-crossings against the free run, over the crossings from three tank periods after the pulse to the
-end of the run. At tt the crossings kept moving by about 0.2 ps each half period for the whole
-2.5 ns after the pulse, so the mean, the lock point found from it, and the early and late betas
-(0.10 to 0.23 at tt, scratch run from the schematic) all depended on where the run stopped.
+The first injection bench fitted a line to the displacement of the crossings over the 2 ns after
+a 100 ps pulse and read its slope as a drift per reference period. That extrapolated a decaying
+excursion about 3.3 times, and it mixed two effects: the crossing pulled under the pulse, and
+the slow recovery of a tank whose boost pair sat in triode, so that its capacitance moved with
+the 11 % dip of the swing (osc-headroom.md). It gave 5.8 ps of drift at tt.
 
-The pulse takes energy out of the tank, and while the amplitude and the AC-coupled bias of the
-boost pair recover, the tank runs at a slightly different frequency. The bench now fits a line to
-the displacement after the pulse. Its value at the pulse centre is the shift that beta and the lock
-point use, and its slope is printed as pulse_drift_ps (per reference period, extrapolated from the
-first 2 ns, so an upper bound). In the tt injection run from the schematic the drift is 5.8 ps at
-zero error, 6.2 ps at 10 ps of error and 7.4 ps at 20 ps, alike on both sides. Because it is even in
-the error, it drops out of beta, but it is part of the pulse's own disturbance.
+The bench now compares a pulsed run with a free run, the same deck with inj_en low, crossing by
+crossing (both edges of outp - outn). Both start at 0 and the pulse comes 10.5 ns later, so the
+crossings before it agree to within the time step's floor (about 0.01 ps), which the bench
+prints. Nothing is extrapolated. The displacement one reference period after the pulse is read
+as the mean of the two crossings around that time. Two pulses 10 ps early and late of a crossing
+give beta and the displacement at zero error. A third run aims at the lock point, where the
+displacement one period on is zero, and a fourth makes one secant step from it, since the
+displacement bends a little with the error.
+
+In the lock run the bench prints the shift of the crossing under the pulse, the spread of the
+remaining crossings of that reference cycle (recovery), the displacement one period on (close
+to zero by construction), and the swing dip, each half cycle against the same one of the free
+run, so that a swing still drifting in both runs drops out.
+
+| corner | crossing shift | recovery, peak to peak | at zero error, one period on | swing dip |
+|---|---|---|---|---|
+| ss | 0.47 ps | 0.12 ps | 0.05 ps | 0.16 % |
+| tt | 0.54 ps | 0.15 ps | 0.08 ps | 0.15 % |
+| ff | 0.68 ps | 0.20 ps | 0.41 ps | 0.23 % |
+
+These are from the schematic (build/runs/injection/final_tt, final_ss, final_ff) at the bench's
+6.25 ps step, with the amplitude loop's integrator started at its presets. The 1.56 ps step was
+not run. Each corner takes 2.5 to 2.8 CPU-minutes.

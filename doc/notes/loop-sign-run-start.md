@@ -36,9 +36,21 @@ free-running tank runs at 3.202 GHz, and in lock between pulses at 3.200 GHz. A 
 starts about 40 ps off its locked phase, and injection removes that over 10 to 15 cycles, whatever its
 start.
 
-The sign runs now hold the pump for their first 12 cycles, so this start settles by injection
-alone, and then detune the reference and raise track (through a kit buffer, as ctrl's output
-would be) for 12 more cycles. The fast and slow runs are the same deck up to the detune. The
-pump pulls the phase back before the run ends, so the phase is compared as its mean over the
-detuned cycles. The pass at tt gave a split of 3.8 ps in phase and 6.3 mV in vctl, both toward
-the faster tank with the fast reference.
+The sign runs then held the pump for their first 12 cycles, so this start settled by injection
+alone, and then detuned the reference and raised track for 12 more cycles. The pass at tt gave a
+split of 3.8 ps in phase and 6.3 mV in vctl, both toward the faster tank with the fast reference.
+
+With ctrl's RTL in the deck the sign runs are 12 cycles long with the reference detuned from the
+start, and ctrl gates so that its gated decision falls at cycle 8. Only that decision pumps. The
+bench checks that the locked phase of the fast run sits later than that of the slow run, that
+each run's gated decision pumps toward the tank its reference asks for (read from up and dn),
+and that vctl ends apart that way.
+
+The first pass of these runs at tt (committed blocks, run folder
+build/runs/loop/scratch/full_tt) failed the check. The fast run's locked phase sat 7.2 ps later
+than the slow run's, as it should, but both gated decisions pumped down. Each run starts with the
+tank's own start-up error of about 50 ps, which injection removes at about 20 % a cycle, and at
+cycle 8 div16 was still moving about 1 ps a cycle toward its locked place and sat several ps
+from the detector's threshold. Three free cycles at D = 1.5 ps add only 4.5 ps, so the gated
+decision reads that offset and not the detune. The gate must come later (about cycle 20, which
+costs about 12 more cycles a run) or the runs must start closer to lock.

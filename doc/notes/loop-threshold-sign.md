@@ -28,3 +28,9 @@ count and vctl (loop-divider-start.md, loop-sign-run-start.md), the rising flip 
 analysed yet (the bbpd bench measures a threshold and a metastable window, not hysteresis). The bench takes the
 middle of the gap (9.2 ps) and fails only on a gap over 8 ps. With refd put there the loop run at tt held
 div16 within 2.36 ps over its last ten cycles.
+
+The threshold run and the calibration have since been removed. ctrl's RTL now runs in the loop
+deck through d_cosim, and its alignment moves refdel until the ordinary decisions split evenly,
+which takes the detector's threshold and hysteresis into account in place. The bench only puts
+refd on the locked div16 edge at the start (`aligned` in model/bench.py), and unit tests fail if
+the sign of that placement or the fine-code term of the refdel look-up is flipped.

@@ -8,7 +8,8 @@ frequency, and a tail reduced enough for ff left too little start-up margin at s
 
 Raising the divider ratio n = C1/(C1+C2) to about 0.85 makes the boost term of the negative
 conductance (about n x gm3, with gm3 across the coupling capacitor) larger for the same
-current, so the lowest band at ss starts with margin. The tail was then cut to 1.8 mA
-nominal, which keeps the peak under 1.5 V at ff. A capacitive tank and a tail current that
-rises with temperature make this a narrow window: the bands' swing spans about 2 to 1 from
-the top of code 0 at ff to the bottom of code 7 at ss.
+current, so the lowest band at ss starts with margin. A fixed tail still left a narrow window,
+because the bands' swing spans about 2 to 1 from the top of code 0 at ff to the bottom of code
+7 at ss. The tail is now set by the amplitude loop, which holds the swing near 0.17 V a side
+(0.16 V at 1.14 V, 0.18 V at 1.26 V, since its target follows vdd), so the peak stays near
+vdd + 0.18 V at every corner (doc/notes/amplitude-loop.md).

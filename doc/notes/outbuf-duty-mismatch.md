@@ -1,21 +1,22 @@
 # outbuf: duty-cycle spread under mismatch
 
-The first buffer used one wide device per transistor (output stage 7u/12u, a 2u/4u third stage).
-With ten mismatch samples at tt it gave a duty cycle of 50.15 % with a sigma of 0.55 %, so mean
-plus three sigma reached 51.8 %, close to the 52 % limit (scratch runs from the schematic).
-Probing every stage showed the spread growing mostly in the last two stages: the self-biased first
-stage and the latch held sigma near 0.15 %, the third stage raised it to 0.27 % and the output
-stage to 0.55 %.
+The kit draws one gate-length error of 2 nm per instance, whatever the width, which is 1.5 % of
+drive at l=0.13u and shows up directly as a difference between rise and fall delay. Every device
+of the buffer is therefore drawn as parallel unit devices (3 um pair units, 1 um NMOS with 2 um
+PMOS in the inverters), so that the errors of the units average out. This relies on the units
+being drawn as separate devices in the layout.
 
-Two things cause it. The kit draws one gate-length error of 2 nm per instance, whatever the width,
-which is 1.5 % of drive at l=0.13u and shows up directly as a difference between rise and fall
-delay. The third stage was also too small for the output stage it drives, so its slow edges made
-that difference larger. Every inverter is now drawn as parallel unit devices (about 1u of NMOS
-with 1.75u to 2u of PMOS), and the second and third stages were widened to six units. At tt, sigma
-fell to 0.35 % (outbuf bench, schematic, 10 samples). This relies on the units being drawn as
-separate devices in the layout, so that their length errors are independent.
+The first buffer, with one wide device per transistor, gave a duty-cycle sigma of 0.55 % at tt,
+and unit devices brought it to 0.35 % (outbuf bench, schematic, 10 samples). That buffer was
+driven at 0.6 V a side, which the tank never gives. At the tank's own swing the present buffer
+gives 0.31 % at tt, 0.22 % at ff and 1.18 % at ss (runs build/runs/outbuf/duty_tt, \_ff and
+\_ss). doc/notes/outbuf-swing-delay.md splits the spread between the pairs and the inverters.
 
-The mean duty cycle is set by the output stage's NMOS to PMOS ratio. One micron of total NMOS
-width in that stage moves the duty cycle by about 1.2 %. With 1u units the mean sat near 49.7 % at
-every corner, so the output stage's NMOS units were trimmed to 0.97u, which centred ss at 50.0 %.
-Any change to the load or to that stage must be checked at all three corners.
+Only the inverter that follows a self-biased one adds much, because it compares a small signal
+against its own threshold. Each self-biased inverter sets its input at its own trip point, so its
+threshold mismatch never reaches the duty cycle.
+
+The mean duty cycle is set by the output stage's NMOS to PMOS ratio, about 1.2 % for one micron
+of total NMOS width in the first buffer. The output stage's NMOS units stay at 0.97u, and the
+nominal duty cycle is 50.35 % at tt, 49.30 % at ss and 50.56 % at ff. Any change to the load or to
+that stage must be checked at all three corners.

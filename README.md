@@ -44,7 +44,9 @@ model's own bench is not built yet. A row that misses stands in signoff/pending 
 | band_overlap | least overlap of adjacent bands (%) | at least 20 | 58.6 | 52.2 | 65.4 | osc_tune |
 | device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.470 | 1.358 | **1.549** | osc_tune |
 | duty | clk_out duty cycle at the least tank swing, mean of 10 mismatch samples (sigma), % | 48 to 52 at 3 sigma | 50.33 (0.31) | **49.21 (1.18)** | 50.54 (0.22) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | **no loop run** | **no loop run** | see below | loop |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | **no loop run** | **no loop run** | 1.81 | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | **no loop run** | **no loop run** | 1.86 | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | **no loop run** | | 8.02 | loop |
 | logic_bench, logic_cases | failed cases, cases | 0, at least 6 | **1**, 27 | | | logic |
 
 The loop bench now takes its presets from the whole IP at the corner: two short probes of the
@@ -52,7 +54,8 @@ free tank on either side of vdd/2 give the band and the gain, and up to two lock
 injection on and the pump held correct vctl. ctrl's RTL then runs in the deck through d_cosim,
 started in FTL with K = 32. With the repaired tank blocks, the lock-point runs at tt and ss did
 not settle (the tank 2.99 and 0.93 MHz slow between pulses, div16 still moving 18.6 and 6.3 ps
-over the last ten cycles), so the bench stops there and every loop row is open. Before the tank
+over the last ten cycles), so the bench stops there and every loop row is open. At ff the presets settle, and the loop
+run with ctrl acting locks with 1.81 ps of drift and 1.86 ps of deterministic jitter. Before the tank
 blocks were repaired the same bench gave 2.00 ps of drift and 8.62 ps of deterministic jitter on
 both edges at tt, but its sign runs failed (doc/notes/loop-sign-run-start.md).
 

@@ -302,14 +302,18 @@ def cosim_deck(setup, corner, title, vvp):
     inputs, outputs = cosim_ports(file_module(ROOT / "tb" / "cosim" / "ports.py", "cosim_ports"), ports)
     driven, sensed = ctrl_facing(ports)
     vdd = corner["vdd"]
+
     levels = setup.levels()
     nodes = dict(OWN_PORTS, **{name: name for name in driven + sensed})
     lines = deck_head(setup, corner, title)
+
+    # ngspice lowercases the deck's strings, so a path with capitals never opens. The deck runs
+    # in the folder that holds the .vvp, and names it without its folder.
     lines += [
         "* ctrl's RTL in Icarus; bridges switch at vdd/2 with no unknown band, so a slow edge is one event",
         f".model ctrl_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model ctrl_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20p t_fall=20p)",
-        f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
+        f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).name}\"] delay=10p",
         f"actrl_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] ctrl_in",
         f"actrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] ctrl_rtl",
         f"actrl_out [{' '.join('q_' + name for name in outputs)}] [{' '.join('a_' + name for name in outputs)}] ctrl_out",

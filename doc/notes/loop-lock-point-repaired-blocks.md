@@ -22,3 +22,24 @@ The fix we intend is to take the gain for the correction from the two lock-point
 (a secant step, as the injection bench does) and to read the probes after the swing has settled,
 with the integrator started from its preset. Neither is built yet, and lock_tt and lock_corners
 stand in signoff/pending with these figures.
+
+## Second attempt, at tt
+
+A copy of the loop bench (build/runs/loop2, not in the tree) took a secant step from the two
+lock-point runs and allowed a third. The third run, at vctl 0.7069 V, read +0.68 MHz between
+pulses, so the secant step works, but div16 still moved 9.3 ps over its last ten cycles. The
+first run had never locked (div16 slid 340 ps), so a gain built on it is meaningless; the two
+locked runs give about 511 MHz/V. Each run starts about 50 ps from its locked place and injection
+takes out only about 13 % of the error a cycle, so 22 cycles leave it moving 0.5 to 1 ps a cycle.
+Holding 2 ps needs about 34 cycles or a start closer to lock. The tank's frequency between
+pulses also drifted by about 0.04 MHz a cycle at fixed vctl, which may be the amplitude
+integrator settling from its band-3 preset (vint was not saved, so this is not confirmed).
+
+With the settle check overridden, the loop run with ctrl acting locked with 0.71 ps of drift
+and 1.40 ps of deterministic jitter on both edges (7.29 mW analog), but its step response was
+void, because the lock point spanned 9.3 ps. The sign runs failed again: both gated decisions at
+cycle 8 pumped down. With the gate moved to cycle 20 in a 24-cycle run, the fast run still
+pumped down although div16 was then 9.3 ps after refd, and dec was high in every cycle. Inside
+the whole IP the detector's decision point therefore sits more than about 9 ps from refd's
+crossing, which a 0.03 % detune (about 10 ps of locked phase) cannot cross. This has to be
+measured before the sign runs can pass.

@@ -132,30 +132,110 @@ module ctrl (
 
     // gating
     logic [5:0] gate_count;
-    logic       gating, gate_now, pump_now, hold_now, ignore_now;
+    logic       gating, gate_now, pump_now, take_now, hold_now, ignore_now;
 
     assign gating = state == FTL || state == LOCKED;
     assign gate_now = gating && gate_count == gate_period - 6'd1;
     assign pump_now = gating && gate_count == 6'd0;
+    assign take_now = gating && gate_count == gate_period - 6'd3;
     assign hold_now = gating && (gate_count >= gate_period - 6'd2 || gate_count == 6'd0);
     assign ignore_now = hold_now || (gating && gate_count == 6'd1);
 
     // Tags follow each logic cycle through the two synchroniser stages, so that the pair seen
     // now is judged by what that cycle did.
-    logic [1:0] counted_tag, pumped_tag;
-    logic       counted, pumped;
+    logic [1:0] counted_tag, gated_tag;
+    logic       counted, gated;
 
     always_ff @(posedge clk_ctl or negedge reset_n) begin
         if (!reset_n) begin
             counted_tag <= '0;
-            pumped_tag  <= '0;
+            gated_tag   <= '0;
         end else begin
             counted_tag <= {counted_tag[0], (state == TRACK || state == INJECT || gating) && !ignore_now};
-            pumped_tag  <= {pumped_tag[0], pump_now};
+            gated_tag   <= {gated_tag[0], pump_now};
         end
     end
     assign counted = counted_tag[1] && (state == TRACK || state == INJECT || gating);
-    assign pumped = pumped_tag[1] && gating;
+    assign gated = gated_tag[1] && gating;
+
+    // gated decisions
+    logic       gated_seen, gated_last;
+    logic [4:0] gated_run;
+    logic [1:0] gated_changes;
+
+    always_ff @(posedge clk_ctl or negedge reset_n) begin
+        if (!reset_n) begin
+            gated_seen    <= 1'b0;
+            gated_last    <= 1'b0;
+            gated_run     <= '0;
+            gated_changes <= '0;
+        end else if (!gating) begin
+            gated_seen    <= 1'b0;
+            gated_run     <= '0;
+            gated_changes <= '0;
+        end else if (gated) begin
+            gated_seen <= 1'b1;
+            gated_last <= s_dec;
+            if (gated_seen && s_dec == gated_last) begin
+                if (gated_run != 5'd31) gated_run <= gated_run + 5'd1;
+            end else begin
+                gated_run <= 5'd1;
+            end
+            if (gated_seen && s_dec != gated_last && gated_changes != 2'd3)
+                gated_changes <= gated_changes + 2'd1;
+        end
+    end
+
+    // frequency tracking
+    // A gated decision weighs 2D against the held code's offset from the ordinary threshold,
+    // which is up to half a fine code (0.37 ps) for a rounded code. Pumping at every gate then
+    // lets D dither up to 0.46 ps from zero, so once the gated decision has turned twice we
+    // bracket the threshold instead. A probe gate holds refdel on the code below or above the
+    // average and does not pump. Two probes in a row that find D outside the bracket on the same
+    // side make the next gate pump, with refdel one code beyond the last probe, so that the
+    // pumped decision has a whole code of margin even if the average has moved. D inside the
+    // bracket (0.37 ps wide at tt, around zero) is left alone.
+    logic       bracketing, probe_high, outside, pump_gate, pump_high, pumping;
+    logic [2:0] hold_code;
+
+    assign pumping = !bracketing || pump_gate;
+
+    always_ff @(posedge clk_ctl or negedge reset_n) begin
+        if (!reset_n) begin
+            bracketing <= 1'b0;
+            probe_high <= 1'b0;
+            outside    <= 1'b0;
+            pump_gate  <= 1'b0;
+            pump_high  <= 1'b0;
+        end else if (!gating) begin
+            bracketing <= 1'b0;
+            outside    <= 1'b0;
+            pump_gate  <= 1'b0;
+        end else if (gated) begin
+            if (!bracketing) begin
+                if (gated_changes >= 2'd2) begin
+                    bracketing <= 1'b1;
+                    probe_high <= !s_dec;
+                end
+            end else if (pump_gate) begin
+                pump_gate <= 1'b0;
+            end else if (probe_high ? !s_dec : s_dec) begin
+                outside   <= !outside;
+                pump_gate <= outside;
+                pump_high <= !probe_high;
+            end else begin
+                outside    <= 1'b0;
+                probe_high <= !probe_high;
+            end
+        end
+    end
+
+    // held code, see ctrl_align
+    always_comb begin
+        if (!bracketing)    hold_code = 3'd0;
+        else if (pump_gate) hold_code = pump_high ? 3'd3 : 3'd4;
+        else                hold_code = probe_high ? 3'd2 : 3'd1;
+    end
 
     // alignment
     logic aligning, fine_mode, stuck;
@@ -165,9 +245,9 @@ module ctrl (
     ctrl_align align (
         .clk(clk_ctl), .rst_n(reset_n), .load(!aligning), .preset_coarse(coarse_preset),
         .preset_fine(fine_preset), .update(counted && aligning), .both_high(s_dec && s_prev),
-        .both_low(!s_dec && !s_prev), .hold(hold_now), .patient(gating), .nudge(pumped), .nudge_up(s_dec),
-        .nudge_codes(nudge_codes), .coarse(coarse), .fine(fine),
-        .fine_mode(fine_mode), .stuck(stuck));
+        .both_low(!s_dec && !s_prev), .take(take_now), .hold(hold_now), .hold_code(hold_code),
+        .patient(gating), .nudge(gated && pumping), .nudge_up(s_dec), .nudge_codes(nudge_codes),
+        .coarse(coarse), .fine(fine), .fine_mode(fine_mode), .stuck(stuck));
 
     // balance of the decisions over windows of 16 pairs
     // In TRACK a window needs four changes, because a beat of some 100 MHz between div16 and
@@ -209,34 +289,6 @@ module ctrl (
                 ones    <= ones_next;
                 changes <= changes_next;
             end
-        end
-    end
-
-    // gated decisions
-    logic       gated_seen, gated_last;
-    logic [4:0] gated_run;
-    logic [1:0] gated_changes;
-
-    always_ff @(posedge clk_ctl or negedge reset_n) begin
-        if (!reset_n) begin
-            gated_seen    <= 1'b0;
-            gated_last    <= 1'b0;
-            gated_run     <= '0;
-            gated_changes <= '0;
-        end else if (!gating) begin
-            gated_seen    <= 1'b0;
-            gated_run     <= '0;
-            gated_changes <= '0;
-        end else if (pumped) begin
-            gated_seen <= 1'b1;
-            gated_last <= s_dec;
-            if (gated_seen && s_dec == gated_last) begin
-                if (gated_run != 5'd31) gated_run <= gated_run + 5'd1;
-            end else begin
-                gated_run <= 5'd1;
-            end
-            if (gated_seen && s_dec != gated_last && gated_changes != 2'd3)
-                gated_changes <= gated_changes + 2'd1;
         end
     end
 
@@ -486,7 +538,7 @@ module ctrl (
             end
             FTL, LOCKED: begin
                 inj_en  = !gate_now;
-                pump_en = pump_now;
+                pump_en = pump_now && pumping;
                 ifine   = ftl_fine;
             end
             default: ;

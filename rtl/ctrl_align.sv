@@ -2,11 +2,12 @@
 
 // Alignment moves refdel until the detector's ordinary decisions split evenly around the locked
 // div16 edge. It steps the coarse code first, once for every eight pairs that mostly agree, and
-// switches to the fine code once they turn or split. Near either end of the fine range a coarse step with an opposite fine jump keeps the
-// threshold close to where it was. A running average of the fine code is kept for the gated
-// cycles, when refdel must not carry the alignment's own dither. After each gated pump the code
-// is nudged by the shift that the pump gives the locked phase, which the alignment would
-// otherwise chase for several gating periods at K = 8.
+// switches to the fine code once they turn or split. Near either end of the fine range a coarse
+// step with an opposite fine jump keeps the threshold close to where it was. A running average
+// of the fine code gives the code that refdel holds through a gated cycle (rounded, or the code
+// below or above it), so that the gated decision does not carry the alignment's own dither.
+// After each gated pump the code is nudged by the shift that the pump gives the locked phase,
+// which the alignment would otherwise chase for several gating periods at K = 8.
 module ctrl_align (
     input  wire       clk,
     input  wire       rst_n,
@@ -16,7 +17,9 @@ module ctrl_align (
     input  wire       update,
     input  wire       both_high,
     input  wire       both_low,
+    input  wire       take,
     input  wire       hold,
+    input  wire [2:0] hold_code,
     input  wire       patient,
     input  wire       nudge,
     input  wire       nudge_up,
@@ -37,24 +40,30 @@ module ctrl_align (
 
     logic [2:0] coarse_code;
     logic [6:0] fine_code;
-    logic [9:0] average;
+    // The average keeps five fraction bits. With three, the floored 1/8 step stopped it up to
+    // 7/8 of a code below the fine code, and the code below or above it missed the threshold.
+    logic [11:0] average;
     logic [2:0] pace;
     logic       stepped_up, stepped, warm;
     logic [1:0] rest;
     logic       ready;
     logic [3:0] highs, lows, high_total, low_total;
 
-    logic [9:0] rounded;
+    logic [12:0] rounded;
+    logic [6:0] below, above, held;
     logic       step_down, step_up;
-    logic signed [11:0] error;
+    logic signed [13:0] error, pull;
 
     // In frequency tracking the fine code waits out the synchronisers' latency after each step,
     // which keeps its dither within about one code of the threshold.
     assign ready = !patient || rest == 2'd0;
     assign step_down = update && both_high && ready;
     assign step_up = update && both_low && ready;
-    assign error = $signed({2'b00, fine_code, 3'b000}) - $signed({2'b00, average});
-    assign rounded = (average + 10'd4) >> 3;
+    assign error = $signed({2'b00, fine_code, 5'b00000}) - $signed({2'b00, average});
+    assign pull = error >>> 3;
+    assign rounded = ({1'b0, average} + 13'd16) >> 5;
+    assign below = average[11:5];
+    assign above = below == 7'd127 ? below : below + 7'd1;
     assign high_total = highs + {3'b0, both_high};
     assign low_total = lows + {3'b0, both_low};
 
@@ -72,7 +81,7 @@ module ctrl_align (
             lows        <= '0;
             coarse_code <= 3'd3;
             fine_code   <= 7'd64;
-            average     <= 10'd512;
+            average     <= {7'd64, 5'b00000};
             fine_mode   <= 1'b0;
             pace        <= '0;
             stepped     <= 1'b0;
@@ -84,7 +93,7 @@ module ctrl_align (
             lows        <= '0;
             coarse_code <= preset_coarse;
             fine_code   <= preset_fine;
-            average     <= {preset_fine, 3'b000};
+            average     <= {preset_fine, 5'b00000};
             fine_mode   <= 1'b0;
             pace        <= '0;
             stepped     <= 1'b0;
@@ -94,10 +103,10 @@ module ctrl_align (
             // a pump moves the locked phase by about one pump step over beta
             if (nudge_up && fine_code <= 7'd127 - {5'b0, nudge_codes}) begin
                 fine_code <= fine_code + {5'b0, nudge_codes};
-                average   <= average + {5'b0, nudge_codes, 3'b000};
+                average   <= average + {5'b0, nudge_codes, 5'b00000};
             end else if (!nudge_up && fine_code >= {5'b0, nudge_codes}) begin
                 fine_code <= fine_code - {5'b0, nudge_codes};
-                average   <= average - {5'b0, nudge_codes, 3'b000};
+                average   <= average - {5'b0, nudge_codes, 5'b00000};
             end
         end else if (update && !fine_mode) begin
             // coarse first, one step for each run of COARSE_PACE pairs that mostly agree
@@ -126,10 +135,10 @@ module ctrl_align (
             if (fine_code <= 7'(FINE_LOW) && coarse_code != 3'd0) begin
                 coarse_code <= coarse_code - 3'd1;
                 fine_code   <= fine_code + 7'(JUMP);
-                average     <= {fine_code + 7'(JUMP), 3'b000};
+                average     <= {fine_code + 7'(JUMP), 5'b00000};
             end else if (fine_code != 7'd0) begin
                 fine_code <= fine_code - 7'd1;
-                average   <= average + 10'($signed(error) >>> 3);
+                average   <= average + 12'(pull);
             end else begin
                 stuck <= 1'b1;
             end
@@ -137,20 +146,38 @@ module ctrl_align (
             if (fine_code >= 7'(FINE_HIGH) && coarse_code != 3'd7) begin
                 coarse_code <= coarse_code + 3'd1;
                 fine_code   <= fine_code - 7'(JUMP);
-                average     <= {fine_code - 7'(JUMP), 3'b000};
+                average     <= {fine_code - 7'(JUMP), 5'b00000};
             end else if (fine_code != 7'd127) begin
                 fine_code <= fine_code + 7'd1;
-                average   <= average + 10'($signed(error) >>> 3);
+                average   <= average + 12'(pull);
             end else begin
                 stuck <= 1'b1;
             end
         end else if (update) begin
-            average <= average + 10'($signed(error) >>> 3);
+            average <= average + 12'(pull);
+        end
+    end
+
+    // held code, taken in the cycle before the hold: 0 the rounded average, 1 the code below the
+    // average, 2 the code above it, 3 one above the last held code, 4 one below it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            held <= 7'd64;
+        end else if (load) begin
+            held <= preset_fine;
+        end else if (take) begin
+            case (hold_code)
+                3'd1:    held <= below;
+                3'd2:    held <= above;
+                3'd3:    held <= held == 7'd127 ? held : held + 7'd1;
+                3'd4:    held <= held == 7'd0 ? held : held - 7'd1;
+                default: held <= rounded > 13'd127 ? 7'd127 : rounded[6:0];
+            endcase
         end
     end
 
     assign coarse = coarse_code;
-    assign fine = hold ? (rounded > 10'd127 ? 7'd127 : rounded[6:0]) : fine_code;
+    assign fine = hold ? held : fine_code;
 
 endmodule
 

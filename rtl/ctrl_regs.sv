@@ -36,7 +36,7 @@ module ctrl_regs (
 
     localparam logic [2:0] CTRL = 3'd0, BAND = 3'd1, TRIM = 3'd2, PUMP = 3'd3,
                            GATE = 3'd4, LOCK = 3'd5, STATUS = 3'd6, ID = 3'd7;
-    localparam logic [7:0] VERSION = 8'h11;
+    localparam logic [7:0] VERSION = 8'h12;
 
     logic [4:0] pump_bits;
     logic [5:0] gate_bits;

@@ -51,7 +51,8 @@ module ctrl_cosim (
         dut.regs.fine_preset = 7'(PRESET_FINE);
         dut.align.coarse_code = 3'(PRESET_COARSE);
         dut.align.fine_code = 7'(PRESET_FINE);
-        dut.align.average = {7'(PRESET_FINE), 3'b000};
+        dut.align.average = {7'(PRESET_FINE), 5'b00000};
+        dut.align.held = 7'(PRESET_FINE);
         dut.align.fine_mode = 1'b1;
     end
 

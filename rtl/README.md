@@ -69,7 +69,7 @@ logic has not been through the flow or STA yet.
 | | | 4 | lock (read only) | |
 | | | 5 | sticky loss of lock, write 1 to clear | |
 | | | 7:6 | cause of CAL_FAIL: 0 time-out, 1 band range, 2 compliance end, 3 refdel end | |
-| 7 | ID | 7:0 | version, 0x11 | |
+| 7 | ID | 7:0 | version, 0x12 | |
 
 The coarse refdel code sits in BAND beside the band, because the fine code fills TRIM.
 
@@ -110,10 +110,24 @@ opposite jump of 92 fine codes, about one coarse step at tt, keep the threshold 
 FTL and LOCKED the fine code waits two pairs after each step for the synchronisers' latency.
 
 Every K logic cycles inj_en drops for one logic cycle, so the tank runs three reference cycles
-free. pump_en rises in the next logic cycle, which bbpd turns into a pump of the decision that
-ends the free run. refdel holds the rounded running average of the fine code (weight 1/8)
-from the logic cycle before the gate to the pumped decision, and the alignment ignores those
-pairs and the one after. After the pump the fine code moves by PUMP[4:3] codes, in the
+free. In the next logic cycle comes the gated decision, which ends the free run and weighs 2D
+against the held refdel code. From the logic cycle before the gate to that decision refdel
+holds a code taken from the running average of the fine code (weight 1/8, five fraction
+bits), and the alignment ignores those pairs and the one after.
+
+Until the gated decision has changed twice, every gate pumps (pump_en rises, and bbpd pumps
+the gated decision) with refdel on the rounded average. After that the frequency loop brackets
+the threshold, and each gate is one of these.
+
+| gate | refdel held at | pump_en |
+|---|---|---|
+| probe | the code below the average and the code above it, in turn | low |
+| pump | one code beyond the last probe | high |
+
+A probe on the upper code whose decision is 0 finds D above the bracket, and a probe on the
+lower code whose decision is 1 finds it below. Two such probes in a row on the same side make
+the next gate a pump, so that its decision has a whole code of margin. D between the two codes
+is left alone. After each pump the fine code and the average move by PUMP[4:3] codes, in the
 direction in which the pump moves the locked phase.
 
 In LOCKED, lol is set when the div32 count less the clk_ctl count moves by 2 or more from its

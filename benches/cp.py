@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge pump bench: pump steps and their size at the varactor, balance, kicks, precharge, window trip points."""
+"""Charge pump bench at vmid: pump steps, their size at the varactor, kicks on vctl."""
 
 import sys
 from pathlib import Path
@@ -12,30 +12,35 @@ from model import spice  # noqa: E402
 from model.measure import MeasureError, crossings, mean_between  # noqa: E402
 import osc_tune  # noqa: E402
 
+# The kicks need a 5 ps step, and every deck of a bench runs at one step, so the pump trains
+# here are short. cp_ends.py and cp_window.py hold the decks that need a long record.
+STEP = 5e-12
+
 BENCH_CURRENT = 10e-6
 VMID_SOURCE_OHM = 600e3
 EDGE = 60e-12
 WIDTH = 2.5e-9
 PERIOD = 5e-9
-PULSES = 6
-QUIET = (30e-9, 80e-9)
-TRAIN_UP = 90e-9
-TRAIN_DN = 130e-9
-STEP_STOP = 165e-9
-PRE_AT = 50e-9
-PRE_STOP = 1.0e-6
-PRE_BAND = 5e-3
-RAMP_MARGIN = 0.25
-RAMP_TIME = 10e-6
-RAMP_HOLD = 2e-6
-RAMP_OHM = 100e3
 STEP_VECTORS = ["v(xcp.vloop)", "v(xcp.vcap)", "i(vvddcp)"]
+
+# pump trains, fine deck with a quiet window for the leak, track deck without
+# The steps of a train shrink over its first pulses while the vctl filter shares the charge,
+# and a dn train that starts at once after an up train carries the rest of that sharing, so
+# the trains are two periods apart.
+PULSES = 3
+GAP = 2 * PERIOD
+QUIET = (10e-9, 20e-9)
+TRAIN_UP = 20e-9
+TRAIN_DN = TRAIN_UP + PULSES * PERIOD + GAP
+STEP_STOP = TRAIN_DN + PULSES * PERIOD
+TRACK_UP = 5e-9
+TRACK_DN = TRACK_UP + PULSES * PERIOD + GAP
+TRACK_STOP = TRACK_DN + PULSES * PERIOD
 
 # tank runs for the local gain and the kicks
 TARGET = 3.2e9
 OUT_PERIOD = 1 / TARGET
 KICK_BAND = 3
-KICK_STEP = 5e-12
 KICK_SETTLE = 4e-9
 GAIN_SPAN = 0.1
 REF_PERIOD = 5e-9
@@ -80,15 +85,11 @@ rmid2 vmid 0 {VMID_SOURCE_OHM:.4g}
 
 
 def load_lines(netlist):
-    if ".subckt osc_core " in netlist.lower():
-        return """
+    if ".subckt osc_core " not in netlist.lower():
+        raise spice.SimulationError("osc_core not in the netlist: the pump decks need its varactor on vctl")
+    return """
 * oscillator core as the load on vctl: tank nodes at vdd as through the coil, no tail current
 xosc vddload 0 vddload vddload vctl 0 osc_core
-"""
-    return """
-* varactor estimate: two kit MOS varactors with their gates on the tank at vdd
-xvar1 vctl vddload vctl 0 sg13_lv_nmos w=2u l=0.2u ng=2 m=60 rfmode=1
-xvar2 vctl vddload vctl 0 sg13_lv_nmos w=2u l=0.2u ng=2 m=60 rfmode=1
 """
 
 
@@ -101,7 +102,7 @@ def pulse_train(vdd, start, count):
     return f"pulse(0 {vdd} {start:.6g} {EDGE:.3g} {EDGE:.3g} {WIDTH - EDGE:.6g} {PERIOD:.3g} {count})"
 
 
-def deck(title, header, netlist, vdd, controls, initial, stop, step, vectors, data):
+def deck(title, header, netlist, vdd, controls, initial, analysis):
     lines = [
         f"* cp bench: {title}",
         f".include {header}",
@@ -131,14 +132,12 @@ def deck(title, header, netlist, vdd, controls, initial, stop, step, vectors, da
     ]
     if initial is not None:
         lines.append(f".ic v(vctl)={initial:.6g} v(xcp.vloop)={initial:.6g} v(xcp.vcap)={initial:.6g}")
-    lines += [
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".control",
-        "run",
-    ]
-    lines += spice.wrdata_lines(data, vectors)
-    lines += [".endc", ".end", ""]
+    lines += [".control", *analysis, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def transient(step, stop, vectors, data):
+    return [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", *spice.wrdata_lines(data, vectors)]
 
 
 def simulate(name, text, vectors):
@@ -160,16 +159,21 @@ def drift(waves, start, stop):
     return float(np.polyfit(waves["time"][window], waves["v(xcp.vloop)"][window], 1)[0])
 
 
-def train_step(waves, start, leak):
+def train_step(waves, start, leak, pulses=PULSES):
     """Mean vctl change per pulse, leak removed.
 
     The first pulse of a train is left out, because the dump node has not yet reached its
-    ripple; the mean is taken from just before the second pulse to just before the last one.
+    ripple. The mean runs from just before the second pulse to the same point one period after
+    the last one.
     """
+    if pulses < 2:
+        raise MeasureError(f"a train of {pulses} pulses has no step after its first")
     first = start + PERIOD - 0.2e-9
-    last = start + (PULSES - 1) * PERIOD + PERIOD - 0.2e-9
+    last = start + pulses * PERIOD - 0.2e-9
+    if first < waves["time"][0] or last > waves["time"][-1]:
+        raise MeasureError(f"the train at {start:.4g} s runs outside the record")
     change = at(waves, "v(xcp.vloop)", last) - at(waves, "v(xcp.vloop)", first)
-    return (change - leak * (last - first)) / (PULSES - 1)
+    return (change - leak * (last - first)) / (pulses - 1)
 
 
 def mismatch_pct(up, dn):
@@ -184,18 +188,6 @@ def prop_step(waves, start):
         window = (waves["time"] >= start + pulse * PERIOD) & (waves["time"] <= start + pulse * PERIOD + WIDTH)
         peaks.append(np.max(across[window]))
     return float(np.mean(peaks))
-
-
-def settle_time(waves, start, target, band):
-    """Time from start until vctl enters target +- band for good."""
-    outside = np.abs(waves["v(vctl)"] - target) > band
-    after = waves["time"] >= start
-    late = np.flatnonzero(outside & after)
-    if late.size == 0:
-        return 0.0
-    if late[-1] == waves["time"].size - 1:
-        raise MeasureError("vctl never settles within the band")
-    return float(waves["time"][late[-1] + 1] - start)
 
 
 def running_mean(time, value, period):
@@ -281,64 +273,37 @@ def crossing_delay(edges, when, spacing):
     return float((intercept - when) % slope)
 
 
-def trip(waves, flag, vdd, edge, after, before):
-    times = crossings(waves["time"], waves[f"v({flag})"], vdd / 2, edge)
-    times = times[(times > after) & (times < before)]
-    if times.size != 1:
-        raise MeasureError(f"{flag}: {times.size} {edge} crossings between {after:.3g} and {before:.3g} s")
-    return at(waves, "v(vctl)", times[0])
-
-
 # runs
 
-def step_run(header, netlist, vdd, mode, start_v, label):
-    fine = vdd if mode == "fine" else 0
-    prop = vdd if mode == "prop" else 0
-    controls = {"up": pulse_train(vdd, TRAIN_UP, PULSES), "dn": pulse_train(vdd, TRAIN_DN, PULSES),
-                "ifine": fine, "prop": prop}
-    name = f"cp_{mode}_{label}"
-    text = deck(f"{mode} current from {start_v:.3f} V", header, netlist, vdd, controls, start_v,
-                STEP_STOP, 50e-12, STEP_VECTORS, f"{name}.data")
+def fine_run(header, netlist, vdd, step, start_v, label):
+    """Fine up and dn train steps from start_v, with the leak from a quiet window removed."""
+    controls = {"up": pulse_train(vdd, TRAIN_UP, PULSES), "dn": pulse_train(vdd, TRAIN_DN, PULSES), "ifine": vdd}
+    name = f"cp_fine_{label}"
+    text = deck(f"fine current from {start_v:.3f} V", header, netlist, vdd, controls, start_v,
+                transient(step, STEP_STOP, STEP_VECTORS, f"{name}.data"))
     waves = simulate(name, text, STEP_VECTORS)
     leak = drift(waves, *QUIET)
-    up = train_step(waves, TRAIN_UP, leak)
-    dn = -train_step(waves, TRAIN_DN, leak)
-    return waves, leak, up, dn
+    return leak, train_step(waves, TRAIN_UP, leak), -train_step(waves, TRAIN_DN, leak)
 
 
-def pre_run(header, netlist, vdd):
-    controls = {"pre": f"pwl(0 0 {PRE_AT:.4g} 0 {PRE_AT + EDGE:.4g} {vdd})", "ifine": vdd}
-    vectors = ["v(vctl)", "v(vmid)"]
-    text = deck("precharge from 0.3 V", header, netlist, vdd, controls, 0.3, PRE_STOP, 0.5e-9, vectors,
-                "cp_pre.data")
-    waves = simulate("cp_pre", text, vectors)
-    vmid = at(waves, "v(vmid)", PRE_STOP)
-    return vmid, settle_time(waves, PRE_AT + EDGE / 2, vmid, PRE_BAND)
+def track_run(header, netlist, vdd, step, start_v, leak):
+    """Track up and dn steps through the proportional path, as in TRACK, with the fine run's leak."""
+    controls = {"up": pulse_train(vdd, TRACK_UP, PULSES), "dn": pulse_train(vdd, TRACK_DN, PULSES), "prop": vdd}
+    text = deck(f"track current from {start_v:.3f} V", header, netlist, vdd, controls, start_v,
+                transient(step, TRACK_STOP, STEP_VECTORS, "cp_track.data"))
+    waves = simulate("cp_track", text, STEP_VECTORS)
+    up = train_step(waves, TRACK_UP, leak)
+    dn = -train_step(waves, TRACK_DN, leak)
+    window = (waves["time"] >= TRACK_UP) & (waves["time"] <= TRACK_STOP)
+    supply = -np.trapezoid(waves["i(vvddcp)"][window], waves["time"][window]) / (
+        waves["time"][window][-1] - waves["time"][window][0])
+    return up, dn, prop_step(waves, TRACK_UP), supply
 
 
-def ramp_run(header, netlist, vdd):
-    low, high = RAMP_MARGIN, vdd - RAMP_MARGIN
-    top = RAMP_HOLD + RAMP_TIME
-    fall = top + RAMP_HOLD
-    stop = fall + RAMP_TIME + RAMP_HOLD
-    ramp = f"pwl(0 {low} {RAMP_HOLD:.4g} {low} {top:.4g} {high:.4g} {fall:.4g} {high:.4g} {fall + RAMP_TIME:.4g} {low})"
-    controls = {"ifine": vdd, "extra": [f"vramp ramp 0 {ramp}", f"rramp ramp vctl {RAMP_OHM:.4g}"]}
-    vectors = ["v(vctl)", "v(win_lo)", "v(win_hi)", "v(edge)"]
-    text = deck("vctl ramp for the window trip points", header, netlist, vdd, controls, low, stop, 20e-9, vectors,
-                "cp_ramp.data")
-    waves = simulate("cp_ramp", text, vectors)
-    rise, fall_window = (RAMP_HOLD, top + RAMP_HOLD / 2), (fall, stop)
-    trips = {}
-    for direction, window, sense in [("rise", rise, 1), ("fall", fall_window, -1)]:
-        up, down = ("rise", "fall") if sense > 0 else ("fall", "rise")
-        trips[f"trip_win_lo_v_{direction}"] = trip(waves, "win_lo", vdd, down, *window)
-        trips[f"trip_win_hi_v_{direction}"] = trip(waves, "win_hi", vdd, up, *window)
-        middle = window[0] + RAMP_TIME / 2
-        first, second = (window[0], middle), (middle, window[1])
-        low_window, high_window = (first, second) if sense > 0 else (second, first)
-        trips[f"trip_edge_lo_v_{direction}"] = trip(waves, "edge", vdd, down, *low_window)
-        trips[f"trip_edge_hi_v_{direction}"] = trip(waves, "edge", vdd, up, *high_window)
-    return trips
+def require_tank(netlist):
+    missing = {"osc_core", "osc_bank", "coil", "injgen"} - set(osc_tune.parse(Path(netlist).read_text()))
+    if missing:
+        raise spice.SimulationError(f"{', '.join(sorted(missing))} not in the netlist: the tank runs need the real tank")
 
 
 def tank_runs(corner, header, netlist, present, folder):
@@ -355,7 +320,7 @@ def tank_runs(corner, header, netlist, present, folder):
 
     # The reference starts high and falls once before inj_en rises, so injgen's flip-flop holds 0 until
     # FIRST_PULSE whatever state the operating point left it in.
-    def deck(name, ref_delay, up, stop, runs):
+    def deck(name, ref_delay, up, runs):
         body = osc_tune.deck_body(corner, netlist, present, inj_en="inj_en", pump="up 0 fine 0")
         body = [line if not line.startswith("vref ") else
                 f"vref refs 0 pulse({vdd} 0 {REF_START - REF_PERIOD / 2 + ref_delay:.6g} 100p 100p "
@@ -365,8 +330,8 @@ def tank_runs(corner, header, netlist, present, folder):
                  *osc_tune.start_lines(body, vdd),
                  ".control", "save " + " ".join(KICK_VECTORS),
                  *[f"alter vb{bit} dc = {vdd if KICK_BAND >> bit & 1 else 0}" for bit in range(3)]]
-        for index, level in enumerate(runs):
-            lines += [f"alter vctlsrc dc = {level:.4f}", f"tran {KICK_STEP:.3g} {stop:.6g} 0 {KICK_STEP:.3g}",
+        for index, (level, stop) in enumerate(runs):
+            lines += [f"alter vctlsrc dc = {level:.4f}", f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
                       *spice.wrdata_lines(folder / f"{name}_{index}.data", KICK_VECTORS), "destroy all"]
         lines += [".endc", ".end", ""]
         spice.run("\n".join(lines), name, folder)
@@ -374,7 +339,8 @@ def tank_runs(corner, header, netlist, present, folder):
 
     # local gain, then where the first pulse falls against the tank
     vctl, freq = [], []
-    for waves in deck("cp_gain", 0.0, 0, GAIN_STOP, levels):
+    # Only the run at vmid goes on past the first pulse, to place it against the tank.
+    for waves in deck("cp_gain", 0.0, 0, [(levels[0], GAIN_STOP), (levels[1], FIRST_PULSE)]):
         time = waves["time"]
         edges = osc_tune.cycle_window(time, waves["outp"] - waves["outn"], KICK_SETTLE)
         edges = edges[edges < FIRST_PULSE]
@@ -396,7 +362,7 @@ def tank_runs(corner, header, netlist, present, folder):
     second = centre + shift + REF_PERIOD
     pump = f"pwl(0 0 {second - REF_PERIOD / 2:.6g} 0 {second - REF_PERIOD / 2 + EDGE:.6g} {vdd} " \
            f"{second + PUMP_TAIL:.6g} {vdd} {second + PUMP_TAIL + EDGE:.6g} 0)"
-    (waves,) = deck("cp_kick", shift, pump, KICK_STOP, [vdd / 2])
+    (waves,) = deck("cp_kick", shift, pump, [(vdd / 2, KICK_STOP)])
     time = waves["time"]
     first = pulse_centre(time, waves["gate"], vdd, FIRST_PULSE - 1e-9)
     pumped = pulse_centre(time, waves["gate"], vdd, first + REF_PERIOD / 2)
@@ -420,33 +386,17 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     present = osc_tune.netlist_blocks(Path(netlist).read_text())
-    missing = {"osc_core", "osc_bank", "coil", "injgen"} - set(osc_tune.parse(Path(netlist).read_text()))
-    if missing:
-        raise spice.SimulationError(f"{', '.join(sorted(missing))} not in the netlist: the tank runs need the real tank")
+    require_tank(netlist)
 
-    # precharge and vmid
-    vmid, pre_settle = pre_run(header, netlist, vdd)
+    # fine and track steps at vmid
+    # vmid is taken as vdd/2, as in the tank runs. The bias block holds it there within 0.1 mV
+    # (cp_window's vmid_v), and an operating point of its own would cost a deck.
+    vmid = vdd / 2
+    leak, up, dn = fine_run(header, netlist, vdd, STEP, vmid, "mid")
+    track_up, track_dn, prop, supply = track_run(header, netlist, vdd, STEP, vmid, leak)
 
-    # fine steps and balance at vmid and both ends
-    leaks = []
-    fine = {}
-    for label, start_v in [("mid", vmid), ("low", 0.35), ("high", vdd - 0.35)]:
-        _, leak, up, dn = step_run(header, netlist, vdd, "fine", start_v, label)
-        leaks.append(leak)
-        fine[label] = (up, dn)
-
-    # track steps through the proportional path, as in TRACK, and supply power
-    waves, leak, track_up, track_dn = step_run(header, netlist, vdd, "prop", vmid, "mid")
-    leaks.append(leak)
-    prop = prop_step(waves, TRAIN_UP)
-    window = (waves["time"] >= TRAIN_UP) & (waves["time"] <= TRAIN_DN + PULSES * PERIOD)
-    supply = -np.trapezoid(waves["i(vvddcp)"][window], waves["time"][window]) / (
-        waves["time"][window][-1] - waves["time"][window][0])
-
-    trips = ramp_run(header, netlist, vdd)
     tank = tank_runs(corner, header, netlist, present, spice.run_folder())
 
-    up, dn = fine["mid"]
     spice.figure("step_fine_up_mv", up * 1e3)
     spice.figure("step_fine_dn_mv", dn * 1e3)
     spice.figure("step_track_up_mv", track_up * 1e3)
@@ -465,18 +415,9 @@ def main():
     spice.figure("inpulse_peak_mv", tank["inpulse_vctl"] * 1e3)
     spice.figure("inpulse_loop_mv", tank["inpulse_loop"] * 1e3)
     spice.figure("mismatch_fine_pct", mismatch_pct(up, dn))
-    spice.figure("mismatch_fine_low_pct", mismatch_pct(*fine["low"]))
-    spice.figure("mismatch_fine_high_pct", mismatch_pct(*fine["high"]))
     spice.figure("prop_step_mv", prop * 1e3)
-    spice.figure("pre_settle_ns", pre_settle * 1e9)
-    for flag in ["win_lo", "win_hi", "edge_lo", "edge_hi"]:
-        rise, fall = trips[f"trip_{flag}_v_rise"], trips[f"trip_{flag}_v_fall"]
-        spice.figure(f"trip_{flag}_v", (rise + fall) / 2)
-        spice.figure(f"trip_{flag}_v_rise", rise)
-        spice.figure(f"trip_{flag}_v_fall", fall)
-    spice.figure("vmid_v", vmid)
     spice.figure("cp_power_mw", vdd * supply * 1e3)
-    spice.figure("leak_mv_per_us", max(leaks, key=abs) * 1e-3)
+    spice.figure("leak_mv_per_us", leak * 1e-3)
 
 
 if __name__ == "__main__":

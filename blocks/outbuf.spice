@@ -1,4 +1,4 @@
-* outbuf: tank to CMOS clock through three differential pairs and self-biased inverters
+* outbuf: tank to CMOS clock through three differential pairs and a chain of self-biased inverters
 .subckt outbuf vdd vss inp inn clk_out i_buf
 
 * Devices are drawn as parallel units, because the kit draws one length error per instance.
@@ -105,95 +105,80 @@ XM6u8 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
 XR3p vdd p3 vss rppd w=1u l=8u  ; largest swing into the inverters
 XR3n vdd n3 vss rppd w=1u l=8u
 
-* two self-biased inverters on each phase
-* Each inverter is AC-coupled and held at its own trip point, so neither its threshold mismatch
-* nor the pairs' common mode reaches the duty cycle. With only the first of them, the second
-* inverter's threshold mismatch gave a duty-cycle sigma of 0.65 %.
-XCap p3 ap cap_cmim w=10u l=10u  ; 150 fF, about ten times the inverter's input
-XCan n3 an cap_cmim w=10u l=10u
-XRap bp ap vss rppd w=0.5u l=20u  ; sets the coupling corner well below 3.2 GHz
-XRan bn an vss rppd w=0.5u l=20u
-XNap1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u  ; 4 units, gain at ss
-XPap1 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNap2 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
-XPap2 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNap3 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
-XPap3 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNap4 bp ap vss vss sg13_lv_nmos w=1u l=0.13u
-XPap4 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNan1 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XPan1 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNan2 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XPan2 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNan3 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XPan3 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNan4 bn an vss vss sg13_lv_nmos w=1u l=0.13u
-XPan4 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XCcp bp cp cap_cmim w=10u l=10u  ; as the first coupling
-XCcn bn cn cap_cmim w=10u l=10u
-XRcp dp cp vss rppd w=0.5u l=20u
-XRcn dn cn vss rppd w=0.5u l=20u
-XNcp1 dp cp vss vss sg13_lv_nmos w=1u l=0.13u  ; 4 units, the same load on both phases
-XPcp1 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcp2 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XPcp2 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcp3 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XPcp3 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcp4 dp cp vss vss sg13_lv_nmos w=1u l=0.13u
-XPcp4 dp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcn1 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XPcn1 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcn2 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XPcn2 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcn3 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XPcn3 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNcn4 dn cn vss vss sg13_lv_nmos w=1u l=0.13u
-XPcn4 dn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* self-biased inverters
+* Every inverter up to the output stage is AC-coupled and held at its own trip point. A DC-coupled
+* inverter passes a threshold offset at its full DC gain but the signal only at its gain at 3.2 GHz,
+* which is near 1.5 at ss, so the offset grows along the chain faster than the edge does. Four
+* coupled stages bring the swing close to the rails before the one DC-coupled input.
+XCc1p p3 gp1 cap_cmim w=10u l=10u  ; 150 fF, about ten times the inverter's input
+XRf1p sp1 gp1 vss rppd w=0.5u l=20u  ; sets the coupling corner well below 3.2 GHz
+XN1pu1 sp1 gp1 vss vss sg13_lv_nmos w=1u l=0.13u  ; 3 units, a light load on p3
+XP1pu1 sp1 gp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN1pu2 sp1 gp1 vss vss sg13_lv_nmos w=1u l=0.13u
+XP1pu2 sp1 gp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN1pu3 sp1 gp1 vss vss sg13_lv_nmos w=1u l=0.13u
+XP1pu3 sp1 gp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
-* output chain
-XNdp1 ep dp vss vss sg13_lv_nmos w=1u l=0.13u  ; 6 units, fan-out of 1.5
-XPdp1 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNdp2 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
-XPdp2 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNdp3 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
-XPdp3 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNdp4 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
-XPdp4 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNdp5 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
-XPdp5 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNdp6 ep dp vss vss sg13_lv_nmos w=1u l=0.13u
-XPdp6 ep dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep1 fp ep vss vss sg13_lv_nmos w=1u l=0.13u  ; 8 units, drives the output stage
-XPep1 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep2 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep2 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep3 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep3 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep4 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep4 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep5 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep5 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep6 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep6 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep7 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep7 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNep8 fp ep vss vss sg13_lv_nmos w=1u l=0.13u
-XPep8 fp ep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-XNfp1 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u  ; 8 units, 58 fF with about 25 ps edges
-XPfp1 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp2 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp2 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp3 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp3 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp4 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp4 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp5 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp5 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp6 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp6 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp7 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp7 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
-XNfp8 clk_out fp vss vss sg13_lv_nmos w=0.97u l=0.13u
-XPfp8 clk_out fp vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XCc2p sp1 gp2 cap_cmim w=10u l=10u  ; as the first stage's
+XRf2p sp2 gp2 vss rppd w=0.5u l=20u  ; as the first stage's
+XN2pu1 sp2 gp2 vss vss sg13_lv_nmos w=1u l=0.13u  ; 3 units, fan-out of 1
+XP2pu1 sp2 gp2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN2pu2 sp2 gp2 vss vss sg13_lv_nmos w=1u l=0.13u
+XP2pu2 sp2 gp2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN2pu3 sp2 gp2 vss vss sg13_lv_nmos w=1u l=0.13u
+XP2pu3 sp2 gp2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+
+XCc3p sp2 gp3 cap_cmim w=10u l=10u  ; as the first stage's
+XRf3p sp3 gp3 vss rppd w=0.5u l=20u  ; as the first stage's
+XN3pu1 sp3 gp3 vss vss sg13_lv_nmos w=1u l=0.13u  ; 4 units, tapers towards the output stage
+XP3pu1 sp3 gp3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN3pu2 sp3 gp3 vss vss sg13_lv_nmos w=1u l=0.13u
+XP3pu2 sp3 gp3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN3pu3 sp3 gp3 vss vss sg13_lv_nmos w=1u l=0.13u
+XP3pu3 sp3 gp3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN3pu4 sp3 gp3 vss vss sg13_lv_nmos w=1u l=0.13u
+XP3pu4 sp3 gp3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+
+XCc4p sp3 gp4 cap_cmim w=10u l=10u  ; as the first stage's
+XRf4p sp4 gp4 vss rppd w=0.5u l=20u  ; as the first stage's
+XN4pu1 sp4 gp4 vss vss sg13_lv_nmos w=1u l=0.13u  ; 5 units, drives the output stage
+XP4pu1 sp4 gp4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN4pu2 sp4 gp4 vss vss sg13_lv_nmos w=1u l=0.13u
+XP4pu2 sp4 gp4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN4pu3 sp4 gp4 vss vss sg13_lv_nmos w=1u l=0.13u
+XP4pu3 sp4 gp4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN4pu4 sp4 gp4 vss vss sg13_lv_nmos w=1u l=0.13u
+XP4pu4 sp4 gp4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN4pu5 sp4 gp4 vss vss sg13_lv_nmos w=1u l=0.13u
+XP4pu5 sp4 gp4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+
+* dummy first stage on the n phase
+* It gives n3 the same load as p3. A capacitor stands in for a second stage, sized so that n3
+* swings as it did with a whole second stage there, which burnt 0.07 mW at tt.
+XCc1n n3 gn1 cap_cmim w=10u l=10u  ; as on the p phase
+XRf1n sn1 gn1 vss rppd w=0.5u l=20u  ; as on the p phase
+XN1nu1 sn1 gn1 vss vss sg13_lv_nmos w=1u l=0.13u  ; as on the p phase
+XP1nu1 sn1 gn1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN1nu2 sn1 gn1 vss vss sg13_lv_nmos w=1u l=0.13u
+XP1nu2 sn1 gn1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XN1nu3 sn1 gn1 vss vss sg13_lv_nmos w=1u l=0.13u
+XP1nu3 sn1 gn1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XCd sn1 vss cap_cmim w=3.5u l=3.5u  ; stands for the second stage's input
+
+* output stage
+XNou1 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u  ; 7 units, fan-out near 3 into the 58 fF of clk_out
+XPou1 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNou2 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPou2 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNou3 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPou3 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNou4 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPou4 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNou5 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPou5 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNou6 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPou6 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
+XNou7 clk_out sp4 vss vss sg13_lv_nmos w=0.97u l=0.13u
+XPou7 clk_out sp4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1
 
 .ends outbuf

@@ -130,3 +130,52 @@ def test_crossing_delay_counts_forward_to_the_next_crossing():
 def test_mismatch_sign_follows_the_larger_step():
     assert cp.mismatch_pct(1.1, 1.0) == pytest.approx(100 * 0.1 / 1.05)
     assert cp.mismatch_pct(1.0, 1.1) == pytest.approx(-100 * 0.1 / 1.05)
+
+
+# pump trains
+
+def staircase(start, step, leak=0.0, pulses=cp.PULSES, stop=80e-9, sample=5e-12):
+    """vloop that moves by step at the end of each pulse of a train, on a leak ramp."""
+    time = np.arange(0, stop, sample)
+    ends = start + np.arange(pulses) * cp.PERIOD + cp.WIDTH
+    level = 0.6 + leak * time + step * np.searchsorted(ends, time, side="right")
+    return {"time": time, "v(xcp.vloop)": level}
+
+
+def test_train_step_gives_the_step_with_its_sign():
+    assert cp.train_step(staircase(20e-9, 0.26e-3), 20e-9, 0.0) == pytest.approx(0.26e-3, rel=1e-6)
+    assert cp.train_step(staircase(20e-9, -0.26e-3), 20e-9, 0.0) == pytest.approx(-0.26e-3, rel=1e-6)
+
+
+def test_train_step_removes_the_leak_and_leaves_out_the_first_pulse():
+    waves = staircase(20e-9, 0.26e-3, leak=2e3)
+    waves["v(xcp.vloop)"] = waves["v(xcp.vloop)"] + 1e-3 * (waves["time"] >= 20e-9 + cp.WIDTH)
+    assert cp.train_step(waves, 20e-9, 2e3) == pytest.approx(0.26e-3, rel=1e-6)
+    assert cp.train_step(waves, 20e-9, 0.0) == pytest.approx(0.26e-3 + 2e3 * cp.PERIOD, rel=1e-6)
+
+
+def test_train_step_counts_the_pulses_it_is_given():
+    waves = staircase(10e-9, 0.5e-3, pulses=6)
+    assert cp.train_step(waves, 10e-9, 0.0, pulses=6) == pytest.approx(0.5e-3, rel=1e-6)
+
+
+def test_train_step_refuses_a_train_outside_the_record_or_too_short():
+    with pytest.raises(MeasureError):
+        cp.train_step(staircase(20e-9, 0.26e-3), 70e-9, 0.0)
+    with pytest.raises(MeasureError):
+        cp.train_step(staircase(20e-9, 0.26e-3), 20e-9, 0.0, pulses=1)
+
+
+def test_drift_is_the_slope_of_vloop():
+    waves = staircase(60e-9, 0.0, leak=-1.5e3)
+    assert cp.drift(waves, 10e-9, 20e-9) == pytest.approx(-1.5e3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        cp.drift(waves, 10e-9, 10.02e-9)
+
+
+def test_pump_schedule_keeps_trains_apart_and_inside_the_decks():
+    assert cp.QUIET[1] <= cp.TRAIN_UP
+    assert cp.TRAIN_DN - (cp.TRAIN_UP + cp.PULSES * cp.PERIOD) >= 2 * cp.PERIOD
+    assert cp.TRACK_DN - (cp.TRACK_UP + cp.PULSES * cp.PERIOD) >= 2 * cp.PERIOD
+    assert cp.STEP_STOP >= cp.TRAIN_DN + cp.PULSES * cp.PERIOD
+    assert cp.TRACK_STOP >= cp.TRACK_DN + cp.PULSES * cp.PERIOD

@@ -14,14 +14,16 @@ edges. We kept 23 um.
 
 | corner | pulse width | beta | injection bandwidth | crossing shift in lock |
 |---|---|---|---|---|
-| ss | 37.8 ps | 0.126 | 4.29 MHz | 0.47 ps |
-| tt | 32.7 ps | 0.165 | 5.73 MHz | 0.54 ps |
-| ff | 27.2 ps | 0.209 | 7.47 MHz | 0.68 ps |
+| ss | 37.9 ps | 0.137 | 4.68 MHz | 0.48 ps |
+| tt | 31.7 ps | 0.170 | 5.93 MHz | 0.56 ps |
+| ff | 26.1 ps | 0.207 | 7.39 MHz | 0.62 ps |
 
-These come from the injection bench on the schematic (build/runs/injection/final_tt, final_ss,
-final_ff), with the amplitude loop's integrator started at its presets. ss has the least
-margin, 5 % above 0.12. beta also moves with the swing: with the integrator started at 0 V
-(about 0.43 V a side) a 22.5 um switch gave 0.120 at ss, against 0.125 near 0.17 V a side.
-Putting rppd in series with a wider switch would flatten G further, but it adds capacitance and
-resistance to the tank's short, and the width skew was enough. The crossings of the ranges
-were not run.
+These come from the injection bench on the schematic (build/runs/injgen/r2_tt, r2_ss, r2_ff),
+with the amplitude loop's integrator started at its presets and the faster gate driver of
+injgen-gate-edges.md. With the old driver the same bench gave 0.126, 0.168 and 0.209
+(build/runs/injgen/base_ss, base_tt, base_ff). The faster edges let the ss pulse reach 0 V
+sooner, which moved ss to 14 % above 0.12 while ff stayed 6 % under 0.22. beta also moves with
+the swing: with the integrator started at 0 V (about 0.43 V a side) a 22.5 um switch gave 0.120
+at ss, against 0.125 near 0.17 V a side. Putting rppd in series with a wider switch would
+flatten G further, but it adds capacitance and resistance to the tank's short, and the width
+skew was enough. The crossings of the ranges were not run.

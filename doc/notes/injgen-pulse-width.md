@@ -17,12 +17,13 @@ were set by a few scratch runs (build/runs/injection/scratch, 1 ps step):
 
 | corner | width at vdd/2 | bottom of the gate |
 |---|---|---|
-| ff | 27.2 ps | 14 mV |
-| tt | 32.7 ps | 15 mV |
-| ss | 37.8 ps | 87 mV |
+| ff | 26.1 ps | 13 mV |
+| tt | 31.7 ps | 8 mV |
+| ss | 37.9 ps | 45 mV |
 
 These are the injection bench's figures from the schematic at its 6.25 ps step
-(build/runs/injection/final_tt, final_ss and final_ff), with the 23 um switch. Each 0.1 um on a side
-of XCa takes about 1.7 ps off the ss width and 0.7 ps off the ff width. Narrower pulses at ss
-did not reach 0 V (see injgen-gate-edges.md), so ss sits near the upper end of 25 to 40 ps.
-The crossings of the ranges were not run.
+(build/runs/injgen/r2_tt, r2_ss and r2_ff), with the 23 um switch. XRd is now 1.5 um long,
+0.2 um shorter than before, because the gate driver's larger window stage (injgen-gate-edges.md)
+delays the window. Each 0.1 um on a side of XCa takes about 1.7 ps off the ss width and 0.7 ps
+off the ff width. Narrower pulses at ss did not reach 0 V (see injgen-gate-edges.md), so ss sits
+near the upper end of 25 to 40 ps. The crossings of the ranges were not run.

@@ -22,10 +22,13 @@ run, so that a swing still drifting in both runs drops out.
 
 | corner | crossing shift | recovery, peak to peak | at zero error, one period on | swing dip |
 |---|---|---|---|---|
-| ss | 0.47 ps | 0.12 ps | 0.05 ps | 0.16 % |
-| tt | 0.54 ps | 0.15 ps | 0.08 ps | 0.15 % |
-| ff | 0.68 ps | 0.20 ps | 0.41 ps | 0.23 % |
+| ss | 0.48 ps | 0.13 ps | 0.11 ps | 0.29 % |
+| tt | 0.56 ps | 0.14 ps | 0.25 ps | 0.23 % |
+| ff | 0.62 ps | 0.18 ps | 0.39 ps | 0.32 % |
 
-These are from the schematic (build/runs/injection/final_tt, final_ss, final_ff) at the bench's
-6.25 ps step, with the amplitude loop's integrator started at its presets. The 1.56 ps step was
-not run. Each corner takes 2.5 to 2.8 CPU-minutes.
+These are from the schematic (build/runs/injgen/r2_tt, r2_ss, r2_ff) at the bench's 6.25 ps
+step, with the amplitude loop's integrator started at its presets. The 1.56 ps step was not
+run. The faster gate edges of injgen-gate-edges.md raised the swing dip from 0.16 to 0.23 %
+over the corners to 0.23 to 0.32 %, and took the crossing shift at tt and ff down by 0.07 and
+0.06 ps (against build/runs/injgen/base_tt and base_ff). Each corner takes
+2.2 to 2.6 CPU-minutes.

@@ -8,15 +8,17 @@ being drawn as separate devices in the layout.
 
 The first buffer, with one wide device per transistor, gave a duty-cycle sigma of 0.55 % at tt,
 and unit devices brought it to 0.35 % (outbuf bench, schematic, 10 samples). That buffer was
-driven at 0.6 V a side, which the tank never gives. At the tank's own swing the present buffer
-gives 0.31 % at tt, 0.22 % at ff and 1.18 % at ss (runs build/runs/outbuf/duty_tt, \_ff and
-\_ss). doc/notes/outbuf-swing-delay.md splits the spread between the pairs and the inverters.
+driven at 0.6 V a side, which the tank never gives. At the tank's own swing, the buffer with two
+self-biased inverters gave 1.18 % at ss, and four of them now give 0.13 % at tt, 0.23 % at ss
+and 0.11 % at ff (runs build/runs/outbuf/outbuf_tt, \_ss and \_ff). doc/notes/outbuf-chain-offset.md
+describes that failure and its fix.
 
-Only the inverter that follows a self-biased one adds much, because it compares a small signal
-against its own threshold. Each self-biased inverter sets its input at its own trip point, so its
-threshold mismatch never reaches the duty cycle.
+A self-biased inverter sets its input at its own trip point, so its threshold mismatch never
+reaches the duty cycle, but its output carries that trip point as its DC level. Only a
+DC-coupled inverter compares it against a threshold of its own, and the buffer keeps just one,
+the output stage, where the swing is largest.
 
 The mean duty cycle is set by the output stage's NMOS to PMOS ratio, about 1.2 % for one micron
-of total NMOS width in the first buffer. The output stage's NMOS units stay at 0.97u, and the
-nominal duty cycle is 50.35 % at tt, 49.30 % at ss and 50.56 % at ff. Any change to the load or to
+of total NMOS width in the first buffer. The output stage has 7 units with 0.97u NMOS, and the
+nominal duty cycle is 50.17 % at tt, 50.01 % at ss and 50.26 % at ff. Any change to the load or to
 that stage must be checked at all three corners.

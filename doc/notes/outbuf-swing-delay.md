@@ -1,9 +1,9 @@
 # outbuf: delay that followed the tank's swing
 
 The buffer now takes the tank on the gates of an NMOS differential pair, so it switches at the
-differential zero crossing. Two more pairs limit the signal, and two AC-coupled self-biased
-inverters on each phase turn it into a CMOS level before three inverters drive clk_out. There is
-no latch anywhere in the path.
+differential zero crossing. Two more pairs limit the signal, and four AC-coupled self-biased
+inverters on the p phase turn it into a CMOS level before one output stage drives clk_out. There
+is no latch anywhere in the path.
 
 ## The failure
 
@@ -28,7 +28,8 @@ schematic, with scratch decks in build/runs/outbuf/scratch.
 | two pairs | 0.030 | no clock | at ss the inverters gave 0.76 V peak-to-peak at clk_out and a duty cycle of 32.5 % |
 | two pairs, four inverters, cross-coupled phases | | 0.139 | the cross-coupled inverters add hysteresis, and the delay at their node moved 1 ps for a 1.4 % change of its input |
 | three pairs, cross-coupled phases | 0.004 | 0.049 | duty-cycle sigma 1.04 % at tt (10 samples) |
-| three pairs, two self-biased inverters, no cross-coupling | 0.007 | 0.033 | the present buffer |
+| three pairs, two self-biased inverters, three DC-coupled inverters | 0.007 | 0.033 | duty-cycle sigma 1.18 % at ss (doc/notes/outbuf-chain-offset.md) |
+| three pairs, four self-biased inverters, one output stage | 0.009 | 0.031 | the present buffer |
 
 The slope comes from the stages that go from linear to clipped. A pair that limits fully hands
 on an edge whose shape hardly depends on the tank, and the delay of the RC that follows it moves
@@ -40,31 +41,24 @@ Mismatch was split by switching off the kit's mismatch (mm_ok=0) on either the p
 inverters, five seeds each at tt. The pairs gave a duty-cycle sigma of 0.18 % and the inverters
 0.65 %. The inverter after the self-biased one compared the self-biased output against its own
 threshold, which carries about 5 mV of mismatch for a 4-unit stage. A second AC-coupled
-self-biased inverter took the inverters' share to 0.16 %.
+self-biased inverter took the inverters' share to 0.16 % at tt, but not at ss, which
+doc/notes/outbuf-chain-offset.md takes up.
 
 ## Results
 
 Bench outbuf through signoff sim, schematic. The swing row is the swing measured at the buffer's
 input, which lands about 1.5 % under the target because the tank keeps settling after the first
-run. The duty-cycle rows are the mean and sigma of 10 mismatch samples.
+run. doc/notes/outbuf-chain-offset.md gives the duty cycle under mismatch and the power.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | drive swing (mV a side) | 140.7 | 119.6 | 121.1 |
 | toggles at 0.1 V a side | 1 | 1 | 1 |
-| delay slope (ps/%) | 0.007 | 0.033 | 0.006 |
-| delay to the next clk_out edge of the same direction (ps) | 176 | 245 | 125 |
-| duty cycle, nominal (%) | 50.35 | 49.30 | 50.56 |
-| duty cycle, mean of 10 samples (%) | 50.33 | 49.21 | 50.54 |
-| duty-cycle sigma (%) | 0.31 | 1.18 | 0.22 |
-| power (mW) | 2.74 | 2.32 | 3.23 |
+| delay slope (ps/%) | 0.009 | 0.031 | 0.001 |
+| delay to the next clk_out edge of the same direction (ps) | 163 | 232 | 112 |
+| duty cycle, nominal (%) | 50.17 | 50.01 | 50.26 |
 
-The nominal runs are build/runs/outbuf/outbuf_tt, \_ss and \_ff, and the mismatch runs
-build/runs/outbuf/duty_tt, \_ss and \_ff. The duty row misses at ss, where mean and three sigma
-span 45.7 to 52.8 %. Splitting the mismatch at ss (five seeds each) gave 0.53 % from the pairs and
-0.72 % from the inverters, because every stage is slower there and the second self-biased
-inverter's output swings only 0.64 V peak-to-peak. A 6-unit second self-biased inverter moved
-the inverters' share to about 0.6 % and the nominal duty cycle to 48.8 %, so it was not kept.
+All figures come from the nominal runs in build/runs/outbuf/outbuf_tt, \_ss and \_ff.
 
 The buffer loads each tank side with about 86 fF and 0.73 mS at 3.2 GHz (AC at the operating
 point, tt), against 22 fF and 0.18 mS for the first buffer. osc_tune, osc_op, the injection bench

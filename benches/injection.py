@@ -173,7 +173,7 @@ def tank_lines(corner, netlist_text, enable):
         "xbias vdd 0 vdd vmid i_osc i_cml i_cp i_buf bias",
         "xamp vdd 0 outp outn i_osc tail swing_ok amplitude",
         "cswing_ok swing_ok 0 5f",
-        amplitude_ic("xamp", corner["name"]),
+        amplitude_ic("xamp", corner["name"], vctl),
         "",
         "* tank and its loads",
         "xosc vdd 0 outp outn vctl tail b0 b1 b2 osc",
@@ -192,12 +192,12 @@ def tank_lines(corner, netlist_text, enable):
     return lines
 
 
-def amplitude_ic(instance, corner_name):
+def amplitude_ic(instance, corner_name, vctl):
     try:
         from model.amplitude_preset import ic_line
     except ImportError as error:
         raise spice.SimulationError(f"no amplitude preset ({error})") from None
-    return ic_line(instance, corner_name)
+    return ic_line(instance, corner_name, band=BAND, vctl=vctl)
 
 
 def tank_deck(corner, present, netlist_text, name, fall, stop, enable):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tank swing under the amplitude loop: start-up from enable, swing over the bands, stress and saturation margins."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -12,15 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import spice  # noqa: E402
 from model.amplitude_preset import ic_line  # noqa: E402
 from model.measure import crossings  # noqa: E402
-from osc_tune import LOADS, STAND_IN, deck_body, netlist_blocks, parse, stress, tank_devices  # noqa: E402
+from osc_tune import (COMPLIANCE, LOADS, OUTSIDE, STAND_IN, deck_body, netlist_blocks, parse,  # noqa: E402
+                      stress, tank_devices)
 
 DEVICES = {"m1": "xm1", "m2": "xm2", "m3": "xm3", "m4": "xm4", "tail": "xmt"}
-STEP = 15e-12
+STEP = 25e-12
 ENABLE = 2e-9
-START_STOP = 1.0e-6
+START_STOP = 0.6e-6
 SETTLED = 100e-9
-BAND_STOP = 20e-9
-BAND_WINDOW = 6e-9
+BAND_STOP = 14e-9
+BAND_WINDOW = 4e-9
 TOLERANCE = 0.1
 KICK = 2.5e-3
 KICK_DELAY = 50e-9
@@ -29,6 +31,12 @@ SWING_OK_LOAD = "5f"
 
 # band code and vctl of each short run: both ends of vctl in the outer bands, the middle elsewhere
 BAND_RUNS = [(0, "low"), (0, "high"), (2, "mid"), (5, "mid"), (7, "low"), (7, "high")]
+
+# preset search: the tank at every band code and vctl column with vint held at two levels
+PRESET_CODES = range(8)
+PRESET_OFFSET = 0.06
+PRESET_STOP = 14e-9
+PRESET_WINDOW = 4e-9
 
 
 class MeasureError(ValueError):
@@ -122,10 +130,11 @@ def loop_body(corner, netlist, present, enable):
         if block not in present:
             raise spice.SimulationError(f"{block} is not in the netlist")
     body = [line for line in deck_body(corner, netlist, present)
-            if not line.startswith("ikick") and not line.startswith(".ic ")]
+            if not line.startswith(("ikick", ".ic ", "vpre ", "rpre ", "xcp ", "cwin_lo ", "cwin_hi ", "cedge ",
+                                    "* pump, precharged"))]
     # osc_tune's deck may already hold the amplitude loop
     held = any(line.startswith("xamp ") for line in body)
-    replaced = {"xbias vdd 0 vdd ": "xbias vdd 0 en "}
+    replaced = {"xbias vdd 0 vdd ": "xbias vdd 0 en ", "rset vset vset_cp ": "rset vset vloop "}
     if not held:
         replaced["xosc vdd_osc 0 outp outn vctl i_osc "] = "xosc vdd_osc 0 outp outn vctl tail "
     for old, new in replaced.items():
@@ -140,7 +149,15 @@ def loop_body(corner, netlist, present, enable):
             "xamp vdd 0 outp outn i_osc tail swing_ok amplitude",
             f"cswing swing_ok 0 {SWING_OK_LOAD}",
         ]
-    body.append(f"ven en 0 {enable}")
+    # Only the pump's varactor filter is kept, held through 10 kohm, as pre holds vctl at vmid in
+    # BIAS. The pump's switches would add a third to the run time and carry no current here.
+    body += [
+        "",
+        "* the pump's varactor filter, vctl held at vctlsrc",
+        "xrf vloop vctl 0 rppd w=1u l=8u",
+        "xcf vctl 0 cap_cmim w=36u l=36u",
+        f"ven en 0 {enable}",
+    ]
     return body
 
 
@@ -168,7 +185,7 @@ def main():
 
     # start-up from enable, integrator at rest
     # ngspice's devices are silent, so a small kick once the bias has settled stands in for the noise that starts the tank.
-    vectors = ["v(outp)", "v(outn)", "v(swing_ok)", "v(xamp.vint)", "i(vmeas)"]
+    vectors = ["v(outp)", "v(outn)", "v(swing_ok)", "v(xamp.vint)", "v(xamp.vpk)", "i(vmeas)"]
     deck = "\n".join([
         f"osc_op start-up at {corner['name']}",
         f".include {header}",
@@ -186,25 +203,25 @@ def main():
         "",
     ])
     spice.run(deck, "osc_startup", folder)
-    start = spice.read_wrdata(folder / "startup.dat", ["outp", "outn", "swing_ok", "vint", "supply"])
+    start = spice.read_wrdata(folder / "startup.dat", ["outp", "outn", "swing_ok", "vint", "vpk", "supply"])
     ends, swings = cycle_swing(start["time"], start["outp"], start["outn"])
     settled = swings[ends > START_STOP - SETTLED]
     if settled.size < 10:
         raise spice.SimulationError("the tank is not oscillating at the end of the start-up run")
     final = float(np.mean(settled))
     late = start["time"] > START_STOP - SETTLED
-    preset = float(np.mean(start["vint"][late]))
 
     spice.figure("swing_settled_v", final)
     spice.figure("startup_us", (settling_time(ends, swings, final, TOLERANCE) - ENABLE) * 1e6)
     spice.figure("swing_ok_us", (high_since(start["time"], start["swing_ok"], vdd / 2) - ENABLE) * 1e6)
-    spice.figure("amp_vint_v", preset)
+    spice.figure("amp_vint_v", float(np.mean(start["vint"][late])))
+    spice.figure("amp_vpk_v", float(np.mean(start["vpk"][late])))
     spice.figure("osc_supply_ma", float(np.mean(start["supply"][late])) * 1e3)
 
-    # short runs over the bands from the settled integrator
+    # short runs over the bands, each from its own settled preset
     margin_vectors = [probe(device, q) for device in DEVICES.values() for q in ("vds", "vdss")]
-    vectors = [f"v({n})" for n in nodes] + margin_vectors
-    names = nodes + [f"{key}_{q}" for key in DEVICES for q in ("vds", "vdss")]
+    vectors = [f"v({n})" for n in nodes] + margin_vectors + ["v(xamp.vint)"]
+    names = nodes + [f"{key}_{q}" for key in DEVICES for q in ("vds", "vdss")] + ["vint"]
     levels = band_levels(vdd)
     results = []
     for index, (code, level) in enumerate(BAND_RUNS):
@@ -213,7 +230,7 @@ def main():
             f".include {header}",
             *body,
             f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}",
-            ic_line("xamp", corner["name"], preset),
+            ic_line("xamp", corner["name"], band=code, vctl=levels[level]),
             ".control",
             "save " + " ".join(vectors),
             *[f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)],
@@ -233,6 +250,7 @@ def main():
             "stress": stress({key: value[late] for key, value in columns.items()}, devices),
             "margins": {key: least_margin(columns["time"], columns[f"{key}_vds"], columns[f"{key}_vdss"], window)
                         for key in DEVICES},
+            "drift": float(columns["vint"][-1] - columns["vint"][0]),
         })
 
     spice.figure("swing_min_v", min(r["swing"] for r in results))
@@ -240,6 +258,7 @@ def main():
     spice.figure("vstress_v", max(r["stress"] for r in results))
     for key in DEVICES:
         spice.figure(f"margin_{key}_v", min(r["margins"][key] for r in results))
+    spice.figure("amp_vint_drift_mv", max((r["drift"] for r in results), key=abs) * 1e3)
 
 
 def read_figure(log, name):
@@ -250,31 +269,128 @@ def read_figure(log, name):
     return float(matches[0])
 
 
-def write_presets(runs, path=Path("model/amplitude_preset.py")):
-    """Rewrite the preset table from the command logs of osc_op runs, one run folder per corner."""
+def held_vint(vints, swings, target):
+    """vint at which the swing reaches target, from the swings at two held values of vint.
+
+    The tank is current-limited and XMad works near weak inversion, so the log of the swing is
+    taken as linear in vint between and a little beyond the two points.
+    """
+    (first, second), (low, high) = map(float, vints), map(float, swings)
+    if not (low > 0 and high > 0 and target > 0) or first == second:
+        raise MeasureError(f"swings {low}, {high} at vint {first}, {second} give no slope towards {target}")
+    slope = (np.log(high) - np.log(low)) / (second - first)
+    if not slope < 0:
+        raise MeasureError(f"the swing does not fall as vint rises ({low:.3f} V at {first:.3f}, {high:.3f} V at {second:.3f})")
+    return first + (np.log(target) - np.log(low)) / slope
+
+
+def run_corner(run):
+    """Corner name, bench folder and printed figures of one osc_op run folder."""
+    folders = sorted(Path(run).glob("spec/osc_op/*/command.log"))
+    if len(folders) != 1:
+        raise MeasureError(f"{run}: {len(folders)} osc_op command logs, expected one")
+    folder = folders[0].parent.resolve()
+    log = folders[0].read_text()
+    figures = {name: read_figure(log, name) for name in ("swing_settled_v", "amp_vint_v", "amp_vpk_v")}
+    return folder.name, folder, figures
+
+
+def corner_environment(folder):
+    """The settings signoff gave the run in folder, read back from its header."""
+    header = (folder / "header.spice").read_text()
     values = {}
-    for run in map(Path, runs):
-        logs = sorted(run.glob("spec/osc_op/*/command.log"))
-        if len(logs) != 1:
-            raise MeasureError(f"{run}: {len(logs)} osc_op command logs, expected one")
-        values[logs[0].parent.name] = read_figure(logs[0].read_text(), "amp_vint_v")
-    if set(values) != {"tt", "ss", "ff"}:
-        raise MeasureError(f"presets for {sorted(values)}, expected tt, ss and ff")
+    for key, pattern in (("SIGNOFF_VDD", r"^\.param vdd=(\S+)"), ("SIGNOFF_TEMP", r"^\.temp (\S+)"),
+                         ("SIGNOFF_COIL_Q", r"^\.param coil_q=(\S+)")):
+        found = re.findall(pattern, header, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"{folder / 'header.spice'}: {len(found)} lines for {key}")
+        values[key] = found[0]
+    init = folder.parent.parent.parent / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise MeasureError(f"{init} holds no .spiceinit for ngspice")
+    values.update(SPICE_USERINIT_DIR=str(init), SIGNOFF_CORNER=folder.name, SIGNOFF_PROCESS=folder.name,
+                  SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                  SIGNOFF_DIR=str(folder / "preset"))
+    return values
+
+
+def held_swings(corner, header, body, states, vints, folder, name):
+    """Mean swing of each (code, vctl) state with vint held by a source, all in one ngspice run."""
+    vdd = corner["vdd"]
+    control = [".control", "save v(outp) v(outn)"]
+    for index, ((code, vctl), vint) in enumerate(zip(states, vints)):
+        control += [*[f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)],
+                    f"alter vctlsrc dc = {vctl:.4f}", f"alter vhold dc = {vint:.4f}",
+                    f"tran {STEP:.3g} {PRESET_STOP:.3g} 0 {STEP:.3g}",
+                    *spice.wrdata_lines(folder / f"{name}_{index}.dat", ["v(outp)", "v(outn)"]), "destroy all"]
+    deck = "\n".join([f"osc_op preset search at {corner['name']}", f".include {header}", *body,
+                      f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}", f"vhold xamp.vint 0 {vints[0]:.4f}",
+                      *control, ".endc", ".end", ""])
+    spice.run(deck, name, folder)
+    swings = []
+    for index in range(len(states)):
+        columns = spice.read_wrdata(folder / f"{name}_{index}.dat", ["outp", "outn"])
+        swings.append(mean_swing(columns["time"], columns["outp"], columns["outn"], PRESET_STOP - PRESET_WINDOW))
+    return swings
+
+
+def find_presets(run):
+    """Preset table of one corner from the start-up figures of an osc_op run and two held-vint passes."""
+    name, folder, figures = run_corner(run)
+    os.environ.update(corner_environment(folder))
+    corner = spice.corner()
+    header, netlist = spice.header()
+    out = spice.run_folder()
+    present = netlist_blocks(Path(netlist).read_text())
+    vdd = corner["vdd"]
+    body = loop_body(corner, netlist, present, vdd)
+    columns = (COMPLIANCE - OUTSIDE, vdd / 2, vdd - COMPLIANCE + OUTSIDE)
+    states = [(code, vctl) for code in PRESET_CODES for vctl in columns]
+    target, start = figures["swing_settled_v"], figures["amp_vint_v"]
+
+    # first pass at the settled vint of the start-up run, second a step towards the target
+    first = held_swings(corner, header, body, states, [start] * len(states), out, "preset_a")
+    moved = [start + (PRESET_OFFSET if swing > target else -PRESET_OFFSET) for swing in first]
+    second = held_swings(corner, header, body, states, moved, out, "preset_b")
+    found = {}
+    for (code, vctl), low, high, other in zip(states, first, second, moved):
+        vint = float(np.clip(held_vint((start, other), (low, high), target), 0.0, vdd))
+        found.setdefault(code, []).append(vint)
+        print(f"{name} code {code} vctl {vctl:.3f}: swing {low:.4f} at {start:.4f}, {high:.4f} at {other:.4f}, "
+              f"preset {vint:.4f}", file=sys.stderr)
+    return name, {"vctl": columns, "vpk": figures["amp_vpk_v"], "vint": found}
+
+
+def preset_text(tables):
+    lines = ["PRESETS = {"]
+    for name, table in tables.items():
+        lines += [f'    "{name}": {{', '        "vctl": (' + ", ".join(f"{v:.4f}" for v in table["vctl"]) + "),",
+                  f'        "vpk": {table["vpk"]:.4f},', '        "vint": {']
+        lines += [f"            {code}: (" + ", ".join(f"{v:.4f}" for v in values) + ")," for code, values in
+                  sorted(table["vint"].items())]
+        lines += ["        },", "    },"]
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def write_presets(tables, runs, path=Path("model/amplitude_preset.py")):
+    """Replace the table and the title line of the preset module."""
+    if set(tables) != {"tt", "ss", "ff"}:
+        raise MeasureError(f"presets for {sorted(tables)}, expected tt, ss and ff")
     text = path.read_text()
-    for corner, value in values.items():
-        text, count = re.subn(rf'^(\s*"{corner}": )\S+,$', rf"\g<1>{value:.4f},", text, flags=re.M)
-        if count != 1:
-            raise MeasureError(f"{path} has no single entry for {corner}")
+    match = re.search(r"^PRESETS = \{\n.*?^\}\n", text, re.M | re.S)
+    if not match:
+        raise MeasureError(f"{path} has no PRESETS table")
     names = ", ".join(str(Path(run)) for run in runs)
-    rest = text.split("\n", 1)[1]
-    path.write_text(f'"""Integrator presets of the amplitude loop, generated by the osc_op bench (schematic runs {names})."""\n'
+    rest = text[text.index("\n") + 1:match.start()] + preset_text(tables) + text[match.end():]
+    path.write_text(f'"""Amplitude loop presets, generated by `python3 benches/osc_op.py --preset` (schematic, runs {names})."""\n'
                     + rest)
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--preset"]:
-            write_presets(sys.argv[2:])
+            runs = sys.argv[2:]
+            write_presets(dict(find_presets(run) for run in runs), runs)
             sys.exit(0)
         main()
     except (spice.SimulationError, MeasureError, ValueError, KeyError) as error:

@@ -45,17 +45,24 @@ XRa vdd da vss rppd w=1u l=3.6u
 XRb vdd db vss rppd w=1u l=3.6u
 .ends div_cml_standin
 """,
-    "outbuf": """* stand-in for outbuf: self-biased inverters AC-coupled to the tank
+    "outbuf": """* stand-in for outbuf: its three pairs, which set the load on the tank
 .subckt outbuf_standin vdd vss inp inn clk_out i_buf
-XCp inp ap cap_cmim w=10u l=10u
-XCn inn an cap_cmim w=10u l=10u
-XMnp bp ap vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-XMpp bp ap vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
-XRp bp ap vss rppd w=0.5u l=95u
-XMnn bn an vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-XMpn bn an vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
-XRn bn an vss rppd w=0.5u l=95u
 XMb i_buf i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+XMt1 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u m=8
+XM1 n1 inp tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2 m=16
+XM2 p1 inn tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2 m=16
+XR1p vdd p1 vss rppd w=1u l=5u
+XR1n vdd n1 vss rppd w=1u l=5u
+XMt2 tail2 i_buf vss vss sg13_lv_nmos w=2u l=0.5u m=6
+XM3 n2 p1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2 m=8
+XM4 p2 n1 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2 m=8
+XR2p vdd p2 vss rppd w=1u l=6u
+XR2n vdd n2 vss rppd w=1u l=6u
+XMt3 tail3 i_buf vss vss sg13_lv_nmos w=2u l=0.5u m=6
+XM5 n3 p2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2 m=8
+XM6 p3 n2 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2 m=8
+XR3p vdd p3 vss rppd w=1u l=8u
+XR3n vdd n3 vss rppd w=1u l=8u
 .ends outbuf_standin
 """,
     "injgen": """* stand-in for injgen with inj_en low: the PMOS injection switch held off
@@ -221,10 +228,13 @@ def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
     return lines
 
 
-def code_runs(code, levels, vectors, folder, vdd):
+def code_runs(code, levels, vectors, folder, vdd, amplitude=False):
     """Control lines that run the tank at one band code for each starting level of vctl."""
     lines = [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
     for index, level in enumerate(levels):
+        if amplitude:
+            from model import amplitude_preset
+            lines += amplitude_preset.alter_lines(spice.corner()["name"], code, level)
         lines += [
             f"alter vctlsrc dc = {level:.4f}",
             f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
@@ -238,13 +248,14 @@ def start_lines(body, vdd):
     """.ic lines that start the tank near its swing.
 
     The tank starts 10 mV off balance, which leaves a few mA in the coil, so it reaches its
-    swing within a few ns. The amplitude loop's integrator starts at its settled value for the
-    corner, because its own settling takes microseconds.
+    swing within a few ns. The amplitude loop's integrator and detector start at their settled
+    values for the corner, band and vctl, held through the operating point by switches whose
+    sources each run sets, because the loop's own settling takes a few hundred ns.
     """
     lines = [f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}"]
     if any(line.startswith("xamp ") for line in body):
         from model import amplitude_preset
-        lines.append(amplitude_preset.ic_line("xamp", spice.corner()["name"]))
+        lines += amplitude_preset.hold_lines("xamp", spice.corner()["name"])
     return lines
 
 
@@ -253,7 +264,7 @@ def code_deck(title, body, codes, levels, vectors, folder):
     vdd = float(re.search(r"vsup vdd 0 (\S+)", "\n".join(body)).group(1))
     control = [".control", "save " + " ".join(vectors)]
     for code in np.atleast_1d(codes):
-        control += code_runs(int(code), levels, vectors, folder, vdd)
+        control += code_runs(int(code), levels, vectors, folder, vdd, any(line.startswith("xamp ") for line in body))
     control.append(".endc")
     return "\n".join([title, f".include {spice.header()[0]}", *body, *start_lines(body, vdd), *control, ".end", ""])
 

@@ -9,7 +9,7 @@ XMp nref nref vdd vdd sg13_lv_pmos w=4u l=1u m=2  ; PMOS reference, the same uni
 * tail current
 XMfl tail nref vdd vdd sg13_lv_pmos w=4u l=1u m=4  ; 40 uA floor, below the 0.17 V swing of the strongest tank (ff, band 0)
 XMad tail vint vdd vdd sg13_lv_pmos w=4u l=1u m=4  ; 40 uA at start, about 200 uA with vint near ground for the weakest tank
-XCi vint nref cap_cmim w=60u l=60u  ; 5.4 pF, about 0.7 MHz with the integrator; to nref, so vint follows it down at enable
+XCi vint nref cap_cmim w=30u l=30u  ; 1.35 pF, about 2 MHz with the integrator, still inside the injection band; to nref, so vint follows it down at enable
 
 * vdd-proportional taps: detector bias, lower window edge, target, upper window edge
 XRd1 vss vb vss rppd w=0.5u l=462u  ; vb at 0.8 vdd, 4 uA in the string

@@ -90,29 +90,79 @@ def test_least_margin_picks_the_lowest_point_after_start():
         osc_op.least_margin(time, vds, vdsat[:3], 0.0)
 
 
+def test_held_vint_finds_the_target_on_an_exponential():
+    # swing = 0.2 exp(-(vint - 0.5) / 0.1): 0.17 V at vint = 0.5 + 0.1 ln(0.2 / 0.17)
+    def swing(vint):
+        return 0.2 * np.exp(-(vint - 0.5) / 0.1)
+    expected = 0.5 + 0.1 * np.log(0.2 / 0.17)
+    assert osc_op.held_vint((0.5, 0.56), (swing(0.5), swing(0.56)), 0.17) == pytest.approx(expected, abs=1e-6)
+    assert osc_op.held_vint((0.56, 0.5), (swing(0.56), swing(0.5)), 0.17) == pytest.approx(expected, abs=1e-6)
+    # beyond both points, towards more current
+    assert osc_op.held_vint((0.5, 0.56), (swing(0.5), swing(0.56)), 0.25) == pytest.approx(
+        0.5 - 0.1 * np.log(0.25 / 0.2), abs=1e-6)
+
+
+def test_held_vint_refuses_a_wrong_slope_or_a_dead_tank():
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.held_vint((0.5, 0.56), (0.15, 0.18), 0.17)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.held_vint((0.5, 0.56), (0.0, 0.1), 0.17)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.held_vint((0.5, 0.5), (0.2, 0.1), 0.17)
+
+
+def table(vint):
+    return {"vctl": (0.265, 0.6, 0.935), "vpk": 0.65, "vint": {code: (vint, vint + 0.01, vint + 0.02) for code in range(8)}}
+
+
 def test_write_presets_fills_every_corner(tmp_path):
     preset = tmp_path / "preset.py"
-    preset.write_text('"""old"""\nPRESETS = {\n    "tt": 0.0,\n    "ss": 0.0,\n    "ff": 0.0,\n}\n')
-    runs = []
-    for corner, value in (("tt", 0.61), ("ss", 0.42), ("ff", 0.73)):
-        folder = tmp_path / f"run_{corner}" / "spec" / "osc_op" / corner
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text(f"swing_settled_v = 0.17\namp_vint_v = {value}\n")
-        runs.append(tmp_path / f"run_{corner}")
-    osc_op.write_presets(runs, preset)
+    preset.write_text('"""old"""\n\nPRESETS = {\n    "tt": {},\n}\n\n\ndef preset():\n    pass\n')
+    tables = {"tt": table(0.61), "ss": table(0.42), "ff": table(0.73)}
+    osc_op.write_presets(tables, ["build/run_tt"], preset)
     text = preset.read_text()
-    assert '"tt": 0.6100,' in text and '"ss": 0.4200,' in text and '"ff": 0.7300,' in text
-    assert "run_tt" in text.splitlines()[0]
+    namespace = {}
+    exec(text, namespace)
+    assert namespace["PRESETS"]["ss"]["vint"][7] == pytest.approx((0.42, 0.43, 0.44))
+    assert namespace["PRESETS"]["ff"]["vpk"] == pytest.approx(0.65)
+    assert "build/run_tt" in text.splitlines()[0]
+    assert "def preset():" in text
 
 
-def test_write_presets_fails_on_a_missing_corner_or_figure(tmp_path):
+def test_write_presets_fails_on_a_missing_corner_or_table(tmp_path):
     preset = tmp_path / "preset.py"
-    preset.write_text('"""old"""\nPRESETS = {\n    "tt": 0.0,\n    "ss": 0.0,\n    "ff": 0.0,\n}\n')
-    folder = tmp_path / "run" / "spec" / "osc_op" / "tt"
+    preset.write_text('"""old"""\nPRESETS = {\n}\n')
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.write_presets({"tt": table(0.6), "ss": table(0.4)}, [], preset)
+    preset.write_text('"""old"""\nVALUES = {}\n')
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.write_presets({"tt": table(0.6), "ss": table(0.4), "ff": table(0.7)}, [], preset)
+
+
+def test_run_corner_reads_the_start_up_figures(tmp_path):
+    folder = tmp_path / "run" / "spec" / "osc_op" / "ss"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("swing_settled_v = 0.17\n")
+    (folder / "command.log").write_text("swing_settled_v = 0.171\namp_vint_v = 0.352\namp_vpk_v = 0.650\n")
+    name, found, figures = osc_op.run_corner(tmp_path / "run")
+    assert name == "ss" and found == folder.resolve()
+    assert figures == {"swing_settled_v": 0.171, "amp_vint_v": 0.352, "amp_vpk_v": 0.65}
+    (folder / "command.log").write_text("swing_settled_v = 0.171\namp_vint_v = 0.352\n")
     with pytest.raises(osc_op.MeasureError):
-        osc_op.write_presets([tmp_path / "run"], preset)
-    (folder / "command.log").write_text("amp_vint_v = 0.6\n")
+        osc_op.run_corner(tmp_path / "run")
     with pytest.raises(osc_op.MeasureError):
-        osc_op.write_presets([tmp_path / "run"], preset)
+        osc_op.run_corner(tmp_path / "none")
+
+
+def test_corner_environment_reads_the_header(tmp_path):
+    folder = tmp_path / "spec" / "osc_op" / "ff"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* ff\n.temp -40\n.param vdd=1.26\n.param coil_q=12\n")
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.corner_environment(folder)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    values = osc_op.corner_environment(folder)
+    assert values["SIGNOFF_VDD"] == "1.26" and values["SIGNOFF_TEMP"] == "-40" and values["SIGNOFF_CORNER"] == "ff"
+    (folder / "header.spice").write_text("* ff\n.param vdd=1.26\n")
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.corner_environment(folder)

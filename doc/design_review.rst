@@ -179,19 +179,21 @@ judged at tt, ss and ff. A row that misses stands in signoff/pending with its fi
        % of swing, which each pulse dips by 11 %.
      - no output at ss, misses dj and duty
      - Three differential pairs, the first on the tank's two sides, so the buffer switches at
-       the differential zero crossing with no latch, then AC-coupled self-biased inverters
-       (blocks/outbuf.spice).
+       the differential zero crossing with no latch, then a chain of inverters that are each
+       AC-coupled and self-biased, so no stage passes its neighbour's trip point on as DC
+       (blocks/outbuf.spice, doc/notes/outbuf-chain-offset.md).
      - Bench ``outbuf`` driven through the coil at the least swing of osc_op at the corner:
-       rows outbuf_toggles (0.1 V a side), outbuf_delay_slope, outbuf_duty_sigma and the
-       locked duty row. The duty's mismatch at ss misses (signoff/pending).
+       rows outbuf_toggles (0.1 V a side), outbuf_delay_slope, outbuf_duty_sigma, outbuf_power
+       and the locked duty row. At the slow process below about 70 C clk_out does not follow
+       the tank, which no sign-off corner judges (signoff/pending, outbuf_slow_cold).
    * - L2
      - i_osc is a difference of two currents and spreads 4.9:1 over the corners and crossings,
        and the tank dies at one crossing.
      - prevents start-up
      - i_osc is a plain 20 uA floor (blocks/bias.spice), and the amplitude block adds tail
        current above it (A3).
-     - Bench ``osc_op``: rows tank_swing, tank_startup and swing_ok_time. Crossings: not run
-       yet (corner_crossings).
+     - Bench ``osc_op``: rows tank_swing, tank_startup, swing_ok_time and amplitude_preset.
+       Crossings: not run yet (corner_crossings).
    * - L3
      - The 100 ps pulse is past the width where beta peaks and dips the swing 11 %, and M3/M4
        sit up to 155 mV inside triode at their current peaks.
@@ -213,10 +215,15 @@ judged at tt, ss and ff. A row that misses stands in signoff/pending with its fi
      - The loop presets are 2 to 6 MHz off, and the threshold calibration moved refd by
        delay + threshold where the detector needs delay - threshold.
      - prevents lock
-     - Presets from probes of the whole IP and up to two lock-point runs at the corner, and
-       ctrl's alignment through d_cosim in place of the threshold run.
+     - Lock points searched on the whole IP outside CI (make loop-presets): vctl by the
+       secant of the runs' detune, the amplitude integrator by its fitted settling, and the
+       reference start by the runs' own settling, so that the first pulse meets the tank on
+       its locked place. CI runs the stored lock point once at each corner. refd goes where
+       bbpd's decision flips in place, by the bbpd bench's bisection at that corner, and is
+       read at the code the loop runs use (doc/notes/loop-lock-point-search.md).
      - Bench ``loop``: rows loop_preset_detune and loop_lock_point_span at every corner;
-       unit tests of the refd placement's sign (tests/test_bench.py).
+       unit tests of the refd placement's sign, the detector's lead, the start's move and the
+       settling fits (tests/test_bench.py).
    * - L6
      - A fine step of 0.56 mV at 523 MHz/V is 0.29 MHz and gives a 4 to 8 ps limit cycle when
        every decision pumps.
@@ -270,8 +277,9 @@ Findings on the revised plan
      - The switch's conductance spreads 1.9:1 from ss to ff, so one fixed pulse width cannot
        hold beta and the crossing shift at every corner.
      - misses injection_bw or dj
-     - The pulse width follows gate delay (37.8 ps at ss, 27.2 ps at ff), so beta stays
-       within 0.12 to 0.22. The gate's edges at ss are 23 and 33 ps, not near 10 ps.
+     - The pulse width follows gate delay (about 38 ps at ss, 26 ps at ff), so beta stays
+       within 0.12 to 0.22. The gate's edges at ss are 21.7 and 24.4 ps, not near 10 ps, after
+       three recorded attempts (doc/notes/injgen-gate-edges.md).
      - Bench ``injection``: rows inj_beta, inj_pulse_width, inj_crossing_shift. The ss edges
        stand in signoff/pending (injgen_gate_edges).
    * - A2
@@ -286,9 +294,11 @@ Findings on the revised plan
      - misses device_stress or a swing row
      - The amplitude block (blocks/amplitude.spice) holds the swing at 0.16 to 0.18 V a side
        with a peak detector and an integrator, and raises swing_ok within 10 % of target.
-     - Bench ``osc_op``: rows tank_swing, tank_swing_stress, tank_startup and swing_ok_time.
-       Short runs start the integrator from model/amplitude_preset.py, one value a corner,
-       which overstates the swing in bands far from code 3 (signoff/pending).
+     - Bench ``osc_op``: rows tank_swing, tank_swing_stress, tank_startup, swing_ok_time and
+       amplitude_preset. Short runs start the integrator and the detector from
+       model/amplitude_preset.py, a value for every band and three vctl points a corner. At ss
+       the integrator cannot reach the low values of bands 5 to 7 (signoff/pending,
+       amplitude_ss_range).
    * - A4
      - The loop run's last ten cycles fell 5 to 15 cycles after the step, and a 1 MHz detune
        never slips a count in a short run.
@@ -297,11 +307,14 @@ Findings on the revised plan
        that the gated decision falls 34 cycles after the step; lock figures from the last ten
        of 44 cycles; sign runs judged by the locked phase and the pump's direction.
      - Bench ``loop``: row loop_gate_cycle, and the sign rows loop_sign_phase and
-       loop_sign_pump at tt.
+       loop_sign_pump at tt. The sign runs at tt fail: the phase splits the right way, but bbpd
+       flips later in place than on its bench and both gated decisions pump down
+       (signoff/pending, doc/notes/loop-sign-run-flip.md).
    * - A5
      - Lock point, step run and two sign runs take about 100 CPU-minutes over three corners.
      - CI time-out
      - Sign runs at tt only, the threshold run dropped, one 6.25 ps step, dj at 1.56 ps as the
-       recorded make target dj-fine.
+       recorded make target dj-fine, and the lock-point search moved out of CI into the
+       recorded make target loop-presets, so that CI runs one lock point a corner.
      - .ci/run prints its wall and CPU time; the figure stands in signoff/pending
        (ci_cpu_time) while it is over 180 CPU-minutes.

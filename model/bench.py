@@ -3,6 +3,7 @@
 import argparse
 import importlib.util
 import inspect
+import json
 import os
 import re
 import sys
@@ -44,7 +45,7 @@ INPUT_LOADS = {
 WAVES = {"ref_in": "v(ref_in)", "div16": "v(xdut.div16)", "refd": "v(xdut.refd)", "clk_out": "v(clk_out)",
          "vctl": "v(xdut.vctl)", "outp": "v(xdut.outp)", "outn": "v(xdut.outn)", "up": "v(xdut.up)",
          "dn": "v(xdut.dn)", "dec": "v(dec)", "inj_en": "v(inj_en)", "pump_en": "v(pump_en)",
-         "idda": "i(vdda)", "iddd": "i(vddd)"}
+         "idda": "i(vdda)", "iddd": "i(vddd)", "vint": "v(xdut.xamp.vint)"}
 
 # Holding the tank 10 mV off vdd during the operating point leaves a few mA in the coil, so the
 # tank starts near its full swing and has settled within 4 ns.
@@ -64,6 +65,18 @@ PRESET_DETUNE = 2e6
 LOCKED_GAIN_SPAN = 5e-3
 REFDEL_MARGIN = 8
 VOID_SPAN = 0.5
+
+# lock-point search (make loop-presets), outside CI
+SEARCH_CYCLES = 22
+SEARCH_RUNS = 6
+SEARCH_DETUNE = 0.4e6
+SEARCH_SPAN = 0.4
+SEARCH_DRIFT = 5e-12
+SLIP_DETUNE = 3e6
+VINT_REACH = 0.05
+INTEGRATOR_FAST = 6
+PAIR_VCTL = 2e-3
+PRESET_FILE = ROOT / "model" / "loop_preset.py"
 
 # loop and sign runs
 LOOP_CYCLES = 44
@@ -166,6 +179,7 @@ class Setup:
     start: float = 2.5e-9
     cycles: int = LOOP_CYCLES
     detune: float = 0.0
+    vint: float = None
 
     def levels(self):
         bits = {"en": 1, "inj_en": self.inj_en, "pump_en": self.pump_en, "track": self.track,
@@ -220,15 +234,15 @@ def loop_nodes():
     return nodes
 
 
-def amplitude_ic(corner):
-    """.ic of the amplitude loop's integrator, where the block and its preset exist."""
+def amplitude_ic(corner, setup):
+    """.ic of the amplitude loop: the lock point's own integrator where given, else the block's preset for the band and vctl."""
     path = ROOT / "model" / "amplitude_preset.py"
     if not path.is_file():
         return []
     if "xamp" not in (ROOT / "blocks" / "reuvix.spice").read_text():
         return []
     module = file_module(path, "amplitude_preset")
-    return ["* amplitude loop's integrator at its settled value", module.ic_line("xdut.xamp", corner["name"]), ""]
+    return ["* amplitude loop's integrator at its settled value", module.ic_line("xdut.xamp", corner["name"], setup.vint, band=setup.band, vctl=setup.vctl), ""]
 
 
 def ip_instance(ports, nodes):
@@ -259,7 +273,7 @@ def start_lines(setup, corner):
             "* The operating point leaves div_static's flip-flops in whatever state the solver finds, so two",
             "* runs that differ only in a code started div16 four tank periods apart. Each slave latch",
             "* (net5, and net2 its inverse, in the kit's flip-flop) starts at 0.",
-            divider_state(vdd), "", *amplitude_ic(corner)]
+            divider_state(vdd), "", *amplitude_ic(corner, setup)]
 
 
 def deck_head(setup, corner, title):
@@ -413,6 +427,26 @@ def refdel_table(corner):
     return delays[:8], (delays[8] - delays[0]) / 127
 
 
+def detector_threshold(corner):
+    """div16's lead on refd at which bbpd's decision flips, by the bbpd bench's own bisection at this corner.
+
+    The bench reads the decision when the pump window opens, which it takes from a run with
+    track high, as its own main does. A negative lead is div16 after refd.
+    """
+    bbpd = bench_module("bbpd")
+    vdd = corner["vdd"]
+    pattern = [-0.5e-9, 20e-12, 20e-12, -20e-12]
+    stop = bbpd.FIRST + (len(pattern) + 0.2) * bbpd.PERIOD
+    wave = bbpd.simulate("track", pattern, 1, [(0.0, 0)], stop, 10e-12, vdd)
+    refd_fall = measure.crossings(wave["time"], wave["refd"], vdd / 2, "fall")
+    pump = measure.crossings(wave["time"], np.maximum(wave["up"], wave["dn"]), vdd / 2, "rise")
+    pump = pump[pump > refd_fall[1] - 0.1e-9]
+    if refd_fall.size < 2 or pump.size == 0:
+        raise spice.SimulationError("the detector's track run shows no pump after a refd edge")
+    lead, _ = bbpd.threshold(vdd, float(pump[0] - refd_fall[1]))
+    return float(lead)
+
+
 def refdel_code(wanted, measured, code, table, fine_step):
     """Coarse and fine codes whose delay differs from a measured code's by wanted - measured."""
     coarse_delays = table - table[code[0]] - code[1] * fine_step + measured
@@ -460,15 +494,47 @@ def probe(corner, band, name):
     return float(gain), wanted, frequencies
 
 
-def lock_point(corner, band, vctl, gain, name):
-    """Injection on, pump held, vctl floating from its preset; the tank runs free until the first pulse.
+def settling_fit(errors, ratios=np.linspace(0.5, 0.99, 50)):
+    """final + amount * ratio**n fitted to a run's errors e[n] by least squares, as (final, amount, ratio).
+
+    e[0] is read after the first pulse, so the error that the first pulse met is final + amount / ratio.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{errors.size} errors, or some not finite, to fit a settling to")
+    index = np.arange(errors.size)
+    best = None
+    for ratio in ratios:
+        basis = np.column_stack([np.ones(errors.size), ratio ** index])
+        coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
+        residual = float(np.sum((basis @ coefficients - errors) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(coefficients[0]), float(coefficients[1]), float(ratio))
+    return best[1:]
+
+
+def slipped(errors):
+    """True where div16 against the reference jumps by a quarter tank period or more between cycles."""
+    return bool(np.any(np.abs(np.diff(errors)) > OUT_PERIOD / 4))
+
+
+def lock_point(corner, band, vctl, start, cycles, name, vint=None, code=(3, 64)):
+    """Injection on, pump held, vctl floating from its preset; the tank runs free until the first pulse at start.
 
     The locked figures come from the last SETTLED_CYCLES cycles. The tank's frequency between
-    pulses is each cycle's median edge spacing, as a mean over those whole cycles.
+    pulses is each cycle's median edge spacing, as a mean over those whole cycles. errors holds
+    div16 less the reference edge for every cycle, and the fit of its settling tells how far the
+    first pulse met the tank from its locked place.
     """
-    vdd = corner["vdd"]
-    setup = Setup(band=band, vctl=vctl, inj_en=1, start=LOCK_START, cycles=LOCK_CYCLES)
+    setup = Setup(band=band, vctl=vctl, inj_en=1, start=start, cycles=cycles, vint=vint, coarse=code[0], fine=code[1])
     wave = run_ip(tie_deck(setup, corner, name), name)
+    return read_lock_point(wave, corner, setup, name)
+
+
+def read_lock_point(wave, corner, setup, name):
+    """The figures of a lock-point run from its wave."""
+    vdd = corner["vdd"]
+    band, vctl, start, cycles, vint = setup.band, setup.vctl, setup.start, setup.cycles, setup.vint
     references = rising(wave, "ref_in", vdd / 2)
     tank = tank_edges(wave)
     divided = rising(wave, "div16", vdd / 2)
@@ -485,25 +551,128 @@ def lock_point(corner, band, vctl, gain, name):
     if abs((late - early + RATIO / 2) % RATIO - RATIO / 2) > 0.5:
         raise spice.SimulationError(f"{name}: div16 moved from tank edge {early:.2f} to {late:.2f} (mod 16), "
                                     f"so the divider gained or lost a count")
+    errors = after_each(divided, references[:-1])
+    final, amount, ratio = settling_fit(errors)
+    # starts and leads count from the reference's PWL rise, which crosses vdd/2 half an edge later
+    free = tank[tank < start]
+    if free.size < 8:
+        raise measure.MeasureError(f"{name}: {free.size} free tank edges before the first pulse")
+    integrator = cycle_means(wave, "vint", references)
     return {
-        "band": band, "vctl": vctl, "vctl_held": held, "gain": gain, "detune": detune,
+        "band": band, "vctl": vctl, "vctl_held": held, "detune": detune, "cycles": cycles,
+        "vint": vint, "vint_end": float(integrator[-1]), "vint_next": next_integrator(integrator, vint, corner, band, vctl),
         "tank": float(np.mean(after_each(tank, last[:-1]))),
         "drift_ps": float(np.ptp(after_each(divided, last[:-1])) / PS),
         "span_ps": span, "phase": phase, "divider": float(late),
-        "free": tank[tank < references[0]],
+        "start": start, "free": free, "free_period": float(np.median(np.diff(free[-8:]))),
+        "lead": float(start - free[-1]), "errors": errors,
+        "final": final,
+        "offset": amount / ratio, "ratio": ratio, "slipped": slipped(errors) or abs(detune) > SLIP_DETUNE,
         "refd": float(np.mean(after_each(rising(wave, "refd", vdd / 2), last[:-1]))), "wave": name,
+        "code": (setup.coarse, setup.fine),
     }
 
 
-def presets(corner):
-    """Band and vctl from probes of the free tank, then lock-point runs until the tank runs on target.
+def next_integrator(integrator, used, corner, band=3, vctl=None):
+    """The amplitude integrator's start for the next run, from this run's cycle means of vint.
 
-    The first lock-point run starts from the vctl that the free tank asks for. Injection slows the
-    tank between pulses by a few MHz, so where that run ends more than PRESET_DETUNE / 4 off, a
-    second one starts from vctl moved by the offset over the gain, and serves as the lock point.
+    The integrator settles over about 40 reference cycles, after a fast move in the first few
+    that every run from the same start repeats. Moving the start by the distance from the end of
+    that fast move (cycle INTEGRATOR_FAST) to where the slow part settles puts the next run on its
+    settled value after the same fast move. A slow part that the fit can't place within
+    VINT_REACH moves the start by what the run itself moved after the fast part.
+    """
+    if used is None:
+        used = file_module(ROOT / "model" / "amplitude_preset.py", "amplitude_preset").preset(corner["name"], band, vctl)[0]
+    integrator = np.asarray(integrator, dtype=float)
+    if integrator.size < INTEGRATOR_FAST + 4:
+        raise measure.MeasureError(f"{integrator.size} cycles of vint, too few to place its settling")
+    after = integrator[INTEGRATOR_FAST]
+    settled, _, ratio = settling_fit(integrator[INTEGRATOR_FAST:])
+    if abs(settled - after) > VINT_REACH or ratio >= 0.99:
+        settled = integrator[-1]
+    return float(used + settled - after)
+
+
+def locked_shift(point, wanted_detune):
+    """How far div16's locked place moves when the tank's detune goes from the run's to wanted_detune.
+
+    The phase slips by the detune's share of a reference period each cycle, and injection takes
+    out beta of the error, which the run's own settling gives (held between 0.05 and 0.3).
+    """
+    beta = min(max(1 - point["ratio"], 0.05), 0.3)
+    return (point["detune"] - wanted_detune) / TARGET * REF_PERIOD / beta
+
+
+def next_start(point, vctl, free_gain, wanted_detune=0.0):
+    """Reference start for a lock-point run at vctl whose first pulse should meet the tank on its locked place.
+
+    The earlier run's own settling gives the error its first pulse met (final + offset). At another
+    vctl the free tank runs faster by free_gain x the change, which moves div16 earlier by that
+    fraction of the start time, and the locked place moves by the change of detune over the
+    settling's own beta (1 - ratio). The start then moves by whole free tank periods toward
+    LOCK_START, which moves the first pulse's error and the locked place alike.
+    """
+    if point["slipped"]:
+        return LOCK_START
+    start = point["start"]
+    met = point["final"] + point["offset"] - start * free_gain * (vctl - point["vctl"]) / TARGET
+    locked = point["final"] + locked_shift(point, wanted_detune)
+    wanted = start + met - locked
+    return float(wanted - round((wanted - LOCK_START) / point["free_period"]) * point["free_period"])
+
+
+def interpolated_start(first, second, skip=3):
+    """Start that holds div16 flattest after cycle skip, from two runs at one lock point that differ in start.
+
+    The error moves linearly with the start, so the run at first's start plus a fraction of the
+    difference has first's errors plus that fraction of the difference between the two runs. The
+    fraction that leaves the least spread is found by least squares. This also places the slower
+    settling that the first pulse starts in the swing and vctl, which a single ratio does not.
+    """
+    early, late = np.asarray(first["errors"], dtype=float), np.asarray(second["errors"], dtype=float)
+    if early.size != late.size or early.size < skip + 4:
+        raise measure.MeasureError(f"runs of {early.size} and {late.size} cycles can't be compared after cycle {skip}")
+    moved = second["start"] - first["start"]
+    difference = (late - early)[skip:]
+    difference = difference - difference.mean()
+    tail = early[skip:] - early[skip:].mean()
+    spread = float(difference @ difference)
+    if abs(moved) < 1e-12 or spread < (0.1 * PS) ** 2 * difference.size:
+        raise measure.MeasureError("the two runs start too close together to show how the start moves the error")
+    fraction = float(np.clip(-(difference @ tail) / spread, -3.0, 3.0))
+    return first["start"] + fraction * moved
+
+
+def code_holds(point, table, fine_step, lead):
+    """True where the run's own refdel code already puts refd within two fine codes of its place."""
+    try:
+        _, coarse, fine, _ = aligned(point, table, fine_step, lead, reach=0)
+    except spice.SimulationError:
+        return False
+    return coarse == point["code"][0] and abs(fine - point["code"][1]) <= 2
+
+
+def settled(point):
+    return (not point["slipped"] and point["span_ps"] is not None and point["span_ps"] <= SEARCH_SPAN
+            and abs(point["detune"]) <= SEARCH_DETUNE and point["drift_ps"] * PS <= WELL_LOCKED)
+
+
+def search(corner):
+    """Band and vctl from probes of the free tank, then lock-point runs until one settles on target.
+
+    The first run starts from the vctl that the free tank asks for. Each later one moves vctl by the
+    detune over the gain (the secant of the last two runs once they differ in vctl) and places its
+    first pulse by the settling of the run before. Once the tank runs within SEARCH_DETUNE between
+    pulses, runs of LOCK_CYCLES at that vctl follow until one holds its clk_out error within
+    SEARCH_SPAN; that run is the stored lock point, which CI repeats.
     """
     band, tried, log = 4, set(), []
-    while True:
+    try:
+        earlier = stored_preset(corner)
+    except spice.SimulationError:
+        earlier = None
+    while earlier is None:
         tried.add(band)
         gain, wanted, frequencies = probe(corner, band, f"probe_b{band}")
         log.append(f"band {band}: free tank {frequencies[0] / 1e9:.4f} and {frequencies[1] / 1e9:.4f} GHz, "
@@ -515,47 +684,143 @@ def presets(corner):
         if not 0 <= band <= 7 or band in tried:
             raise spice.SimulationError("no band reaches 3.2 GHz within the pump's compliance: " + "; ".join(log))
 
-    point = lock_point(corner, band, wanted, gain, "lock_point")
-    log.append(f"lock point at vctl {wanted:.4f} V: {point['detune'] / 1e6:+.2f} MHz between pulses, "
-               f"div16 within {point['drift_ps']:.2f} ps")
-    if abs(point["detune"]) > PRESET_DETUNE / 4:
-        moved = point["vctl"] - point["detune"] / gain
-        again = lock_point(corner, band, moved, gain, "lock_point_2")
-        log.append(f"lock point at vctl {moved:.4f} V: {again['detune'] / 1e6:+.2f} MHz between pulses, "
-                   f"div16 within {again['drift_ps']:.2f} ps")
-        if abs(again["vctl"] - point["vctl"]) > LOCKED_GAIN_SPAN:
-            locked_gain = (again["detune"] - point["detune"]) / (again["vctl"] - point["vctl"])
-            if locked_gain * gain > 0:
-                again["gain"] = locked_gain
-        point = again
-    # The loop starts from the vctl that zero detune asks for, by the gain, from the lock point's own.
-    point["vctl_loop"] = point["vctl"] - point["detune"] / point["gain"]
-    point["log"] = log
+    if earlier is not None:
+        # the stored lock point, where it exists, is the first run
+        band, wanted, gain = int(earlier["band"]), float(earlier["vctl"]), float(earlier["gain_mhz_per_v"]) * 1e6
+        log.append(f"from the stored lock point: band {band}, vctl {wanted:.5f} V, {earlier['start_ns']:.4f} ns")
+    runs, vctl, gain_seen = [], wanted, gain
+    vint = None if earlier is None else earlier.get("vint")
+    start = LOCK_START if earlier is None else float(earlier["start_ns"]) * 1e-9
+    code = (3, 64) if earlier is None else (int(earlier["coarse"]), int(earlier["fine"]))
+    table, fine_step = refdel_table(corner)
+    lead = detector_threshold(corner)
+    log.append(f"bbpd flips with div16 {lead / PS:+.2f} ps ahead of refd")
+    for index in range(SEARCH_RUNS):
+        near = (bool(runs) and abs(runs[-1]["detune"]) <= SEARCH_DETUNE and not runs[-1]["slipped"]) or \
+            (earlier is not None and index == 0)
+        point = lock_point(corner, band, vctl, start, LOCK_CYCLES if near else SEARCH_CYCLES, f"search_{index}", vint,
+                           code)
+        runs.append(point)
+        log.append(f"run {index} at vctl {vctl:.5f} V, vint {point['vint_end']:.4f} V at the end "
+                   f"(next start {point['vint_next']:.4f}), from {start * 1e9:.4f} ns: {point['detune'] / 1e6:+.3f} MHz, "
+                   f"div16 within {point['drift_ps']:.2f} ps, clk_out span {point['span_ps']} ps, "
+                   f"settling ratio {point['ratio']:.3f}, first pulse {point['offset'] / PS:+.1f} ps off")
+        print(f"search: {log[-1]}", file=sys.stderr, flush=True)
+        point["gain"] = gain_seen
+        point["lead"] = lead
+        if near and settled(point) and code_holds(point, table, fine_step, lead):
+            point["log"] = log
+            return point
+        # a run still pulling in reads a detune that its own phase error sets, so only its start moves
+        if abs(point["detune"]) > SEARCH_DETUNE and (point["drift_ps"] * PS <= SEARCH_DRIFT or point["slipped"]):
+            step_gain = gain
+            others = [run for run in runs[:-1] if abs(run["vctl"] - vctl) > 1e-3]
+            if others:
+                other = others[-1]
+                secant = (point["detune"] - other["detune"]) / (vctl - other["vctl"])
+                if secant * gain > 0:
+                    step_gain = secant
+                    gain_seen = secant
+            moved = vctl - point["detune"] / step_gain
+        else:
+            moved = vctl
+        pair = len(runs) >= 2 and moved == vctl and abs(runs[-2]["vctl"] - vctl) < PAIR_VCTL \
+            and PS < abs(runs[-2]["start"] - point["start"]) < OUT_PERIOD / 2 and runs[-2]["cycles"] == point["cycles"]
+        if pair:
+            start = interpolated_start(runs[-2], point)
+        else:
+            start = next_start(point, moved, gain, 0.0 if moved != vctl else point["detune"])
+        # the next run starts where the loop run will, with refd on div16's locked edge plus the lead
+        periods = round((start - point["start"]) / point["free_period"])
+        final = point["final"] + (locked_shift(point, 0.0) if moved != vctl else 0.0) - periods * OUT_PERIOD
+        planned = {"start": start, "offset": 0.0, "final": final, "free_period": point["free_period"],
+                   "refd": point["refd"], "code": point["code"]}
+        start, coarse, fine, _ = aligned(planned, table, fine_step, lead)
+        code = (coarse, fine)
+        vctl = moved
+        vint = point["vint_next"]
+    raise spice.SimulationError("no lock point settled: " + "; ".join(log))
+
+
+def stored_preset(corner):
+    """The lock point that make loop-presets found for this corner (model/loop_preset.py)."""
+    module = file_module(PRESET_FILE, "loop_preset")
+    if corner["name"] not in module.LOCK_POINTS:
+        raise spice.SimulationError(f"{PRESET_FILE.name} holds no lock point for {corner['name']}; "
+                                    f"run make loop-presets")
+    preset = module.LOCK_POINTS[corner["name"]]
+    missing = [key for key in ("band", "vctl", "start_ns", "cycles", "gain_mhz_per_v", "coarse", "fine")
+               if key not in preset]
+    if missing:
+        raise spice.SimulationError(f"the lock point for {corner['name']} lacks {missing}")
+    return preset
+
+
+def presets(corner):
+    """The stored lock point, run again on the whole IP at this corner."""
+    preset = stored_preset(corner)
+    point = lock_point(corner, int(preset["band"]), float(preset["vctl"]), float(preset["start_ns"]) * 1e-9,
+                       int(preset["cycles"]), "lock_point", preset.get("vint"), (int(preset["coarse"]), int(preset["fine"])))
+    point["gain"] = float(preset["gain_mhz_per_v"]) * 1e6
+    point["log"] = [f"band {preset['band']}, vctl {preset['vctl']:.5f} V, first pulse at {preset['start_ns']:.4f} ns "
+                    f"(model/loop_preset.py): {point['detune'] / 1e6:+.3f} MHz between pulses, "
+                    f"div16 within {point['drift_ps']:.2f} ps"]
     return point
 
 
-def aligned(point, table, fine_step, code=(3, 64), earliest=2.5e-9, latest=LOCK_START):
+def write_presets(folders, path=PRESET_FILE):
+    """model/loop_preset.py from the lock_point.json that each corner's search wrote."""
+    points = {}
+    for folder in folders:
+        found = sorted(Path(folder).rglob("lock_point.json"))
+        if len(found) != 1:
+            raise spice.SimulationError(f"{folder}: {len(found)} lock_point.json files, one wanted")
+        point = json.loads(found[0].read_text())
+        missing = [key for key in ("corner", "band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v",
+                                   "detune_mhz", "span_ps")
+                   if key not in point]
+        if missing:
+            raise spice.SimulationError(f"{found[0]} lacks {missing}")
+        if point["corner"] in points:
+            raise spice.SimulationError(f"two lock points for {point['corner']}")
+        points[point["corner"]] = point
+    lines = ['"""Lock points of the whole IP (schematic), written by `make loop-presets` through',
+             'model/bench.py (write_presets) from its lock-point search at each corner."""', "",
+             "LOCK_POINTS = {"]
+    for corner in sorted(points):
+        point = points[corner]
+        lines.append(f'    "{corner}": {{"band": {int(point["band"])}, "vctl": {point["vctl"]:.6f}, '
+                     f'"start_ns": {point["start_ns"]:.5f}, "cycles": {int(point["cycles"])}, '
+                     f'"coarse": {int(point["coarse"])}, "fine": {int(point["fine"])}, '
+                     f'"gain_mhz_per_v": {point["gain_mhz_per_v"]:.1f},'
+                     + (f' "vint": {point["vint"]:.5f},' if point.get("vint") is not None else ""))
+        lines.append(f'           "detune_mhz": {point["detune_mhz"]:.3f}, "span_ps": {point["span_ps"]:.3f}}},')
+    lines += ["}", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def aligned(point, table, fine_step, lead=0.0, reach=8):
     """Start of the reference and refdel codes for a run that starts in lock.
 
-    A later run starts from the lock point's band and vctl, so its tank runs free along the lock
-    point's own free edges until the first pulse. The reference starts on one of those edges less
-    the locked tank phase, so that the first pulse meets the tank in phase, and div16 then sits
-    where its count of tank edges from the start puts it. Of the starts that bring div16 within
-    refdel's range we take the one nearest the middle of the fine code.
+    A later run starts from the lock point's band, vctl and integrator, so its tank runs free as the
+    lock point's did until the first pulse. The reference starts where the lock point's did, less
+    the error that its settling shows, so that the first pulse meets the tank on its locked place.
+    It may move by whole free tank periods, and each period later puts div16 one tank period earlier
+    against the reference. refd goes lead after the locked div16 edge, where bbpd's decision flips.
+    Of the moves that bring refd within refdel's range the smallest is taken, so that the first
+    pulse meets the tank in nearly the state that the lock point's did.
     """
     choices = []
-    for edge, tank in enumerate(point["free"]):
-        start = tank - point["tank"]
-        if not earliest <= start <= latest:
-            continue
-        behind = (point["divider"] - edge) % RATIO
-        wanted = (point["tank"] + behind * OUT_PERIOD) % REF_PERIOD
-        found = refdel_code(wanted, point["refd"], code, table, fine_step)
+    for move in range(-reach, reach + 1):
+        start = point["start"] + point["offset"] + move * point["free_period"]
+        wanted = (point["final"] - move * OUT_PERIOD + lead) % REF_PERIOD
+        found = refdel_code(wanted, point["refd"], point["code"], table, fine_step)
         if found:
-            choices.append((abs(found[1] - 64), start, wanted, found))
+            choices.append((abs(move), abs(found[1] - 64), start, wanted, found))
     if not choices:
-        raise spice.SimulationError("no start of the reference brings div16 within refdel's range")
-    _, start, wanted, (coarse, fine, _) = min(choices)
+        raise spice.SimulationError(f"no start within {reach} tank periods of the lock point's brings refd "
+                                    f"within refdel's range")
+    _, _, start, wanted, (coarse, fine, _) = min(choices)
     return start, coarse, fine, wanted
 
 
@@ -718,7 +983,6 @@ def loop_bench():
         print(f"lock point: {line}", file=sys.stderr)
     spice.figure("preset_band", point["band"])
     spice.figure("lock_point_vctl_v", point["vctl"])
-    spice.figure("preset_vctl_v", point["vctl_loop"])
     spice.figure("kvco_mhz_per_v", point["gain"] / 1e6)
     spice.figure("lock_point_detune_mhz", point["detune"] / 1e6)
     spice.figure("lock_point_drift_ps", point["drift_ps"])
@@ -731,8 +995,11 @@ def loop_bench():
                                     f"off 3.2 GHz between pulses")
 
     table, fine_step = refdel_table(corner)
-    start, coarse, fine, wanted = aligned(point, table, fine_step)
-    setup = Setup(band=point["band"], coarse=coarse, fine=fine, vctl=point["vctl_loop"], start=start)
+    lead = detector_threshold(corner)
+    spice.figure("detector_lead_ps", lead / PS)
+    # the search placed the stored start on the flattest settling, so the run's own fit moves nothing
+    start, coarse, fine, wanted = aligned(dict(point, offset=0.0), table, fine_step, lead, reach=0)
+    setup = Setup(band=point["band"], coarse=coarse, fine=fine, vctl=point["vctl"], start=start, vint=point["vint"])
     spice.figure("preset_coarse", coarse)
     spice.figure("preset_fine", fine)
 
@@ -769,12 +1036,33 @@ def loop_bench():
         sign_check(fast, slow, point["gain"])
 
 
+def search_bench():
+    """make loop-presets: the lock-point search at one corner, written to lock_point.json in the run folder."""
+    corner = spice.corner()
+    point = search(corner)
+    for line in point["log"]:
+        print(f"lock point: {line}", file=sys.stderr)
+    found = {"corner": corner["name"], "band": point["band"], "vctl": point["vctl"], "start_ns": point["start"] * 1e9,
+             "cycles": point["cycles"], "coarse": point["code"][0], "fine": point["code"][1],
+             "gain_mhz_per_v": point["gain"] / 1e6, "detune_mhz": point["detune"] / 1e6,
+             "span_ps": point["span_ps"], "vint": point["vint"], "run": point["wave"]}
+    (spice.run_folder() / "lock_point.json").write_text(json.dumps(found, indent=1) + "\n")
+    spice.figure("lock_point_detune_mhz", found["detune_mhz"])
+    spice.figure("lock_point_span_ps", found["span_ps"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "search", "write-presets"])
+    parser.add_argument("folders", nargs="*", help="write-presets: each corner's search folder")
     arguments = parser.parse_args(argv)
     try:
-        loop_bench()
+        if arguments.bench == "write-presets":
+            write_presets(arguments.folders)
+        elif arguments.bench == "search":
+            search_bench()
+        else:
+            loop_bench()
     except (spice.SimulationError, measure.MeasureError, RuntimeError, ValueError) as error:
         print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
         return 1

@@ -222,11 +222,16 @@ def tie_dj_pp_ps(ref_edges, clk_edges, window_cycles=10, per_cycle=16, falling_e
 # step response
 
 def _mid_cycle_offsets(starts, period, clk, per_cycle):
-    """The clk_out edge nearest the middle of each cycle, less that cycle's start on the grid, in s."""
+    """The clk_out edge nearest the middle of each cycle, less that cycle's start on the grid, in s.
+
+    A clk_out locked near half a spacing off the grid has its nearest edge a little more than half
+    a spacing from the middle whenever the tank's own spacing varies within the cycle, so an edge
+    counts as missing only beyond three quarters of a spacing.
+    """
     spacing = period / per_cycle
     middle = starts + period / 2
     edge = _nearest(clk, middle)
-    lost = np.flatnonzero(np.abs(edge - middle) > spacing / 2)
+    lost = np.flatnonzero(np.abs(edge - middle) > 0.75 * spacing)
     if lost.size:
         raise MeasureError(f"no clk_out edge near the middle of reference cycle {lost[0]}")
     return edge - starts

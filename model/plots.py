@@ -18,8 +18,7 @@ from model import bench, measure, spice  # noqa: E402
 
 def lock_transient(folder, output, note="", vdd=1.2):
     folder = Path(folder)
-    served = "lock_point_2" if (folder / "lock_point_2" / "wave.txt").is_file() else "lock_point"
-    lock = spice.read_wrdata(folder / served / "wave.txt", list(bench.WAVES))
+    lock = spice.read_wrdata(folder / "lock_point" / "wave.txt", list(bench.WAVES))
     wave = spice.read_wrdata(folder / "loop" / "wave.txt", list(bench.WAVES))
     lock_refs = bench.rising(lock, "ref_in", vdd / 2)[-bench.SETTLED_CYCLES - 1:]
     phase = measure.locked_phase(lock_refs, bench.rising(lock, "clk_out", vdd / 2), bench.SETTLED_CYCLES)

@@ -193,30 +193,161 @@ def test_refdel_code_out_of_range_is_none():
     assert bench.refdel_code(900 * PS, 400 * PS, (0, 0), TABLE, FINE) is None
 
 
-def lock_point(divider=5.3, tank=190 * PS):
-    return {"free": 0.25e-9 + T0 * np.arange(32), "tank": tank, "divider": divider, "refd": true_delay((3, 64))}
+FREE_PERIOD = 312.2 * PS
 
 
-def test_aligned_starts_on_a_free_edge_with_refd_on_div16():
+def lock_point(final=1200 * PS, offset=0.0):
+    return {"start": 10e-9, "free_period": FREE_PERIOD, "offset": offset, "final": final,
+            "refd": true_delay((3, 64)), "code": (3, 64)}
+
+
+def test_aligned_starts_whole_free_periods_from_the_lock_point():
     start, coarse, fine, wanted = bench.aligned(lock_point(), TABLE, FINE)
-    edge = round((start + 190 * PS - 0.25e-9) / T0)
-    assert start == pytest.approx(0.25e-9 + edge * T0 - 190 * PS)
-    assert wanted == pytest.approx(190 * PS + ((5.3 - edge) % 16) * T0)
+    move = round((start - 10e-9) / FREE_PERIOD)
+    assert start == pytest.approx(10e-9 + move * FREE_PERIOD)
+    # each free period later puts div16 one tank period earlier against the reference
+    assert wanted == pytest.approx((1200 * PS - move * T0) % (16 * T0))
     assert true_delay((coarse, fine)) == pytest.approx(wanted, abs=FINE)
+    # the smallest move that refdel reaches: 1200 ps less two periods is 575 ps
+    assert move == 2
+
+
+def test_aligned_starts_later_by_the_first_pulse_error():
+    # a lock point whose error fell by 30 ps met its first pulse 30 ps early, so the next start is later
+    plain = bench.aligned(lock_point(), TABLE, FINE)
+    late = bench.aligned(lock_point(offset=30 * PS), TABLE, FINE)
+    assert late[0] - plain[0] == pytest.approx(30 * PS)
+    assert late[3] == pytest.approx(plain[3])
 
 
 def test_aligned_moves_refd_with_div16():
     # div16 a quarter tank period later must put refd a quarter period later, never earlier
-    first = bench.aligned(lock_point(5.3), TABLE, FINE)
-    later = bench.aligned(lock_point(5.55), TABLE, FINE)
+    first = bench.aligned(lock_point(1200 * PS), TABLE, FINE)
+    later = bench.aligned(lock_point(1200 * PS + 0.25 * T0), TABLE, FINE)
     assert first[0] == pytest.approx(later[0])
     moved = true_delay(later[1:3]) - true_delay(first[1:3])
     assert moved == pytest.approx(0.25 * T0, abs=FINE)
 
 
+def test_aligned_puts_refd_the_detector_lead_after_div16():
+    # bbpd flips with div16 5 ps after refd (a lead of -5 ps), so refd goes 5 ps before div16
+    plain = bench.aligned(lock_point(), TABLE, FINE)
+    led = bench.aligned(lock_point(), TABLE, FINE, lead=-5 * PS)
+    assert led[0] == pytest.approx(plain[0])
+    assert led[3] - plain[3] == pytest.approx(-5 * PS)
+    assert true_delay(led[1:3]) - true_delay(plain[1:3]) == pytest.approx(-5 * PS, abs=FINE)
+
+
+def test_aligned_reads_refd_at_the_lock_points_own_code():
+    point = lock_point()
+    point["code"], point["refd"] = (5, 20), true_delay((5, 20))
+    assert bench.aligned(point, TABLE, FINE)[1:3] == bench.aligned(lock_point(), TABLE, FINE)[1:3]
+
+
+def test_code_holds_only_near_the_codes_the_run_had():
+    point = lock_point(final=575 * PS)
+    _, coarse, fine, _ = bench.aligned(point, TABLE, FINE, reach=0)
+    point["code"], point["refd"] = (coarse, fine + 2), true_delay((coarse, fine + 2))
+    assert bench.code_holds(point, TABLE, FINE, 0.0)
+    point["code"], point["refd"] = (coarse, fine + 4), true_delay((coarse, fine + 4))
+    assert not bench.code_holds(point, TABLE, FINE, 0.0)
+
+
 def test_aligned_fails_without_a_start_in_range():
     with pytest.raises(bench.spice.SimulationError):
-        bench.aligned(lock_point(), TABLE, FINE, earliest=20e-9, latest=21e-9)
+        bench.aligned(lock_point(), TABLE, FINE, reach=0)
+
+
+# settling of a lock-point run
+
+def test_settling_fit_recovers_a_falling_and_a_rising_settling():
+    index = np.arange(22)
+    final, amount, ratio = bench.settling_fit(1460 * PS + 57 * PS * 0.9 ** index)
+    assert final == pytest.approx(1460 * PS, abs=0.2 * PS)
+    assert amount == pytest.approx(57 * PS, abs=1 * PS)
+    assert ratio == pytest.approx(0.9, abs=0.011)
+    final, amount, ratio = bench.settling_fit(1660 * PS - 140 * PS * 0.8 ** index)
+    assert final == pytest.approx(1660 * PS, abs=0.2 * PS)
+    assert amount == pytest.approx(-140 * PS, abs=2 * PS)
+
+
+def test_settling_fit_fails_on_short_or_garbled_errors():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.settling_fit([1e-9, 1e-9, 1e-9])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.settling_fit([1e-9, np.nan, 1e-9, 1e-9, 1e-9])
+
+
+def search_point(**changes):
+    point = {"slipped": False, "start": 10.05e-9, "final": 1460 * PS, "offset": 0.0, "ratio": 0.9,
+             "vctl": 0.7, "detune": 0.0, "free_period": T0}
+    point.update(changes)
+    return point
+
+
+def test_next_start_moves_by_the_first_pulse_error_at_the_same_vctl():
+    assert bench.next_start(search_point(), 0.7, 400e6) == pytest.approx(10.05e-9)
+    # errors that fell by 60 ps: the first pulse came 60 ps early on the tank, so start later
+    assert bench.next_start(search_point(offset=60 * PS), 0.7, 400e6) == pytest.approx(10.11e-9)
+    assert bench.next_start(search_point(offset=-60 * PS), 0.7, 400e6) == pytest.approx(9.99e-9)
+
+
+def test_next_start_follows_a_faster_free_tank_and_a_later_lock():
+    # 5 mV at 400 MHz/V makes the free tank 2 MHz faster: div16 comes 6.3 ps earlier at 10 ns
+    faster = bench.next_start(search_point(), 0.705, 400e6)
+    assert faster - 10.05e-9 == pytest.approx(-10.05e-9 * 2e6 / 3.2e9, rel=1e-6)
+    # a tank 1 MHz fast locks 1.5625 ps / 0.1 earlier; at zero detune it locks later, so start earlier
+    detuned = bench.next_start(search_point(detune=1e6), 0.7, 400e6)
+    assert detuned - 10.05e-9 == pytest.approx(-15.625 * PS, rel=1e-3)
+
+
+def test_next_start_stays_within_half_a_tank_period_of_the_usual_start():
+    start = bench.next_start(search_point(offset=400 * PS), 0.7, 400e6)
+    assert abs(start - bench.LOCK_START) <= T0 / 2
+    assert (start - (10.05e-9 + 400 * PS)) / T0 == pytest.approx(round((start - 10.45e-9) / T0), abs=1e-6)
+    assert bench.next_start(search_point(slipped=True, offset=400 * PS), 0.7, 400e6) == bench.LOCK_START
+
+
+# stored lock points
+
+def lock_point_json(folder, corner, **changes):
+    point = {"corner": corner, "band": 4, "vctl": 0.70558, "start_ns": 10.10433, "cycles": 16, "coarse": 6, "fine": 40,
+             "gain_mhz_per_v": 511.0, "detune_mhz": 0.12, "span_ps": 0.31, "vint": 0.5432}
+    point.update(changes)
+    where = folder / corner / "spec" / "loop_search" / corner
+    where.mkdir(parents=True)
+    (where / "lock_point.json").write_text(bench.json.dumps(point))
+    return folder / corner
+
+
+def test_write_presets_reads_back_every_corner(tmp_path, monkeypatch):
+    folders = [lock_point_json(tmp_path, "tt"), lock_point_json(tmp_path, "ss", band=3, vctl=0.68)]
+    path = tmp_path / "loop_preset.py"
+    bench.write_presets(folders, path)
+    monkeypatch.setattr(bench, "PRESET_FILE", path)
+    assert bench.stored_preset({"name": "ss"})["band"] == 3
+    assert bench.stored_preset({"name": "tt"})["start_ns"] == pytest.approx(10.10433)
+    assert bench.stored_preset({"name": "tt"})["vint"] == pytest.approx(0.5432)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.stored_preset({"name": "ff"})
+
+
+def test_write_presets_fails_on_a_missing_figure_or_folder(tmp_path):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.write_presets([lock_point_json(tmp_path, "tt", span_ps=None) and tmp_path / "nothing"],
+                            tmp_path / "out.py")
+    broken = lock_point_json(tmp_path, "ss")
+    point = bench.json.loads((broken / "spec/loop_search/ss/lock_point.json").read_text())
+    del point["start_ns"]
+    (broken / "spec/loop_search/ss/lock_point.json").write_text(bench.json.dumps(point))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.write_presets([broken], tmp_path / "out.py")
+
+
+def test_stored_preset_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "PRESET_FILE", tmp_path / "none.py")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.stored_preset({"name": "tt"})
 
 
 # ctrl and sign runs
@@ -272,3 +403,41 @@ def test_gate_and_pump_cycles_are_read_from_the_waves():
     assert bench.pump_ways(wave, references, 1.2)[9] == 1
     down = wave | {"up": wave["dn"], "dn": wave["up"]}
     assert bench.pump_ways(down, references, 1.2)[9] == -1
+
+
+def test_next_integrator_moves_the_start_by_what_the_slow_part_still_has_to_go():
+    cycles = np.arange(22)
+    # fast rise of 5 mV over the first cycles, then a slow fall of 10 mV toward 0.516
+    fast = 0.521 + 0.005 * (1 - 0.5 ** cycles)
+    slow = -0.010 * (1 - 0.9 ** np.maximum(cycles - 6, 0))
+    vint = fast + slow
+    nudged = bench.next_integrator(vint, 0.540, {"name": "tt"})
+    # the slow part settles at 0.516, 9.9 mV below cycle 6, so the next start is that much lower
+    assert nudged == pytest.approx(0.540 + 0.516 - vint[6], abs=0.5e-3)
+    assert nudged < 0.540
+    rising = bench.next_integrator(0.5 + 0.0005 * cycles, 0.5, {"name": "tt"})
+    assert rising > 0.5
+
+
+def test_next_integrator_fails_on_too_few_cycles():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.next_integrator(np.full(5, 0.5), 0.5, {"name": "tt"})
+
+
+def test_interpolated_start_flattens_the_slow_settling():
+    cycles = np.arange(22)
+    slow = 0.78 ** np.maximum(cycles - 1, 0)
+    first = {"start": 10e-9, "errors": 1300 * PS + 9 * PS * (cycles == 0) - 10.9 * PS * slow}
+    # 30.5 ps earlier raises every error by 30.5 ps times the same slow settling
+    second = {"start": 10e-9 - 30.5 * PS, "errors": first["errors"] + 30.5 * PS * slow}
+    start = bench.interpolated_start(first, second)
+    assert start == pytest.approx(10e-9 - 10.9 * PS, abs=0.05 * PS)
+    assert bench.interpolated_start(second, first) == pytest.approx(start, abs=0.05 * PS)
+
+
+def test_interpolated_start_fails_on_runs_that_start_together_or_differ_in_length():
+    errors = 1300 * PS + np.zeros(22)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.interpolated_start({"start": 1e-8, "errors": errors}, {"start": 1e-8, "errors": errors})
+    with pytest.raises(bench.measure.MeasureError):
+        bench.interpolated_start({"start": 1e-8, "errors": errors}, {"start": 1.01e-8, "errors": errors[:16]})

@@ -438,6 +438,20 @@ def test_grid_error_takes_the_edge_nearest_the_middle():
     assert e[13] == pytest.approx(lag[13], abs=1e-3)
 
 
+def test_grid_error_keeps_a_clk_out_half_a_spacing_off_and_fails_a_missing_edge():
+    ref = reference(12)
+    # locked half a spacing off the middle, with the edges around the middle 3 ps further apart
+    clk = clk_train(ref, SPACING / 2)
+    for cycle in range(12):
+        clk[16 * cycle + 7] -= 3 * PS
+        clk[16 * cycle + 8] += 3 * PS
+    e = measure.grid_errors_ps(ref, clk, SPACING / 2)
+    assert np.allclose(np.abs(e), 3.0, atol=1e-3)
+    gap = np.delete(clk_train(ref, 0.0), [16 * 5 + 7, 16 * 5 + 8, 16 * 5 + 9])
+    with pytest.raises(MeasureError):
+        measure.grid_errors_ps(ref, gap, 0.0)
+
+
 def test_lock_point_gating_voids_the_step_run():
     for square, void in ((1.56, True), (0.0, False)):
         lock_ref, lock_clk, step_ref, step_clk, lag = lock_and_step(60 * PS, square_ps=square)

@@ -32,88 +32,94 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 ## Results
 
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
-is drawn yet) and comes from the bench named beside it, run by `signoff run signoff/reuvix.toml`
-on this tree at the corners of the locked limits (tt: 27 C, 1.2 V; ss: 105 C, 1.14 V; ff: -40 C,
-1.26 V). The limit is the specification's. Figures of the z-domain model are missing because the
-model's own bench is not built yet. A row that misses stands in signoff/pending with its reason.
+is drawn yet) and comes from the bench named beside it at the corners of the locked limits (tt:
+27 C, 1.2 V; ss: 105 C, 1.14 V; ff: -40 C, 1.26 V), run with `signoff sim` on this tree. The
+limit is the specification's. Figures of the z-domain model are missing because the model's own
+bench is not built yet. A row that misses stands in signoff/pending with its reason.
 
 | row | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.968 | 2.883 | 3.034 | osc_tune |
-| range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.551 | 3.485 | 3.597 | osc_tune |
-| band_overlap | least overlap of adjacent bands (%) | at least 20 | 58.6 | 52.2 | 65.4 | osc_tune |
-| device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.470 | 1.358 | **1.549** | osc_tune |
-| duty | clk_out duty cycle at the least tank swing, mean of 10 mismatch samples (sigma), % | 48 to 52 at 3 sigma | 50.33 (0.31) | **49.21 (1.18)** | 50.54 (0.22) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | **no loop run** | **no loop run** | 1.81 | loop |
-| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | **no loop run** | **no loop run** | 1.86 | loop |
-| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | **no loop run** | | 8.02 | loop |
-| logic_bench, logic_cases | failed cases, cases | 0, at least 6 | **1**, 27 | | | logic |
+| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.975 | 2.898 | 3.035 | osc_tune |
+| range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.541 | 3.480 | 3.584 | osc_tune |
+| band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.0 | 52.6 | 67.0 | osc_tune |
+| device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.373 | 1.313 | 1.436 | osc_tune |
+| duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | 50.27 (0.12) | outbuf |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49, **voided** | 0.83 | run in CI | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89, **voided** | 1.39 | run in CI | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | 7.05, **voided** | 6.51 | run in CI | loop |
+| logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | logic |
 
-The loop bench now takes its presets from the whole IP at the corner: two short probes of the
-free tank on either side of vdd/2 give the band and the gain, and up to two lock-point runs with
-injection on and the pump held correct vctl. ctrl's RTL then runs in the deck through d_cosim,
-started in FTL with K = 32. With the repaired tank blocks, the lock-point runs at tt and ss did
-not settle (the tank 2.99 and 0.93 MHz slow between pulses, div16 still moving 18.6 and 6.3 ps
-over the last ten cycles), so the bench stops there and every loop row is open. At ff the presets settle, and the loop
-run with ctrl acting locks with 1.81 ps of drift and 1.86 ps of deterministic jitter. Before the tank
-blocks were repaired the same bench gave 2.00 ps of drift and 8.62 ps of deterministic jitter on
-both edges at tt, but its sign runs failed (doc/notes/loop-sign-run-start.md).
+The loop bench starts each corner from a lock point stored in model/loop_preset.py, which
+`make loop-presets` finds on the whole IP outside CI (doc/notes/loop-lock-point-search.md). CI
+runs that lock point once more (22 cycles, injection on, pump held), puts refd where bbpd's
+decision flips, and then runs 44 cycles with ctrl's RTL in the deck through d_cosim, started in
+FTL with K = 32 and the reference 20 ps late at the first pulse. The lock points hold the tank
+within 0.17 MHz of 3.2 GHz between pulses and clk_out within 0.24 ps over their last ten cycles
+at every corner. At tt and ss the loop run settles into the 2 ps band in 20 and 42 ns. At tt the
+two sign runs then fail: the locked phase splits by 11.0 ps in the right directions, but both
+gated decisions pump down, because bbpd flips later in place than on its own bench and refd sat
+about 9 ps off after a coarse step of the refdel table (doc/notes/loop-sign-run-flip.md). The
+bench fails with them, so its tt figures are voided in sign-off and stand in signoff/pending.
 
 The project's own rows (signoff/reuvix.toml) judge each block around the tank. Those below hold
 at every corner unless marked.
 
 | block | figure | row | tt | ss | ff | bench |
 |---|---|---|---|---|---|---|
-| injgen | beta of one pulse | 0.12 to 0.22 | 0.168 | 0.126 | 0.209 | injection |
-| injgen | pulse width at the switch gate (ps) | 25 to 40 | 32.7 | 37.8 | 27.2 | injection |
-| injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.63 | 0.47 | 0.68 | injection |
-| amplitude | least tank swing over the bands, a side (V) | at least 0.1 | 0.148 | **no figure** | 0.173 | osc_op |
-| amplitude | largest device stress over the bands (V) | at most 1.5 | 1.451 | **no figure** | **1.511** | osc_op |
-| amplitude | start-up and swing_ok from enable (us) | at most 2 | 0.65, 0.84 | **no figure** | 0.42, 0.59 | osc_op |
-| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.030, 0.117 | **no figure** | 0.097, 0.190 | osc_op |
-| cp | fine step up / dn (mV) | at least 0.1 | 0.256 / 0.256 | 0.261 / 0.258 | 0.266 / 0.266 | cp |
-| cp | fine step at the local gain (MHz) | at most 0.2 | 0.108 | 0.121 | 0.105 | cp |
-| cp | track step at the local gain (MHz) | at most 3.6 | 1.62 | 1.80 | 1.55 | cp |
-| cp | fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | within 10 | -0.1, 3.8, 0.3 | 0.9, 2.9, -5.3 | 0.2, 1.5, -4.0 | cp |
-| cp | injection kick on the loop capacitor (mV) | within 1 | 0.17 | 0.09 | 0.15 | cp |
+| injgen | beta of one pulse | 0.12 to 0.22 | 0.169 | 0.138 | 0.204 | injection |
+| injgen | pulse width at the switch gate (ps) | 25 to 40 | 31.7 | 37.9 | 26.1 | injection |
+| injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.56 | 0.50 | 0.59 | injection |
+| amplitude | least tank swing over the bands, a side (V) | at least 0.1 | 0.171 | 0.150 | 0.178 | osc_op |
+| amplitude | largest device stress over the bands (V) | at most 1.5 | 1.376 | 1.317 | 1.439 | osc_op |
+| amplitude | start-up and swing_ok from enable (us) | at most 2 | 0.25, 0.38 | 0.34, 0.45 | 0.17, 0.29 | osc_op |
+| amplitude | vint's drift in a band run from its preset (mV) | within 10 | -4.0 | **+17.9** | -4.8 | osc_op |
+| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.115, 0.116 | 0.053, 0.037 | 0.178, 0.190 | osc_op |
+| cp | fine step up / dn (mV) | at least 0.1 | 0.263 / 0.265 | 0.264 / 0.265 | 0.269 / 0.272 | cp |
+| cp | fine step at the local gain (MHz) | at most 0.2 | 0.116 | 0.114 | 0.106 | cp |
+| cp | track step at the local gain (MHz) | at most 3.6 | 1.71 | 1.73 | 1.54 | cp |
+| cp | fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | within 10 | -0.7, 3.3, 0.2 | -0.3, 2.2, -5.2 | -1.1, 1.2, -3.9 | cp, cp_ends |
+| cp | injection kick on the loop capacitor (mV) | within 1 | 0.09 | 0.11 | 0.04 | cp |
 | outbuf | toggles at 0.1 V a side | 1 | 1 | 1 | 1 | outbuf |
-| outbuf | delay against swing (ps per %) | at most 0.05 | 0.007 | 0.033 | 0.006 | outbuf |
-| outbuf | sigma of duty (%) | at most 0.6 | 0.31 | **1.18** | 0.22 | outbuf |
+| outbuf | delay against swing (ps per %) | at most 0.05 | 0.009 | 0.031 | 0.001 | outbuf |
+| outbuf | sigma of duty (%) | at most 0.6 | 0.13 | 0.23 | 0.12 | outbuf |
+| outbuf | power (mW) | at most 2.5 at tt | 2.40 | 2.01 | 2.81 | outbuf |
 | refdel | span (ps), fine span over the largest coarse step | at least 330, 1 | 579, 1.31 | 791, 1.17 | 424, 1.42 | refdel_range |
 | bbpd | early, late, one pump per decision and per pump_en | 1 each | 1 | 1 | 1 | bbpd |
 | dividers | divide by 16 and 32 at the least swing, 2 % past either range end | 1 each | 1 | 1 | 1 | dividers |
 | refbuf | clk_ctl (MHz) | 100 +- 0.1 | 100 | 100 | 100 | refbuf |
 
-The osc_op bench stops at ss, because its 1 us start-up run ends before swing_ok holds high
-(the swing was still rising through 0.144 V a side). At ff the band runs start the amplitude
-integrator from the preset found at band 3, so band 0 swings high for the first 0.5 us, and
-osc_tune and osc_op both read the stress in that transient (signoff/pending,
-amplitude_band_preset). The outbuf's duty mismatch at ss comes from its slow inverter chain at
-the tank's least swing of 0.12 V a side (doc/notes/outbuf-duty-mismatch.md).
+At ss the amplitude loop's integrator cannot go below about 0.34 V, so the presets of bands 5
+to 7 lie outside its range and those bands settle below the swing_ok window (signoff/pending,
+amplitude_ss_range). The lock point at ss lies in band 3, where the loop holds 0.168 V a side.
+The injection switch's gate edges at ss are 21.7 and 24.4 ps against about 10 ps in the
+architecture (signoff/pending, injgen_gate_edges); the crossing shift that they would cost is
+measured directly and holds.
 
 ctrl's cocotb testbench runs 27 cases around the loop plant of model/loop.py with the tt, ss and
-ff parameters, and the Icarus reset test checks every output for X and Z after reset. One case
-fails: in the offset sweep the largest |D| reaches 0.48 ps against 0.4 ps, while the settled |D|
-stays within 0.34 ps (doc/notes/ctrl-gated-drift.md). The planted fault
-(tests/faults/fault_logic_track_in_ftl.patch, every decision pumping in FTL) is caught by two of
-the bench's cases.
+ff parameters, and the Icarus reset test checks every output for X and Z after reset. All pass.
+After FTL's first turns, ctrl probes refdel one code either side of its running average at each
+gate and pumps only when both probes agree, so the dither of D stays inside one fine code
+(doc/notes/ctrl-gated-drift.md). The planted fault (tests/faults/fault_logic_track_in_ftl.patch,
+every decision pumping in FTL) is caught by two of the bench's cases.
 
-Other bench figures from the same run:
+Other bench figures from the same runs:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| injection-locking bandwidth from beta (MHz) | 5.86 | 4.29 | 7.47 | injection |
-| swing dip under the pulse (%) | 0.20 | 0.16 | 0.23 | injection |
-| recovery after the pulse, peak to peak (ps) | 0.15 | 0.12 | 0.20 | injection |
-| oscillator power (mW) | 2.38 | 2.21 | 2.35 | osc_tune |
-| tank supply with the amplitude loop settled (mA) | 1.75 | | | osc_op |
-| outbuf power (mW) and delay (ps) | 2.74, 176 | 2.32, 245 | 3.23, 125 | outbuf |
-| varactor gain at the lock point (MHz/V) | 423 | 464 | 393 | cp |
+| injection-locking bandwidth from beta (MHz) | 5.91 | 4.73 | 7.28 | injection |
+| swing dip under the pulse (%) | 0.17 | 0.28 | 0.13 | injection |
+| recovery after the pulse, peak to peak (ps) | 0.13 | 0.12 | 0.14 | injection |
+| switch gate edges, falling and rising (ps) | 16.3, 18.5 | 21.7, 24.4 | 14.2, 13.8 | injection |
+| bbpd's flip point, div16 after refd (ps) | 5.0 | 8.0 | 2.0 | bbpd |
+| tank supply with the amplitude loop settled (mA) | 1.78 | 2.16 | 1.67 | osc_op |
+| outbuf delay (ps) | 163 | 232 | 112 | outbuf |
+| varactor gain at the lock point (MHz/V) | 437 | 432 | 388 | cp |
+| precharge settling from 0.3 V (ns) | 534 | 793 | 395 | cp_window |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from a run of the loop bench on the blocks before the repairs above (its caption
-names the run), with ctrl acting through d_cosim.
+The plot is from the loop bench at tt on this tree (schematic, `signoff sim`), whose sign runs
+then failed; the loop run itself is the one in the table above.
 
 ## Using it
 
@@ -122,6 +128,11 @@ names the run), with ctrl acting through d_cosim.
 `make bench BENCH=osc_tune CORNER=ss` runs one bench at one corner. `make logic` runs ctrl's
 cocotb testbench and reset test. `make dj-fine` repeats the loop at tt with a 1.56 ps step,
 outside CI, and writes its output to doc/runs/loop-dj-fine-tt.txt.
+`make loop-presets` searches the loop bench's lock point on the whole IP at tt, ss and ff,
+outside CI (about 40 CPU-minutes a corner), writes model/loop_preset.py and records every run of
+the search in doc/runs/loop-presets.txt. A change to a block of the tank, the injection or the
+amplitude loop moves the lock point, which the loop bench's rows loop_preset_detune and
+loop_lock_point_span then show, and the search has to be repeated.
 
 The project needs ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog
 (iverilog and vvp), Python 3.11 with numpy, scipy, matplotlib, cocotb and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off

@@ -43,3 +43,10 @@ pumped down although div16 was then 9.3 ps after refd, and dec was high in every
 the whole IP the detector's decision point therefore sits more than about 9 ps from refd's
 crossing, which a 0.03 % detune (about 10 ps of locked phase) cannot cross. This has to be
 measured before the sign runs can pass.
+
+## What became of it
+
+The search now runs outside CI and CI repeats its result once a corner
+(doc/notes/loop-lock-point-search.md). With the start read from the deck and the first pulse
+placed by the runs' own settling, every corner's lock point settles within 0.3 ps over its last
+ten cycles.

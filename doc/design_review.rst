@@ -316,5 +316,5 @@ Findings on the revised plan
      - Sign runs at tt only, the threshold run dropped, one 6.25 ps step, dj at 1.56 ps as the
        recorded make target dj-fine, and the lock-point search moved out of CI into the
        recorded make target loop-presets, so that CI runs one lock point a corner.
-     - .ci/run prints its wall and CPU time; the figure stands in signoff/pending
-       (ci_cpu_time) while it is over 180 CPU-minutes.
+     - .ci/run prints its wall and CPU time: a clean-clone run took 1551 s of wall time and
+       138 CPU-minutes on 8 cores.

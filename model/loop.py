@@ -72,7 +72,7 @@ COMPLIANCE = 0.3
 #   coarse_delay, fine_delay  refdel_range, coarse and fine step (README bench table)
 #   detector_offset           bbpd, bbpd_offset_ps (README bench table)
 #   divider_delay             dividers, tank edge to div16 (README bench table)
-#   pre_settle                cp, pre_settle_ns (doc/notes/cp-fine-step.md)
+#   pre_settle                cp_window, pre_settle_ns (an earlier run of the cp bench)
 CORNERS = {
     "tt": Corner("tt", 1.20, 0.27, 2.965e9, 3.503e9, 0.615, 0.345e-3, 5.127e-3, 69 * PS, 0.74 * PS,
                  -5 * PS, 786 * PS, 384e-9),

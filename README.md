@@ -44,9 +44,9 @@ bench is not built yet. A row that misses stands in signoff/pending with its rea
 | band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.0 | 52.6 | 67.0 | osc_tune |
 | device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.373 | 1.313 | 1.436 | osc_tune |
 | duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | 50.27 (0.12) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49, **voided** | 0.83 | run in CI | loop |
-| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89, **voided** | 1.39 | run in CI | loop |
-| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | 7.05, **voided** | 6.51 | run in CI | loop |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49, **voided** | 0.83 | 1.04 | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89, **voided** | 1.39 | 0.86 | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | 7.05, **voided** | 6.51 | 7.64 | loop |
 | logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | logic |
 
 The loop bench starts each corner from a lock point stored in model/loop_preset.py, which
@@ -55,7 +55,7 @@ runs that lock point once more (22 cycles, injection on, pump held), puts refd w
 decision flips, and then runs 44 cycles with ctrl's RTL in the deck through d_cosim, started in
 FTL with K = 32 and the reference 20 ps late at the first pulse. The lock points hold the tank
 within 0.17 MHz of 3.2 GHz between pulses and clk_out within 0.24 ps over their last ten cycles
-at every corner. At tt and ss the loop run settles into the 2 ps band in 20 and 42 ns. At tt the
+at every corner. At tt, ss and ff the loop run settles into the 2 ps band in 20, 42 and 108 ns after the 20 ps step. At tt the
 two sign runs then fail: the locked phase splits by 11.0 ps in the right directions, but both
 gated decisions pump down, because bbpd flips later in place than on its own bench and refd sat
 about 9 ps off after a coarse step of the refdel table (doc/notes/loop-sign-run-flip.md). The
@@ -87,11 +87,16 @@ at every corner unless marked.
 | bbpd | early, late, one pump per decision and per pump_en | 1 each | 1 | 1 | 1 | bbpd |
 | dividers | divide by 16 and 32 at the least swing, 2 % past either range end | 1 each | 1 | 1 | 1 | dividers |
 | refbuf | clk_ctl (MHz) | 100 +- 0.1 | 100 | 100 | 100 | refbuf |
+| bias | the tank's floor current (uA) | 15 to 25 | 20.5 | 22.0 | 19.7 | bias |
+| bias | start-up from en (ns) | at most 1000 | 143 | 169 | 119 | bias |
+| cp | precharge from 0.3 V to within 5 mV of vmid (ns) | at most 640 | 534 | **793** | 395 | cp_window |
+| cp | trips of win_lo, win_hi, and edge low and high (V) | near vmid -+ 0.1 V and the compliance ends | 0.50, 0.70, 0.35, 0.85 | 0.47, 0.67, 0.33, 0.81 | 0.52, 0.74, 0.37, 0.89 | cp_window |
 
 At ss the amplitude loop's integrator cannot go below about 0.34 V, so the presets of bands 5
 to 7 lie outside its range and those bands settle below the swing_ok window (signoff/pending,
 amplitude_ss_range). The lock point at ss lies in band 3, where the loop holds 0.168 V a side.
-The injection switch's gate edges at ss are 21.7 and 24.4 ps against about 10 ps in the
+The pump's precharge takes 793 ns at ss, longer than the 64 logic cycles that REFINE holds pre
+after a band step (signoff/pending). The injection switch's gate edges at ss are 21.7 and 24.4 ps against about 10 ps in the
 architecture (signoff/pending, injgen_gate_edges); the crossing shift that they would cost is
 measured directly and holds.
 
@@ -114,7 +119,6 @@ Other bench figures from the same runs:
 | tank supply with the amplitude loop settled (mA) | 1.78 | 2.16 | 1.67 | osc_op |
 | outbuf delay (ps) | 163 | 232 | 112 | outbuf |
 | varactor gain at the lock point (MHz/V) | 437 | 432 | 388 | cp |
-| precharge settling from 0.3 V (ns) | 534 | 793 | 395 | cp_window |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -140,7 +144,9 @@ command of this machine. `signoff run` ends with one verdict line, and only a la
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason. `.ci/run` installs make and Icarus if they are missing and the Python
 packages into a virtual environment of its own, runs `make test`, prints its wall and CPU time and then
-`signoff/pending`.
+`signoff/pending`. A clean-clone run on 8 cores took 1551 s of wall time and 8255 s of CPU
+(138 CPU-minutes, against the 180 that CI must stay under), of which the loop bench at three
+corners takes most.
 
 ## Repository
 

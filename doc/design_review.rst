@@ -222,7 +222,7 @@ judged at tt, ss and ff. A row that misses stands in signoff/pending with its fi
        bbpd's decision flips in place, by the bbpd bench's bisection at that corner, and is
        read at the code the loop runs use (doc/notes/loop-lock-point-search.md).
      - Bench ``loop``: rows loop_preset_detune and loop_lock_point_span at every corner;
-       unit tests of the refd placement's sign, the detector's lead, the start's move and the
+       unit tests of the refd placement's sign, the detector's advance, the start's move and the
        settling fits (tests/test_bench.py).
    * - L6
      - A fine step of 0.56 mV at 523 MHz/V is 0.29 MHz and gives a 4 to 8 ps limit cycle when

@@ -428,10 +428,10 @@ def refdel_table(corner):
 
 
 def detector_threshold(corner):
-    """div16's lead on refd at which bbpd's decision flips, by the bbpd bench's own bisection at this corner.
+    """div16's advance on refd at which bbpd's decision flips, by the bbpd bench's own bisection at this corner.
 
     The bench reads the decision when the pump window opens, which it takes from a run with
-    track high, as its own main does. A negative lead is div16 after refd.
+    track high, as its own main does. A negative advance is div16 after refd.
     """
     bbpd = bench_module("bbpd")
     vdd = corner["vdd"]
@@ -443,8 +443,8 @@ def detector_threshold(corner):
     pump = pump[pump > refd_fall[1] - 0.1e-9]
     if refd_fall.size < 2 or pump.size == 0:
         raise spice.SimulationError("the detector's track run shows no pump after a refd edge")
-    lead, _ = bbpd.threshold(vdd, float(pump[0] - refd_fall[1]))
-    return float(lead)
+    advance, _ = bbpd.threshold(vdd, float(pump[0] - refd_fall[1]))
+    return float(advance)
 
 
 def refdel_code(wanted, measured, code, table, fine_step):
@@ -553,7 +553,7 @@ def read_lock_point(wave, corner, setup, name):
                                     f"so the divider gained or lost a count")
     errors = after_each(divided, references[:-1])
     final, amount, ratio = settling_fit(errors)
-    # starts and leads count from the reference's PWL rise, which crosses vdd/2 half an edge later
+    # starts and gaps count from the reference's PWL rise, which crosses vdd/2 half an edge later
     free = tank[tank < start]
     if free.size < 8:
         raise measure.MeasureError(f"{name}: {free.size} free tank edges before the first pulse")
@@ -565,7 +565,7 @@ def read_lock_point(wave, corner, setup, name):
         "drift_ps": float(np.ptp(after_each(divided, last[:-1])) / PS),
         "span_ps": span, "phase": phase, "divider": float(late),
         "start": start, "free": free, "free_period": float(np.median(np.diff(free[-8:]))),
-        "lead": float(start - free[-1]), "errors": errors,
+        "gap": float(start - free[-1]), "errors": errors,
         "final": final,
         "offset": amount / ratio, "ratio": ratio, "slipped": slipped(errors) or abs(detune) > SLIP_DETUNE,
         "refd": float(np.mean(after_each(rising(wave, "refd", vdd / 2), last[:-1]))), "wave": name,
@@ -644,10 +644,10 @@ def interpolated_start(first, second, skip=3):
     return first["start"] + fraction * moved
 
 
-def code_holds(point, table, fine_step, lead):
+def code_holds(point, table, fine_step, advance):
     """True where the run's own refdel code already puts refd within two fine codes of its place."""
     try:
-        _, coarse, fine, _ = aligned(point, table, fine_step, lead, reach=0)
+        _, coarse, fine, _ = aligned(point, table, fine_step, advance, reach=0)
     except spice.SimulationError:
         return False
     return coarse == point["code"][0] and abs(fine - point["code"][1]) <= 2
@@ -693,8 +693,8 @@ def search(corner):
     start = LOCK_START if earlier is None else float(earlier["start_ns"]) * 1e-9
     code = (3, 64) if earlier is None else (int(earlier["coarse"]), int(earlier["fine"]))
     table, fine_step = refdel_table(corner)
-    lead = detector_threshold(corner)
-    log.append(f"bbpd flips with div16 {lead / PS:+.2f} ps ahead of refd")
+    advance = detector_threshold(corner)
+    log.append(f"bbpd flips with div16 {advance / PS:+.2f} ps ahead of refd")
     for index in range(SEARCH_RUNS):
         near = (bool(runs) and abs(runs[-1]["detune"]) <= SEARCH_DETUNE and not runs[-1]["slipped"]) or \
             (earlier is not None and index == 0)
@@ -707,8 +707,8 @@ def search(corner):
                    f"settling ratio {point['ratio']:.3f}, first pulse {point['offset'] / PS:+.1f} ps off")
         print(f"search: {log[-1]}", file=sys.stderr, flush=True)
         point["gain"] = gain_seen
-        point["lead"] = lead
-        if near and settled(point) and code_holds(point, table, fine_step, lead):
+        point["advance"] = advance
+        if near and settled(point) and code_holds(point, table, fine_step, advance):
             point["log"] = log
             return point
         # a run still pulling in reads a detune that its own phase error sets, so only its start moves
@@ -730,12 +730,12 @@ def search(corner):
             start = interpolated_start(runs[-2], point)
         else:
             start = next_start(point, moved, gain, 0.0 if moved != vctl else point["detune"])
-        # the next run starts where the loop run will, with refd on div16's locked edge plus the lead
+        # the next run starts where the loop run will, with refd on div16's locked edge plus the advance
         periods = round((start - point["start"]) / point["free_period"])
         final = point["final"] + (locked_shift(point, 0.0) if moved != vctl else 0.0) - periods * OUT_PERIOD
         planned = {"start": start, "offset": 0.0, "final": final, "free_period": point["free_period"],
                    "refd": point["refd"], "code": point["code"]}
-        start, coarse, fine, _ = aligned(planned, table, fine_step, lead)
+        start, coarse, fine, _ = aligned(planned, table, fine_step, advance)
         code = (coarse, fine)
         vctl = moved
         vint = point["vint_next"]
@@ -799,21 +799,21 @@ def write_presets(folders, path=PRESET_FILE):
     Path(path).write_text("\n".join(lines))
 
 
-def aligned(point, table, fine_step, lead=0.0, reach=8):
+def aligned(point, table, fine_step, advance=0.0, reach=8):
     """Start of the reference and refdel codes for a run that starts in lock.
 
     A later run starts from the lock point's band, vctl and integrator, so its tank runs free as the
     lock point's did until the first pulse. The reference starts where the lock point's did, less
     the error that its settling shows, so that the first pulse meets the tank on its locked place.
     It may move by whole free tank periods, and each period later puts div16 one tank period earlier
-    against the reference. refd goes lead after the locked div16 edge, where bbpd's decision flips.
+    against the reference. refd goes advance after the locked div16 edge, where bbpd's decision flips.
     Of the moves that bring refd within refdel's range the smallest is taken, so that the first
     pulse meets the tank in nearly the state that the lock point's did.
     """
     choices = []
     for move in range(-reach, reach + 1):
         start = point["start"] + point["offset"] + move * point["free_period"]
-        wanted = (point["final"] - move * OUT_PERIOD + lead) % REF_PERIOD
+        wanted = (point["final"] - move * OUT_PERIOD + advance) % REF_PERIOD
         found = refdel_code(wanted, point["refd"], point["code"], table, fine_step)
         if found:
             choices.append((abs(move), abs(found[1] - 64), start, wanted, found))
@@ -995,10 +995,10 @@ def loop_bench():
                                     f"off 3.2 GHz between pulses")
 
     table, fine_step = refdel_table(corner)
-    lead = detector_threshold(corner)
-    spice.figure("detector_lead_ps", lead / PS)
+    advance = detector_threshold(corner)
+    spice.figure("detector_advance_ps", advance / PS)
     # the search placed the stored start on the flattest settling, so the run's own fit moves nothing
-    start, coarse, fine, wanted = aligned(dict(point, offset=0.0), table, fine_step, lead, reach=0)
+    start, coarse, fine, wanted = aligned(dict(point, offset=0.0), table, fine_step, advance, reach=0)
     setup = Setup(band=point["band"], coarse=coarse, fine=fine, vctl=point["vctl"], start=start, vint=point["vint"])
     spice.figure("preset_coarse", coarse)
     spice.figure("preset_fine", fine)

@@ -173,7 +173,7 @@ def test_refdel_code_reaches_a_wanted_delay():
 
 @pytest.mark.parametrize("measured_at", [(3, 64), (3, 20), (5, 100), (1, 10)])
 def test_refdel_code_is_the_same_from_any_measured_code(measured_at):
-    # refd measured at different codes of one refdel must lead to one code for one wanted delay;
+    # refd measured at different codes of one refdel must give one code for one wanted delay;
     # a wrong sign on the measured code's fine term moves the answer by up to 2 x 127 fine steps
     wanted = 612 * PS
     code = bench.refdel_code(wanted, true_delay(measured_at), measured_at, TABLE, FINE)
@@ -229,10 +229,10 @@ def test_aligned_moves_refd_with_div16():
     assert moved == pytest.approx(0.25 * T0, abs=FINE)
 
 
-def test_aligned_puts_refd_the_detector_lead_after_div16():
-    # bbpd flips with div16 5 ps after refd (a lead of -5 ps), so refd goes 5 ps before div16
+def test_aligned_puts_refd_the_detector_advance_after_div16():
+    # bbpd flips with div16 5 ps after refd (an advance of -5 ps), so refd goes 5 ps before div16
     plain = bench.aligned(lock_point(), TABLE, FINE)
-    led = bench.aligned(lock_point(), TABLE, FINE, lead=-5 * PS)
+    led = bench.aligned(lock_point(), TABLE, FINE, advance=-5 * PS)
     assert led[0] == pytest.approx(plain[0])
     assert led[3] - plain[3] == pytest.approx(-5 * PS)
     assert true_delay(led[1:3]) - true_delay(plain[1:3]) == pytest.approx(-5 * PS, abs=FINE)

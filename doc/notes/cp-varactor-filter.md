@@ -6,7 +6,7 @@ behind the proportional bypass, and the kick reached the pump's switches in the 
 each pump pulse, since bbpd's pump window ends just after the next injection.
 
 cp now ends in a low-pass. The pump, its dump buffer, the comparators and the loop capacitor
-sit on an inner node, vloop, and XRF (rppd, about 2.1 k) and XCF (cap_cmim, about 2 pF) lead
+sit on an inner node, vloop, and XRF (rppd, about 2.1 k) and XCF (cap_cmim, about 2 pF) run
 from there to the vctl port. The port list is unchanged. The total capacitance grew from 4.1 to
 6.1 pF, which shrinks every pump step by a quarter.
 

@@ -13,7 +13,7 @@ build/loop_presets at tt, ss and ff).
 
 - The reference's first pulse was placed 50 ps late. A run's start was read back as the
   reference's crossing of vdd/2, which lies half of the 100 ps PWL edge after the start that
-  the deck is given, and the next run was then started from that crossing. Starts and leads now
+  the deck is given, and the next run was then started from that crossing. Starts and gaps now
   count from the deck's own start.
 - Even with the first pulse on the right place, a run starts off its lock point by a few tens
   of ps. The first pulse meets a tank whose swing and vctl have not yet felt the pulses, so the

@@ -318,3 +318,87 @@ Findings on the revised plan
        recorded make target loop-presets, so that CI runs one lock point a corner.
      - .ci/run prints its wall and CPU time: a clean-clone run took 1551 s of wall time and
        138 CPU-minutes on 8 cores.
+
+Findings on the repaired loop
+-----------------------------
+
+The repaired loop was read at the blocks that set the tank and the output, at the loop
+waveforms of the clean-clone run, and at the short benches moved to the two temperature ends
+that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc, ff, fh).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Slow devices at 1.14 V and -40 C: outbuf gives no clock, the dividers do not divide by
+       16 at 0.12 V a side, the pump's precharge never settles, the bias floor is 14.8 uA and
+       the amplitude loop settles at 0.149 V a side with swing_ok low.
+     - no clock, no lock
+     - Corner sc in the locked limits. The output converter, the CML tails and the amplitude
+       loop are not repaired yet.
+     - Every short bench runs at sc. Its misses stand in signoff/pending with their figures.
+   * - C2
+     - Fast devices at 105 C: the amplitude loop drives the tank to 0.32 to 0.36 V a side,
+       and at 1.26 V osc_op's start-up stops with "timestep too small".
+     - stress over 1.5 V, CAL_FAIL
+     - Corner fh in the locked limits. The detector, its replica and a clamp on the detected
+       swing are not built yet.
+     - Bench ``osc_op`` at fh (rows tank_swing_stress, tank_startup). The start-ups of bands 0
+       and 7 from either rail are not built yet.
+   * - C3
+     - REFINE releases pre after 640 ns while the precharge takes 793 ns at ss and does not
+       settle at sc.
+     - band choice on a moving vctl
+     - Not built yet.
+     - Bench ``cp_window`` (row cp_precharge) at five corners. The cocotb case with the
+       slowest precharge is not built yet.
+   * - C4
+     - A gated cycle has no pulse, so e jumps by the residual detune and the pump after it
+       moves the locked phase, a tone at fref/K.
+     - misses jitter if left out
+     - Not built yet.
+     - gate_excursion_ps in bench ``loop`` and the model's jitter: not built yet.
+   * - C5
+     - The tt sign runs placed refd at the bbpd bench's flip and across a coarse step of
+       refdel's table, so both gated decisions pumped down.
+     - voids lock_tt
+     - SIGN_FIX
+     - SIGN_COVER
+   * - V1
+     - A tail-current limit sized for stress at fh starves the tank at sc, where band 7 needs
+       the most current.
+     - no start, CAL_FAIL
+     - Not built yet. The stress bound is to come from the detected swing itself.
+     - The start-ups of C2 at sc and fh: not built yet.
+   * - V2
+     - Twelve amplitude start-ups at each of five corners cost about 200 CPU-minutes in CI.
+     - CI time-out
+     - CI is to keep only the start-ups that decide the rows, the rest in a recorded make
+       target. Not built yet, because the decisive start-ups come with the amplitude repair.
+     - .ci/run's printed CPU time.
+   * - V3
+     - A change to a load of the tank moves it by MHz and leaves the stored lock points stale.
+     - voids lock rows that hold today
+     - The lock-point search is a recorded make target (loop-presets), to be rerun once the
+       tank's loads settle.
+     - Bench ``loop``: rows loop_preset_detune and loop_lock_point_span at every corner that
+       has a lock point.
+   * - V4
+     - At 1.14 V the vctl window leaves 20 mV to the compliance end after a full temperature
+       ramp, against temp_track's 50 mV.
+     - misses temp_track, false loss of lock
+     - Not built yet.
+     - osc_tune at the opposite temperature end, and temp_track in the model: not built yet.
+   * - V5
+     - The constant-gm floor spreads 2:1 from sc to fh against its 15 to 25 uA row, and the
+       floor alone does not start band 3 at ss.
+     - a row no design meets, CAL_FAIL
+     - Not built yet. The 15 to 25 uA row stays.
+     - Bench ``bias`` (row bias_floor) at five corners, and the floor's rows in ``osc_op``:
+       not built yet.

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop loop-presets bench logic dj-fine test unit signoff lock clean
+.PHONY: all loop loop-presets corner-tables corner-tables-record bench logic dj-fine test unit signoff lock clean
 
 all: loop
 
@@ -24,6 +24,40 @@ loop-presets:
 		echo "$$corner:"; grep -h "search:\|lock point:\|failed" build/loop_presets/$$corner/spec/loop_search/*/command.log; \
 	done > doc/runs/loop-presets.txt
 	$(PYTHON) model/bench.py write-presets build/loop_presets/tt build/loop_presets/ss build/loop_presets/ff
+
+# The tables that benches keep by corner, found at sc and fh outside CI (about 30 CPU-minutes a
+# corner): osc_op's start-up gives the amplitude presets, then osc_op's band runs give the least
+# swing (benches/outbuf.py, benches/dividers.py) and osc_tune the range (benches/dividers.py). The
+# tables are copied from doc/runs/corner-tables.txt by hand; model/amplitude_preset.py is written.
+# fh's start-up never settles, so its presets aim at FH_SWING, the swing that ff settles at.
+FH_SWING ?= 0.1744
+TABLE_RUNS ?= build/corner_tables
+
+corner-tables:
+	mkdir -p $(TABLE_RUNS) doc/runs
+	for corner in sc fh; do \
+		signoff sim signoff/reuvix.toml osc_op --corner $$corner -j 1 --out $(TABLE_RUNS)/start_$$corner \
+			> $(TABLE_RUNS)/start_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/osc_op.py --preset $(TABLE_RUNS)/start_sc > $(TABLE_RUNS)/preset_sc.log 2>&1; \
+		echo "exit $$?" >> $(TABLE_RUNS)/preset_sc.log
+	$(PYTHON) benches/osc_op.py --preset $(TABLE_RUNS)/start_fh --target $(FH_SWING) > $(TABLE_RUNS)/preset_fh.log 2>&1; \
+		echo "exit $$?" >> $(TABLE_RUNS)/preset_fh.log
+	for corner in sc fh; do for bench in osc_op osc_tune; do \
+		signoff sim signoff/reuvix.toml $$bench --corner $$corner -j 1 --out $(TABLE_RUNS)/$${bench}_$$corner \
+			> $(TABLE_RUNS)/$${bench}_$$corner.log 2>&1 & \
+	done; done; wait
+	$(MAKE) corner-tables-record
+
+corner-tables-record:
+	for corner in sc fh; do \
+		echo "$$corner:"; \
+		echo "  osc_op start-up:"; sed 's/^/    /' $(TABLE_RUNS)/start_$$corner/spec/osc_op/$$corner/command.log; \
+		echo "  preset search:"; grep -v " code " $(TABLE_RUNS)/preset_$$corner.log | sed 's/^/    /'; \
+		for bench in osc_op osc_tune; do \
+			echo "  $$bench:"; sed 's/^/    /' $(TABLE_RUNS)/$${bench}_$$corner/spec/$$bench/$$corner/command.log; \
+		done; \
+	done > doc/runs/corner-tables.txt
 
 # one bench at one corner, e.g. make bench BENCH=osc_tune CORNER=ss
 bench:

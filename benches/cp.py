@@ -395,12 +395,17 @@ def main():
     leak, up, dn = fine_run(header, netlist, vdd, STEP, vmid, "mid")
     track_up, track_dn, prop, supply = track_run(header, netlist, vdd, STEP, vmid, leak)
 
-    tank = tank_runs(corner, header, netlist, present, spice.run_folder())
-
     spice.figure("step_fine_up_mv", up * 1e3)
     spice.figure("step_fine_dn_mv", dn * 1e3)
     spice.figure("step_track_up_mv", track_up * 1e3)
     spice.figure("step_track_dn_mv", track_dn * 1e3)
+    spice.figure("mismatch_fine_pct", mismatch_pct(up, dn))
+    spice.figure("prop_step_mv", prop * 1e3)
+    spice.figure("cp_power_mw", vdd * supply * 1e3)
+    spice.figure("leak_mv_per_us", leak * 1e-3)
+
+    # the pump's own figures above stand even where the tank runs below fail
+    tank = tank_runs(corner, header, netlist, present, spice.run_folder())
     gain = tank["gain"]
     spice.figure("kvco_mhz_per_v", gain / 1e6)
     spice.figure("step_fine_up_mhz", up * gain / 1e6)
@@ -414,11 +419,6 @@ def main():
     spice.figure("kick_shift_ps", tank["kick_area"] * gain / TARGET * 1e12)
     spice.figure("inpulse_peak_mv", tank["inpulse_vctl"] * 1e3)
     spice.figure("inpulse_loop_mv", tank["inpulse_loop"] * 1e3)
-    spice.figure("mismatch_fine_pct", mismatch_pct(up, dn))
-    spice.figure("prop_step_mv", prop * 1e3)
-    spice.figure("cp_power_mw", vdd * supply * 1e3)
-    spice.figure("leak_mv_per_us", leak * 1e-3)
-
 
 if __name__ == "__main__":
     try:

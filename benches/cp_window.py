@@ -58,6 +58,7 @@ def trip(time, vctl, flag, vdd, edge, after, before, name="flag"):
 
 
 def pre_run(header, netlist, vdd):
+    """vmid, and the precharge's settling time, or the MeasureError of a vctl that never settles."""
     controls = {"pre": f"pwl(0 0 {PRE_AT:.4g} 0 {PRE_AT + cp.EDGE:.4g} {vdd})", "ifine": vdd}
     vectors = ["v(vctl)", "v(vmid)"]
     text = cp.deck(f"precharge from {PRE_START} V", header, netlist, vdd, controls, PRE_START,
@@ -66,7 +67,11 @@ def pre_run(header, netlist, vdd):
 
     # vmid rings by a few tenths of a mV on a high-impedance node, so it is read as a mean
     vmid = mean_between(waves["time"], waves["v(vmid)"], PRE_STOP - VMID_WINDOW, PRE_STOP)
-    return vmid, settle_time(waves["time"], waves["v(vctl)"], PRE_AT + cp.EDGE / 2, vmid, PRE_BAND)
+    try:
+        return vmid, settle_time(waves["time"], waves["v(vctl)"], PRE_AT + cp.EDGE / 2, vmid, PRE_BAND)
+    except MeasureError as error:
+        return vmid, MeasureError(f"{error}, {1e3 * (waves['v(vctl)'][-1] - vmid):+.1f} mV from vmid at "
+                                  f"{PRE_STOP * 1e9:.0f} ns")
 
 
 def ramp_run(header, netlist, vdd):
@@ -106,12 +111,15 @@ def main():
     trips = ramp_run(header, netlist, vdd)
 
     spice.figure("vmid_v", vmid)
-    spice.figure("pre_settle_ns", pre_settle * 1e9)
+    if not isinstance(pre_settle, MeasureError):
+        spice.figure("pre_settle_ns", pre_settle * 1e9)
     for flag in ["win_lo", "win_hi", "edge_lo", "edge_hi"]:
         rise, fall = trips[f"trip_{flag}_v_rise"], trips[f"trip_{flag}_v_fall"]
         spice.figure(f"trip_{flag}_v", (rise + fall) / 2)
         spice.figure(f"trip_{flag}_v_rise", rise)
         spice.figure(f"trip_{flag}_v_fall", fall)
+    if isinstance(pre_settle, MeasureError):
+        raise MeasureError(f"precharge: {pre_settle}")
 
 
 if __name__ == "__main__":

@@ -217,21 +217,22 @@ def main():
     ratio32 = divides_by(found["div32"], frequency, 32)
     spice.figure("ratio16_ok", int(ratio16))
     spice.figure("ratio32_ok", int(ratio32))
-    if not (ratio16 and ratio32):
-        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz and {amplitude * 1e3:.0f} mV a side")
-
-    # div_delay_ps is the time from the rising zero crossing of v(inp) - v(inn) at the div_cml pins to
-    # the div16 rising edge at vdd/2 that it causes. From each div16 edge we step back to the last
-    # clk800 rising edge, the last clk1g6 rising edge, the last zero crossing of the slave latch
-    # (xcml.sp - xcml.sn, either way), and the last rising zero crossing of the tank. It can exceed
-    # a tank period, which is why the trace passes through the slave latch.
-    tank, slave = found["zero"], found["slave"]
-    spice.figure("div_delay_ps", 1e12 * delay([tank, slave, found["clk1g6"], found["clk800"]], found["div16"]))
-    spice.figure("div_cml_delay_ps", 1e12 * delay([tank, slave], found["clk1g6"]))
-    spice.figure("div_tspc_delay_ps", 1e12 * delay([found["clk1g6"]], found["clk800"]))
-    spice.figure("div_static_delay_ps", 1e12 * delay([found["clk800"]], found["div16"]))
-    spice.figure("div16_mhz", 1e-6 * mean_frequency(found["div16"]))
-    spice.figure("div32_mhz", 1e-6 * mean_frequency(found["div32"]))
+    # A chain that does not divide has no delays to trace. Its power, load and range counts are
+    # still read, and the bench fails after printing them.
+    divided = ratio16 and ratio32
+    if divided:
+        # div_delay_ps is the time from the rising zero crossing of v(inp) - v(inn) at the div_cml pins to
+        # the div16 rising edge at vdd/2 that it causes. From each div16 edge we step back to the last
+        # clk800 rising edge, the last clk1g6 rising edge, the last zero crossing of the slave latch
+        # (xcml.sp - xcml.sn, either way), and the last rising zero crossing of the tank. It can exceed
+        # a tank period, which is why the trace passes through the slave latch.
+        tank, slave = found["zero"], found["slave"]
+        spice.figure("div_delay_ps", 1e12 * delay([tank, slave, found["clk1g6"], found["clk800"]], found["div16"]))
+        spice.figure("div_cml_delay_ps", 1e12 * delay([tank, slave], found["clk1g6"]))
+        spice.figure("div_tspc_delay_ps", 1e12 * delay([found["clk1g6"]], found["clk800"]))
+        spice.figure("div_static_delay_ps", 1e12 * delay([found["clk800"]], found["div16"]))
+        spice.figure("div16_mhz", 1e-6 * mean_frequency(found["div16"]))
+        spice.figure("div32_mhz", 1e-6 * mean_frequency(found["div32"]))
 
     # power
     # The 50 uA into the tail pin comes from the bias block's supply and is counted there.
@@ -252,6 +253,8 @@ def main():
         waves, _ = simulate(frequency_ghz, amplitude, False, header, netlist)
         spice.figure(f"count_{end}_ghz", frequency_ghz)
         spice.figure(f"count_{end}_ok", int(divides(edges(waves, vdd), frequency_ghz * 1e9)))
+    if not divided:
+        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz and {amplitude * 1e3:.0f} mV a side")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tank swing under the amplitude loop: start-up from enable, swing over the bands, stress and saturation margins."""
 
+import ast
 import os
 import re
 import sys
@@ -111,6 +112,20 @@ def high_since(time, wave, threshold):
     return float(time[np.flatnonzero(below)[-1] + 1])
 
 
+def passing_state(time, outp, outn, vint, vpk, target):
+    """Mean vint and vpk over the first whole cycle whose swing reaches target."""
+    if not target > 0:
+        raise MeasureError(f"target swing {target} must be positive")
+    time, outp, outn, vint, vpk = _waves(time, outp, outn, vint, vpk)
+    edges = crossings(time, outp - outn, 0.0, "rise")
+    _, swings = cycle_swing(time, outp, outn)
+    reached = np.flatnonzero(swings >= target)
+    if reached.size == 0:
+        raise MeasureError(f"the swing never reaches {target:.3f} V a side")
+    inside = (time >= edges[reached[0]]) & (time <= edges[reached[0] + 1])
+    return float(np.mean(vint[inside])), float(np.mean(vpk[inside]))
+
+
 def least_margin(time, vds, vdsat, start):
     """Least V_DS - V_dsat after start, which falls at the device's current peak."""
     time, vds, vdsat = _waves(time, vds, vdsat)
@@ -165,6 +180,33 @@ def band_levels(vdd):
     return {"low": 0.3, "mid": vdd / 2, "high": vdd - 0.3}
 
 
+STARTUP_NAMES = ["outp", "outn", "swing_ok", "vint", "vpk", "supply"]
+
+
+def settled_state(start):
+    """Mean swing a side, vint and vpk over the last SETTLED of a start-up run's columns."""
+    ends, swings = cycle_swing(start["time"], start["outp"], start["outn"])
+    settled = swings[ends > start["time"][-1] - SETTLED]
+    if settled.size < 10:
+        raise MeasureError("the tank is not oscillating at the end of the start-up run")
+    late = start["time"] > start["time"][-1] - SETTLED
+    return float(np.mean(settled)), float(np.mean(start["vint"][late])), float(np.mean(start["vpk"][late]))
+
+
+def startup_figures(folder, vdd):
+    """Figures of the start-up run from its startup.dat, those that need swing_ok last."""
+    start = spice.read_wrdata(folder / "startup.dat", STARTUP_NAMES)
+    final, vint, vpk = settled_state(start)
+    late = start["time"] > start["time"][-1] - SETTLED
+    spice.figure("swing_settled_v", final)
+    spice.figure("amp_vint_v", vint)
+    spice.figure("amp_vpk_v", vpk)
+    spice.figure("osc_supply_ma", float(np.mean(start["supply"][late])) * 1e3)
+    ends, swings = cycle_swing(start["time"], start["outp"], start["outn"])
+    spice.figure("startup_us", (settling_time(ends, swings, final, TOLERANCE) - ENABLE) * 1e6)
+    spice.figure("swing_ok_us", (high_since(start["time"], start["swing_ok"], vdd / 2) - ENABLE) * 1e6)
+
+
 def main():
     corner = spice.corner()
     header, netlist = spice.header()
@@ -202,21 +244,15 @@ def main():
         ".end",
         "",
     ])
-    spice.run(deck, "osc_startup", folder)
-    start = spice.read_wrdata(folder / "startup.dat", ["outp", "outn", "swing_ok", "vint", "vpk", "supply"])
-    ends, swings = cycle_swing(start["time"], start["outp"], start["outn"])
-    settled = swings[ends > START_STOP - SETTLED]
-    if settled.size < 10:
-        raise spice.SimulationError("the tank is not oscillating at the end of the start-up run")
-    final = float(np.mean(settled))
-    late = start["time"] > START_STOP - SETTLED
-
-    spice.figure("swing_settled_v", final)
-    spice.figure("startup_us", (settling_time(ends, swings, final, TOLERANCE) - ENABLE) * 1e6)
-    spice.figure("swing_ok_us", (high_since(start["time"], start["swing_ok"], vdd / 2) - ENABLE) * 1e6)
-    spice.figure("amp_vint_v", float(np.mean(start["vint"][late])))
-    spice.figure("amp_vpk_v", float(np.mean(start["vpk"][late])))
-    spice.figure("osc_supply_ma", float(np.mean(start["supply"][late])) * 1e3)
+    # A failed start-up still lets the band runs below measure, because they start from the presets.
+    # The bench then prints their figures and fails at the end.
+    try:
+        spice.run(deck, "osc_startup", folder)
+        startup_figures(folder, vdd)
+        failed = None
+    except (spice.SimulationError, MeasureError) as error:
+        failed = error
+        print(f"start-up: {error}", file=sys.stderr)
 
     # short runs over the bands, each from its own settled preset
     margin_vectors = [probe(device, q) for device in DEVICES.values() for q in ("vds", "vdss")]
@@ -259,6 +295,8 @@ def main():
     for key in DEVICES:
         spice.figure(f"margin_{key}_v", min(r["margins"][key] for r in results))
     spice.figure("amp_vint_drift_mv", max((r["drift"] for r in results), key=abs) * 1e3)
+    if failed:
+        raise failed
 
 
 def read_figure(log, name):
@@ -284,14 +322,33 @@ def held_vint(vints, swings, target):
     return first + (np.log(target) - np.log(low)) / slope
 
 
-def run_corner(run):
-    """Corner name, bench folder and printed figures of one osc_op run folder."""
+def run_corner(run, target=None):
+    """Corner name, bench folder and start-up figures of one osc_op run folder.
+
+    Where the bench printed no start-up figures, they come from the run's startup.dat: the settled
+    state of its last SETTLED, or with target given, vint and vpk at the first cycle that reached
+    target, for a start-up that never settles.
+    """
     folders = sorted(Path(run).glob("spec/osc_op/*/command.log"))
     if len(folders) != 1:
         raise MeasureError(f"{run}: {len(folders)} osc_op command logs, expected one")
     folder = folders[0].parent.resolve()
     log = folders[0].read_text()
-    figures = {name: read_figure(log, name) for name in ("swing_settled_v", "amp_vint_v", "amp_vpk_v")}
+    try:
+        figures = {name: read_figure(log, name) for name in ("swing_settled_v", "amp_vint_v", "amp_vpk_v")}
+    except MeasureError as missing:
+        if not (folder / "startup.dat").is_file():
+            raise MeasureError(f"{missing}, and the run left no startup.dat") from None
+        columns = spice.read_wrdata(folder / "startup.dat", STARTUP_NAMES)
+        if target is None:
+            swing, vint, vpk = settled_state(columns)
+        else:
+            swing = float(target)
+            vint, vpk = passing_state(columns["time"], columns["outp"], columns["outn"], columns["vint"],
+                                      columns["vpk"], target)
+        figures = {"swing_settled_v": swing, "amp_vint_v": vint, "amp_vpk_v": vpk}
+        print(f"{folder.name}: start-up figures from startup.dat, swing {swing:.4f}, vint {vint:.4f}, vpk {vpk:.4f}",
+              file=sys.stderr)
     return folder.name, folder, figures
 
 
@@ -334,9 +391,9 @@ def held_swings(corner, header, body, states, vints, folder, name):
     return swings
 
 
-def find_presets(run):
+def find_presets(run, target=None):
     """Preset table of one corner from the start-up figures of an osc_op run and two held-vint passes."""
-    name, folder, figures = run_corner(run)
+    name, folder, figures = run_corner(run, target)
     os.environ.update(corner_environment(folder))
     corner = spice.corner()
     header, netlist = spice.header()
@@ -372,16 +429,30 @@ def preset_text(tables):
     return "\n".join(lines + ["}"]) + "\n"
 
 
-def write_presets(tables, runs, path=Path("model/amplitude_preset.py")):
-    """Replace the table and the title line of the preset module."""
-    if set(tables) != {"tt", "ss", "ff"}:
-        raise MeasureError(f"presets for {sorted(tables)}, expected tt, ss and ff")
-    text = path.read_text()
+def stored_presets(text):
+    """The tables of a preset module and the run of each, from its title line."""
     match = re.search(r"^PRESETS = \{\n.*?^\}\n", text, re.M | re.S)
     if not match:
-        raise MeasureError(f"{path} has no PRESETS table")
-    names = ", ".join(str(Path(run)) for run in runs)
-    rest = text[text.index("\n") + 1:match.start()] + preset_text(tables) + text[match.end():]
+        raise MeasureError("the preset module has no PRESETS table")
+    tables = ast.literal_eval(match.group(0).split("=", 1)[1])
+    title = re.match(r'"""[^\n]*\(schematic, runs ([^)]*)\)\.?"""', text)
+    runs = title.group(1).split(", ") if title else []
+    if tables and len(runs) != len(tables):
+        raise MeasureError(f"the title names {len(runs)} runs for {len(tables)} corners")
+    return tables, dict(zip(tables, runs)), match
+
+
+def write_presets(tables, runs, path=Path("model/amplitude_preset.py")):
+    """Merge the tables found in runs into the preset module, keeping every other corner as it stands."""
+    if not tables or len(tables) != len(runs):
+        raise MeasureError(f"{len(tables)} preset tables from {len(runs)} runs")
+    text = path.read_text()
+    stored, sources, match = stored_presets(text)
+    for (name, table), run in zip(tables.items(), runs):
+        stored[name] = table
+        sources[name] = str(Path(run))
+    names = ", ".join(sources[name] for name in stored)
+    rest = text[text.index("\n") + 1:match.start()] + preset_text(stored) + text[match.end():]
     path.write_text(f'"""Amplitude loop presets, generated by `python3 benches/osc_op.py --preset` (schematic, runs {names})."""\n'
                     + rest)
 
@@ -389,8 +460,12 @@ def write_presets(tables, runs, path=Path("model/amplitude_preset.py")):
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--preset"]:
-            runs = sys.argv[2:]
-            write_presets(dict(find_presets(run) for run in runs), runs)
+            runs, target = sys.argv[2:], None
+            if "--target" in runs:
+                at = runs.index("--target")
+                target = float(runs[at + 1])
+                del runs[at:at + 2]
+            write_presets(dict(find_presets(run, target) for run in runs), runs)
             sys.exit(0)
         main()
     except (spice.SimulationError, MeasureError, ValueError, KeyError) as error:

@@ -188,33 +188,43 @@ def main():
     smallest = SMALLEST_SWING[corner["name"]]
 
     # duty cycle and power at the smallest swing, every mismatch sample
+    # Where clk_out does not follow the tank, duty, delay and slope cannot be read. The power and
+    # the toggle count still can, so the bench prints them and then fails.
     data = simulate(header, netlist, vdd, smallest, "smallest")
     time, diff, out, start, stop = (data[key] for key in ("time", "diff", "clk_out", "start", "stop"))
     spice.figure("drive_swing_mv", 1e3 * cycle_swing(time, diff, start, stop))
-    spice.figure("duty_pct", measure.duty_cycle(time, out, vdd / 2, start, stop))
-    rising, falling = edge_delays(time, diff, out, vdd / 2, start, stop)
-    spice.figure("delay_ps", 0.5e12 * (rising + falling))
     supply = -measure.mean_between(time, data["isupply"], start, stop)
     spice.figure("power_mw", 1e3 * vdd * supply)
+    failed = None
+    try:
+        spice.figure("duty_pct", measure.duty_cycle(time, out, vdd / 2, start, stop))
+        rising, falling = edge_delays(time, diff, out, vdd / 2, start, stop)
+        spice.figure("delay_ps", 0.5e12 * (rising + falling))
+    except measure.MeasureError as error:
+        failed = error
+        print(f"at the smallest swing: {error}", file=sys.stderr)
 
     # A mismatch sample stops here. The swing runs below are deterministic and take the time of
     # every sample, so they run once, on the nominal devices.
-    if os.environ.get("SIGNOFF_SEED"):
-        return
+    if not os.environ.get("SIGNOFF_SEED"):
+        if not failed:
+            swings, delays = [], []
+            for scale in SLOPE_SCALES:
+                run = data if scale == 1.0 else simulate(header, netlist, vdd, smallest * scale, f"swing_{scale:g}",
+                                                         data["source"] * scale)
+                swings.append(cycle_swing(run["time"], run["diff"], run["start"], run["stop"]))
+                delays.append(edge_delays(run["time"], run["diff"], run["clk_out"], vdd / 2, run["start"],
+                                          run["stop"]))
+            rising_slope = delay_slope(swings, [pair[0] for pair in delays])
+            falling_slope = delay_slope(swings, [pair[1] for pair in delays])
+            spice.figure("delay_slope_ps_pct", 1e12 * worst_slope(rising_slope, falling_slope))
 
-    swings, delays = [], []
-    for scale in SLOPE_SCALES:
-        run = data if scale == 1.0 else simulate(header, netlist, vdd, smallest * scale, f"swing_{scale:g}",
-                                                 data["source"] * scale)
-        swings.append(cycle_swing(run["time"], run["diff"], run["start"], run["stop"]))
-        delays.append(edge_delays(run["time"], run["diff"], run["clk_out"], vdd / 2, run["start"], run["stop"]))
-    rising_slope = delay_slope(swings, [pair[0] for pair in delays])
-    falling_slope = delay_slope(swings, [pair[1] for pair in delays])
-    spice.figure("delay_slope_ps_pct", 1e12 * worst_slope(rising_slope, falling_slope))
-
-    low = simulate(header, netlist, vdd, TOGGLE_SWING, "toggle", data["source"] * TOGGLE_SWING / smallest)
-    spice.figure("toggle_swing_mv", 1e3 * cycle_swing(low["time"], low["diff"], low["start"], low["stop"]))
-    spice.figure("toggles_100mv", toggles(low["time"], low["diff"], low["clk_out"], vdd / 2, low["start"], low["stop"]))
+        low = simulate(header, netlist, vdd, TOGGLE_SWING, "toggle", data["source"] * TOGGLE_SWING / smallest)
+        spice.figure("toggle_swing_mv", 1e3 * cycle_swing(low["time"], low["diff"], low["start"], low["stop"]))
+        spice.figure("toggles_100mv", toggles(low["time"], low["diff"], low["clk_out"], vdd / 2, low["start"],
+                                              low["stop"]))
+    if failed:
+        raise failed
 
 
 if __name__ == "__main__":

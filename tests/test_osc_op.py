@@ -115,28 +115,55 @@ def table(vint):
     return {"vctl": (0.265, 0.6, 0.935), "vpk": 0.65, "vint": {code: (vint, vint + 0.01, vint + 0.02) for code in range(8)}}
 
 
-def test_write_presets_fills_every_corner(tmp_path):
-    preset = tmp_path / "preset.py"
-    preset.write_text('"""old"""\n\nPRESETS = {\n    "tt": {},\n}\n\n\ndef preset():\n    pass\n')
-    tables = {"tt": table(0.61), "ss": table(0.42), "ff": table(0.73)}
-    osc_op.write_presets(tables, ["build/run_tt"], preset)
-    text = preset.read_text()
+def preset_module(path, tables, runs):
+    title = f'"""Presets (schematic, runs {", ".join(runs)})."""\n'
+    path.write_text(title + "\n" + osc_op.preset_text(tables) + "\n\ndef preset():\n    pass\n")
+    return path
+
+
+def load(path):
     namespace = {}
-    exec(text, namespace)
-    assert namespace["PRESETS"]["ss"]["vint"][7] == pytest.approx((0.42, 0.43, 0.44))
-    assert namespace["PRESETS"]["ff"]["vpk"] == pytest.approx(0.65)
-    assert "build/run_tt" in text.splitlines()[0]
+    exec(path.read_text(), namespace)
+    return namespace["PRESETS"]
+
+
+def test_write_presets_merges_new_corners_and_keeps_the_others(tmp_path):
+    path = preset_module(tmp_path / "preset.py", {"tt": table(0.61), "ss": table(0.42), "ff": table(0.73)},
+                         ["build/op_tt", "build/op_ss", "build/op_ff"])
+    kept = path.read_text().split("PRESETS = {\n")[1].split('    "ff"')[0]
+    osc_op.write_presets({"sc": table(0.31), "fh": table(0.85)}, ["build/op_sc", "build/op_fh"], path)
+    text = path.read_text()
+    presets = load(path)
+    assert list(presets) == ["tt", "ss", "ff", "sc", "fh"]
+    assert kept in text
+    assert presets["ss"]["vint"][7] == pytest.approx((0.42, 0.43, 0.44))
+    assert presets["sc"]["vint"][0] == pytest.approx((0.31, 0.32, 0.33))
+    assert presets["fh"]["vint"][0] == pytest.approx((0.85, 0.86, 0.87))
+    assert "runs build/op_tt, build/op_ss, build/op_ff, build/op_sc, build/op_fh)" in text.splitlines()[0]
     assert "def preset():" in text
 
 
-def test_write_presets_fails_on_a_missing_corner_or_table(tmp_path):
-    preset = tmp_path / "preset.py"
-    preset.write_text('"""old"""\nPRESETS = {\n}\n')
+def test_write_presets_replaces_one_corner_and_its_run(tmp_path):
+    path = preset_module(tmp_path / "preset.py", {"tt": table(0.61), "ss": table(0.42)}, ["build/op_tt", "build/op_ss"])
+    osc_op.write_presets({"tt": table(0.55)}, ["build/new_tt"], path)
+    presets = load(path)
+    assert presets["tt"]["vint"][3] == pytest.approx((0.55, 0.56, 0.57))
+    assert presets["ss"]["vint"][3] == pytest.approx((0.42, 0.43, 0.44))
+    assert "runs build/new_tt, build/op_ss)" in path.read_text().splitlines()[0]
+
+
+def test_write_presets_fails_on_garbled_input(tmp_path):
+    path = preset_module(tmp_path / "preset.py", {"tt": table(0.6)}, ["build/op_tt"])
     with pytest.raises(osc_op.MeasureError):
-        osc_op.write_presets({"tt": table(0.6), "ss": table(0.4)}, [], preset)
-    preset.write_text('"""old"""\nVALUES = {}\n')
+        osc_op.write_presets({"sc": table(0.3), "fh": table(0.8)}, ["build/op_sc"], path)
     with pytest.raises(osc_op.MeasureError):
-        osc_op.write_presets({"tt": table(0.6), "ss": table(0.4), "ff": table(0.7)}, [], preset)
+        osc_op.write_presets({}, [], path)
+    path.write_text('"""Presets (schematic, runs build/op_tt)."""\nPRESETS = {\n    "tt": {},\n    "ss": {},\n}\n')
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.write_presets({"sc": table(0.3)}, ["build/op_sc"], path)
+    path.write_text('"""old"""\nVALUES = {}\n')
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.write_presets({"sc": table(0.3)}, ["build/op_sc"], path)
 
 
 def test_run_corner_reads_the_start_up_figures(tmp_path):
@@ -166,3 +193,48 @@ def test_corner_environment_reads_the_header(tmp_path):
     (folder / "header.spice").write_text("* ff\n.param vdd=1.26\n")
     with pytest.raises(osc_op.MeasureError):
         osc_op.corner_environment(folder)
+
+
+def test_passing_state_takes_the_first_cycle_that_reaches_the_target():
+    time = np.arange(0, 20 / F0, STEP)
+    cycles = F0 * time
+    wave = np.where(cycles < 10, 0.1, 0.2) * np.sin(2 * np.pi * cycles)
+    vint = 1.0 - 0.01 * cycles
+    vpk = 0.7 + 0.002 * cycles
+    # the swing first reaches 0.15 V in the cycle from 10 to 11 periods
+    found = osc_op.passing_state(time, 1.2 + wave, 1.2 - wave, vint, vpk, 0.15)
+    assert found[0] == pytest.approx(1.0 - 0.01 * 10.5, abs=0.002)
+    assert found[1] == pytest.approx(0.7 + 0.002 * 10.5, abs=0.0004)
+
+
+def test_passing_state_fails_below_the_target_or_on_garbled_input():
+    time, outp, outn = tank(0.1)
+    level = np.full_like(time, 0.5)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.passing_state(time, outp, outn, level, level, 0.17)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.passing_state(time, outp, outn, level, level, -0.1)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.passing_state(time, outp, outn, level[:-1], level, 0.05)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.passing_state(time, outp, outn * np.nan, level, level, 0.05)
+
+
+def test_run_corner_falls_back_to_the_waves(tmp_path):
+    folder = tmp_path / "run" / "spec" / "osc_op" / "fh"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("osc_startup: ngspice failed (Timestep too small)\n")
+    time, outp, outn = tank(0.2)
+    columns = np.column_stack([time, outp, outn, np.zeros_like(time), np.full_like(time, 0.81),
+                               np.full_like(time, 0.79), np.zeros_like(time)])
+    np.savetxt(folder / "startup.dat", columns)
+    name, _, figures = osc_op.run_corner(tmp_path / "run")
+    assert name == "fh"
+    assert figures == pytest.approx({"swing_settled_v": 0.2, "amp_vint_v": 0.81, "amp_vpk_v": 0.79}, abs=1e-3)
+    _, _, figures = osc_op.run_corner(tmp_path / "run", 0.174)
+    assert figures == pytest.approx({"swing_settled_v": 0.174, "amp_vint_v": 0.81, "amp_vpk_v": 0.79})
+
+    columns[:, 1:3] = 1.2
+    np.savetxt(folder / "startup.dat", columns)
+    with pytest.raises(osc_op.MeasureError):
+        osc_op.run_corner(tmp_path / "run")

@@ -38,6 +38,7 @@ PRESET_CODES = range(8)
 PRESET_OFFSET = 0.06
 PRESET_STOP = 14e-9
 PRESET_WINDOW = 4e-9
+PRESET_RETRY_STEP = 20e-12
 
 
 class MeasureError(ValueError):
@@ -371,14 +372,14 @@ def corner_environment(folder):
     return values
 
 
-def held_swings(corner, header, body, states, vints, folder, name):
+def held_swings(corner, header, body, states, vints, folder, name, step=STEP):
     """Mean swing of each (code, vctl) state with vint held by a source, all in one ngspice run."""
     vdd = corner["vdd"]
     control = [".control", "save v(outp) v(outn)"]
     for index, ((code, vctl), vint) in enumerate(zip(states, vints)):
         control += [*[f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)],
                     f"alter vctlsrc dc = {vctl:.4f}", f"alter vhold dc = {vint:.4f}",
-                    f"tran {STEP:.3g} {PRESET_STOP:.3g} 0 {STEP:.3g}",
+                    f"tran {step:.3g} {PRESET_STOP:.3g} 0 {step:.3g}",
                     *spice.wrdata_lines(folder / f"{name}_{index}.dat", ["v(outp)", "v(outn)"]), "destroy all"]
     deck = "\n".join([f"osc_op preset search at {corner['name']}", f".include {header}", *body,
                       f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}", f"vhold xamp.vint 0 {vints[0]:.4f}",
@@ -389,6 +390,21 @@ def held_swings(corner, header, body, states, vints, folder, name):
         columns = spice.read_wrdata(folder / f"{name}_{index}.dat", ["outp", "outn"])
         swings.append(mean_swing(columns["time"], columns["outp"], columns["outn"], PRESET_STOP - PRESET_WINDOW))
     return swings
+
+
+def held_pass(corner, header, body, states, vints, folder, name):
+    """held_swings at osc_op's step, or once more at PRESET_RETRY_STEP where ngspice's step collapses.
+
+    At sc one held state (band 0, vmid) stopped with "Timestep too small" at 25 ps and ran through
+    at 20 ps, so only a failed pass pays for the finer step.
+    """
+    try:
+        return held_swings(corner, header, body, states, vints, folder, name)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{error}; again at a {PRESET_RETRY_STEP * 1e12:.0f} ps step", file=sys.stderr)
+        return held_swings(corner, header, body, states, vints, folder, name, PRESET_RETRY_STEP)
 
 
 def find_presets(run, target=None):
@@ -406,9 +422,9 @@ def find_presets(run, target=None):
     target, start = figures["swing_settled_v"], figures["amp_vint_v"]
 
     # first pass at the settled vint of the start-up run, second a step towards the target
-    first = held_swings(corner, header, body, states, [start] * len(states), out, "preset_a")
+    first = held_pass(corner, header, body, states, [start] * len(states), out, "preset_a")
     moved = [start + (PRESET_OFFSET if swing > target else -PRESET_OFFSET) for swing in first]
-    second = held_swings(corner, header, body, states, moved, out, "preset_b")
+    second = held_pass(corner, header, body, states, moved, out, "preset_b")
     found = {}
     for (code, vctl), low, high, other in zip(states, first, second, moved):
         vint = float(np.clip(held_vint((start, other), (low, high), target), 0.0, vdd))

@@ -238,3 +238,26 @@ def test_run_corner_falls_back_to_the_waves(tmp_path):
     np.savetxt(folder / "startup.dat", columns)
     with pytest.raises(osc_op.MeasureError):
         osc_op.run_corner(tmp_path / "run")
+
+
+def test_held_pass_retries_a_collapsed_step_at_the_finer_step(monkeypatch):
+    steps = []
+
+    def held(corner, header, body, states, vints, folder, name, step=osc_op.STEP):
+        steps.append(step)
+        if step == osc_op.STEP:
+            raise osc_op.spice.SimulationError(f"{name}: ngspice failed (Timestep too small)")
+        return [0.17]
+
+    monkeypatch.setattr(osc_op, "held_swings", held)
+    assert osc_op.held_pass({}, "", [], [(0, 0.6)], [0.4], ".", "preset_a") == [0.17]
+    assert steps == [osc_op.STEP, osc_op.PRESET_RETRY_STEP]
+
+
+def test_held_pass_passes_other_failures_on(monkeypatch):
+    def held(*args, **kwargs):
+        raise osc_op.spice.SimulationError("preset_a: ngspice failed (exit code 1)")
+
+    monkeypatch.setattr(osc_op, "held_swings", held)
+    with pytest.raises(osc_op.spice.SimulationError):
+        osc_op.held_pass({}, "", [], [(0, 0.6)], [0.4], ".", "preset_a")

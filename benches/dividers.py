@@ -28,8 +28,16 @@ NOMINAL_GHZ = 3.2
 # | tt | 0.2866 | 0.143 | 2.968 to 3.499 | 2.90 and 3.57 |
 # | ss | 0.2411 | 0.120 | 2.880 to 3.383 | 2.82 and 3.46 |
 # | ff | 0.2484 | 0.124 | 3.033 to 3.598 | 2.97 and 3.67 |
-DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124}
-RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67)}
+#
+# sc and fh take osc_op's swing_min_v, the least swing a side over its band runs, and the cover
+# of osc_tune, both run by make corner-tables (doc/runs/corner-tables.txt). At fh the amplitude
+# loop does not settle, and the swing is still growing at the end of the band runs.
+#
+# | corner | osc_op swing_min_v (V a side) | drive (V a side) | osc_tune cover (GHz) | counted at (GHz) |
+# |---|---|---|---|---|
+# | fh | 0.2122 | 0.212 | 3.028 to 3.558 | 2.96 and 3.63 |
+DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124, "fh": 0.212}
+RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "fh": (2.96, 3.63)}
 SETTLE_NS = 4
 WINDOW_NS = {True: 24, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}

@@ -44,7 +44,7 @@ def test_unknown_corner_band_or_bad_instance_fails(presets):
 
 
 def test_the_generated_table_covers_every_corner_and_band():
-    for corner in ("tt", "ss", "ff"):
+    for corner in ("tt", "ss", "sc", "ff", "fh"):
         table = amplitude_preset.PRESETS[corner]
         assert sorted(table["vint"]) == list(range(8))
         assert all(len(values) == len(table["vctl"]) for values in table["vint"].values())

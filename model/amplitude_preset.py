@@ -2,6 +2,8 @@
 
 # Settled integrator (vint) by corner, band code and vctl, and the detector's hold node (vpk),
 # which the loop brings to the same level in every band.
+# sc aims at the swing its start-up settles at, below swing_ok's window, and fh, whose start-up
+# never settles, at the swing that ff settles at (doc/notes/amplitude-band-preset.md).
 PRESETS = {
     "tt": {
         "vctl": (0.2650, 0.6000, 0.9350),

@@ -53,3 +53,28 @@ range in which the integrator's output device stays saturated, so the closed loo
 those points and settles with less current and a smaller swing (about 0.12 V a side in band 7,
 doc/notes/amplitude-loop.md). The presets of those bands are therefore a little low at ss, which
 errs towards more swing and more stress in short runs.
+
+## sc and fh
+
+`make corner-tables` adds the sc and fh entries without touching the others, from osc_op runs at
+those corners (here /work/runs/five/osc_op1_sc and osc_op1_fh, schematic). Neither corner gives
+the search what it expects, so each takes what its start-up does reach:
+
+| corner | start-up | target (V a side) | vint, vpk at the start (V) |
+|---|---|---|---|
+| sc | settles at 0.1487 V a side, below swing_ok's window, and swing_ok never stays high | 0.1487 | 0.3665, 0.5755 |
+| fh | never settles; ngspice stops at 231 ns with 0.38 V a side (doc/notes/corner-fh.md) | 0.1744, ff's settled swing | 0.8047, 0.7981 at 76 ns, the first cycle at 0.1744 V |
+
+At fh the search is started with `--target 0.1744`, which takes vint and vpk from the start-up's
+first whole cycle at that swing. The presets there are the points at which a working loop would
+hold the tank, not points the present loop holds, and osc_op's band runs drift from them by
+-54.6 mV in 14 ns.
+
+At sc one held state (band 0, vmid) stopped with "Timestep too small" at osc_op's 25 ps step in
+both passes. The search now repeats a failed pass at 20 ps, which ran through. The two corners
+took 18.2 and 8.1 CPU-minutes (sc with both retries).
+
+| corner | band 0, top of vctl | band 3, vmid | band 7, bottom of vctl |
+|---|---|---|---|
+| sc | 0.433 | 0.368 | 0.310 |
+| fh | 0.975 | 0.829 | 0.745 |

@@ -35,9 +35,10 @@ NOMINAL_GHZ = 3.2
 #
 # | corner | osc_op swing_min_v (V a side) | drive (V a side) | osc_tune cover (GHz) | counted at (GHz) |
 # |---|---|---|---|---|
+# | sc | 0.1507 | 0.151 | 2.915 to 3.488 | 2.85 and 3.56 |
 # | fh | 0.2122 | 0.212 | 3.028 to 3.558 | 2.96 and 3.63 |
-DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124, "fh": 0.212}
-RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "fh": (2.96, 3.63)}
+DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124, "sc": 0.151, "fh": 0.212}
+RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "sc": (2.85, 3.56), "fh": (2.96, 3.63)}
 SETTLE_NS = 4
 WINDOW_NS = {True: 24, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}

@@ -20,7 +20,7 @@ CALIBRATION_CYCLES = 10
 # the schematic (band 7, vctl 0.3 V, run build/runs/outbuf/osc_op_<corner>). sc and fh take
 # osc_op's swing_min_v over its band runs (make corner-tables, doc/runs/corner-tables.txt). At fh
 # the amplitude loop does not settle and the swing is still growing at the end of those runs.
-SMALLEST_SWING = {"tt": 0.143, "ss": 0.121, "ff": 0.124, "fh": 0.212}
+SMALLEST_SWING = {"tt": 0.143, "ss": 0.121, "ff": 0.124, "sc": 0.151, "fh": 0.212}
 TOGGLE_SWING = 0.1
 SLOPE_SCALES = (0.9, 1.0, 1.1)
 

@@ -205,7 +205,10 @@ def startup_figures(folder, vdd):
     spice.figure("osc_supply_ma", float(np.mean(start["supply"][late])) * 1e3)
     ends, swings = cycle_swing(start["time"], start["outp"], start["outn"])
     spice.figure("startup_us", (settling_time(ends, swings, final, TOLERANCE) - ENABLE) * 1e6)
-    spice.figure("swing_ok_us", (high_since(start["time"], start["swing_ok"], vdd / 2) - ENABLE) * 1e6)
+    try:
+        spice.figure("swing_ok_us", (high_since(start["time"], start["swing_ok"], vdd / 2) - ENABLE) * 1e6)
+    except MeasureError as error:
+        raise MeasureError(f"swing_ok: {error}") from None
 
 
 def main():

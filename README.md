@@ -137,6 +137,10 @@ outside CI (about 40 CPU-minutes a corner), writes model/loop_preset.py and reco
 the search in doc/runs/loop-presets.txt. A change to a block of the tank, the injection or the
 amplitude loop moves the lock point, which the loop bench's rows loop_preset_detune and
 loop_lock_point_span then show, and the search has to be repeated.
+`make corner-tables` runs osc_op's start-up and the amplitude preset search at sc and fh, then
+osc_op and osc_tune there, outside CI. It merges the two corners into model/amplitude_preset.py
+and records the runs in doc/runs/corner-tables.txt, from which the sc and fh entries of the
+swing and range tables in benches/outbuf.py and benches/dividers.py are taken.
 
 The project needs ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog
 (iverilog and vvp), Python 3.11 with numpy, scipy, matplotlib, cocotb and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off

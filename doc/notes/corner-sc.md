@@ -1,0 +1,41 @@
+# Slow and cold (sc): blocks that stop working
+
+At sc (ss devices, 1.14 V, -40 C, wcs passives, coil_q 10) every constant-gm current falls to
+about 0.73 of its typical value, and stages biased at their own trip point have the least
+overdrive. Every short bench was run there on the schematic with `signoff sim --corner sc` (run
+folders named below). This note holds the rows that miss and what was seen. None of the blocks
+has been changed for sc yet.
+
+## Bias floor
+
+The bias block gives the tank a floor of 14.8 uA against the 15 to 25 uA of bias_floor, and
+29.5 uA at fh. The constant-gm current follows the devices, so a 2:1 spread between the two
+corners cannot fit a 25 % window. Either the floor is taken from a reference that holds over
+temperature or the row's window cannot be met; neither has been tried. Run:
+/work/runs/five/bias_sc.
+
+## Amplitude loop
+
+osc_op's start-up (band 3, vctl at vmid, integrator from rest) leaves the tank dead for about
+0.45 us. swing_ok is high from 31 to 81 ns while the swing is zero, then low. The tank starts
+once vint has fallen to about 0.43 V and settles at 0.1487 V a side, below the swing_ok window,
+so swing_ok never rises again and swing_ok_time gets no figure. The swing settles 0.47 us after
+enable, inside tank_startup's 2 us, but ctrl would leave BIAS only on swing_ok and time out into
+CAL_FAIL. Runs: /work/runs/five/osc_op1_sc (start-up before the sc presets existed),
+/work/runs/five/osc_op_sc.
+
+SWING_SC
+
+The floor alone does not start the tank at sc, and the integrator is the only path to more tail
+current. The architecture's repair (one stable state, a start that does not rest on the floor,
+a window that holds at every corner) has not been tried.
+
+## Precharge
+
+With pre high, vctl does not reach vmid within 5 mV: it is still 15.5 mV below it at 1 us,
+against the 640 ns of cp_precharge. The window trip points from the same bench hold (0.474 and
+0.666 V against vmid 0.570 V). Run: /work/runs/five/cp_window_sc.
+
+OUTBUF_SC
+
+DIVIDERS_SC

@@ -39,7 +39,9 @@ NOMINAL_GHZ = 3.2
 # | fh | 0.2122 | 0.212 | 3.028 to 3.558 | 2.96 and 3.63 |
 DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124, "sc": 0.151, "fh": 0.212}
 RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "sc": (2.85, 3.56), "fh": (2.96, 3.63)}
-SETTLE_NS = 4
+# The chain starts from rest in every run. At sc div_cml takes up to about 10 ns to start and
+# div16's delay settles a few ns later, so the edges are judged from 16 ns on.
+SETTLE_NS = 16
 WINDOW_NS = {True: 24, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
 VECTORS = ["v(inp)", "v(inn)", "v(xcml.sp)", "v(xcml.sn)", "v(clk1g6)", "v(clk800)", "v(div16)", "v(div32)",

@@ -24,7 +24,9 @@ enable, inside tank_startup's 2 us, but ctrl would leave BIAS only on swing_ok a
 CAL_FAIL. Runs: /work/runs/five/osc_op1_sc (start-up before the sc presets existed),
 /work/runs/five/osc_op_sc.
 
-SWING_SC
+The band runs, started from the sc presets (aimed at the 0.1487 V that the start-up settles at),
+hold 0.151 to 0.155 V a side with vint moving by -3.9 mV, stress 1.292 V and every margin
+positive (the tail's 0.020 V the least).
 
 The floor alone does not start the tank at sc, and the integrator is the only path to more tail
 current. The architecture's repair (one stable state, a start that does not rest on the floor,
@@ -36,6 +38,22 @@ With pre high, vctl does not reach vmid within 5 mV: it is still 15.5 mV below i
 against the 640 ns of cp_precharge. The window trip points from the same bench hold (0.474 and
 0.666 V against vmid 0.570 V). Run: /work/runs/five/cp_window_sc.
 
-OUTBUF_SC
+## Output buffer
 
-DIVIDERS_SC
+At 0.151 V a side clk_out swings only between 0.42 and 0.70 V around 0.60 V and gives one whole
+period in the 8-cycle window, in the nominal run and in each of 10 mismatch samples, so duty and
+delay get no figure. At 0.1 V a side it does not toggle (outbuf_toggles 0). The cause is the one
+in doc/notes/outbuf-slow-cold.md: inverters self-biased at their trip point have about unity
+gain at 3.2 GHz when slow and cold. A converter that does not rest on that gain has not been
+tried. Run: /work/runs/five/outbuf_sc.
+
+## Dividers
+
+The divider chain meets its rows at sc when driven at osc_op's least swing there, 0.151 V a side,
+but it starts slowly from rest. div_cml first toggles 3 to 9 ns after the start (against under
+1 ns at fh), and div16's delay is still settling a few ns later. With the bench's former 4 ns of
+settling, the first div16 period read 16.1 tank periods at 3.2 GHz and the 3.56 GHz run had no
+div16 edge in its window, so ratio16 and count_high failed (/work/runs/five/dividers_sc). The
+chain runs continuously in the IP long before ctrl counts, so the bench now judges the edges
+from 16 ns on, and then every count holds at all five corners (/work/runs/five/div16). No row
+bounds the chain's start from rest.

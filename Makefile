@@ -25,7 +25,7 @@ loop-presets:
 	done > doc/runs/loop-presets.txt
 	$(PYTHON) model/bench.py write-presets build/loop_presets/tt build/loop_presets/ss build/loop_presets/ff
 
-# The tables that benches keep by corner, found at sc and fh outside CI (about 30 CPU-minutes a
+# The tables that benches keep by corner, found at sc and fh outside CI (25 to 35 CPU-minutes a
 # corner): osc_op's start-up gives the amplitude presets, then osc_op's band runs give the least
 # swing (benches/outbuf.py, benches/dividers.py) and osc_tune the range (benches/dividers.py). The
 # tables are copied from doc/runs/corner-tables.txt by hand; model/amplitude_preset.py is written.

@@ -10,9 +10,8 @@ has been changed for sc yet.
 
 The bias block gives the tank a floor of 14.8 uA against the 15 to 25 uA of bias_floor, and
 29.5 uA at fh. The constant-gm current follows the devices, so a 2:1 spread between the two
-corners cannot fit a 25 % window. Either the floor is taken from a reference that holds over
-temperature or the row's window cannot be met; neither has been tried. Run:
-/work/runs/five/bias_sc.
+corners cannot fit a 25 % window. A floor within the window needs a reference that does not
+follow the devices, and none has been tried. Run: /work/runs/five/bias_sc.
 
 ## Amplitude loop
 
@@ -29,8 +28,8 @@ hold 0.151 to 0.155 V a side with vint moving by -3.9 mV, stress 1.292 V and eve
 positive (the tail's 0.020 V the least).
 
 The floor alone does not start the tank at sc, and the integrator is the only path to more tail
-current. The architecture's repair (one stable state, a start that does not rest on the floor,
-a window that holds at every corner) has not been tried.
+current. The repair planned for the block (one stable state, a start that does not rest on the
+floor, a window that holds at every corner) has not been tried.
 
 ## Precharge
 
@@ -41,8 +40,8 @@ against the 640 ns of cp_precharge. The window trip points from the same bench h
 ## Output buffer
 
 At 0.151 V a side clk_out swings only between 0.42 and 0.70 V around 0.60 V and gives one whole
-period in the 8-cycle window, in the nominal run and in each of 10 mismatch samples, so duty and
-delay get no figure. At 0.1 V a side it does not toggle (outbuf_toggles 0). The cause is the one
+period in the 8-cycle window of the nominal run. None of the 10 mismatch samples follows every
+tank cycle either, so duty and delay get no figure. At 0.1 V a side it does not toggle (outbuf_toggles 0). The cause is the one
 in doc/notes/outbuf-slow-cold.md: inverters self-biased at their trip point have about unity
 gain at 3.2 GHz when slow and cold. A converter that does not rest on that gain has not been
 tried. Run: /work/runs/five/outbuf_sc.

@@ -28,9 +28,20 @@ NOMINAL_GHZ = 3.2
 # | tt | 0.2866 | 0.143 | 2.968 to 3.499 | 2.90 and 3.57 |
 # | ss | 0.2411 | 0.120 | 2.880 to 3.383 | 2.82 and 3.46 |
 # | ff | 0.2484 | 0.124 | 3.033 to 3.598 | 2.97 and 3.67 |
-DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124}
-RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67)}
-SETTLE_NS = 4
+#
+# sc and fh take osc_op's swing_min_v, the least swing a side over its band runs, and the cover
+# of osc_tune, both run by make corner-tables (doc/runs/corner-tables.txt). At fh the amplitude
+# loop does not settle, and the swing is still growing at the end of the band runs.
+#
+# | corner | osc_op swing_min_v (V a side) | drive (V a side) | osc_tune cover (GHz) | counted at (GHz) |
+# |---|---|---|---|---|
+# | sc | 0.1507 | 0.151 | 2.915 to 3.488 | 2.85 and 3.56 |
+# | fh | 0.2122 | 0.212 | 3.028 to 3.558 | 2.96 and 3.63 |
+DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124, "sc": 0.151, "fh": 0.212}
+RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "sc": (2.85, 3.56), "fh": (2.96, 3.63)}
+# The chain starts from rest in every run. At sc div_cml takes up to about 10 ns to start and
+# div16's delay settles a few ns later, so the edges are judged from 16 ns on.
+SETTLE_NS = 16
 WINDOW_NS = {True: 24, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
 VECTORS = ["v(inp)", "v(inn)", "v(xcml.sp)", "v(xcml.sn)", "v(clk1g6)", "v(clk800)", "v(div16)", "v(div32)",
@@ -217,21 +228,22 @@ def main():
     ratio32 = divides_by(found["div32"], frequency, 32)
     spice.figure("ratio16_ok", int(ratio16))
     spice.figure("ratio32_ok", int(ratio32))
-    if not (ratio16 and ratio32):
-        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz and {amplitude * 1e3:.0f} mV a side")
-
-    # div_delay_ps is the time from the rising zero crossing of v(inp) - v(inn) at the div_cml pins to
-    # the div16 rising edge at vdd/2 that it causes. From each div16 edge we step back to the last
-    # clk800 rising edge, the last clk1g6 rising edge, the last zero crossing of the slave latch
-    # (xcml.sp - xcml.sn, either way), and the last rising zero crossing of the tank. It can exceed
-    # a tank period, which is why the trace passes through the slave latch.
-    tank, slave = found["zero"], found["slave"]
-    spice.figure("div_delay_ps", 1e12 * delay([tank, slave, found["clk1g6"], found["clk800"]], found["div16"]))
-    spice.figure("div_cml_delay_ps", 1e12 * delay([tank, slave], found["clk1g6"]))
-    spice.figure("div_tspc_delay_ps", 1e12 * delay([found["clk1g6"]], found["clk800"]))
-    spice.figure("div_static_delay_ps", 1e12 * delay([found["clk800"]], found["div16"]))
-    spice.figure("div16_mhz", 1e-6 * mean_frequency(found["div16"]))
-    spice.figure("div32_mhz", 1e-6 * mean_frequency(found["div32"]))
+    # A chain that does not divide has no delays to trace. Its power, load and range counts are
+    # still read, and the bench fails after printing them.
+    divided = ratio16 and ratio32
+    if divided:
+        # div_delay_ps is the time from the rising zero crossing of v(inp) - v(inn) at the div_cml pins to
+        # the div16 rising edge at vdd/2 that it causes. From each div16 edge we step back to the last
+        # clk800 rising edge, the last clk1g6 rising edge, the last zero crossing of the slave latch
+        # (xcml.sp - xcml.sn, either way), and the last rising zero crossing of the tank. It can exceed
+        # a tank period, which is why the trace passes through the slave latch.
+        tank, slave = found["zero"], found["slave"]
+        spice.figure("div_delay_ps", 1e12 * delay([tank, slave, found["clk1g6"], found["clk800"]], found["div16"]))
+        spice.figure("div_cml_delay_ps", 1e12 * delay([tank, slave], found["clk1g6"]))
+        spice.figure("div_tspc_delay_ps", 1e12 * delay([found["clk1g6"]], found["clk800"]))
+        spice.figure("div_static_delay_ps", 1e12 * delay([found["clk800"]], found["div16"]))
+        spice.figure("div16_mhz", 1e-6 * mean_frequency(found["div16"]))
+        spice.figure("div32_mhz", 1e-6 * mean_frequency(found["div32"]))
 
     # power
     # The 50 uA into the tail pin comes from the bias block's supply and is counted there.
@@ -252,6 +264,8 @@ def main():
         waves, _ = simulate(frequency_ghz, amplitude, False, header, netlist)
         spice.figure(f"count_{end}_ghz", frequency_ghz)
         spice.figure(f"count_{end}_ok", int(divides(edges(waves, vdd), frequency_ghz * 1e9)))
+    if not divided:
+        raise spice.SimulationError(f"chain does not divide at {NOMINAL_GHZ} GHz and {amplitude * 1e3:.0f} mV a side")
 
 
 if __name__ == "__main__":

@@ -64,6 +64,15 @@ WELL_LOCKED = 2e-12
 PRESET_DETUNE = 2e6
 LOCKED_GAIN_SPAN = 5e-3
 REFDEL_MARGIN = 8
+
+# bbpd in place
+FLIP_LEAD = 0.3e-9
+FLIP_TAIL = 0.05e-9
+FLIP_SPAN = 60e-12
+FLIP_STEPS = 10
+FLIP_MARGIN = 0.3e-9
+FLIP_STEP = 5e-12
+FLIP_PWL_ERROR = 2e-3
 VOID_SPAN = 0.5
 
 # lock-point search (make loop-presets), outside CI
@@ -443,14 +452,178 @@ def detector_threshold(corner):
     pump = pump[pump > refd_fall[1] - 0.1e-9]
     if refd_fall.size < 2 or pump.size == 0:
         raise spice.SimulationError("the detector's track run shows no pump after a refd edge")
-    advance, _ = bbpd.threshold(vdd, float(pump[0] - refd_fall[1]))
-    return float(advance)
+    delay = float(pump[0] - refd_fall[1])
+    advance, _ = bbpd.threshold(vdd, delay)
+    return float(advance), delay
+
+
+# detector's flip in place
+
+def recorded_pwl(time, value, start, stop, shift=0.0):
+    """PWL points of a recorded node from start to stop, moved later by shift, on a time axis that starts at start."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("a recorded node needs matching, finite time and value columns")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("the record's time runs backwards")
+    moved = time + shift
+    if moved[0] > start or moved[-1] < stop:
+        raise measure.MeasureError(f"the record covers {moved[0] * 1e9:.3f} to {moved[-1] * 1e9:.3f} ns once moved, "
+                                   f"not {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    # ngspice wants strictly rising PWL times, and wrdata repeats the time of a breakpoint
+    inside = (moved > start) & (moved < stop) & np.concatenate([[True], np.diff(moved) > 1e-16])
+    times = np.concatenate([[start], moved[inside], [stop]]) - start
+    values = np.concatenate([[np.interp(start, moved, value)], value[inside], [np.interp(stop, moved, value)]])
+    kept = simplified(times, values, FLIP_PWL_ERROR)
+    return times[kept], values[kept]
+
+
+def simplified(times, values, error):
+    """Indices of the points that keep a polyline within error of every dropped point (Douglas-Peucker).
+
+    Each PWL corner is a forced time point in ngspice, and the flat parts of a recorded logic
+    node hold hundreds of them.
+    """
+    keep = np.zeros(times.size, dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, times.size - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = np.interp(times[inner], times[[first, last]], values[[first, last]])
+        worst = int(np.argmax(np.abs(values[inner] - line)))
+        if abs(values[inner][worst] - line[worst]) > error:
+            keep[inner[worst]] = True
+            spans += [(first, inner[worst]), (inner[worst], last)]
+    return np.flatnonzero(keep)
+
+
+def pwl_source(name, node, times, values):
+    pairs = [f"{time * 1e12:.4f}p {level:.5g}" for time, level in zip(times, values)]
+    lines = [f"v{name} {node} 0 PWL("]
+    for index in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[index:index + 8]))
+    return lines + ["+ )"]
+
+
+def flip_window(wave, vdd, pump_delay):
+    """The last refd cycle of a run whose decision the pump window would read, and div16's edge at it.
+
+    Returns refd's rise and fall and the advance of div16's nearest rising edge on that rise.
+    """
+    rises = rising(wave, "refd", vdd / 2)
+    falls = measure.crossings(wave["time"], wave["refd"], vdd / 2, "fall")
+    divided = rising(wave, "div16", vdd / 2)
+    first, last = wave["time"][0] + FLIP_LEAD + FLIP_MARGIN, wave["time"][-1] - pump_delay - FLIP_TAIL - FLIP_MARGIN
+    cycles = [(rise, falls[falls > rise][0]) for rise in rises
+              if rise > first and np.any((falls > rise) & (falls < last))]
+    if not cycles or divided.size == 0:
+        raise measure.MeasureError("no whole refd cycle with a div16 edge in the run")
+    rise, fall = cycles[-1]
+    nearest = divided[np.argmin(np.abs(divided - rise))]
+    if abs(nearest - rise) > OUT_PERIOD:
+        raise measure.MeasureError(f"div16's nearest edge lies {(nearest - rise) / PS:+.1f} ps from refd's, "
+                                   f"so the run is not locked near the detector's flip")
+    return float(rise), float(fall), float(rise - nearest)
+
+
+def flip_deck(wave, corner, rise, fall, shift, pump_delay, title):
+    """bbpd with its loads in the IP, driven by a run's own refd and div16 waveforms, div16 moved later by shift.
+
+    The latch and its hold start from the levels that the run had at the deck's start.
+    """
+    vdd = corner["vdd"]
+    header, netlist = spice.header()
+    start, stop = rise - FLIP_LEAD, fall + pump_delay + FLIP_TAIL
+    begin = lambda name: float(np.interp(start, wave["time"], wave[name]))
+    held = begin("dec") > vdd / 2
+    return "\n".join([
+        f"* bbpd at {corner['name']} on a whole-IP run's own refd and div16, div16 {shift / PS:+.3f} ps later",
+        f".include {header}", f".include {netlist}", "",
+        "vddd vddd 0 {vdd}", "vdda vdda 0 {vdd}", "vtie tie_hi 0 {vdd}", "",
+        "* recorded edges",
+        *pwl_source("refd", "refd", *recorded_pwl(wave["time"], wave["refd"], start, stop)),
+        *pwl_source("div16", "div16", *recorded_pwl(wave["time"], wave["div16"], start, stop, shift)),
+        "vclk clk_ctl 0 0", "vpump pump_en 0 0", "vtrack track 0 0", "",
+        "xbbpd vddd 0 refd div16 clk_ctl pump_en track up dn dec dec_prev bbpd", "",
+        "* loads as in the IP: cp's first inverters, ctrl's synchroniser flop and pin",
+        "xu_up upi up vdda 0 sg13g2_inv_1", "xu_dn dni dn vdda 0 sg13g2_inv_1",
+        INPUT_LOADS["dec"].replace("tie_hi vlogic", "tie_hi vddd"), "cpin_dec_prev dec_prev 0 2f", "",
+        f".ic v(dec)={vdd if held else 0:g} v(xbbpd.decb)={0 if held else vdd:g}",
+        ".options method=trap", ".control", f"tran {FLIP_STEP * 1e12:.4f}p {(stop - start) * 1e12:.3f}p 0 {FLIP_STEP * 1e12:.4f}p",
+        *spice.wrdata_lines(f"{title}.txt", ["v(refd)", "v(div16)", "v(dec)", "v(xbbpd.decb)"]),
+        ".endc", ".end", ""])
+
+
+def flip_decision(wave, corner, rise, fall, shift, pump_delay, name):
+    """dec of the in-place deck when the pump window opens, and whether it has settled there."""
+    vdd = corner["vdd"]
+    folder = spice.run_folder() / "flip"
+    spice.run(flip_deck(wave, corner, rise, fall, shift, pump_delay, name), name, folder)
+    run = spice.read_wrdata(folder / f"{name}.txt", ["refd", "div16", "dec", "decb"])
+    falls = measure.crossings(run["time"], run["refd"], vdd / 2, "fall")
+    if falls.size == 0:
+        raise spice.SimulationError(f"{name}: refd never fell")
+    opens = falls[0] + pump_delay
+    dec = float(np.interp(opens, run["time"], run["dec"]))
+    decb = float(np.interp(opens, run["time"], run["decb"]))
+    return dec > vdd / 2, abs(dec - decb) > vdd / 2
+
+
+def bisect_flip(decide, low, high, steps):
+    """The advance at which decide turns from low to high, by bisection, and the window between
+    the nearest settled decisions either side. decide(advance) gives (high, settled)."""
+    runs = [(advance, *decide(advance)) for advance in (low, high)]
+    if runs[0][1] or not runs[1][1]:
+        raise measure.MeasureError(f"the decision does not flip between {low / PS:+.1f} and {high / PS:+.1f} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        runs.append((middle, *decide(middle)))
+        if runs[-1][1]:
+            high = middle
+        else:
+            low = middle
+    early = [advance for advance, dec, settled in runs if dec and settled]
+    late = [advance for advance, dec, settled in runs if not dec and settled]
+    if not early or not late:
+        raise measure.MeasureError("no settled decision on one side of the flip")
+    return (low + high) / 2, min(early) - max(late)
+
+
+def flip_in_place(wave, corner, pump_delay, name="flip"):
+    """div16's advance on refd at which bbpd flips in the IP, on a run's own refd and div16 edges.
+
+    refd keeps its recorded waveform and div16's moves against it. The deck must first repeat
+    the run's own decision at no shift, or it does not stand for the detector in place.
+    Returns the advance, the window and the run's own advance.
+    """
+    vdd = corner["vdd"]
+    rise, fall, recorded = flip_window(wave, vdd, pump_delay)
+    own = float(np.interp(fall + pump_delay, wave["time"], wave["dec"])) > vdd / 2
+    runs = []
+
+    def decide(advance):
+        runs.append(advance)
+        return flip_decision(wave, corner, rise, fall, recorded - advance, pump_delay, f"{name}{len(runs):02d}")
+
+    repeated, _ = decide(recorded)
+    if repeated != own:
+        raise spice.SimulationError(f"the bbpd deck decided {int(repeated)} on the run's own edges, where the run "
+                                    f"decided {int(own)}")
+    advance, window = bisect_flip(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
+    return advance, window, recorded
 
 
 def refdel_code(wanted, measured, code, table, fine_step):
-    """Coarse and fine codes whose delay differs from a measured code's by wanted - measured."""
+    """Coarse and fine codes whose delay differs from a measured code's by wanted - measured.
+
+    The measured code's own coarse tap comes first, then the nearest others. Only a move
+    across taps takes the table's coarse steps, which are several ps off in place.
+    """
     coarse_delays = table - table[code[0]] - code[1] * fine_step + measured
-    for coarse in range(7, -1, -1):
+    for coarse in sorted(range(8), key=lambda tap: (abs(tap - code[0]), -tap)):
         fine = round((wanted - coarse_delays[coarse]) / fine_step)
         if REFDEL_MARGIN <= fine <= 127 - REFDEL_MARGIN:
             return coarse, fine, coarse_delays[coarse] + fine * fine_step
@@ -693,8 +866,8 @@ def search(corner):
     start = LOCK_START if earlier is None else float(earlier["start_ns"]) * 1e-9
     code = (3, 64) if earlier is None else (int(earlier["coarse"]), int(earlier["fine"]))
     table, fine_step = refdel_table(corner)
-    advance = detector_threshold(corner)
-    log.append(f"bbpd flips with div16 {advance / PS:+.2f} ps ahead of refd")
+    bench_advance, pump_delay = detector_threshold(corner)
+    log.append(f"bbpd flips on its bench with div16 {bench_advance / PS:+.2f} ps ahead of refd")
     for index in range(SEARCH_RUNS):
         near = (bool(runs) and abs(runs[-1]["detune"]) <= SEARCH_DETUNE and not runs[-1]["slipped"]) or \
             (earlier is not None and index == 0)
@@ -707,6 +880,15 @@ def search(corner):
                    f"settling ratio {point['ratio']:.3f}, first pulse {point['offset'] / PS:+.1f} ps off")
         print(f"search: {log[-1]}", file=sys.stderr, flush=True)
         point["gain"] = gain_seen
+        wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
+        try:
+            advance, _, recorded = flip_in_place(wave, corner, pump_delay, f"search_{index}_flip")
+            log.append(f"run {index}: bbpd flips in place at {advance / PS:+.2f} ps, div16 {recorded / PS:+.2f} ps "
+                       f"ahead of refd at code {point['code']}")
+        except (measure.MeasureError, spice.SimulationError) as error:
+            # a run far from lock has no div16 edge near refd, and the bench's flip serves until one has
+            advance = bench_advance
+            log.append(f"run {index}: no flip in place ({error})")
         point["advance"] = advance
         if near and settled(point) and code_holds(point, table, fine_step, advance):
             point["log"] = log
@@ -756,11 +938,12 @@ def stored_preset(corner):
     return preset
 
 
-def presets(corner):
-    """The stored lock point, run again on the whole IP at this corner."""
+def presets(corner, code=None, name="lock_point"):
+    """The stored lock point, run again on the whole IP at this corner, at its own refdel code unless given one."""
     preset = stored_preset(corner)
+    code = code or (int(preset["coarse"]), int(preset["fine"]))
     point = lock_point(corner, int(preset["band"]), float(preset["vctl"]), float(preset["start_ns"]) * 1e-9,
-                       int(preset["cycles"]), "lock_point", preset.get("vint"), (int(preset["coarse"]), int(preset["fine"])))
+                       int(preset["cycles"]), name, preset.get("vint"), code)
     point["gain"] = float(preset["gain_mhz_per_v"]) * 1e6
     point["log"] = [f"band {preset['band']}, vctl {preset['vctl']:.5f} V, first pulse at {preset['start_ns']:.4f} ns "
                     f"(model/loop_preset.py): {point['detune'] / 1e6:+.3f} MHz between pulses, "
@@ -893,7 +1076,18 @@ def sign_run(setup, corner, detune, name):
     after = min(pump + 2, means.size - 1)
     return {"phase": float(np.mean(phases[pump - 3:pump]) - np.mean(phases[:2])), "pump": pump,
             "way": pump_ways(wave, references, vdd)[pump], "vctl": float(means[after] - means[pump - 1]),
-            "gates": gate_cycles(wave, references, vdd).tolist()}
+            "gates": gate_cycles(wave, references, vdd).tolist(),
+            "advance": decision_advance(wave, references[pump], vdd)}
+
+
+def decision_advance(wave, reference, vdd):
+    """div16's advance on the first refd edge after a reference edge, from its nearest rising edge."""
+    rises = rising(wave, "refd", vdd / 2)
+    rises = rises[rises > reference]
+    divided = rising(wave, "div16", vdd / 2)
+    if rises.size == 0 or divided.size == 0:
+        raise measure.MeasureError(f"no refd or div16 edge after the reference edge at {reference * 1e9:.3f} ns")
+    return float(rises[0] - divided[np.argmin(np.abs(divided - rises[0]))])
 
 
 def sign_check(fast, slow, gain):
@@ -975,10 +1169,21 @@ def loop_figures(point, lock_wave, wave, corner):
     return figures
 
 
+def placed(point, corner, table, fine_step, bench_advance, pump_delay):
+    """refd placed on bbpd's flip found on the lock-point run's own edges, at its own coarse tap where it reaches."""
+    wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
+    advance, window, recorded = flip_in_place(wave, corner, pump_delay, f"{point['wave']}_flip")
+    print(f"lock point: refdel code {point['code']}, div16 {recorded / PS:+.2f} ps ahead of refd; bbpd flips in place "
+          f"at {advance / PS:+.2f} ps (window {window / PS:.3f} ps), on its bench at {bench_advance / PS:+.2f} ps",
+          file=sys.stderr, flush=True)
+    # the search placed the stored start on the flattest settling, so the run's own fit moves nothing
+    start, coarse, fine, wanted = aligned(dict(point, offset=0.0), table, fine_step, advance, reach=0)
+    return advance, window, recorded, start, coarse, fine
+
+
 def loop_bench():
     corner = spice.corner()
     point = presets(corner)
-    lock_wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
     for line in point["log"]:
         print(f"lock point: {line}", file=sys.stderr)
     spice.figure("preset_band", point["band"])
@@ -995,10 +1200,28 @@ def loop_bench():
                                     f"off 3.2 GHz between pulses")
 
     table, fine_step = refdel_table(corner)
-    advance = detector_threshold(corner)
-    spice.figure("detector_advance_ps", advance / PS)
-    # the search placed the stored start on the flattest settling, so the run's own fit moves nothing
-    start, coarse, fine, wanted = aligned(dict(point, offset=0.0), table, fine_step, advance, reach=0)
+    bench_advance, pump_delay = detector_threshold(corner)
+    advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance, pump_delay)
+    # The code moves refd only, so where the flip needs another coarse tap the lock point runs
+    # once more at that code, and no coarse step of the refdel table enters between it and the runs.
+    reruns = 0
+    if coarse != point["code"][0]:
+        print(f"lock point: refd needs coarse tap {coarse}, so the lock point runs again at ({coarse}, {fine}); "
+              f"model/loop_preset.py should store that code", file=sys.stderr, flush=True)
+        point = dict(presets(corner, (coarse, fine), "lock_point_code"), log=point["log"])
+        advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance,
+                                                                pump_delay)
+        reruns = 1
+        if coarse != point["code"][0]:
+            raise spice.SimulationError(f"refd still needs another coarse tap ({coarse}) after the lock point ran "
+                                        f"at {point['code']}")
+    lock_wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
+    spice.figure("detector_advance_ps", bench_advance / PS)
+    spice.figure("detector_advance_in_place_ps", advance / PS)
+    spice.figure("detector_window_in_place_ps", window / PS)
+    spice.figure("lock_point_advance_ps", recorded / PS)
+    spice.figure("lock_point_reruns", reruns)
+    spice.figure("refdel_fine_move", fine - point["code"][1])
     setup = Setup(band=point["band"], coarse=coarse, fine=fine, vctl=point["vctl"], start=start, vint=point["vint"])
     spice.figure("preset_coarse", coarse)
     spice.figure("preset_fine", fine)
@@ -1029,6 +1252,8 @@ def loop_bench():
         spice.figure("sign_fast_vctl_mv", fast["vctl"] * 1e3)
         spice.figure("sign_slow_vctl_mv", slow["vctl"] * 1e3)
         spice.figure("sign_pump_cycle", fast["pump"])
+        spice.figure("sign_fast_advance_ps", fast["advance"] / PS)
+        spice.figure("sign_slow_advance_ps", slow["advance"] / PS)
         spice.figure("sign_phase_split_ps", (fast["phase"] - slow["phase"]) / PS)
         spice.figure("sign_vctl_split_mv", (fast["vctl"] - slow["vctl"]) * np.sign(point["gain"]) * 1e3)
         spice.figure("sign_fast_pump", fast["way"])

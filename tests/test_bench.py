@@ -441,3 +441,120 @@ def test_interpolated_start_fails_on_runs_that_start_together_or_differ_in_lengt
         bench.interpolated_start({"start": 1e-8, "errors": errors}, {"start": 1e-8, "errors": errors})
     with pytest.raises(bench.measure.MeasureError):
         bench.interpolated_start({"start": 1e-8, "errors": errors}, {"start": 1.01e-8, "errors": errors[:16]})
+
+
+# refdel code from the lock point's own coarse tap
+
+def test_refdel_code_keeps_the_measured_coarse_tap():
+    # 640 ps is fine 111 at tap 3 and fine 44 at tap 4; each measured tap keeps itself
+    coarse, fine, delay = bench.refdel_code(640 * PS, true_delay((3, 64)), (3, 64), TABLE, FINE)
+    assert (coarse, fine) == (3, 111)
+    assert delay == pytest.approx(640 * PS, abs=FINE / 2)
+    assert bench.refdel_code(640 * PS, true_delay((4, 20)), (4, 20), TABLE, FINE)[:2] == (4, 44)
+
+
+def test_refdel_code_moves_to_the_nearest_tap_only_out_of_range():
+    # measured at tap 1, 640 ps is out of its reach; taps 3 and 4 reach it and 3 is nearer
+    coarse, fine, delay = bench.refdel_code(640 * PS, true_delay((1, 64)), (1, 64), TABLE, FINE)
+    assert (coarse, fine) == (3, 111)
+    assert bench.refdel_code(640 * PS, true_delay((6, 64)), (6, 64), TABLE, FINE)[:2] == (4, 44)
+    assert bench.refdel_code(552 * PS, true_delay((3, 64)), (3, 64), TABLE, FINE)[0] == 2
+
+
+# bbpd's flip in place
+
+def square_wave(time, rises, width, vdd=1.2, edge=30 * PS):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value = np.maximum(value, vdd * np.clip((time - rise + edge / 2) / edge, 0, 1)
+                           * np.clip((rise + width + edge / 2 - time) / edge, 0, 1))
+    return value
+
+
+def flip_wave(div16_late):
+    time = np.arange(0, 9.5e-9, 1 * PS)
+    refd = 1.6e-9 + 5e-9 * np.arange(2)
+    return {"time": time, "refd": square_wave(time, refd, 2.5e-9),
+            "div16": square_wave(time, refd + div16_late, 2.5e-9), "dec": np.full(time.size, 1.2)}
+
+
+def test_recorded_pwl_moves_the_record_later_by_the_shift():
+    time = np.linspace(0, 10e-9, 1001)
+    value = time / 10e-9
+    times, values = bench.recorded_pwl(time, value, 2e-9, 5e-9, shift=0.5e-9)
+    assert times[0] == 0 and times[-1] == pytest.approx(3e-9)
+    # on the deck's axis t the record reads value(start + t - shift)
+    assert np.interp(1e-9, times, values) == pytest.approx(0.25)
+    earlier = bench.recorded_pwl(time, value, 2e-9, 5e-9, shift=-0.5e-9)
+    assert np.interp(1e-9, *earlier) == pytest.approx(0.35)
+
+
+def test_recorded_pwl_drops_repeated_times():
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9])
+    times, values = bench.recorded_pwl(time, np.array([0, 1, 1, 0, 1.0]), 0.5e-9, 2.5e-9)
+    assert np.all(np.diff(times) > 0)
+    assert values == pytest.approx([0.5, 1, 0, 0.5])
+
+
+def test_simplified_keeps_the_edge_and_drops_the_flat_parts():
+    time = np.arange(0, 1e-9, 1 * PS)
+    value = 1.2 * np.clip((time - 0.5e-9) / (30 * PS), 0, 1) + 1e-3 * np.sin(time / 37e-12)
+    kept = bench.simplified(time, value, 2e-3)
+    assert kept.size < 20
+    assert np.max(np.abs(np.interp(time, time[kept], value[kept]) - value)) <= 2e-3
+    # the edge's corners stay, within a step of the record
+    assert np.min(np.abs(time[kept] - 0.5e-9)) <= 1 * PS
+    assert np.min(np.abs(time[kept] - 0.53e-9)) <= 1 * PS
+
+
+def test_recorded_pwl_fails_on_a_short_or_garbled_record():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.recorded_pwl(time, time, 2e-9, 9.8e-9, shift=-0.5e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.recorded_pwl(time, time[:-1], 2e-9, 5e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.recorded_pwl(time, np.where(time > 3e-9, np.nan, time), 2e-9, 5e-9)
+
+
+@pytest.mark.parametrize("late", [8.1 * PS, -4.1 * PS])
+def test_flip_window_reads_div16_against_refd(late):
+    rise, fall, advance = bench.flip_window(flip_wave(late), 1.2, 235 * PS)
+    # the second cycle's fall lies too close to the run's end, so the first serves
+    assert rise == pytest.approx(1.6e-9, abs=0.5 * PS)
+    assert fall - rise == pytest.approx(2.5e-9, abs=0.5 * PS)
+    assert advance == pytest.approx(-late, abs=0.1 * PS)
+
+
+def test_flip_window_fails_without_div16_near_refd():
+    wave = flip_wave(0.0)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flip_window(wave | {"div16": np.zeros_like(wave["time"])}, 1.2, 235 * PS)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flip_window(flip_wave(1.2e-9), 1.2, 235 * PS)
+
+
+def test_decision_advance_takes_the_nearest_div16_edge():
+    wave = flip_wave(-3 * PS)
+    assert bench.decision_advance(wave, 1e-9, 1.2) == pytest.approx(3 * PS, abs=0.1 * PS)
+    assert bench.decision_advance(flip_wave(6 * PS), 1e-9, 1.2) == pytest.approx(-6 * PS, abs=0.1 * PS)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.decision_advance(wave, 11e-9, 1.2)
+
+
+def latch(flip, window=0.01 * PS):
+    return lambda advance: (advance > flip, abs(advance - flip) > window / 2)
+
+
+@pytest.mark.parametrize("flip", [-8.1 * PS, 5.0 * PS])
+def test_bisect_flip_finds_a_known_flip(flip):
+    advance, window = bench.bisect_flip(latch(flip), -60 * PS, 60 * PS, 12)
+    assert advance == pytest.approx(flip, abs=120 * PS / 2 ** 12)
+    assert 0 < window < 120 * PS / 2 ** 11
+
+
+def test_bisect_flip_fails_on_a_reversed_or_missing_flip():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.bisect_flip(lambda advance: (advance < 0, True), -60 * PS, 60 * PS, 12)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.bisect_flip(latch(80 * PS), -60 * PS, 60 * PS, 12)

@@ -307,9 +307,10 @@ Findings on the revised plan
        that the gated decision falls 34 cycles after the step; lock figures from the last ten
        of 44 cycles; sign runs judged by the locked phase and the pump's direction.
      - Bench ``loop``: row loop_gate_cycle, and the sign rows loop_sign_phase and
-       loop_sign_pump at tt. The sign runs at tt fail: the phase splits the right way, but bbpd
-       flips later in place than on its bench and both gated decisions pump down
-       (signoff/pending, doc/notes/loop-sign-run-flip.md).
+       loop_sign_pump at tt. bbpd flips later in place than on its bench, so refd is placed on
+       the flip found on the lock-point run's own edges, within the lock point's coarse tap.
+       The sign runs at tt then pass (11.04 ps, 0.431 mV), with a thin margin on the slow side
+       (doc/notes/loop-sign-run-flip.md).
    * - A5
      - Lock point, step run and two sign runs take about 100 CPU-minutes over three corners.
      - CI time-out

@@ -44,22 +44,24 @@ bench is not built yet. A row that misses stands in signoff/pending with its rea
 | band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.0 | 52.6 | 67.0 | osc_tune |
 | device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.373 | 1.313 | 1.436 | osc_tune |
 | duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | 50.27 (0.12) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49, **voided** | 0.83 | 1.04 | loop |
-| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89, **voided** | 1.39 | 0.86 | loop |
-| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | 7.05, **voided** | 6.51 | 7.64 | loop |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49 | 0.77 | 0.27 | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89 | 1.43 | 0.88 | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | 7.06 | 6.50 | 7.65 | loop |
 | logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | logic |
 
 The loop bench starts each corner from a lock point stored in model/loop_preset.py, which
 `make loop-presets` finds on the whole IP outside CI (doc/notes/loop-lock-point-search.md). CI
-runs that lock point once more (22 cycles, injection on, pump held), puts refd where bbpd's
-decision flips, and then runs 44 cycles with ctrl's RTL in the deck through d_cosim, started in
-FTL with K = 32 and the reference 20 ps late at the first pulse. The lock points hold the tank
+runs that lock point once more (22 cycles, injection on, pump held) and finds where bbpd's
+decision flips on that run's own refd and div16 edges. refd moves onto the flip within the lock
+point's coarse tap of refdel. The bench then runs 44 cycles with ctrl's RTL in the deck through
+d_cosim, started in FTL with K = 32 and the reference 20 ps late at the first pulse. The lock points hold the tank
 within 0.17 MHz of 3.2 GHz between pulses and clk_out within 0.24 ps over their last ten cycles
 at every corner. At tt, ss and ff the loop run settles into the 2 ps band in 20, 42 and 108 ns after the 20 ps step. At tt the
-two sign runs then fail: the locked phase splits by 11.0 ps in the right directions, but both
-gated decisions pump down, because bbpd flips later in place than on its own bench and refd sat
-about 9 ps off after a coarse step of the refdel table (doc/notes/loop-sign-run-flip.md). The
-bench fails with them, so its tt figures are voided in sign-off and stand in signoff/pending.
+two sign runs then pass: the locked phase splits by 11.04 ps, the fast reference's gated
+decision pumps up and the slow one's down, and vctl ends 0.431 mV apart. bbpd flips with div16
+10.1 ps after refd in place against 5.0 ps on its own bench. Its decision takes hundreds of ps
+to resolve, so the whole IP's flip differs from the in-place deck's by a few ps, and the slow
+sign run decided 0.7 ps past it (doc/notes/loop-sign-run-flip.md).
 
 The project's own rows (signoff/reuvix.toml) judge each block around the tank. Those below hold
 at every corner unless marked.
@@ -116,14 +118,15 @@ Other bench figures from the same runs:
 | recovery after the pulse, peak to peak (ps) | 0.13 | 0.12 | 0.14 | injection |
 | switch gate edges, falling and rising (ps) | 16.3, 18.5 | 21.7, 24.4 | 14.2, 13.8 | injection |
 | bbpd's flip point, div16 after refd (ps) | 5.0 | 8.0 | 2.0 | bbpd |
+| bbpd's flip on the lock-point run's own edges, div16 after refd (ps) | 10.1 | 23.3 | 11.9 | loop |
 | tank supply with the amplitude loop settled (mA) | 1.78 | 2.16 | 1.67 | osc_op |
 | outbuf delay (ps) | 163 | 232 | 112 | outbuf |
 | varactor gain at the lock point (MHz/V) | 437 | 432 | 388 | cp |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from the loop bench at tt on this tree (schematic, `signoff sim`), whose sign runs
-then failed; the loop run itself is the one in the table above.
+The plot is from the loop bench at tt on this tree (schematic, `signoff sim`, run tt1), whose
+sign runs passed; the loop run itself is the one in the table above.
 
 ## Using it
 

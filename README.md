@@ -125,8 +125,8 @@ Other bench figures from the same runs:
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is from the loop bench at tt on this tree (schematic, `signoff sim`, run tt1), whose
-sign runs passed; the loop run itself is the one in the table above.
+model/plots.py drew the plot from the loop bench at tt on this tree (schematic, `signoff sim`,
+run tt1), whose sign runs passed; the loop run itself is the one in the table above.
 
 ## Using it
 

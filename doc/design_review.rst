@@ -369,8 +369,14 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - The tt sign runs placed refd at the bbpd bench's flip and across a coarse step of
        refdel's table, so both gated decisions pumped down.
      - voids lock_tt
-     - SIGN_FIX
-     - SIGN_COVER
+     - refd is placed on the flip that a bbpd deck finds on the lock-point run's own refd and
+       div16 waveforms, with bbpd's loads in the IP, and moves only within the lock point's
+       coarse tap of refdel (two fine codes at tt). In place bbpd flips with div16 10.1 ps after
+       refd, against 5.0 ps on its own bench.
+     - Bench ``loop`` at tt: both sign runs (rows loop_sign_phase, loop_sign_pump). The fast
+       reference pumps up and the slow one down, and vctl ends 0.431 mV apart. The slow run
+       decided 0.7 ps past the whole IP's flip, because bbpd's decision takes hundreds of ps to
+       resolve (doc/notes/loop-sign-run-flip.md).
    * - V1
      - A tail-current limit sized for stress at fh starves the tank at sc, where band 7 needs
        the most current.

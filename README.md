@@ -32,22 +32,24 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 ## Results
 
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
-is drawn yet) and comes from the bench named beside it at the corners of the locked limits (tt:
-27 C, 1.2 V; ss: 105 C, 1.14 V; ff: -40 C, 1.26 V), run with `signoff sim` on this tree. The
-limit is the specification's. Figures of the z-domain model are missing because the model's own
+is drawn yet) and comes from the bench named beside it at the five corners of the locked limits
+(tt: 27 C, 1.2 V; ss: slow, 105 C, 1.14 V; sc: slow, -40 C, 1.14 V; ff: fast, -40 C, 1.26 V; fh:
+fast, 105 C, 1.26 V), in the clean-clone CI run of this tree (`signoff run`). The limit is the
+specification's. A figure in bold misses its row, and "voided" marks a figure that the bench
+printed before it failed, which sign-off does not count. Figures of the z-domain model are missing because the model's own
 bench is not built yet. A row that misses stands in signoff/pending with its reason.
 
-| row | figure | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|---|
-| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.975 | 2.898 | 3.035 | osc_tune |
-| range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.541 | 3.480 | 3.584 | osc_tune |
-| band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.0 | 52.6 | 67.0 | osc_tune |
-| device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.373 | 1.313 | 1.436 | osc_tune |
-| duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | 50.27 (0.12) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49 | 0.77 | 0.27 | loop |
-| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89 | 1.43 | 0.88 | loop |
-| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 | 7.06 | 6.50 | 7.65 | loop |
-| logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | logic |
+| row | figure | limit | tt | ss | sc | ff | fh | bench |
+|---|---|---|---|---|---|---|---|---|
+| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.975 | 2.898 | 2.915 | 3.035 | 3.028 | osc_tune |
+| range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.541 | 3.480 | 3.488 | 3.584 | 3.558 | osc_tune |
+| band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.0 | 52.6 | 53.3 | 67.0 | 60.5 | osc_tune |
+| device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.373 | 1.313 | 1.289 | 1.436 | 1.471 | osc_tune |
+| duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | **no clock** | 50.27 (0.12) | 50.22 (0.13) | outbuf |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49 | 0.77 | **no lock point** | 0.27 | **no lock point** | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89 | 1.43 | **no lock point** | 0.88 | **no lock point** | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 at tt | 7.06 | 6.50 | | 7.65 | | loop |
+| logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | | | logic |
 
 The loop bench starts each corner from a lock point stored in model/loop_preset.py, which
 `make loop-presets` finds on the whole IP outside CI (doc/notes/loop-lock-point-search.md). CI
@@ -61,46 +63,56 @@ two sign runs then pass: the locked phase splits by 11.04 ps, the fast reference
 decision pumps up and the slow one's down, and vctl ends 0.431 mV apart. bbpd flips with div16
 10.1 ps after refd in place against 5.0 ps on its own bench. Its decision takes hundreds of ps
 to resolve, so the whole IP's flip differs from the in-place deck's by a few ps, and the slow
-sign run decided 0.7 ps past it (doc/notes/loop-sign-run-flip.md).
+sign run decided 0.7 ps past it (doc/notes/loop-sign-run-flip.md). model/loop_preset.py holds
+no lock point for sc and fh yet, so there the bench stops before its first run and the loop
+rows stand in signoff/pending.
 
-The project's own rows (signoff/reuvix.toml) judge each block around the tank. Those below hold
-at every corner unless marked.
+The project's own rows (signoff/reuvix.toml) judge each block around the tank at every corner.
 
-| block | figure | row | tt | ss | ff | bench |
-|---|---|---|---|---|---|---|
-| injgen | beta of one pulse | 0.12 to 0.22 | 0.169 | 0.138 | 0.204 | injection |
-| injgen | pulse width at the switch gate (ps) | 25 to 40 | 31.7 | 37.9 | 26.1 | injection |
-| injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.56 | 0.50 | 0.59 | injection |
-| amplitude | least tank swing over the bands, a side (V) | at least 0.1 | 0.171 | 0.150 | 0.178 | osc_op |
-| amplitude | largest device stress over the bands (V) | at most 1.5 | 1.376 | 1.317 | 1.439 | osc_op |
-| amplitude | start-up and swing_ok from enable (us) | at most 2 | 0.25, 0.38 | 0.34, 0.45 | 0.17, 0.29 | osc_op |
-| amplitude | vint's drift in a band run from its preset (mV) | within 10 | -4.0 | **+17.9** | -4.8 | osc_op |
-| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.115, 0.116 | 0.053, 0.037 | 0.178, 0.190 | osc_op |
-| cp | fine step up / dn (mV) | at least 0.1 | 0.263 / 0.265 | 0.264 / 0.265 | 0.269 / 0.272 | cp |
-| cp | fine step at the local gain (MHz) | at most 0.2 | 0.116 | 0.114 | 0.106 | cp |
-| cp | track step at the local gain (MHz) | at most 3.6 | 1.71 | 1.73 | 1.54 | cp |
-| cp | fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | within 10 | -0.7, 3.3, 0.2 | -0.3, 2.2, -5.2 | -1.1, 1.2, -3.9 | cp, cp_ends |
-| cp | injection kick on the loop capacitor (mV) | within 1 | 0.09 | 0.11 | 0.04 | cp |
-| outbuf | toggles at 0.1 V a side | 1 | 1 | 1 | 1 | outbuf |
-| outbuf | delay against swing (ps per %) | at most 0.05 | 0.009 | 0.031 | 0.001 | outbuf |
-| outbuf | sigma of duty (%) | at most 0.6 | 0.13 | 0.23 | 0.12 | outbuf |
-| outbuf | power (mW) | at most 2.5 at tt | 2.40 | 2.01 | 2.81 | outbuf |
-| refdel | span (ps), fine span over the largest coarse step | at least 330, 1 | 579, 1.31 | 791, 1.17 | 424, 1.42 | refdel_range |
-| bbpd | early, late, one pump per decision and per pump_en | 1 each | 1 | 1 | 1 | bbpd |
-| dividers | divide by 16 and 32 at the least swing, 2 % past either range end | 1 each | 1 | 1 | 1 | dividers |
-| refbuf | clk_ctl (MHz) | 100 +- 0.1 | 100 | 100 | 100 | refbuf |
-| bias | the tank's floor current (uA) | 15 to 25 | 20.5 | 22.0 | 19.7 | bias |
-| bias | start-up from en (ns) | at most 1000 | 143 | 169 | 119 | bias |
-| cp | precharge from 0.3 V to within 5 mV of vmid (ns) | at most 640 | 534 | **793** | 395 | cp_window |
-| cp | trips of win_lo, win_hi, and edge low and high (V) | near vmid -+ 0.1 V and the compliance ends | 0.50, 0.70, 0.35, 0.85 | 0.47, 0.67, 0.33, 0.81 | 0.52, 0.74, 0.37, 0.89 | cp_window |
+| block | figure | row | tt | ss | sc | ff | fh | bench |
+|---|---|---|---|---|---|---|---|---|
+| injgen | beta of one pulse | 0.12 to 0.22 | 0.169 | 0.138 | 0.166 | 0.204 | 0.184 | injection |
+| injgen | pulse width at the switch gate (ps) | 25 to 40 | 31.7 | 37.9 | 38.1 | 26.1 | 26.8 | injection |
+| injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.56 | 0.50 | 0.51 | 0.59 | 0.63 | injection |
+| amplitude | least tank swing over the bands, a side (V) | at least 0.1 | 0.171 | 0.150 | 0.151, voided | **timed out** | 0.212, voided | osc_op |
+| amplitude | largest device stress over the bands (V) | at most 1.5 | 1.376 | 1.317 | 1.292, voided | **timed out** | 1.478, voided | osc_op |
+| amplitude | start-up and swing_ok from enable (us) | at most 2 | 0.25, 0.38 | 0.34, 0.45 | 0.47, **never** | 0.17, 0.29 | **runaway** | osc_op |
+| amplitude | vint's drift in a band run from its preset (mV) | within 10 | -4.0 | **+17.9** | -3.9, voided | **timed out** | **-54.6** | osc_op |
+| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.115, 0.116 | 0.053, 0.037 | 0.149, 0.020, voided | **timed out** | 0.050, 0.212, voided | osc_op |
+| cp | fine step up / dn (mV) | at least 0.1 | 0.263 / 0.265 | 0.264 / 0.265 | 0.177 / 0.176 | 0.269 / 0.272 | 0.411 / 0.410 | cp |
+| cp | fine step at the local gain (MHz) | at most 0.2 | 0.116 | 0.114 | 0.093 | 0.106 | 0.094 | cp |
+| cp | track step at the local gain (MHz) | at most 3.6 | 1.71 | 1.73 | 1.46 | 1.54 | 1.36 | cp |
+| cp | fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | within 10 | -0.7, 3.3, 0.2 | -0.3, 2.2, -5.2 | 0.5, 3.6, -4.3 | -1.1, 1.2, -3.9 | 0.2, 2.9, -5.8 | cp, cp_ends |
+| cp | injection kick on the loop capacitor (mV) | within 1 | 0.09 | 0.11 | 0.10 | 0.04 | 0.12 | cp |
+| outbuf | toggles at 0.1 V a side | 1 | 1 | 1 | **0** | 1 | 1 | outbuf |
+| outbuf | delay against swing (ps per %) | at most 0.05 | 0.009 | 0.031 | **no clock** | 0.001 | **0.080** | outbuf |
+| outbuf | sigma of duty (%) | at most 0.6 | 0.13 | 0.23 | **no clock** | 0.12 | 0.13 | outbuf |
+| outbuf | power (mW) | at most 2.5 at tt | 2.40 | 2.01 | 0.96 | 2.81 | 3.55 | outbuf |
+| refdel | span (ps), fine span over the largest coarse step | at least 330, 1 | 579, 1.31 | 791, 1.17 | 781, 1.30 | 424, 1.42 | 449, 1.36 | refdel_range |
+| bbpd | early, late, one pump per decision and per pump_en | 1 each | 1 | 1 | 1 | 1 | 1 | bbpd |
+| dividers | divide by 16 and 32 at the least swing, 2 % past either range end | 1 each | 1 | 1 | 1 | 1 | 1 | dividers |
+| refbuf | clk_ctl (MHz) | 100 +- 0.1 | 100 | 100 | 100 | 100 | 100 | refbuf |
+| bias | the tank's floor current (uA) | 15 to 25 | 20.5 | 22.0 | **14.8** | 19.7 | **29.5** | bias |
+| bias | start-up from en (ns) | at most 1000 | 143 | 169 | 133 | 119 | 145 | bias |
+| cp | precharge from 0.3 V to within 5 mV of vmid (ns) | at most 640 | 534 | **793** | **never** | 395 | 368 | cp_window |
+| cp | trips of win_lo, win_hi, and edge low and high (V) | near vmid -+ 0.1 V and the compliance ends | 0.50, 0.70, 0.35, 0.85 | 0.47, 0.67, 0.33, 0.81 | 0.47, 0.67, 0.33, 0.81, voided | 0.52, 0.74, 0.37, 0.89 | 0.52, 0.74, 0.37, 0.89 | cp_window |
 
 At ss the amplitude loop's integrator cannot go below about 0.34 V, so the presets of bands 5
 to 7 lie outside its range and those bands settle below the swing_ok window (signoff/pending,
 amplitude_ss_range). The lock point at ss lies in band 3, where the loop holds 0.168 V a side.
 The pump's precharge takes 793 ns at ss, longer than the 64 logic cycles that REFINE holds pre
-after a band step (signoff/pending). The injection switch's gate edges at ss are 21.7 and 24.4 ps against about 10 ps in the
-architecture (signoff/pending, injgen_gate_edges); the crossing shift that they would cost is
-measured directly and holds.
+after a band step (signoff/pending). The injection switch's gate edges at ss are 21.7 and 24.4 ps,
+and the crossing shift that they cost is measured directly and holds at every corner.
+
+At sc and fh the tank's side and the output do not work yet (doc/notes/corner-sc.md,
+doc/notes/corner-fh.md). At sc the amplitude loop settles the tank at 0.149 V a side, below the
+swing_ok window, so swing_ok never stays high and osc_op fails, which voids its other sc figures.
+outbuf gives no clock from that swing, the pump's precharge never comes within 5 mV of vmid,
+and the constant-gm floor falls to 14.8 uA. At fh the amplitude loop runs away from rest to
+0.38 V a side and ngspice stops the start-up with "Timestep too small", and the floor rises to
+29.5 uA. The injection, the dividers, the pump's steps, bbpd, refdel and refbuf meet their rows
+at both corners. The sc and fh entries of the amplitude presets and of the swing and range
+tables come from runs at those corners (`make corner-tables`, doc/runs/corner-tables.txt).
 
 ctrl's cocotb testbench runs 27 cases around the loop plant of model/loop.py with the tt, ss and
 ff parameters, and the Icarus reset test checks every output for X and Z after reset. All pass.
@@ -111,17 +123,17 @@ every decision pumping in FTL) is caught by two of the bench's cases.
 
 Other bench figures from the same runs:
 
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| injection-locking bandwidth from beta (MHz) | 5.91 | 4.73 | 7.28 | injection |
-| swing dip under the pulse (%) | 0.17 | 0.28 | 0.13 | injection |
-| recovery after the pulse, peak to peak (ps) | 0.13 | 0.12 | 0.14 | injection |
-| switch gate edges, falling and rising (ps) | 16.3, 18.5 | 21.7, 24.4 | 14.2, 13.8 | injection |
-| bbpd's flip point, div16 after refd (ps) | 5.0 | 8.0 | 2.0 | bbpd |
-| bbpd's flip on the lock-point run's own edges, div16 after refd (ps) | 10.1 | 23.3 | 11.9 | loop |
-| tank supply with the amplitude loop settled (mA) | 1.78 | 2.16 | 1.67 | osc_op |
-| outbuf delay (ps) | 163 | 232 | 112 | outbuf |
-| varactor gain at the lock point (MHz/V) | 437 | 432 | 388 | cp |
+| figure | tt | ss | sc | ff | fh | bench |
+|---|---|---|---|---|---|---|
+| injection-locking bandwidth from beta (MHz) | 5.91 | 4.73 | 5.76 | 7.28 | 6.49 | injection |
+| swing dip under the pulse (%) | 0.17 | 0.28 | 0.17 | 0.13 | 0.29 | injection |
+| recovery after the pulse, peak to peak (ps) | 0.13 | 0.12 | 0.15 | 0.14 | 0.17 | injection |
+| switch gate edges, falling and rising (ps) | 16.3, 18.5 | 21.7, 24.4 | 19.2, 20.4 | 14.2, 13.8 | 16.6, 16.6 | injection |
+| bbpd's flip point, div16 after refd (ps) | 5.0 | 8.0 | 12.6 | 2.0 | 0.0 | bbpd |
+| bbpd's flip on the lock-point run's own edges, div16 after refd (ps) | 10.1 | 23.3 | | 11.9 | | loop |
+| tank supply with the amplitude loop settled (mA) | 1.78 | 2.16 | 1.53 | 1.67 | | osc_op |
+| outbuf delay (ps) | 163 | 232 | | 112 | 92 | outbuf |
+| varactor gain at the lock point (MHz/V) | 437 | 432 | 527 | 388 | 228 | cp |
 
 ![Lock transient at tt](doc/lock_transient.png)
 

@@ -34,7 +34,7 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
 is drawn yet) and comes from the bench named beside it at the five corners of the locked limits
 (tt: 27 C, 1.2 V; ss: slow, 105 C, 1.14 V; sc: slow, -40 C, 1.14 V; ff: fast, -40 C, 1.26 V; fh:
-fast, 105 C, 1.26 V), in the clean-clone CI run of this tree (`signoff run`). The limit is the
+fast, 105 C, 1.26 V), in the clean-clone CI run of commit d2dd9b9 (`signoff run`). The limit is the
 specification's. A figure in bold misses its row, and "voided" marks a figure that the bench
 printed before it failed, which sign-off does not count. Figures of the z-domain model are missing because the model's own
 bench is not built yet. A row that misses stands in signoff/pending with its reason.
@@ -74,11 +74,11 @@ The project's own rows (signoff/reuvix.toml) judge each block around the tank at
 | injgen | beta of one pulse | 0.12 to 0.22 | 0.169 | 0.138 | 0.166 | 0.204 | 0.184 | injection |
 | injgen | pulse width at the switch gate (ps) | 25 to 40 | 31.7 | 37.9 | 38.1 | 26.1 | 26.8 | injection |
 | injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.56 | 0.50 | 0.51 | 0.59 | 0.63 | injection |
-| amplitude | least tank swing over the bands, a side (V) | at least 0.1 | 0.171 | 0.150 | 0.151, voided | **timed out** | 0.212, voided | osc_op |
-| amplitude | largest device stress over the bands (V) | at most 1.5 | 1.376 | 1.317 | 1.292, voided | **timed out** | 1.478, voided | osc_op |
+| amplitude | least tank swing over the bands, a side (V) | at least 0.1 | 0.171 | 0.150 | 0.151, voided | 0.177 | 0.212, voided | osc_op |
+| amplitude | largest device stress over the bands (V) | at most 1.5 | 1.376 | 1.317 | 1.292, voided | 1.439 | 1.478, voided | osc_op |
 | amplitude | start-up and swing_ok from enable (us) | at most 2 | 0.25, 0.38 | 0.34, 0.45 | 0.47, **never** | 0.17, 0.29 | **runaway** | osc_op |
-| amplitude | vint's drift in a band run from its preset (mV) | within 10 | -4.0 | **+17.9** | -3.9, voided | **timed out** | **-54.6** | osc_op |
-| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.115, 0.116 | 0.053, 0.037 | 0.149, 0.020, voided | **timed out** | 0.050, 0.212, voided | osc_op |
+| amplitude | vint's drift in a band run from its preset (mV) | within 10 | -4.0 | **+17.9** | -3.9, voided | -4.8 | **-54.6** | osc_op |
+| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.115, 0.116 | 0.053, 0.037 | 0.149, 0.020, voided | 0.178, 0.190 | 0.050, 0.212, voided | osc_op |
 | cp | fine step up / dn (mV) | at least 0.1 | 0.263 / 0.265 | 0.264 / 0.265 | 0.177 / 0.176 | 0.269 / 0.272 | 0.411 / 0.410 | cp |
 | cp | fine step at the local gain (MHz) | at most 0.2 | 0.116 | 0.114 | 0.093 | 0.106 | 0.094 | cp |
 | cp | track step at the local gain (MHz) | at most 3.6 | 1.71 | 1.73 | 1.46 | 1.54 | 1.36 | cp |
@@ -163,9 +163,11 @@ command of this machine. `signoff run` ends with one verdict line, and only a la
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason. `.ci/run` installs make and Icarus if they are missing and the Python
 packages into a virtual environment of its own, runs `make test`, prints its wall and CPU time and then
-`signoff/pending`. A clean-clone run on 8 cores took 1551 s of wall time and 8255 s of CPU
-(138 CPU-minutes, against the 180 that CI must stay under), of which the loop bench at three
-corners takes most.
+`signoff/pending`. A clean-clone run of commit d2dd9b9 on 8 cores took 3180 s of wall time and
+22939 s of CPU, 382 CPU-minutes against the 200 that CI must stay under, so CI is over its budget
+(signoff/pending, ci_cpu_time). The loop bench takes about 155 CPU-minutes at tt, ss and ff, and
+the short benches about 45 a corner, 225 over five (doc/notes/ci-five-corners.md). On 2 cores
+this would take over three hours, past CI's 120-minute stop.
 
 ## Repository
 

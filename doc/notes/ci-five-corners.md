@@ -1,0 +1,40 @@
+# CI at five corners: time-outs and CPU
+
+With the locked limits at five corners every short bench runs at sc and fh as well, and the
+loop bench runs at tt, ss and ff (it stops at once at sc and fh, which have no lock point yet).
+The first clean-clone .ci/run of this tree (commit c914786, 8 cores, nothing else running) ended
+SIGNOFF OPEN in 2915 s of wall time and 20800 s of CPU, 347 CPU-minutes against the 200 that CI
+must stay under.
+
+## osc_op timed out at ff
+
+osc_op at ff had not finished after its 10 minutes, so sign-off voided its ff figures and the
+rows that held there before (tank_swing, tank_swing_stress, the margins, amplitude_preset) fell
+under the pending rows of sc and fh. The start-up at ff alone ran over 7 minutes with the
+machine otherwise idle. The bench's deck is unchanged at ff, so the cause is the machine: the cp
+bench took 123 s of CPU at tt here against 81 to 96 s in earlier runs (doc/notes/cp-bench-time-step.md),
+and on 8 busy cores the runs slow down by another 20 % or so. The time-outs were raised to 30
+minutes for osc_op, 20 for injection and 110 for the loop bench, whose tt corner took 47 minutes
+of wall time in that run.
+
+With those time-outs the clean-clone run of commit d2dd9b9 gave osc_op's ff figures again (least
+swing 0.177 V, stress 1.439 V, vint drift -4.8 mV, all within their rows). Its start-up at ff
+took 10.5 minutes and the whole bench about 13.5. That run took 3180 s of wall time and 22939 s
+of CPU, 382 CPU-minutes.
+
+## Where the CPU goes
+
+Read from the run folders' time stamps in that run (wall time of each single-threaded run):
+
+| part | CPU-minutes |
+|---|---|
+| loop bench at tt (lock point 15, detector decks 5, loop run 26, two sign runs 18) | about 64 |
+| loop bench at ss and ff | about 43 and 48 |
+| short benches, each corner (osc_tune 9, osc_op 8, injection 4, outbuf 3.5, dividers 3, refdel_range 2.7, cp 2.5, refbuf 2, bbpd 2, the rest 0.5) | about 38 |
+| short benches, five corners | about 190 in the first run, about 225 once osc_op completes at ff |
+
+Nothing has been cut yet, and the figure stands in signoff/pending as ci_cpu_time. The largest
+single saving is the loop bench's 22-cycle lock-point run and the detector decks on its edges,
+about 20 CPU-minutes a corner, which a stored in-place flip and the void rule on the loop run's
+own first cycles could replace. On 2 cores this CI would take about 175 minutes and be stopped
+at 120.

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop loop-presets corner-tables corner-tables-record bench logic dj-fine test unit signoff lock clean
+.PHONY: all loop loop-presets loop-place loop-step gmid corner-tables corner-tables-record bench logic dj-fine test unit signoff lock clean
 
 all: loop
 
@@ -24,6 +24,38 @@ loop-presets:
 		echo "$$corner:"; grep -h "search:\|lock point:\|failed" build/loop_presets/$$corner/spec/loop_search/*/command.log; \
 	done > doc/runs/loop-presets.txt
 	$(PYTHON) model/bench.py write-presets build/loop_presets/tt build/loop_presets/ss build/loop_presets/ff
+
+# refd placed on bbpd's flip in place on each corner's stored lock point (about 20 CPU-minutes a
+# corner, outside CI): the lock-point run, refdel's table and the detector decks driven by the run's
+# own refd and div16; updates model/loop_preset.py and records every run, a failure too
+PLACE_CORNERS ?= tt ss ff
+PLACE_RUNS ?= build/loop_place
+
+loop-place:
+	mkdir -p $(PLACE_RUNS) doc/runs
+	for corner in $(PLACE_CORNERS); do \
+		signoff sim model/loop_presets.toml loop_place --corner $$corner -j 1 --out $(PLACE_RUNS)/$$corner \
+			> $(PLACE_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(PLACE_CORNERS); do \
+		echo "$$corner:"; sed 's/^/  /' $(PLACE_RUNS)/$$corner/spec/loop_place/$$corner/command.log; \
+	done > doc/runs/loop-place.txt
+	$(PYTHON) model/bench.py write-presets $(addprefix $(PLACE_RUNS)/,$(PLACE_CORNERS))
+
+# the transistor loop's response to a 20 ps step after ten settled cycles, as the architecture's
+# loop run defines it (about 30 CPU-minutes a corner, outside CI); records its runs, a failure too
+STEP_CORNERS ?= tt
+STEP_RUNS ?= build/loop_step
+
+loop-step:
+	mkdir -p $(STEP_RUNS) doc/runs
+	for corner in $(STEP_CORNERS); do \
+		signoff sim model/loop_presets.toml loop_step --corner $$corner -j 1 --out $(STEP_RUNS)/$$corner \
+			> $(STEP_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(STEP_CORNERS); do \
+		echo "$$corner:"; sed 's/^/  /' $(STEP_RUNS)/$$corner/spec/loop_step/$$corner/command.log; \
+	done > doc/runs/loop-step.txt
 
 # The tables that benches keep by corner, found at sc and fh outside CI (25 to 35 CPU-minutes a
 # corner): osc_op's start-up gives the amplitude presets, then osc_op's band runs give the least
@@ -58,6 +90,21 @@ corner-tables-record:
 			echo "  $$bench:"; sed 's/^/    /' $(TABLE_RUNS)/$${bench}_$$corner/spec/$$bench/$$corner/command.log; \
 		done; \
 	done > doc/runs/corner-tables.txt
+
+# gm/ID of the oscillator's devices at their operating points, which the core's capacitor ratio
+# and sizes were chosen from, at every corner, outside CI; records its output, a failure too
+GMID_RUNS ?= build/gmid
+
+gmid:
+	mkdir -p $(GMID_RUNS) doc/runs
+	signoff sim benches/sweeps.toml gmid --corner tt,ss,sc,ff,fh -j 1 --out $(GMID_RUNS)/sim > $(GMID_RUNS)/gmid.log 2>&1; \
+		echo "exit $$?" >> $(GMID_RUNS)/gmid.log
+	{ echo "make gmid (benches/gmid.py, bench gmid of benches/sweeps.toml), schematic: osc_core alone at its"; \
+	  echo "operating point with the bench's tail current, then an ac run of the core's conductance."; \
+	  for corner in tt ss sc ff fh; do \
+		echo "$$corner:"; sed 's/^/  /' $(GMID_RUNS)/sim/spec/gmid/$$corner/command.log; \
+	  done; } > doc/runs/gmid.txt
+	grep "^exit" $(GMID_RUNS)/gmid.log >> doc/runs/gmid.txt
 
 # one bench at one corner, e.g. make bench BENCH=osc_tune CORNER=ss
 bench:

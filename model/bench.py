@@ -87,7 +87,19 @@ INTEGRATOR_FAST = 6
 PAIR_VCTL = 2e-3
 PRESET_FILE = ROOT / "model" / "loop_preset.py"
 
-# loop and sign runs
+# ctrl's outputs held at their preset levels from the operating point to this time
+HOLD_RELEASE = 100e-12
+
+# lock run: started in lock, settled by SETTLE_IN, the gated decision pumped at LOCK_RUN_GATE
+LOCK_RUN_CYCLES = 20
+LOCK_RUN_GATE = 16
+SETTLE_IN = 8
+EXCURSION_BEFORE = 5
+EXCURSION_AFTER = 2
+CORRECTION_CYCLES = 2
+PLACED_KEYS = ("phase_ps", "advance_ps", "window_ps", "div16_ps", "refd_ps", "div16_rise_ps")
+
+# step run (make loop-step) and sign runs
 LOOP_CYCLES = 44
 PHASE_STEP = 20e-12
 GATE_PERIOD = 32
@@ -189,6 +201,8 @@ class Setup:
     cycles: int = LOOP_CYCLES
     detune: float = 0.0
     vint: float = None
+    step_cycle: int = None
+    step: float = 0.0
 
     def levels(self):
         bits = {"en": 1, "inj_en": self.inj_en, "pump_en": self.pump_en, "track": self.track,
@@ -201,7 +215,10 @@ class Setup:
     def reference_edges(self):
         """Rising edges, every period (1 - detune) times the reference period."""
         periods = np.full(self.cycles, REF_PERIOD * (1 - self.detune))
-        return self.start + np.concatenate([[0.0], np.cumsum(periods)])
+        edges = self.start + np.concatenate([[0.0], np.cumsum(periods)])
+        if self.step_cycle is not None:
+            edges[self.step_cycle:] += self.step
+        return edges
 
     @property
     def stop(self):
@@ -339,7 +356,16 @@ def cosim_deck(setup, corner, title, vvp):
         f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).name}\"] delay=10p",
         f"actrl_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] ctrl_in",
         f"actrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] ctrl_rtl",
-        f"actrl_out [{' '.join('q_' + name for name in outputs)}] [{' '.join('a_' + name for name in outputs)}] ctrl_out",
+        "",
+        "* d_cosim's outputs are 0 until the RTL's first event, which would pull every output that the preset",
+        "* holds high low for about 50 ps and kick the bias, the band and the amplitude loop. A latch on",
+        "* each output holds its preset level until the release at 100 ps and is transparent after it.",
+        ".model hold0 d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
+        ".model hold1 d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)",
+        f"vrelease release 0 pwl(0 0 {HOLD_RELEASE * 1e12:g}p 0 {(HOLD_RELEASE + REF_EDGE / 5) * 1e12:g}p {vdd:g})",
+        "arelease [release] [d_release] ctrl_in",
+        *[f"ahold_{name} q_{name} d_release null null h_{name} nh_{name} hold{levels.get(name, 0)}" for name in outputs],
+        f"actrl_out [{' '.join('h_' + name for name in outputs)}] [{' '.join('a_' + name for name in outputs)}] ctrl_out",
         "",
         "* ctrl's outputs through kit buffers; its pins into pin loads"]
     for name in outputs:
@@ -951,35 +977,73 @@ def presets(corner, code=None, name="lock_point"):
     return point
 
 
-def write_presets(folders, path=PRESET_FILE):
-    """model/loop_preset.py from the lock_point.json that each corner's search wrote."""
-    points = {}
-    for folder in folders:
-        found = sorted(Path(folder).rglob("lock_point.json"))
-        if len(found) != 1:
-            raise spice.SimulationError(f"{folder}: {len(found)} lock_point.json files, one wanted")
-        point = json.loads(found[0].read_text())
-        missing = [key for key in ("corner", "band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v",
-                                   "detune_mhz", "span_ps")
-                   if key not in point]
-        if missing:
-            raise spice.SimulationError(f"{found[0]} lacks {missing}")
-        if point["corner"] in points:
-            raise spice.SimulationError(f"two lock points for {point['corner']}")
-        points[point["corner"]] = point
-    lines = ['"""Lock points of the whole IP (schematic), written by `make loop-presets` through',
-             'model/bench.py (write_presets) from its lock-point search at each corner."""', "",
-             "LOCK_POINTS = {"]
+SEARCH_KEYS = ("corner", "band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "detune_mhz",
+               "span_ps")
+PRESET_ORDER = ("band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "vint", "detune_mhz",
+                "span_ps", "lock_coarse", "lock_fine") + PLACED_KEYS + ("bench_advance_ps", "fine_step_ps")
+
+
+def found_json(folder, name):
+    found = sorted(Path(folder).rglob(name))
+    if len(found) > 1:
+        raise spice.SimulationError(f"{folder}: {len(found)} {name} files, at most one wanted")
+    return (found[0], json.loads(found[0].read_text())) if found else (None, None)
+
+
+def preset_text(points):
+    lines = ['"""Lock points of the whole IP (schematic), written by `make loop-presets` and `make loop-place`',
+             'through model/bench.py (write_presets) from the lock-point search and the placement of refd on',
+             'bbpd\'s flip in place at each corner."""', "", "LOCK_POINTS = {"]
     for corner in sorted(points):
         point = points[corner]
-        lines.append(f'    "{corner}": {{"band": {int(point["band"])}, "vctl": {point["vctl"]:.6f}, '
-                     f'"start_ns": {point["start_ns"]:.5f}, "cycles": {int(point["cycles"])}, '
-                     f'"coarse": {int(point["coarse"])}, "fine": {int(point["fine"])}, '
-                     f'"gain_mhz_per_v": {point["gain_mhz_per_v"]:.1f},'
-                     + (f' "vint": {point["vint"]:.5f},' if point.get("vint") is not None else ""))
-        lines.append(f'           "detune_mhz": {point["detune_mhz"]:.3f}, "span_ps": {point["span_ps"]:.3f}}},')
-    lines += ["}", ""]
-    Path(path).write_text("\n".join(lines))
+        keys = [key for key in PRESET_ORDER if point.get(key) is not None]
+        items = []
+        for key in keys:
+            value = point[key]
+            items.append(f'"{key}": {int(value)}' if key in ("band", "cycles", "coarse", "fine", "lock_coarse",
+                                                              "lock_fine") else f'"{key}": {float(value):.10g}')
+        lines.append(f'    "{corner}": {{')
+        for index in range(0, len(items), 6):
+            lines.append("        " + ", ".join(items[index:index + 6]) + ",")
+        lines.append("    },")
+    return "\n".join(lines + ["}", ""])
+
+
+def write_presets(folders, path=PRESET_FILE):
+    """model/loop_preset.py from the lock_point.json (search) or placement.json (place) in each folder.
+
+    A search replaces a corner's entry. A placement updates the entry of its corner with the
+    code and start that put refd on bbpd's flip in place, and what it measured there.
+    """
+    points = dict(file_module(Path(path), "loop_preset").LOCK_POINTS) if Path(path).is_file() else {}
+    searched, placed = set(), set()
+    for folder in folders:
+        where, point = found_json(folder, "lock_point.json")
+        there, placement = found_json(folder, "placement.json")
+        if point is None and placement is None:
+            raise spice.SimulationError(f"{folder}: no lock_point.json or placement.json")
+        if point is not None:
+            missing = [key for key in SEARCH_KEYS if key not in point]
+            if missing:
+                raise spice.SimulationError(f"{where} lacks {missing}")
+            if point["corner"] in searched:
+                raise spice.SimulationError(f"two lock points for {point['corner']}")
+            searched.add(point["corner"])
+            points[point["corner"]] = {key: value for key, value in point.items() if key in PRESET_ORDER}
+        if placement is not None:
+            missing = [key for key in ("corner", "start_ns", "coarse", "fine", "lock_coarse", "lock_fine")
+                       + PLACED_KEYS if placement.get(key) is None]
+            if missing:
+                raise spice.SimulationError(f"{there} lacks {missing}")
+            corner = placement["corner"]
+            if corner in placed:
+                raise spice.SimulationError(f"two placements for {corner}")
+            if corner not in points:
+                raise spice.SimulationError(f"{there}: no lock point for {corner} to place")
+            placed.add(corner)
+            points[corner] = dict(points[corner], **{key: value for key, value in placement.items()
+                                                     if key in PRESET_ORDER})
+    Path(path).write_text(preset_text(points))
 
 
 def aligned(point, table, fine_step, advance=0.0, reach=8):
@@ -1124,49 +1188,30 @@ def dj_pp_ps(references, wave, vdd):
     return measure.tie_dj_pp_ps(references, rises, 10), 0
 
 
-def step_series(point, lock_wave, wave, vdd):
-    """e[n] of the lock-point run's last ten cycles followed by the loop run's, against the locked phase."""
-    lock_refs = rising(lock_wave, "ref_in", vdd / 2)[-SETTLED_CYCLES - 1:]
-    lock_clock = rising(lock_wave, "clk_out", vdd / 2)
-    references = rising(wave, "ref_in", vdd / 2)
-    clock = rising(wave, "clk_out", vdd / 2)
-    before = measure.grid_errors_ps(lock_refs, lock_clock, point["phase"])
-    after = measure.grid_errors_ps(references, clock, point["phase"])
-    return np.concatenate([before, after]), before.size
-
-
-def loop_figures(point, lock_wave, wave, corner):
+def step_bench():
+    """make loop-step: the architecture's transistor loop run, 20 ps step after ten settled cycles, outside CI."""
+    corner = spice.corner()
+    preset = placed_preset(corner)
+    step_cycle = SETTLE_IN + SETTLED_CYCLES
+    setup = Setup(band=int(preset["band"]), coarse=int(preset["coarse"]), fine=int(preset["fine"]),
+                  vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9, vint=preset.get("vint"),
+                  cycles=step_cycle + LOOP_CYCLES, step_cycle=step_cycle, step=PHASE_STEP)
+    wave = ctrl_run(setup, corner, "step", step_cycle + GATE_AFTER_STEP)
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
+    clock = rising(wave, "clk_out", vdd / 2)
+    e = measure.phase_error_series(references[SETTLE_IN:], clock, SETTLED_CYCLES, PHASE_STEP / PS)
+    print("step run: e " + " ".join(f"{value:+.2f}" for value in e) + " ps", file=sys.stderr, flush=True)
+    gates = gate_cycles(wave, references, vdd)
+    spice.figure("step_gate_cycle", int(gates[0]) - step_cycle if gates.size else -1)
+    spice.figure("step_void", int(measure.is_void(e, SETTLED_CYCLES, VOID_SPAN)))
+    spice.figure("step_peak_error_ps", measure.peak_error_ps(e, SETTLED_CYCLES))
+    spice.figure("step_first_error_ps", e[SETTLED_CYCLES])
+    times = np.arange(e.size) * REF_PERIOD * 1e9
+    spice.figure("step_settle_ns", measure.settling_time(e, times, SETTLED_CYCLES, SETTLE_BAND))
     divided = rising(wave, "div16", vdd / 2)
-    window = references[-11:]
-    inside = (wave["time"] >= window[0]) & (wave["time"] <= window[-1])
-    current = -(wave["idda"][inside] + wave["iddd"][inside])
-    power = vdd * np.trapezoid(current, wave["time"][inside]) / (window[-1] - window[0])
-    ripple = [np.ptp(wave["vctl"][(wave["time"] >= first) & (wave["time"] < second)])
-              for first, second in zip(window[:-1], window[1:])]
-    dj, both = dj_pp_ps(references, wave, vdd)
-    figures = {
-        "lock_drift_ps": measure.lock_drift_ps(references, divided, 10),
-        "dj_pp_ps": dj,
-        "dj_both_edges": both,
-        "analog_power_mw": power * 1e3,
-        "vctl_ripple_mv": float(np.max(ripple)) * 1e3,
-        "vctl_end_v": measure.mean_between(wave["time"], wave["vctl"], window[-2], window[-1]),
-        "div16_after_ref_ps": float(np.mean(measure.edge_difference(references, divided, 10)) / PS),
-    }
-    if point["phase"] is not None:
-        series, step_index = step_series(point, lock_wave, wave, vdd)
-        times = np.arange(series.size) * REF_PERIOD * 1e9
-        figures["void"] = int(measure.is_void(series, step_index, VOID_SPAN))
-        figures["peak_error_ps"] = measure.peak_error_ps(series, step_index)
-        figures["first_error_ps"] = float(series[step_index])
-        try:
-            figures["settle_ns"] = measure.settling_time(series, times, step_index, SETTLE_BAND)
-            figures["settled"] = 1
-        except measure.MeasureError:
-            figures["settled"] = 0
-    return figures
+    spice.figure("step_lock_drift_ps", measure.lock_drift_ps(references, divided, SETTLED_CYCLES))
+    spice.figure("step_dj_pp_ps", dj_pp_ps(references, wave, vdd)[0])
 
 
 def placed(point, corner, table, fine_step, bench_advance, pump_delay):
@@ -1181,70 +1226,202 @@ def placed(point, corner, table, fine_step, bench_advance, pump_delay):
     return advance, window, recorded, start, coarse, fine
 
 
-def loop_bench():
-    corner = spice.corner()
+def rise_time(time, value, low, high, start, stop):
+    """Mean time from low to high over the rising edges between start and stop."""
+    lows = measure.crossings(time, value, low, "rise")
+    highs = measure.crossings(time, value, high, "rise")
+    times = []
+    for first in lows[(lows >= start) & (lows <= stop)]:
+        later = highs[highs > first]
+        if later.size and (lows[lows > first].size == 0 or later[0] < lows[lows > first][0]):
+            times.append(later[0] - first)
+    if not times:
+        raise measure.MeasureError(f"no rising edge from {low:g} to {high:g} between {start * 1e9:.2f} and "
+                                   f"{stop * 1e9:.2f} ns")
+    return float(np.mean(times))
+
+
+def lock_point_in_place(corner):
+    """The stored lock point run again, with refd placed on bbpd's flip found on the run's own edges."""
     point = presets(corner)
-    for line in point["log"]:
-        print(f"lock point: {line}", file=sys.stderr)
-    spice.figure("preset_band", point["band"])
-    spice.figure("lock_point_vctl_v", point["vctl"])
-    spice.figure("kvco_mhz_per_v", point["gain"] / 1e6)
-    spice.figure("lock_point_detune_mhz", point["detune"] / 1e6)
-    spice.figure("lock_point_drift_ps", point["drift_ps"])
-    if point["span_ps"] is not None:
-        spice.figure("lock_point_span_ps", point["span_ps"])
-    spice.figure("lock_point_tank_ps", point["tank"] / PS)
     if point["drift_ps"] * PS > WELL_LOCKED or abs(point["detune"]) > PRESET_DETUNE:
         raise spice.SimulationError(f"the lock-point run did not settle: div16 moved {point['drift_ps']:.1f} ps over "
                                     f"its last {SETTLED_CYCLES} cycles and the tank ran {point['detune'] / 1e6:+.2f} MHz "
                                     f"off 3.2 GHz between pulses")
-
     table, fine_step = refdel_table(corner)
     bench_advance, pump_delay = detector_threshold(corner)
     advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance, pump_delay)
     # The code moves refd only, so where the flip needs another coarse tap the lock point runs
     # once more at that code, and no coarse step of the refdel table enters between it and the runs.
-    reruns = 0
     if coarse != point["code"][0]:
-        print(f"lock point: refd needs coarse tap {coarse}, so the lock point runs again at ({coarse}, {fine}); "
-              f"model/loop_preset.py should store that code", file=sys.stderr, flush=True)
+        print(f"lock point: refd needs coarse tap {coarse}, so the lock point runs again at ({coarse}, {fine})",
+              file=sys.stderr, flush=True)
         point = dict(presets(corner, (coarse, fine), "lock_point_code"), log=point["log"])
         advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance,
                                                                 pump_delay)
-        reruns = 1
         if coarse != point["code"][0]:
             raise spice.SimulationError(f"refd still needs another coarse tap ({coarse}) after the lock point ran "
                                         f"at {point['code']}")
-    lock_wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
-    spice.figure("detector_advance_ps", bench_advance / PS)
-    spice.figure("detector_advance_in_place_ps", advance / PS)
-    spice.figure("detector_window_in_place_ps", window / PS)
-    spice.figure("lock_point_advance_ps", recorded / PS)
-    spice.figure("lock_point_reruns", reruns)
-    spice.figure("refdel_fine_move", fine - point["code"][1])
-    setup = Setup(band=point["band"], coarse=coarse, fine=fine, vctl=point["vctl"], start=start, vint=point["vint"])
-    spice.figure("preset_coarse", coarse)
-    spice.figure("preset_fine", fine)
+    if point["phase"] is None:
+        raise spice.SimulationError("clk_out does not toggle in the lock-point run, so it has no locked phase")
+    return point, dict(bench_advance=bench_advance, advance=advance, window=window, recorded=recorded, start=start,
+                       coarse=coarse, fine=fine, fine_step=fine_step)
 
-    # loop run beside one sign run, then the other, so that at most two ngspice runs share the machine
-    loop = replace(setup, start=start + PHASE_STEP, cycles=LOOP_CYCLES)
+
+def place_bench():
+    """make loop-place: refd on bbpd's flip in place, written to placement.json in the run folder."""
+    corner = spice.corner()
+    point, place = lock_point_in_place(corner)
+    for line in point["log"]:
+        print(f"lock point: {line}", file=sys.stderr)
+    vdd = corner["vdd"]
+    wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
+    last = rising(wave, "ref_in", vdd / 2)[-SETTLED_CYCLES - 1:]
+    divided = rising(wave, "div16", vdd / 2)
+    found = {
+        "corner": corner["name"], "start_ns": place["start"] * 1e9, "coarse": place["coarse"], "fine": place["fine"],
+        "lock_coarse": point["code"][0], "lock_fine": point["code"][1],
+        "phase_ps": point["phase"] / PS, "advance_ps": place["advance"] / PS, "window_ps": place["window"] / PS,
+        "bench_advance_ps": place["bench_advance"] / PS, "fine_step_ps": place["fine_step"] / PS,
+        "div16_ps": float(np.mean(after_each(divided, last[:-1]))) / PS,
+        "refd_ps": (point["refd"] + (place["fine"] - point["code"][1]) * place["fine_step"]) / PS,
+        "div16_rise_ps": rise_time(wave["time"], wave["div16"], 0.2 * vdd, 0.8 * vdd, last[0], last[-1]) / PS,
+        "detune_mhz": point["detune"] / 1e6, "drift_ps": point["drift_ps"], "span_ps": point["span_ps"],
+        "run": point["wave"],
+    }
+    (spice.run_folder() / "placement.json").write_text(json.dumps(found, indent=1) + "\n")
+    print(f"place: lock point at code {point['code']}: div16 {place['recorded'] / PS:+.2f} ps ahead of refd; bbpd "
+          f"flips in place at {place['advance'] / PS:+.2f} ps (window {place['window'] / PS:.3f} ps), on its bench at "
+          f"{place['bench_advance'] / PS:+.2f} ps; refd placed at code ({place['coarse']}, {place['fine']})",
+          file=sys.stderr, flush=True)
+    for key in ("phase_ps", "advance_ps", "window_ps", "div16_ps", "refd_ps", "div16_rise_ps", "detune_mhz",
+                "drift_ps", "span_ps"):
+        spice.figure(f"place_{key}", found[key])
+
+
+def placed_preset(corner):
+    """The stored lock point with its placement (make loop-place)."""
+    preset = stored_preset(corner)
+    missing = [key for key in PLACED_KEYS if key not in preset]
+    if missing:
+        raise spice.SimulationError(f"the lock point for {corner['name']} has no placement ({missing}); "
+                                    f"run make loop-place")
+    return preset
+
+
+def wrapped(offset, period):
+    return float((offset + period / 2) % period - period / 2)
+
+
+def lock_run_figures(wave, preset, corner):
+    """Figures of the run started in lock: its settled cycles before the gate, the gate, and the last ten cycles.
+
+    The settled cycles (from SETTLE_IN to the gated one) give the locked phase, the void rule,
+    the tank between pulses and the divider's count. The gated decision's correction must have
+    the right sign: a late div16 speeds the tank between pulses and an early one slows it, with
+    vctl moving the way the pump went.
+    """
+    vdd = corner["vdd"]
+    references = rising(wave, "ref_in", vdd / 2)
+    clock = rising(wave, "clk_out", vdd / 2)
+    divided = rising(wave, "div16", vdd / 2)
+    tank = tank_edges(wave)
+    gates = gate_cycles(wave, references, vdd)
+    figures = {"gate_cycle": int(gates[0]) if gates.size else -1}
+    # a gated logic cycle skips the pulses of two reference cycles
+    gate = LOCK_RUN_GATE - 2
+    if gates.tolist() != [gate, gate + 1]:
+        raise spice.SimulationError(f"ctrl skipped pulses {gates.tolist()}, not those of cycles {gate} and {gate + 1}")
+    if clock.size < RATIO * (gate - SETTLE_IN):
+        raise spice.SimulationError(f"clk_out rose {clock.size} times in the run, so it has no locked phase")
+
+    settled = references[SETTLE_IN:gate + 1]
+    phase = measure.locked_phase(settled, clock, settled.size - 1)
+    e = measure.grid_errors_ps(references, clock, phase)
+    early, late = divider_position(tank, divided)
+    figures.update({
+        "lock_point_span_ps": float(np.ptp(e[SETTLE_IN:gate])),
+        "lock_point_detune_mhz": (between_pulses(tank, settled) - TARGET) / 1e6,
+        "lock_point_drift_ps": float(np.ptp(after_each(divided, settled[:-1])) / PS),
+        "lock_point_phase_shift_ps": wrapped(phase - preset["phase_ps"] * PS, OUT_PERIOD) / PS,
+        "count_slips": int(abs((late - early + RATIO / 2) % RATIO - RATIO / 2) > 0.5),
+    })
+    figures["void"] = int(figures["lock_point_span_ps"] > VOID_SPAN)
+    figures["gate_excursion_ps"] = measure.gate_excursion_ps(e, gate, gates.size, EXCURSION_BEFORE, EXCURSION_AFTER)
+
+    ways = pump_ways(wave, references, vdd)
+    pumped = [index for index, way in enumerate(ways) if way]
+    figures["pump_cycles"] = len(pumped)
+    if not pumped or pumped[0] < gate or pumped[0] + CORRECTION_CYCLES + 1 >= references.size:
+        raise spice.SimulationError(f"the pump moved in cycles {pumped}, not once after the gate at {gate} with "
+                                    f"{CORRECTION_CYCLES} cycles after it")
+    pump = pumped[0]
+    during = (wave["time"] >= references[pump]) & (wave["time"] < references[pump + 1]) & \
+        (np.maximum(wave["up"], wave["dn"]) > vdd / 2)
+    early = bool(np.mean(wave["dec"][during]) > vdd / 2)
+    before = references[gate - CORRECTION_CYCLES:gate + 1]
+    after = references[-CORRECTION_CYCLES - 1:]
+    tank_move = between_pulses(tank, after) - between_pulses(tank, before)
+    vctl_move = np.mean(cycle_means(wave, "vctl", after)) - np.mean(cycle_means(wave, "vctl", before))
+    figures.update({"gate_pump_cycle": pump, "gate_pump": ways[pump], "gate_decision_early": int(early),
+                    "gate_tank_move_mhz": tank_move / 1e6, "gate_vctl_move_mv": vctl_move * 1e3,
+                    "gate_correction_ok": int(np.sign(tank_move) == (-1 if early else 1)
+                                              and np.sign(vctl_move) == ways[pump])})
+
+    window = references[-SETTLED_CYCLES - 1:]
+    inside = (wave["time"] >= window[0]) & (wave["time"] <= window[-1])
+    current = -(wave["idda"][inside] + wave["iddd"][inside])
+    ripple = [np.ptp(wave["vctl"][(wave["time"] >= first) & (wave["time"] < second)])
+              for first, second in zip(window[:-1], window[1:])]
+    dj, both = dj_pp_ps(window, wave, vdd)
+    figures.update({
+        "lock_drift_ps": measure.lock_drift_ps(window, divided, SETTLED_CYCLES),
+        "dj_pp_ps": dj, "dj_both_edges": both,
+        "analog_power_mw": vdd * np.trapezoid(current, wave["time"][inside]) / (window[-1] - window[0]) * 1e3,
+        "vctl_ripple_mv": float(np.max(ripple)) * 1e3,
+        "vctl_end_v": measure.mean_between(wave["time"], wave["vctl"], window[-2], window[-1]),
+        "div16_after_ref_ps": float(np.mean(measure.edge_difference(window, divided, SETTLED_CYCLES)) / PS),
+    })
+    return figures, e
+
+
+def loop_bench():
+    """Ten cycles on transistors started in lock at every corner, and at tt the two sign runs."""
+    corner = spice.corner()
+    preset = placed_preset(corner)
+    setup = Setup(band=int(preset["band"]), coarse=int(preset["coarse"]), fine=int(preset["fine"]),
+                  vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9, vint=preset.get("vint"))
+    print(f"lock point: band {setup.band}, vctl {setup.vctl:.5f} V, first pulse at {setup.start * 1e9:.4f} ns, refdel "
+          f"({setup.coarse}, {setup.fine}) with refd on bbpd's flip in place at {preset['advance_ps']:+.2f} ps "
+          f"(model/loop_preset.py, make loop-place)", file=sys.stderr, flush=True)
+    spice.figure("preset_band", setup.band)
+    spice.figure("lock_point_vctl_v", setup.vctl)
+    spice.figure("kvco_mhz_per_v", preset["gain_mhz_per_v"])
+    spice.figure("preset_coarse", setup.coarse)
+    spice.figure("preset_fine", setup.fine)
+    spice.figure("detector_advance_in_place_ps", preset["advance_ps"])
+
+    # the lock run beside one sign run, then the other, so that at most two ngspice runs share the machine
     with ThreadPoolExecutor(max_workers=2) as pool:
-        looped = pool.submit(ctrl_run, loop, corner, "loop", GATE_AFTER_STEP)
+        locked = pool.submit(ctrl_run, replace(setup, cycles=LOCK_RUN_CYCLES), corner, "lock", LOCK_RUN_GATE)
         signs = []
         if corner["name"] == "tt":
             signs = [pool.submit(sign_run, setup, corner, detune, name)
                      for detune, name in ((SIGN_DETUNE, "sign_fast"), (-SIGN_DETUNE, "sign_slow"))]
-        wave = looped.result()
+        wave = locked.result()
         signs = [future.result() for future in signs]
 
-    references = rising(wave, "ref_in", corner["vdd"] / 2)
-    gates = gate_cycles(wave, references, corner["vdd"])
-    pumped = pumped_cycles(wave, references, corner["vdd"])
-    figures = loop_figures(point, lock_wave, wave, corner)
+    figures, e = lock_run_figures(wave, preset, corner)
+    print("lock run: e " + " ".join(f"{value:+.2f}" for value in e) + " ps", file=sys.stderr, flush=True)
     for name, value in figures.items():
         spice.figure(name, value)
-    spice.figure("gate_cycle", gates[0] if gates.size else -1)
-    spice.figure("pump_cycles", pumped.size)
+    faults = []
+    if figures["void"]:
+        faults.append(f"e spans {figures['lock_point_span_ps']:.2f} ps over the settled cycles, so the run is not in lock")
+    if not figures["gate_correction_ok"]:
+        print(f"lock run: bbpd called div16 {'early' if figures['gate_decision_early'] else 'late'}, the pump went "
+              f"{WAYS[figures['gate_pump']]}, vctl moved {figures['gate_vctl_move_mv']:+.3f} mV and the tank "
+              f"{figures['gate_tank_move_mhz']:+.3f} MHz between pulses", file=sys.stderr, flush=True)
     if signs:
         fast, slow = signs
         spice.figure("sign_fast_phase_ps", fast["phase"] / PS)
@@ -1255,10 +1432,12 @@ def loop_bench():
         spice.figure("sign_fast_advance_ps", fast["advance"] / PS)
         spice.figure("sign_slow_advance_ps", slow["advance"] / PS)
         spice.figure("sign_phase_split_ps", (fast["phase"] - slow["phase"]) / PS)
-        spice.figure("sign_vctl_split_mv", (fast["vctl"] - slow["vctl"]) * np.sign(point["gain"]) * 1e3)
+        spice.figure("sign_vctl_split_mv", (fast["vctl"] - slow["vctl"]) * np.sign(preset["gain_mhz_per_v"]) * 1e3)
         spice.figure("sign_fast_pump", fast["way"])
         spice.figure("sign_slow_pump", slow["way"])
-        sign_check(fast, slow, point["gain"])
+        sign_check(fast, slow, preset["gain_mhz_per_v"])
+    if faults:
+        raise spice.SimulationError("lock run: " + "; ".join(faults))
 
 
 def search_bench():
@@ -1278,14 +1457,18 @@ def search_bench():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "search", "write-presets"])
-    parser.add_argument("folders", nargs="*", help="write-presets: each corner's search folder")
+    parser.add_argument("bench", choices=["loop", "search", "place", "step", "write-presets"])
+    parser.add_argument("folders", nargs="*", help="write-presets: each corner's search or place folder")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "write-presets":
             write_presets(arguments.folders)
         elif arguments.bench == "search":
             search_bench()
+        elif arguments.bench == "place":
+            place_bench()
+        elif arguments.bench == "step":
+            step_bench()
         else:
             loop_bench()
     except (spice.SimulationError, measure.MeasureError, RuntimeError, ValueError) as error:

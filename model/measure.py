@@ -345,6 +345,24 @@ def is_void(e, step_index, span_ps=0.5):
     return bool(np.ptp(e[:step_index]) > span_ps)
 
 
+def gate_excursion_ps(e, gate_index, gated=1, before=5, after=2):
+    """Largest |e - e0| over the gated cycles (gated of them from gate_index) and the after cycles that follow.
+
+    e0 is the mean e of the before cycles ahead of the first gated one, so an offset of the
+    locked phase does not count, only what the missing pulses and the pump after them move.
+    """
+    e = _series(e, "e")
+    gated = _count(gated, "gated", 1)
+    before, after = _count(before, "before", 1), _count(after, "after", 0)
+    last = gate_index + gated - 1 + after if int(gate_index) == gate_index else None
+    if last is None or not before <= gate_index or last >= e.size:
+        raise MeasureError(f"a gate at cycle {gate_index} needs {before} cycles before it and {gated - 1 + after} "
+                           f"after within the {e.size} cycles of e")
+    gate_index = int(gate_index)
+    e0 = e[gate_index - before:gate_index].mean()
+    return float(np.max(np.abs(e[gate_index:last + 1] - e0)))
+
+
 # comparisons
 
 def agreement_pct(model, transistors):

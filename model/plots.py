@@ -1,6 +1,6 @@
-"""Plots for the datasheet from a bench's run folder, e.g. the lock transient of the loop bench at tt.
+"""Plots for the datasheet from a bench's run folder, e.g. the lock transient of make loop-step at tt.
 
-    python3 model/plots.py lock build/signoff/reuvix/spec/loop/tt doc/lock_transient.png ["what was run"]
+    python3 model/plots.py lock build/loop_step/tt/spec/loop_step/tt doc/lock_transient.png ["what was run"]
 """
 
 import sys
@@ -18,19 +18,24 @@ from model import bench, measure, spice  # noqa: E402
 
 def lock_transient(folder, output, note="", vdd=1.2):
     folder = Path(folder)
-    lock = spice.read_wrdata(folder / "lock_point" / "wave.txt", list(bench.WAVES))
-    wave = spice.read_wrdata(folder / "loop" / "wave.txt", list(bench.WAVES))
-    lock_refs = bench.rising(lock, "ref_in", vdd / 2)[-bench.SETTLED_CYCLES - 1:]
-    phase = measure.locked_phase(lock_refs, bench.rising(lock, "clk_out", vdd / 2), bench.SETTLED_CYCLES)
+    wave = spice.read_wrdata(folder / "step" / "wave.txt", list(bench.WAVES))
+    step = bench.SETTLE_IN + bench.SETTLED_CYCLES
     references = bench.rising(wave, "ref_in", vdd / 2)
-    errors = measure.grid_errors_ps(references, bench.rising(wave, "clk_out", vdd / 2), phase)
+    settled = references[bench.SETTLE_IN:step + 1]
+    clock = bench.rising(wave, "clk_out", vdd / 2)
+    phase = measure.locked_phase(settled, clock, settled.size - 1)
+    # from the step on the grid moves with the reference, which grid_errors_ps takes from the edges
+    errors = measure.grid_errors_ps(references, clock, phase)
     divided = bench.after_each(bench.rising(wave, "div16", vdd / 2), references[:-1]) / bench.PS
+    divided[step:] -= bench.PHASE_STEP / bench.PS
     gates = bench.gate_cycles(wave, references, vdd)
     cycles = np.arange(errors.size)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     top.plot(cycles, errors, "o-", markersize=3, label="clk_out edge against the stepped grid")
-    top.plot(cycles, divided - np.mean(divided[-10:]), "s-", markersize=3, label="div16 edge, from its last ten")
+    top.plot(cycles, divided - np.mean(divided[bench.SETTLE_IN:step]), "s-", markersize=3,
+             label="div16 edge against the stepped reference")
+    top.axvline(step - 0.5, color="black", linewidth=0.8)
     top.axhline(0, color="grey", linewidth=0.5)
     for gate in gates:
         top.axvspan(gate - 0.5, gate + 0.5, color="tab:red", alpha=0.15, linewidth=0)
@@ -39,9 +44,9 @@ def lock_transient(folder, output, note="", vdd=1.2):
     vctl = bench.cycle_means(wave, "vctl", references) * 1e3
     bottom.plot(cycles, vctl - vctl[0], "o-", markersize=3, color="tab:green")
     bottom.set_ylabel("vctl change (mV),\nmean of each cycle")
-    bottom.set_xlabel("reference cycle after the first pulse (shaded: pulses skipped by gating)")
-    top.set_title("Lock transient with ctrl's RTL acting: reference 20 ps late at the first pulse;\n"
-                  "bench loop at tt, schematic (every analog block on transistors)" + (f"\n{note}" if note else ""),
+    bottom.set_xlabel("reference cycle after the first pulse (line: 20 ps step; shaded: pulse skipped by gating)")
+    top.set_title("Lock transient with ctrl's RTL acting: reference 20 ps late from the line on;\n"
+                  "make loop-step at tt, schematic (every analog block on transistors)" + (f"\n{note}" if note else ""),
                   fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=110)

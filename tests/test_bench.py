@@ -558,3 +558,54 @@ def test_bisect_flip_fails_on_a_reversed_or_missing_flip():
         bench.bisect_flip(lambda advance: (advance < 0, True), -60 * PS, 60 * PS, 12)
     with pytest.raises(bench.measure.MeasureError):
         bench.bisect_flip(latch(80 * PS), -60 * PS, 60 * PS, 12)
+
+
+def placement_json(folder, corner, **changes):
+    placement = {"corner": corner, "start_ns": 10.10433, "coarse": 6, "fine": 43, "lock_coarse": 6, "lock_fine": 40,
+                 "phase_ps": 71.5, "advance_ps": -9.8, "window_ps": 0.12, "div16_ps": 1150.2, "refd_ps": 1160.0,
+                 "div16_rise_ps": 31.0, "bench_advance_ps": -5.0, "fine_step_ps": 0.75, "run": "lock_point"}
+    placement.update(changes)
+    where = folder / f"place_{corner}" / "spec" / "loop_place" / corner
+    where.mkdir(parents=True)
+    (where / "placement.json").write_text(bench.json.dumps(placement))
+    return folder / f"place_{corner}"
+
+
+def test_a_placement_updates_its_corners_code_and_keeps_the_others(tmp_path, monkeypatch):
+    path = tmp_path / "loop_preset.py"
+    bench.write_presets([lock_point_json(tmp_path, "tt"), lock_point_json(tmp_path, "ss", band=3)], path)
+    bench.write_presets([placement_json(tmp_path, "tt", advance_ps=-11.25)], path)
+    monkeypatch.setattr(bench, "PRESET_FILE", path)
+    tt, ss = bench.placed_preset({"name": "tt"}), bench.stored_preset({"name": "ss"})
+    assert (tt["coarse"], tt["fine"], tt["lock_fine"]) == (6, 43, 40)
+    assert tt["advance_ps"] == pytest.approx(-11.25)
+    assert tt["vint"] == pytest.approx(0.5432)
+    assert (ss["band"], ss["fine"]) == (3, 40)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.placed_preset({"name": "ss"})
+
+
+def test_a_placement_needs_its_lock_point_and_every_figure(tmp_path):
+    path = tmp_path / "loop_preset.py"
+    with pytest.raises(bench.spice.SimulationError):
+        bench.write_presets([placement_json(tmp_path, "tt")], path)
+    bench.write_presets([lock_point_json(tmp_path, "ff")], path)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.write_presets([placement_json(tmp_path, "ff", phase_ps=None)], path)
+
+
+def test_rise_time_reads_each_edge_from_low_to_high():
+    time = np.linspace(0, 4e-9, 4001)
+    # 100 ps ramps from 0 to 1 V at 1 and 3 ns, so 20 to 80 % takes 60 ps
+    value = np.clip((time - 1e-9) / 100e-12, 0, 1) - np.clip((time - 2e-9) / 100e-12, 0, 1) \
+        + np.clip((time - 3e-9) / 100e-12, 0, 1)
+    assert bench.rise_time(time, value, 0.2, 0.8, 0, 4e-9) == pytest.approx(60e-12, rel=1e-3)
+    assert bench.rise_time(time, value, 0.2, 0.8, 2.5e-9, 4e-9) == pytest.approx(60e-12, rel=1e-3)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.rise_time(time, value, 0.2, 0.8, 1.5e-9, 2.5e-9)
+
+
+def test_wrapped_keeps_an_offset_within_half_a_period():
+    assert bench.wrapped(0.3 * T0, T0) == pytest.approx(0.3 * T0)
+    assert bench.wrapped(0.7 * T0, T0) == pytest.approx(-0.3 * T0)
+    assert bench.wrapped(-0.7 * T0, T0) == pytest.approx(0.3 * T0)

@@ -595,3 +595,35 @@ def test_mean_between_an_empty_or_outside_window_fails():
         measure.mean_between(time, time, 3e-9, 5e-9)
     with pytest.raises(measure.MeasureError):
         measure.mean_between(time, np.full(400, 0.6), 1e-9, 2e-9)
+
+
+# gating excursion
+
+def test_gate_excursion_is_taken_from_the_mean_before_the_gate():
+    e = np.array([0.0, 0.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.8, 2.4, 1.2, 5.0])
+    # e0 = 1.0 over cycles 2 to 6; cycles 7 to 9 move by 0.8, 1.4 and 0.2
+    assert measure.gate_excursion_ps(e, 7) == pytest.approx(1.4)
+    assert measure.gate_excursion_ps(-e, 7) == pytest.approx(1.4)
+
+
+def test_gate_excursion_ignores_cycles_outside_its_span():
+    e = np.array([9.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.5, 1.0, 1.0, -7.0])
+    assert measure.gate_excursion_ps(e, 6) == pytest.approx(0.5)
+    # one cycle more after the gate reaches the -7 ps
+    assert measure.gate_excursion_ps(e, 6, after=3) == pytest.approx(8.0)
+    # two gated cycles reach one cycle further
+    assert measure.gate_excursion_ps(e, 6, gated=2) == pytest.approx(8.0)
+
+
+def test_gate_excursion_picks_the_largest_either_way():
+    up = np.array([0.0] * 5 + [0.3, -2.0, 0.1])
+    down = np.array([0.0] * 5 + [-2.0, 0.3, 0.1])
+    assert measure.gate_excursion_ps(up, 5) == measure.gate_excursion_ps(down, 5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("e, gate, gated", [(np.zeros(8), 4, 1), (np.zeros(8), 6, 1), (np.zeros(8), 5, 2),
+                                            (np.zeros(8), 2.5, 1), ([], 0, 1), (np.zeros(8), 5, 0),
+                                            ([0.0] * 5 + [np.nan, 0.0, 0.0], 5, 1)])
+def test_gate_excursion_needs_its_cycles(e, gate, gated):
+    with pytest.raises(MeasureError):
+        measure.gate_excursion_ps(e, gate, gated)

@@ -15,6 +15,9 @@ EDGE = 60e-12
 FIRST = 0.3e-9
 BISECTION_STEPS = 14
 BISECTION_SPAN = 60e-12
+# The bench's own bisection stops at 0.12 ps, inside the 0.1 ps that its offset is read to.
+# model/bench.py keeps the default of 14 steps for the loop's placement of refd.
+BENCH_BISECTION_STEPS = 10
 
 
 def pulse_count(time, value, level, start, stop):
@@ -103,7 +106,7 @@ def decision(advance, index, vdd, pump_delay):
     return dec > vdd / 2, settled
 
 
-def threshold(vdd, pump_delay):
+def threshold(vdd, pump_delay, steps=BISECTION_STEPS):
     """Bisection on the advance of div16 for the flip of dec.
 
     The window is bounded by the closest settled runs either side of the threshold.
@@ -114,7 +117,7 @@ def threshold(vdd, pump_delay):
         runs.append((advance, *decision(advance, len(runs), vdd, pump_delay)))
     if runs[0][1] or not runs[1][1]:
         raise spice.SimulationError("decision does not flip within the bisection span")
-    for _ in range(BISECTION_STEPS):
+    for _ in range(steps):
         middle = (low + high) / 2
         runs.append((middle, *decision(middle, len(runs), vdd, pump_delay)))
         if runs[-1][1]:
@@ -197,7 +200,7 @@ def main():
                              for opens, (right, wrong) in zip(pumped, expected))
 
     # threshold and metastable window
-    offset, window = threshold(vdd, pump_delay)
+    offset, window = threshold(vdd, pump_delay, BENCH_BISECTION_STEPS)
 
     spice.figure("bbpd_offset_ps", offset * 1e12)
     spice.figure("bbpd_window_ps", window * 1e12)

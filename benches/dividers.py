@@ -42,7 +42,8 @@ RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "sc": (
 # The chain starts from rest in every run. At sc div_cml takes up to about 10 ns to start and
 # div16's delay settles a few ns later, so the edges are judged from 16 ns on.
 SETTLE_NS = 16
-WINDOW_NS = {True: 24, False: 14}
+# The 3.2 GHz window holds two div32 rising edges at any phase, the range windows two of each edge.
+WINDOW_NS = {True: 21, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
 VECTORS = ["v(inp)", "v(inn)", "v(xcml.sp)", "v(xcml.sn)", "v(clk1g6)", "v(clk800)", "v(div16)", "v(div32)",
            "i(vtankp)"]
@@ -110,24 +111,9 @@ xmout tail pref vddbias vddbias sg13_lv_pmos w=4u l=1u
 """
 
 
-def detector_lines(netlist, nominal):
-    # The real detector loads only the nominal run. It triples the time of a range run, which
-    # checks the count alone and gets the heavier estimate instead.
-    if nominal and ".subckt bbpd " in netlist.lower():
-        return """
-* detector on div16, reference at 200 MHz
-vrefd refdsrc 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
-rrefd refdsrc refd 50
-vclkctl ctlsrc 0 pulse(0 {vdd} 1n 80p 80p 4.92n 10n)
-rclkctl ctlsrc clk_ctl 50
-xbbpd vddload 0 refd div16 clk_ctl 0 0 up dn dec dec_prev bbpd
-cup up 0 2f
-cdn dn 0 2f
-cdec dec 0 2f
-cdecprev dec_prev 0 2f
-cw_div16 div16 0 5f  ; route to the detector, estimate
-"""
-    return """
+# The real detector's six flip-flops more than double a run, for a load on div16 that these two
+# gates exceed, so every run counts against the heavier estimate.
+DETECTOR = """
 * detector estimate, StrongARM input pair gates
 xmsa1 0 div16 0 0 sg13_lv_nmos w=2u l=0.13u
 xmsa2 0 div16 0 0 sg13_lv_nmos w=2u l=0.13u
@@ -168,7 +154,7 @@ def deck(frequency_ghz, amplitude, nominal, header, netlist):
         "xcml vddcml 0 inp inn tail clk1g6 div_cml",
         "xtspc vddtspc 0 clk1g6 clk800 div_tspc",
         "xstatic vddstatic 0 clk800 div16 div32 div_static",
-        detector_lines(cells, nominal),
+        DETECTOR,
         "* band counter estimate: two kit clock pins",
         "xtie tiehi vddload 0 sg13g2_tiehi",
         "xcount1 count1 count1b div32 count1b tiehi vddload 0 sg13g2_dfrbp_1",
@@ -220,7 +206,7 @@ def main():
     amplitude = DRIVE[corner["name"]]
     spice.figure("drive_mv", amplitude * 1e3)
 
-    # count at the least swing, with the detector as div16's load
+    # count at the least swing
     frequency = NOMINAL_GHZ * 1e9
     waves, measured = simulate(NOMINAL_GHZ, amplitude, True, header, netlist)
     found = edges(waves, vdd)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure, spice  # noqa: E402
 
 FREQUENCY = 3.2e9
-STEPS_PER_CYCLE = 128
+STEPS_PER_CYCLE = 64
 SETTLE_CYCLES = 16
 MEASURE_CYCLES = 8
 CALIBRATION_CYCLES = 10

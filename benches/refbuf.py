@@ -10,9 +10,13 @@ from model import measure, spice  # noqa: E402
 
 PERIOD = 5e-9
 EDGE = 100e-12
-SETTLE = 12e-9
-STOP = 45e-9
-STEP = 2e-12
+# The buffer gives its settled delay and skew from the first reference edge at every corner, so
+# the window starts after that edge and holds three clk_ctl periods, the fewest that
+# measure.frequency reads, and its power is a mean over whole periods.
+SETTLE = 3e-9
+WINDOW = 6 * PERIOD
+STOP = SETTLE + WINDOW + 0.5e-9
+STEP = 5e-12
 CLK_CTL_PINS = 30
 CLK_PIN = 3.75e-15  # charge of one sg13g2_dfrbp_1 CLK pin per volt, over a full edge at tt
 
@@ -104,7 +108,8 @@ def main():
     skew = max(abs(np.mean(nearest(ref_rises, refb_falls))), abs(np.mean(nearest(ref_falls, refb_rises))))
 
     clk_edges = measure.crossings(time, wave["clk_ctl"], half, "both")
-    supply = -np.trapezoid(data["isupply"][window], time) / (time[-1] - time[0])
+    whole = time <= SETTLE + WINDOW
+    supply = -np.trapezoid(data["isupply"][window][whole], time[whole]) / (time[whole][-1] - time[whole][0])
 
     spice.figure("refbuf_delay_ps", 1e12 * np.mean(following(measure.crossings(time, wave["ref_in"], half), ref_rises)))
     spice.figure("ref_rise_ps", 1e12 * np.mean(rise_time(time, wave["ref"], 0.2 * vdd, 0.8 * vdd)))

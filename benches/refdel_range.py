@@ -10,8 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
 
 PERIOD = 5e-9
-FIRST = 0.3e-9
+# The operating point holds every node until the first edge, so the edge comes early.
+FIRST = 0.1e-9
 STEP = 2e-12
+# The bench's own sweep runs at 5 ps, which moves each delay by 0.3 to 0.8 ps against 2 ps and
+# the span by 0.5 ps at tt. model/bench.py keeps 2 ps for the loop's refdel table.
+BENCH_STEP = 5e-12
 SETTLE = 1.2e-9
 PER_COARSE = 0.12e-9
 COARSE = list(range(8))
@@ -24,7 +28,7 @@ def code_levels(coarse, fine, vdd):
     return {bit: vdd if word >> index & 1 else 0.0 for index, bit in enumerate(BITS)}
 
 
-def deck(codes, power_code, vdd):
+def deck(codes, power_code, vdd, step=STEP):
     model_header, cells = spice.header()
     lines = ["* refdel_range", f".include {model_header}", f".include {cells}", "",
              "vdd vdd 0 'vdd'", "vload vload 0 'vdd'", ""]
@@ -47,7 +51,7 @@ def deck(codes, power_code, vdd):
     for index, (coarse, fine) in enumerate(codes):
         lines += [f"alter v{bit} dc={level:.4g}" for bit, level in code_levels(coarse, fine, vdd).items()]
         stop = FIRST + SETTLE + PER_COARSE * coarse
-        lines += [f"tran {STEP:.1e} {stop:.3e}",
+        lines += [f"tran {step:.1e} {stop:.3e}",
                   f"meas tran delay{index} trig v(ref) val={vdd / 2:.4g} rise=1 targ v(refd) val={vdd / 2:.4g} rise=1"]
     lines += [f"alter v{bit} dc={level:.4g}" for bit, level in code_levels(*power_code, vdd).items()]
     lines += [f"tran {STEP * 5:.1e} {FIRST + PERIOD + 1e-9:.3e}",
@@ -64,7 +68,7 @@ def main():
     vdd = spice.corner()["vdd"]
     codes = [(coarse, 0) for coarse in COARSE] + [(0, fine) for fine in FINE] + [(COARSE[-1], FINE[-1])]
     power_code = (7, 127)
-    values = spice.measures(spice.run(deck(codes, power_code, vdd), "refdel_range"))
+    values = spice.measures(spice.run(deck(codes, power_code, vdd, BENCH_STEP), "refdel_range"))
     names = [f"delay{index}" for index in range(len(codes))] + ["supply"]
     missing = [name for name in names if name not in values]
     if missing:

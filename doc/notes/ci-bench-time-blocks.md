@@ -19,17 +19,19 @@ the same way.
 | outbuf | 128 points a tank cycle | 64 points a tank cycle |
 | cp | unchanged | unchanged |
 
-refbuf gives its settled delay and skew from the first reference edge at every corner (edges
-at 1.05 ns and on give the same delay within 0.1 ps at tt, ss and sc), so the window starts at
-3 ns and holds exactly three clk_ctl periods, the fewest that measure.frequency reads. Its power
-is now the mean over those whole periods. The old window of 33 ns held 6.6 reference cycles, and
+refbuf gives its settled delay and skew from the first reference edge at every corner (from the
+edge at 1.05 ns on, the delay and both skews repeat within 0.1 ps at all five corners), so the
+window starts at 3 ns and holds exactly three clk_ctl periods, the fewest that measure.frequency
+reads. Its power is now the mean over those whole periods. The old window of 33 ns held 6.6 reference cycles, and
 the buffer draws about twice as much in every other cycle, which is why refbuf_power_mw moved by
 several percent while no row reads it.
 
-refdel_range's delays each grow by 0.3 to 0.8 ps at 5 ps against 2 ps, and the span by about
-0.5 ps. The span row has at least 94 ps of margin, and the fine step moves by less than 0.01 ps.
-model/bench.py calls the same deck for the loop's refdel table and keeps 2 ps there (deck's
-default step), so the loop's placement of refd does not move.
+refdel_range's delays each grow by 0.3 to 0.8 ps at 5 ps against 2 ps, and the span by 0.3 to
+0.7 ps. The span row has at least 94 ps of margin, and the fine step moves by less than 0.001 ps.
+The first edge comes at 0.1 ns instead of 0.3 ns, because the operating point holds every node
+until then. model/bench.py calls the same deck for the loop's refdel table and keeps 2 ps there
+(deck's default step), so the loop sees only the earlier edge. The loop bench was not run with
+this change.
 
 In the dividers bench the real detector's six flip-flops more than doubled the nominal run. The
 estimate (two 2u/0.13u gates and 5 fF) loads div16 more than the detector's input inverter, so
@@ -85,12 +87,13 @@ These are the row figures that moved at all, before and after:
 | refdel_range fine_over_coarse | 0.01 | 1.3070 / 1.3061 | 1.1681 / 1.1669 | 1.2980 / 1.2971 | 1.4189 / 1.4140 | 1.3627 / 1.3582 |
 | outbuf delay_slope_ps_pct | 0.001 ps/% | 0.00884 / 0.00879 | 0.03135 / 0.03127 | none / none | 0.00122 / 0.00112 | 0.07958 / 0.08029 |
 | outbuf sigma of duty_pct (%) | 0.005 % | 0.1327 / 0.1345 | 0.2272 / 0.2280 | none / none | 0.1146 / 0.1146 | 0.1293 / 0.1303 |
+| outbuf duty, mean - 3 sigma (%) | 0.02 % | 49.723 / 49.714 | 49.361 / 49.356 | none / none | 49.869 / 49.858 | 49.775 / 49.768 |
 | outbuf duty, mean + 3 sigma (%) | 0.02 % | 50.520 / 50.521 | 50.724 / 50.724 | none / none | 50.556 / 50.546 | 50.551 / 50.550 |
 | outbuf power_mw (row at tt) | 0.005 mW | 2.4003 / 2.4005 | 2.0125 / 2.0123 | 0.9617 / 0.9615 | 2.8116 / 2.8122 | 3.5464 / 3.5473 |
 
 refbuf's clk_ctl_mhz reads 100 everywhere, and every 0/1 row of refdel_range, dividers, bbpd
 and outbuf reads as before. outbuf at sc fails as it did: clk_out does not follow the tank, the
-nominal run prints only drive_swing_mv, power_mw and toggles_100mv = 0, and the same three
+nominal run prints only drive_swing_mv, power_mw, toggle_swing_mv and toggles_100mv = 0, and the same three
 mismatch samples print a duty figure before failing (59.1, 36.2 and 45.9 % against 59.9, 37.1
 and 48.3 %, from a clock that skips cycles). The fh slope still misses its row.
 

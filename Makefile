@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop loop-presets corner-tables corner-tables-record bench logic dj-fine test unit signoff lock clean
+.PHONY: all loop loop-presets corner-tables corner-tables-record settling settling-fit settling-fit-record bench logic dj-fine test unit signoff lock clean
 
 all: loop
 
@@ -58,6 +58,35 @@ corner-tables-record:
 			echo "  $$bench:"; sed 's/^/    /' $(TABLE_RUNS)/$${bench}_$$corner/spec/$$bench/$$corner/command.log; \
 		done; \
 	done > doc/runs/corner-tables.txt
+
+# the loop's settling run with the behavioural oscillator and dividers, e.g. make settling CORNER=ss
+settling:
+	signoff sim model/settling.toml settling --corner $(CORNER) -j 1
+
+# The settling run's fit, outside CI (about 4 CPU-minutes a corner): the injection bench at tt, ss
+# and ff, and the whole IP's lock-point runs in LOCK_RUNS (a loop bench folder holding
+# tt/lock_point, ss/lock_point and ff/lock_point with each corner's command.log). Writes
+# model/settling_fit.py and records every run in doc/runs/settling-fit.txt.
+SETTLING_RUNS ?= build/settling_fit
+LOCK_RUNS ?= build/signoff/reuvix/spec/loop
+
+settling-fit:
+	mkdir -p $(SETTLING_RUNS) doc/runs
+	for corner in tt ss ff; do \
+		signoff sim signoff/reuvix.toml injection --corner $$corner -j 1 --out $(SETTLING_RUNS)/inj_$$corner \
+			> $(SETTLING_RUNS)/inj_$$corner.log 2>&1 & \
+	done; wait
+	$(MAKE) settling-fit-record
+
+settling-fit-record:
+	$(PYTHON) model/settling.py fit $(SETTLING_RUNS) $(LOCK_RUNS)
+	for corner in tt ss ff; do \
+		echo "$$corner:"; \
+		echo "  injection ($(SETTLING_RUNS)/inj_$$corner):"; \
+		sed 's/^/    /' $(SETTLING_RUNS)/inj_$$corner/spec/injection/$$corner/command.log; \
+		echo "  lock point ($(LOCK_RUNS)/$$corner):"; \
+		grep "^lock point\|^detector_advance_in_place_ps" $(LOCK_RUNS)/$$corner/command.log | sed 's/^/    /'; \
+	done > doc/runs/settling-fit.txt
 
 # one bench at one corner, e.g. make bench BENCH=osc_tune CORNER=ss
 bench:

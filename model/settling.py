@@ -142,11 +142,6 @@ class Oscillator:
     (1 - beta) e + shift. The pulse is centred delay after ref_in's vdd/2 crossing.
     """
 
-    @property
-    def opens(self):
-        """Pulse start after ref_in's crossing."""
-        return self.delay - self.width / 2
-
     detune: float
     gain: float
     vctl: float
@@ -158,6 +153,11 @@ class Oscillator:
     anchor: float
     divider: float
     rise: float
+
+    @property
+    def opens(self):
+        """Pulse start after ref_in's crossing."""
+        return self.delay - self.width / 2
 
     @property
     def rate(self):

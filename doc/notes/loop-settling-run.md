@@ -43,19 +43,20 @@ shift / beta at the rate -ln(1 - beta) / W, so an error e leaves the pulse as
 skipped when the retimed inj_en is low. A pulse-age node, which ramps from each crossing and
 clears while the reference is low, gives both the window and the reference edge's place, so the
 stepped reference carries its own grid. The oscillator is timed from the reference source
-(ref_src) rather than refbuf's output; a constant refbuf delay only moves the locked place, and
-div16 is placed on the whole IP's own edge in any case.
+(ref_src) rather than from refbuf's output. A constant refbuf delay would only move the locked
+place, and div16 is placed on the whole IP's own edge in any case.
 
 div16 and div32 are tanh edges of the tank's phase, (t - x - t_div) / 5 ns and half of it, with
 div16's 20 to 80 % rise time from the whole IP. t_div is set so that div16 rises exactly
 div16_ps after the reference in lock at the lock point's detune. div32 rises with every other
-div16 edge; its place is not fitted, since only the band counter reads it.
+div16 edge. Its place is not fitted, since only the band counter reads it.
 
 ### Time step
 
-The stand-ins free the step from the tank, and the deck runs at up to 100 ps. Near the whole IP's
-step is still needed from each reference edge to just past div16's edge: at 20 ps everywhere,
-refd came out 11 ps later than at 6.25 ps at the same code, and at 100 ps by a whole coarse tap.
+The stand-ins free the step from the tank, and the deck runs at up to 100 ps. From each
+reference edge to just past div16's edge the whole IP's step is still needed. At 20 ps
+everywhere refd came out 11 ps later than at 6.25 ps at the same code, and at 100 ps it moved by
+a whole coarse tap.
 PWL points every 6.25 ps would cost four or five time points each, because ngspice cuts its step
 after every breakpoint. A node of its own (`bpace`, a 50 ps sine into 1 pF, connected to nothing
 else) holds the step near 6.6 ps over that span through its truncation error. At that step refd
@@ -126,7 +127,7 @@ on one machine, schematic, with the fit of model/settling_fit.py as committed):
 
 e[n] after the step at tt: -16.61 -13.80 -11.46 -9.51 -7.90 -6.56 -5.44 -4.52 -3.75 -3.11
 -2.58 -2.14 ... -0.04, then -0.29 -0.54 over the gated cycles and a drift to +0.55 ps after the
-pump. Before the step e falls by exactly 1 - beta a cycle at every corner (0.830, 0.862, 0.795).
+pump. After the step e falls by exactly 1 - beta a cycle at every corner (0.830, 0.862, 0.795).
 
 The run missed its aim of 3 CPU-minutes a corner: each deck took 9 to 13 CPU-minutes, against
 about 30 for the transistor loop bench. The deck holds about 700 PSP devices (the blocks, ctrl's
@@ -176,6 +177,11 @@ ff, where it sets the settling time of 108 ns. At ss the swing recovers without 
 tail forms. The behavioural oscillator has no amplitude state, so it shows neither the fast start
 nor the tail. Its settling time is longer at tt and ss and shorter at ff.
 
+vctl moves on transistors as well, without any pump. Over the first four cycles after the step
+it fell 0.2 mV at ss and rose 0.28 mV at ff (about +0.11 MHz at 393 MHz/V), and it moved by
+0.03 mV at tt. This is most likely the varactor's kick and rectification on vctl, which change with the
+phase error and the swing. The settling run's vctl holds still until the gated pump.
+
 At ff the first transistor error is larger than the step itself (-22.1 ps). The lock-point run at
 ff is still settling from the tank's start at its first pulse (-2.28 MHz there, +0.14 MHz ten
 cycles on), and the loop run's step falls on that first pulse, so its response carries the
@@ -183,10 +189,13 @@ start-up as well. clk_out also passes outbuf, whose delay follows the swing, whi
 run reads the tank's phase itself.
 
 The gated decision pumped the same way in both runs at tt and ss, by the same step. At ff it
-pumped down here and up on transistors. In neither run had the alignment brought refd back onto
-bbpd's flip by the gate, 34 cycles after a 20 ps step, so the gated decision was set by refd's
-distance from the flip and not by the detune alone (the detune moves the phase by only about
-0.6 ps over the three free cycles at ff). The flip itself lies elsewhere in this deck (above).
+pumped down here and up on transistors. On transistors at ff dec stayed low from cycle 3 to the
+end, so the alignment had not brought refd back onto bbpd's flip by the gate, 34 cycles after a
+20 ps step. The gated decision was then set by refd's distance from the flip rather than by the
+detune, which moves the phase by only about 0.6 ps over the three free cycles, and it pumped up
+although the tank ran fast. In the settling run at ff dec began to alternate five cycles before
+the gate, and the gated decision pumped down, as the detune asks. The flip itself lies elsewhere
+in this deck (above).
 
 The gating excursion is smaller here (0.25 ps a cycle from the lock point's detune, against about
 0.45 ps a cycle on transistors at tt), because the transistor tank still runs fast from the tail

@@ -107,8 +107,10 @@ first_error_ps, settle_ns (within 2 ps, interpolated), void, gate_cycle (counted
 pump_cycles, and beside them the placement checks div16_after_ref_ps and refd_after_ref_ps over
 the ten cycles before the step.
 
-Runs tt2, ss and ff (`signoff sim model/settling.toml settling --corner C -j 1`, two at a time
-on one machine, schematic, with the fit of model/settling_fit.py as committed):
+Runs tt3, ss2 and ff (`signoff sim model/settling.toml settling --corner C -j 1`, two at a time
+on one machine, schematic, with the fit of model/settling_fit.py as committed). Earlier runs tt2
+and ss, which took refdel's fine step from the loop bench's nine-code table, gave the same
+figures to the last digit printed.
 
 | figure (bench settling) | tt | ss | ff |
 |---|---|---|---|
@@ -123,14 +125,15 @@ on one machine, schematic, with the fit of model/settling_fit.py as committed):
 | refd_after_ref_ps | 1148.0 | 1731.4 | 843.3 |
 | varactor_load_pf | 0.81 | 0.69 | 1.10 |
 | gated pump on vctl | -0.23 mV | +0.25 mV | -0.25 mV |
-| deck's run time, one core | 9.8 min | 12.7 min | 9.3 min |
+| deck's run time, one core | 10.2 min | 12.2 min | 9.3 min |
 
 e[n] after the step at tt: -16.61 -13.80 -11.46 -9.51 -7.90 -6.56 -5.44 -4.52 -3.75 -3.11
 -2.58 -2.14 ... -0.04, then -0.29 -0.54 over the gated cycles and a drift to +0.55 ps after the
 pump. After the step e falls by exactly 1 - beta a cycle at every corner (0.830, 0.862, 0.795).
 
-The run missed its aim of 3 CPU-minutes a corner: each deck took 9 to 13 CPU-minutes, against
-about 30 for the transistor loop bench. The deck holds about 700 PSP devices (the blocks, ctrl's
+The run missed its aim of 3 CPU-minutes a corner: each deck took 9 to 13 CPU-minutes, and the
+refdel and varactor runs before it about half a minute, against about 30 CPU-minutes for the
+transistor loop bench. The deck holds about 700 PSP devices (the blocks, ctrl's
 23 kit buffers, the flip-flops of bbpd, the synchronisers and injgen's retiming), and each Newton
 iteration costs about 8 ms. About 300 time points a cycle are taken, 230 of them in the paced span
 from the reference edge to div16's edge. A 20 ps step over that span would take about a third of

@@ -136,8 +136,8 @@ refdel and varactor runs before it about half a minute, against about 30 CPU-min
 transistor loop bench. The deck holds about 700 PSP devices (the blocks, ctrl's
 23 kit buffers, the flip-flops of bbpd, the synchronisers and injgen's retiming), and each Newton
 iteration costs about 8 ms. About 300 time points a cycle are taken, 230 of them in the paced span
-from the reference edge to div16's edge. A 20 ps step over that span would take about a third of
-the time but leave refd 11 ps late, so the pace stays.
+from the reference edge to div16's edge. A deck at 20 ps everywhere cost about as much (about 10
+minutes at tt, first tt run) and left refd 11 ps late, so the pace stays.
 
 refd sits 2.4 ps later at tt, 8.6 ps later at ss and 2.4 ps later at ff than the whole IP's refd
 at the same code (whole-IP refd_ps plus the fine move at refdel's fine step). bbpd's flip in this deck is

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop loop-presets loop-place loop-step gmid corner-tables corner-tables-record settling settling-fit settling-fit-record bench logic dj-fine test unit signoff lock clean
+.PHONY: all loop loop-presets loop-place loop-step gmid corner-tables corner-tables-record settling settling-fit settling-fit-record settling-record bench logic dj-fine test unit signoff lock clean
 
 all: loop
 
@@ -111,11 +111,9 @@ settling:
 	signoff sim model/settling.toml settling --corner $(CORNER) -j 1
 
 # The settling run's fit, outside CI (about 4 CPU-minutes a corner): the injection bench at tt, ss
-# and ff, and the whole IP's lock-point runs in LOCK_RUNS (a loop bench folder holding
-# tt/lock_point, ss/lock_point and ff/lock_point with each corner's command.log). Writes
-# model/settling_fit.py and records every run in doc/runs/settling-fit.txt.
+# and ff. Writes model/settling_fit.py and records every run in doc/runs/settling-fit.txt; the lock
+# point's part of the fit comes from model/loop_preset.py (make loop-place).
 SETTLING_RUNS ?= build/settling_fit
-LOCK_RUNS ?= build/signoff/reuvix/spec/loop
 
 settling-fit:
 	mkdir -p $(SETTLING_RUNS) doc/runs
@@ -126,14 +124,26 @@ settling-fit:
 	$(MAKE) settling-fit-record
 
 settling-fit-record:
-	$(PYTHON) model/settling.py fit $(SETTLING_RUNS) $(LOCK_RUNS)
+	$(PYTHON) model/settling.py fit $(SETTLING_RUNS)
 	for corner in tt ss ff; do \
 		echo "$$corner:"; \
 		echo "  injection ($(SETTLING_RUNS)/inj_$$corner):"; \
 		sed 's/^/    /' $(SETTLING_RUNS)/inj_$$corner/spec/injection/$$corner/command.log; \
-		echo "  lock point ($(LOCK_RUNS)/$$corner):"; \
-		grep "^lock point\|^detector_advance_in_place_ps" $(LOCK_RUNS)/$$corner/command.log | sed 's/^/    /'; \
 	done > doc/runs/settling-fit.txt
+
+# the settling run at tt, ss and ff, outside CI (about 10 CPU-minutes a corner); records its runs,
+# a failure too
+SETTLED_RUNS ?= build/settling
+
+settling-record:
+	mkdir -p $(SETTLED_RUNS) doc/runs
+	for corner in tt ss ff; do \
+		signoff sim model/settling.toml settling --corner $$corner -j 1 --out $(SETTLED_RUNS)/$$corner \
+			> $(SETTLED_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	for corner in tt ss ff; do \
+		echo "$$corner:"; sed 's/^/  /' $(SETTLED_RUNS)/$$corner/spec/settling/$$corner/command.log; \
+	done > doc/runs/settling.txt
 
 # one bench at one corner, e.g. make bench BENCH=osc_tune CORNER=ss
 bench:

@@ -336,20 +336,11 @@ def tie_deck(setup, corner, title):
     return "\n".join(lines)
 
 
-def cosim_deck(setup, corner, title, vvp):
-    """The IP with ctrl's RTL through d_cosim, one input and one output vector, outputs through kit buffers."""
-    ports = ip_ports()
-    inputs, outputs = cosim_ports(file_module(ROOT / "tb" / "cosim" / "ports.py", "cosim_ports"), ports)
-    driven, sensed = ctrl_facing(ports)
-    vdd = corner["vdd"]
-
-    levels = setup.levels()
-    nodes = dict(OWN_PORTS, **{name: name for name in driven + sensed})
-    lines = deck_head(setup, corner, title)
-
+def ctrl_lines(vdd, vvp, inputs, outputs, levels):
+    """ctrl's RTL through d_cosim, its outputs held at their preset levels until the RTL has run, then kit buffers."""
     # ngspice lowercases the deck's strings, so a path with capitals never opens. The deck runs
     # in the folder that holds the .vvp, and names it without its folder.
-    lines += [
+    lines = [
         "* ctrl's RTL in Icarus; bridges switch at vdd/2 with no unknown band, so a slow edge is one event",
         f".model ctrl_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model ctrl_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20p t_fall=20p)",
@@ -373,6 +364,21 @@ def cosim_deck(setup, corner, title, vvp):
             lines += [f"xbuf_{name} {name} a_{name} vlogic 0 sg13g2_buf_1", f"cpin_{name} {name} 0 20f"]
         else:
             lines.append(f"xbuf_{name} {name} a_{name} vlogic 0 sg13g2_buf_1")
+    return lines
+
+
+def cosim_deck(setup, corner, title, vvp):
+    """The IP with ctrl's RTL through d_cosim, one input and one output vector, outputs through kit buffers."""
+    ports = ip_ports()
+    inputs, outputs = cosim_ports(file_module(ROOT / "tb" / "cosim" / "ports.py", "cosim_ports"), ports)
+    driven, sensed = ctrl_facing(ports)
+    vdd = corner["vdd"]
+
+    levels = setup.levels()
+    nodes = dict(OWN_PORTS, **{name: name for name in driven + sensed})
+    lines = deck_head(setup, corner, title)
+
+    lines += ctrl_lines(vdd, vvp, inputs, outputs, levels)
     lines += ["", *input_loads(sensed),
               "* the IP, clk_out into 50 fF", ip_instance(ports, nodes), "cload clk_out 0 50f", "",
               *start_lines(setup, corner),

@@ -77,9 +77,8 @@ def number(table, key, where):
 def parameters(corner_name, preset_file=PRESET_FILE, fit_file=FIT_FILE):
     """Every parameter of the settling run at one corner, each with the file it came from.
 
-    The lock point's keys come from model/loop_preset.py. div16's and refd's places come from
-    there once the lock-point target writes them, and from model/settling_fit.py until then.
-    beta and the pulse come from model/settling_fit.py. Nothing has a default.
+    The lock point's keys and div16's and refd's places come from model/loop_preset.py (make
+    loop-place), beta and the pulse from model/settling_fit.py. Nothing has a default.
     """
     presets = file_module(preset_file, "loop_preset")
     points = getattr(presets, "LOCK_POINTS", None)
@@ -90,24 +89,17 @@ def parameters(corner_name, preset_file=PRESET_FILE, fit_file=FIT_FILE):
                                     f"run has nothing to start from (run make loop-presets at {corner_name})")
     point = points[corner_name]
     fit = file_module(fit_file, "settling_fit")
-    tables = [getattr(fit, name, None) for name in ("INJECTION", "LOCK_POINTS")]
-    if not all(isinstance(table, dict) for table in tables):
-        raise spice.SimulationError(f"{Path(fit_file).name} lacks its INJECTION or LOCK_POINTS table")
-    injection, placed = tables[0].get(corner_name), tables[1].get(corner_name, {})
-    if not isinstance(injection, dict) or not isinstance(placed, dict):
+    table = getattr(fit, "INJECTION", None)
+    if not isinstance(table, dict):
+        raise spice.SimulationError(f"{Path(fit_file).name} lacks its INJECTION table")
+    injection = table.get(corner_name)
+    if not isinstance(injection, dict):
         raise spice.SimulationError(f"{Path(fit_file).name} holds no injection fit for {corner_name} "
                                     f"(make settling-fit)")
     values, sources = {}, {}
-    for key in LOCK_KEYS:
-        values[key] = number(point, key, f"{Path(preset_file).name} at {corner_name}")
+    for key in LOCK_KEYS + PLACE_KEYS:
+        values[key] = number(point, key, f"{Path(preset_file).name} at {corner_name} (make loop-place)")
         sources[key] = Path(preset_file).name
-    for key in PLACE_KEYS:
-        if key in point:
-            values[key] = number(point, key, f"{Path(preset_file).name} at {corner_name}")
-            sources[key] = Path(preset_file).name
-        else:
-            values[key] = number(placed, key, f"{Path(fit_file).name} (LOCK_POINTS) at {corner_name}")
-            sources[key] = f"{Path(fit_file).name}, from {placed.get('run', 'an unnamed run')}"
     for key in INJECTION_KEYS:
         values[key] = number(injection, key, f"{Path(fit_file).name} (INJECTION) at {corner_name}")
         sources[key] = f"{Path(fit_file).name}, from {injection.get('run', 'an unnamed run')}"
@@ -340,28 +332,6 @@ def wire_loads(nodes):
     return lines
 
 
-def lock_figures(folder):
-    """div16's and refd's places and div16's rise time over a whole-IP lock-point run's last ten cycles,
-    and bbpd's flip in place from its command.log."""
-    folder = Path(folder)
-    wave = spice.read_wrdata(folder / "lock_point" / "wave.txt", list(bench.WAVES))
-    vdd = float(np.round(np.max(wave["ref_in"]), 3))
-    references = bench.rising(wave, "ref_in", vdd / 2)[-bench.SETTLED_CYCLES - 1:]
-    divided = bench.rising(wave, "div16", vdd / 2)
-    delayed = bench.rising(wave, "refd", vdd / 2)
-    low, high = (bench.rising(wave, "div16", level * vdd) for level in (0.2, 0.8))
-    inside = [edge for edge in divided if references[0] < edge < references[-1]]
-    rises = [high[high > edge][0] - low[low < edge][-1] for edge in inside]
-    log = (folder / "command.log").read_text()
-    flip = re.search(r"^detector_advance_in_place_ps\s*=\s*(\S+)", log, re.M)
-    if not flip:
-        raise spice.SimulationError(f"{folder / 'command.log'} holds no detector_advance_in_place_ps")
-    return {"div16_ps": float(np.mean(bench.after_each(divided, references[:-1])) / PS),
-            "refd_ps": float(np.mean(bench.after_each(delayed, references[:-1])) / PS),
-            "div16_rise_ps": float(np.mean(rises) / PS), "advance_ps": float(flip.group(1)),
-            "run": str(folder / "lock_point")}
-
-
 def injection_figures(folder):
     """beta, the pulse's own displacement at zero error, its width and delay from one injection bench run."""
     logs = sorted(Path(folder).rglob("command.log"))
@@ -376,27 +346,19 @@ def injection_figures(folder):
     return dict({key: values[figure] for key, figure in names.items()}, run=str(logs[0].parent))
 
 
-def write_fit(injection_runs, lock_runs, path=FIT_FILE):
-    """model/settling_fit.py from the injection bench's runs and the whole IP's lock-point runs, by corner."""
+def write_fit(injection_runs, path=FIT_FILE):
+    """model/settling_fit.py from the injection bench's runs, by corner."""
     lines = ['"""Settling-run fit by corner, written by `make settling-fit` (model/settling.py fit) from the',
-             'injection bench at each corner and the whole IP\'s lock-point runs (schematic)."""', "",
+             'injection bench at each corner (schematic)."""', "",
              "# beta, shift_ps (displacement_zero_ps), width_ps and delay_ps (pulse_width_ps, pulse_delay_ps)",
              "INJECTION = {"]
     for corner in CORNERS:
         found = injection_figures(Path(injection_runs) / f"inj_{corner}")
         lines.append(f'    "{corner}": {{' + ", ".join(f'"{key}": {value:.6g}' for key, value in found.items()
                                                        if key != "run") + f',\n           "run": "{found["run"]}"}},')
-    lines += ["}", "", "# div16's and refd's rising edges after ref_in's, div16's 20 to 80 % rise and bbpd's flip in",
-              "# place (detector_advance_in_place_ps), over the lock-point run's last ten cycles", "LOCK_POINTS = {"]
-    for corner in CORNERS:
-        found = lock_figures(Path(lock_runs) / corner)
-        lines.append(f'    "{corner}": {{' + ", ".join(f'"{key}": {value:.6g}' for key, value in found.items()
-                                                       if key != "run") + f',\n           "run": "{found["run"]}"}},')
     lines += ["}", ""]
     Path(path).write_text("\n".join(lines))
 
-
-# the settling deck
 
 def refd_code(values, corner, folder):
     """refdel code that puts refd on bbpd's flip in place after the lock point's div16 edge, as the
@@ -413,24 +375,6 @@ def refd_code(values, corner, folder):
     if not bench.REFDEL_MARGIN <= fine <= 127 - bench.REFDEL_MARGIN:
         raise spice.SimulationError(f"refd needs fine code {fine} on coarse tap {coarse}, outside refdel's reach")
     return coarse, fine, fine_step
-
-
-def ctrl_lines(vdd, vvp, inputs, outputs):
-    """ctrl's RTL through d_cosim with its bridges and kit buffers, as bench.cosim_deck places them."""
-    lines = [
-        "* ctrl's RTL in Icarus; bridges switch at vdd/2 with no unknown band, so a slow edge is one event",
-        f".model ctrl_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
-        f".model ctrl_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20p t_fall=20p)",
-        f".model ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).name}\"] delay=10p",
-        f"actrl_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] ctrl_in",
-        f"actrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] ctrl_rtl",
-        f"actrl_out [{' '.join('q_' + name for name in outputs)}] [{' '.join('a_' + name for name in outputs)}] ctrl_out",
-        "", "* ctrl's outputs through kit buffers; its pins into pin loads"]
-    for name in outputs:
-        lines.append(f"xbuf_{name} {name} a_{name} vlogic 0 sg13g2_buf_1")
-        if name in bench.PINS:
-            lines.append(f"cpin_{name} {name} 0 20f")
-    return lines + [""]
 
 
 def settling_deck(corner, values, osc, setup, vvp, load, title="settling"):
@@ -452,7 +396,7 @@ def settling_deck(corner, values, osc, setup, vvp, load, title="settling"):
         *bench.supply_lines(),
         "* reference through 50 ohm, 100 ps edges, 20 ps late from cycle 10",
         f"vref ref_src 0 PWL({stepped_pwl(edges, vdd, osc.marks())})", "rref ref_src ref_in 50", "",
-        *ctrl_lines(vdd, vvp, inputs, outputs),
+        *bench.ctrl_lines(vdd, vvp, inputs, outputs, levels),
         "* ctrl's inputs from blocks outside the deck, held at their level in lock by kit tie cells",
         *[f"xtie_{name} {name} vlogic 0 sg13g2_tie{'hi' if level else 'lo'}" for name, level in TIED.items()], "",
         *bench.input_loads(sensed),
@@ -557,12 +501,12 @@ def settling_bench():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["settling", "fit"])
-    parser.add_argument("folders", nargs="*", help="fit: the injection runs' folder and the lock-point runs' folder")
+    parser.add_argument("folders", nargs="*", help="fit: the injection runs' folder")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "fit":
-            if len(arguments.folders) != 2:
-                raise spice.SimulationError("fit takes the injection runs' folder and the lock-point runs' folder")
+            if len(arguments.folders) != 1:
+                raise spice.SimulationError("fit takes the injection runs' folder")
             write_fit(*arguments.folders)
         else:
             settling_bench()

@@ -105,11 +105,10 @@ def test_div16_follows_the_tank_and_div32_halves_it(tmp_path):
 # fit tables
 
 PRESET = '''LOCK_POINTS = {"tt": {"band": 4, "vctl": 0.7, "start_ns": 10.4, "cycles": 22, "coarse": 5, "fine": 103,
-                         "gain_mhz_per_v": 423.0, "detune_mhz": 0.16, "span_ps": 0.06}}
+                         "gain_mhz_per_v": 423.0, "detune_mhz": 0.16, "span_ps": 0.06,
+                         "div16_ps": 1155.7, "refd_ps": 1144.1, "div16_rise_ps": 29.4, "advance_ps": -10.1}}
 '''
 TABLE = '''INJECTION = {"tt": {"beta": 0.17, "shift_ps": 0.23, "width_ps": 31.7, "delay_ps": 231.0, "run": "inj_tt"}}
-LOCK_POINTS = {"tt": {"div16_ps": 1155.7, "refd_ps": 1144.1, "div16_rise_ps": 29.4, "advance_ps": -10.1,
-                      "run": "lock_tt"}}
 '''
 
 
@@ -122,14 +121,14 @@ def files(tmp_path, preset=PRESET, table=TABLE):
 def test_parameters_name_their_sources(tmp_path):
     values = settling.parameters("tt", *files(tmp_path))
     assert values["beta"] == 0.17 and values["div16_ps"] == 1155.7 and values["fine"] == 103
-    assert "lock_tt" in values["sources"]["div16_ps"] and "inj_tt" in values["sources"]["beta"]
-    assert values["sources"]["vctl"] == "loop_preset.py"
+    assert "inj_tt" in values["sources"]["beta"]
+    assert values["sources"]["vctl"] == values["sources"]["div16_ps"] == "loop_preset.py"
 
 
-def test_lock_point_keys_win_once_the_preset_holds_them(tmp_path):
-    preset = PRESET.replace('"span_ps": 0.06', '"span_ps": 0.06, "div16_ps": 1150.0')
-    values = settling.parameters("tt", *files(tmp_path, preset=preset))
-    assert values["div16_ps"] == 1150.0 and values["sources"]["div16_ps"] == "loop_preset.py"
+def test_a_lock_point_without_its_placement_fails(tmp_path):
+    preset = PRESET.replace('"div16_rise_ps": 29.4, ', "")
+    with pytest.raises(spice.SimulationError, match="lacks div16_rise_ps"):
+        settling.parameters("tt", *files(tmp_path, preset=preset))
 
 
 def test_corner_without_a_lock_point_stops_at_once(tmp_path):
@@ -139,14 +138,13 @@ def test_corner_without_a_lock_point_stops_at_once(tmp_path):
 
 @pytest.mark.parametrize("table, message", [
     (TABLE.replace('"beta": 0.17, ', ""), "lacks beta"),
-    (TABLE.replace('"div16_rise_ps": 29.4, ', ""), "lacks div16_rise_ps"),
     (TABLE.replace("0.17", "'0.17'"), "not a finite number"),
     (TABLE.replace("0.17", "float('nan')"), "not a finite number"),
     (TABLE.replace("0.17", "1.3"), "beta must lie"),
     (TABLE.replace("31.7", "-31.7"), "width must be positive"),
     (TABLE.replace('"tt"', '"ss"', 1), "no injection fit for tt"),
     (TABLE[:40], "can't be read"),
-    (TABLE + "LOCK_POINTS = None\n", "lacks its"),
+    (TABLE.replace("INJECTION =", "INJECTED ="), "lacks its"),
 ])
 def test_missing_or_garbled_fit_fails(tmp_path, table, message):
     with pytest.raises(spice.SimulationError, match=message):

@@ -164,10 +164,13 @@ dj-fine:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# at most six runs at once: on this machine eight cost about 1.3 times the CPU of one each, four 1.14
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 lock:

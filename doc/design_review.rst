@@ -363,8 +363,9 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - A gated cycle has no pulse, so e jumps by the residual detune and the pump after it
        moves the locked phase, a tone at fref/K.
      - misses jitter if left out
-     - Not built yet.
-     - gate_excursion_ps in bench ``loop`` and the model's jitter: not built yet.
+     - The loop bench measures it in its lock run at every corner with a lock point: 0.71,
+       0.31 and 0.65 ps at tt, ss and ff. The model's gating tones are not built yet.
+     - Bench ``loop``, row loop_gate_excursion (at most 2 ps); the model's jitter: not built yet.
    * - C5
      - The tt sign runs placed refd at the bbpd bench's flip and across a coarse step of
        refdel's table, so both gated decisions pumped down.
@@ -409,3 +410,51 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - Not built yet. The 15 to 25 uA row stays.
      - Bench ``bias`` (row bias_floor) at five corners, and the floor's rows in ``osc_op``:
        not built yet.
+
+Findings on CI's budget
+-----------------------
+
+CI ran 382 CPU-minutes at five corners against its bound of 200, so the benches were read again
+for what each run costs and what a row reads from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The whole IP costs about 29 CPU-seconds a reference cycle at the 6.25 ps step (37 on a
+       loaded machine), so the architecture's loop run takes 26 to 30 CPU-minutes a corner and
+       five corners of it alone would take most of CI's budget.
+     - CI time-out on 2 cores
+     - The specification's two-run form: ten cycles on transistors started in lock at every
+       corner (the lock run, 20 cycles with the gate), and the step response as a settling run
+       with a behavioural oscillator and dividers. The lock point and refd's placement are
+       found outside CI (make loop-place) and stored. The transistor step run stays as make
+       loop-step (doc/notes/loop-two-run-form.md).
+     - Bench ``loop``: rows loop_preset_detune, loop_lock_point_span, loop_count,
+       loop_gate_sign, lock_corners and dj at every corner with a lock point; the settling run
+       (bench ``settling`` of model/settling.toml) outside CI, see signoff/pending.
+   * - B2
+     - d_cosim drives its outputs at 0 until the RTL's first event, so every output of ctrl
+       that the preset holds high fell to about 0 V for 50 ps at the start of each loop run,
+       kicking the bias, the bank and the amplitude loop. The lock-point run, with tie cells,
+       had no such pulse, so the loop run did not start at the stored lock point (void in
+       the first ten-cycle run).
+     - voids the lock run, skews the step response
+     - A D latch on each of ctrl's outputs holds its preset level until 100 ps
+       (doc/notes/loop-cosim-start.md).
+     - Bench ``loop``: row loop_lock_point_span; the lock run's phase agrees with the stored
+       lock point within 0.05 ps at tt.
+   * - B3
+     - The short benches took about 33 CPU-minutes a corner, 165 over five corners: fine time
+       steps kept after the figures had settled, runs and sweeps that no row reads.
+     - CI time-out on 2 cores
+     - Each bench runs only what its rows read, at the coarsest step that leaves every row's
+       figure within a stated tolerance at all five corners
+       (doc/notes/ci-bench-time-blocks.md, doc/notes/ci-bench-time-tank.md).
+     - .ci/run's printed CPU time; every bench's rows at five corners.

@@ -24,10 +24,9 @@ def lock_transient(folder, output, note="", vdd=1.2):
     settled = references[bench.SETTLE_IN:step + 1]
     clock = bench.rising(wave, "clk_out", vdd / 2)
     phase = measure.locked_phase(settled, clock, settled.size - 1)
-    # from the step on the grid moves with the reference, which grid_errors_ps takes from the edges
+    # the reference edges as driven carry the step, so both errors are taken on the stepped grid
     errors = measure.grid_errors_ps(references, clock, phase)
     divided = bench.after_each(bench.rising(wave, "div16", vdd / 2), references[:-1]) / bench.PS
-    divided[step:] -= bench.PHASE_STEP / bench.PS
     gates = bench.gate_cycles(wave, references, vdd)
     cycles = np.arange(errors.size)
 
@@ -44,7 +43,7 @@ def lock_transient(folder, output, note="", vdd=1.2):
     vctl = bench.cycle_means(wave, "vctl", references) * 1e3
     bottom.plot(cycles, vctl - vctl[0], "o-", markersize=3, color="tab:green")
     bottom.set_ylabel("vctl change (mV),\nmean of each cycle")
-    bottom.set_xlabel("reference cycle after the first pulse (line: 20 ps step; shaded: pulse skipped by gating)")
+    bottom.set_xlabel("reference cycle (line: 20 ps step; shaded: pulses skipped by gating)")
     top.set_title("Lock transient with ctrl's RTL acting: reference 20 ps late from the line on;\n"
                   "make loop-step at tt, schematic (every analog block on transistors)" + (f"\n{note}" if note else ""),
                   fontsize=8)

@@ -456,5 +456,5 @@ for what each run costs and what a row reads from it.
      - CI time-out on 2 cores
      - Each bench runs only what its rows read, at the coarsest step that leaves every row's
        figure within a stated tolerance at all five corners
-       (doc/notes/ci-bench-time-blocks.md, doc/notes/ci-bench-time-tank.md).
+       (doc/notes/ci-bench-time-blocks.md, doc/notes/ci-five-corners.md).
      - .ci/run's printed CPU time; every bench's rows at five corners.

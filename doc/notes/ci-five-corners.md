@@ -38,3 +38,24 @@ single saving is the loop bench's 22-cycle lock-point run and the detector decks
 about 20 CPU-minutes a corner, which a stored in-place flip and the void rule on the loop run's
 own first cycles could replace. On 2 cores this CI would take about 175 minutes and be stopped
 at 120.
+
+## What was cut
+
+The loop bench now runs the specification's two-run form (doc/notes/loop-two-run-form.md): a
+20-cycle lock run at each corner with a lock point and the two sign runs at tt, about 13
+CPU-minutes a corner and 31 at tt on a loaded machine. The lock point, refd's placement and the
+step response run outside CI (make loop-place, make loop-step). The block benches run coarser
+steps where their rows hold within stated tolerances (doc/notes/ci-bench-time-blocks.md): about
+41 % off refbuf, refdel_range, dividers, bbpd and outbuf together.
+
+The tank benches were measured the same way and kept as they are. osc_tune's middle runs set the
+slope toward each range end, and a straight line between the end runs moves the ends by 0.5 to
+5 MHz; its end runs are not fully settled at 10 ns at ss and fh already. osc_op's start-up must
+last 0.6 us because the tank at sc is dead until about 0.45 us, and its band runs are 14 ns by the
+definition of amplitude_preset. Every injection run is read by a row. A start-up deck with injgen
+reduced to its off switch saved a quarter of osc_op's start-up but moved the settled swing at ff by
+2.4 mV and the tank supply by 4.5 %, so the bench keeps the whole block.
+
+Eight runs at once cost about 1.3 times the CPU of one run alone here (eight copies of the cp
+bench: 138 s each against 105 s alone, 120 s with four at once), so sign-off now runs at most six
+at a time.

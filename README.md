@@ -51,21 +51,28 @@ bench is not built yet. A row that misses stands in signoff/pending with its rea
 | power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 at tt | 7.06 | 6.50 | | 7.65 | | loop |
 | logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | | | logic |
 
-The loop bench starts each corner from a lock point stored in model/loop_preset.py, which
-`make loop-presets` finds on the whole IP outside CI (doc/notes/loop-lock-point-search.md). CI
-runs that lock point once more (22 cycles, injection on, pump held) and finds where bbpd's
-decision flips on that run's own refd and div16 edges. refd moves onto the flip within the lock
-point's coarse tap of refdel. The bench then runs 44 cycles with ctrl's RTL in the deck through
-d_cosim, started in FTL with K = 32 and the reference 20 ps late at the first pulse. The lock points hold the tank
-within 0.17 MHz of 3.2 GHz between pulses and clk_out within 0.24 ps over their last ten cycles
-at every corner. At tt, ss and ff the loop run settles into the 2 ps band in 20, 42 and 108 ns after the 20 ps step. At tt the
-two sign runs then pass: the locked phase splits by 11.04 ps, the fast reference's gated
-decision pumps up and the slow one's down, and vctl ends 0.431 mV apart. bbpd flips with div16
-10.1 ps after refd in place against 5.0 ps on its own bench. Its decision takes hundreds of ps
-to resolve, so the whole IP's flip differs from the in-place deck's by a few ps, and the slow
-sign run decided 0.7 ps past it (doc/notes/loop-sign-run-flip.md). model/loop_preset.py holds
-no lock point for sc and fh yet, so there the bench stops before its first run and the loop
-rows stand in signoff/pending.
+The loop rows above come from the CI run named above, in the loop bench's earlier form. The
+loop bench now runs the specification's two-run form, because the whole IP costs about 29
+CPU-seconds a reference cycle (doc/notes/loop-two-run-form.md). At each corner with a lock point
+it starts the whole IP in lock from model/loop_preset.py (found by `make loop-presets`, with refd
+placed on bbpd's flip in place by `make loop-place`) and runs 20 cycles with ctrl's RTL through
+d_cosim, with a gated decision in cycle 16. In runs of this tree (schematic, `signoff sim`) the
+lock run gave:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| div16 drift over the last ten cycles (ps) | at most 5 | 1.36 | 1.21 | 1.15 |
+| dj, rising and falling edges (ps) | at most 2 | 0.83 | 1.39 | 0.79 |
+| gating excursion (ps) | at most 2 | 0.71 | 0.31 | 0.65 |
+| clk_out span before the gate (ps) | at most 0.5 | 0.08 | 0.08 | 0.12 |
+| the gated decision's correction | right sign | late, tank +0.097 MHz | late, +0.112 MHz | late, +0.096 MHz |
+
+At tt the two sign runs split the locked phase by 10.36 ps and vctl by 0.441 mV. The step
+response on transistors is `make loop-step`: at tt the 20 ps step gave a first error of -16.16 ps
+and reached 2 ps 51.1 ns later (doc/runs/loop-step.txt). The settling run with the behavioural
+oscillator and dividers (model/settling.py) gave -16.61 ps and 57.0 ns at tt, but costs about 10
+CPU-minutes a corner and is not in CI yet (signoff/pending). model/loop_preset.py holds no lock
+point for sc and fh, so the loop bench stops there before its first run.
 
 The project's own rows (signoff/reuvix.toml) judge each block around the tank at every corner.
 
@@ -137,8 +144,7 @@ Other bench figures from the same runs:
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-model/plots.py drew the plot from the loop bench at tt on this tree (schematic, `signoff sim`,
-run tt1), whose sign runs passed; the loop run itself is the one in the table above.
+model/plots.py drew the plot from `make loop-step` at tt on this tree (schematic, doc/runs/loop-step.txt).
 
 ## Using it
 

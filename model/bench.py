@@ -1199,9 +1199,7 @@ def step_bench():
     corner = spice.corner()
     preset = placed_preset(corner)
     step_cycle = SETTLE_IN + SETTLED_CYCLES
-    setup = Setup(band=int(preset["band"]), coarse=int(preset["coarse"]), fine=int(preset["fine"]),
-                  vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9, vint=preset.get("vint"),
-                  cycles=step_cycle + LOOP_CYCLES, step_cycle=step_cycle, step=PHASE_STEP)
+    setup = replace(preset_setup(preset), cycles=step_cycle + LOOP_CYCLES, step_cycle=step_cycle, step=PHASE_STEP)
     wave = ctrl_run(setup, corner, "step", step_cycle + GATE_AFTER_STEP)
     vdd = corner["vdd"]
     references = rising(wave, "ref_in", vdd / 2)
@@ -1305,6 +1303,12 @@ def place_bench():
         spice.figure(f"place_{key}", found[key])
 
 
+def preset_setup(preset):
+    """A run that starts from a stored, placed lock point."""
+    return Setup(band=int(preset["band"]), coarse=int(preset["coarse"]), fine=int(preset["fine"]),
+                 vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9, vint=preset.get("vint"))
+
+
 def placed_preset(corner):
     """The stored lock point with its placement (make loop-place)."""
     preset = stored_preset(corner)
@@ -1395,8 +1399,7 @@ def loop_bench():
     """Ten cycles on transistors started in lock at every corner, and at tt the two sign runs."""
     corner = spice.corner()
     preset = placed_preset(corner)
-    setup = Setup(band=int(preset["band"]), coarse=int(preset["coarse"]), fine=int(preset["fine"]),
-                  vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9, vint=preset.get("vint"))
+    setup = preset_setup(preset)
     print(f"lock point: band {setup.band}, vctl {setup.vctl:.5f} V, first pulse at {setup.start * 1e9:.4f} ns, refdel "
           f"({setup.coarse}, {setup.fine}) with refd on bbpd's flip in place at {preset['advance_ps']:+.2f} ps "
           f"(model/loop_preset.py, make loop-place)", file=sys.stderr, flush=True)

@@ -182,7 +182,7 @@ this would take over three hours, past CI's 120-minute stop.
 | blocks/ | one subcircuit per block, and the level files osc.spice and reuvix.spice |
 | rtl/ | ctrl in SystemVerilog, one module a file, and its port, register and sequence tables (rtl/README.md) |
 | tb/ | ctrl's cocotb testbench, the reset test, and the d_cosim wrapper used by the loop bench (tb/cosim/) |
-| benches/ | the benches of the blocks, which write and run plain ngspice decks, and the behavioural loop |
+| benches/ | the benches of the blocks, which write and run plain ngspice decks |
 | model/ | measurements (measure.py), the ngspice runner (spice.py), the loop bench (bench.py), the loop plant (loop.py), the amplitude presets, plots |
 | signoff/ | reuvix.toml, the locked limits, pending |
 | tests/ | unit tests of the measurements and the benches' helpers, cases/, and the planted faults (faults/) |

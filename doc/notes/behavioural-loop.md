@@ -169,3 +169,5 @@ AM-to-PM conversion. The detector has no offset or metastable window besides the
 grid. The divider delay does not depend on supply or temperature. beta, the hold range and the
 settling counts must therefore be taken again from the transistor injection run before they
 are used as targets.
+
+The scripts of this note (benches/behavioural/run.py and swap.py) were removed once model/settling.py took over the loop's behavioural run; they are in the history at commit 3a267c6.

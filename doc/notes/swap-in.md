@@ -115,3 +115,5 @@ about 40 reference cycles, and at about 30 time steps a second on this deck (loo
 loop_step4) that is 25 to 35 minutes a step. With the pump on every decision the limit cycle
 will be about +-2 ps, so the settling figure should be taken with gating, as
 `doc/notes/behavioural-loop.md` recommends.
+
+benches/behavioural/run.py and swap.py were removed once model/settling.py took over the loop's behavioural run; they are in the history at commit 3a267c6.

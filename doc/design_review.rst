@@ -407,9 +407,11 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - The constant-gm floor spreads 2:1 from sc to fh against its 15 to 25 uA row, and the
        floor alone does not start band 3 at ss.
      - a row no design meets, CAL_FAIL
-     - Not built yet. The 15 to 25 uA row stays.
-     - Bench ``bias`` (row bias_floor) at five corners, and the floor's rows in ``osc_op``:
-       not built yet.
+     - The tank's floor (i_osc) is now one unit of the constant-gm current plus a V_GS/R
+       current that falls with temperature, 19.0 to 22.0 uA at the five corners and 19.6 to
+       20.5 uA at the two crossings (doc/notes/bias-flat-floor.md). Every other output of bias
+       is unchanged.
+     - Bench ``bias`` (row bias_floor) at five corners.
 
 Findings on CI's budget
 -----------------------

@@ -407,11 +407,12 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - The constant-gm floor spreads 2:1 from sc to fh against its 15 to 25 uA row, and the
        floor alone does not start band 3 at ss.
      - a row no design meets, CAL_FAIL
-     - The tank's floor (i_osc) is now one unit of the constant-gm current plus a V_GS/R
-       current that falls with temperature, 19.0 to 22.0 uA at the five corners and 19.6 to
-       20.5 uA at the two crossings (doc/notes/bias-flat-floor.md). Every other output of bias
-       is unchanged.
-     - Bench ``bias`` (row bias_floor) at five corners.
+     - A floor of one unit of the constant-gm current plus a V_GS/R current that falls with
+       temperature gives 19.0 to 22.0 uA at the five corners and 19.6 to 20.5 uA at the two
+       crossings (doc/notes/bias-flat-floor.md). It is not in the tree yet, because the present
+       amplitude loop settles band 3 at ss at 0.141 V a side on its lower value there. The floor's
+       rows in ``osc_op`` are not built yet.
+     - Bench ``bias`` (row bias_floor) at five corners, pending.
 
 Findings on CI's budget
 -----------------------

@@ -89,3 +89,14 @@ The amplitude block derives every current of its own from the floor, so they now
 flat over temperature instead of rising with it. At sc the floor is 29 % higher than before and
 at fh 25 % lower. The benches of the tank and the loop (osc_op, osc_tune, injection, cp, loop)
 were not rerun with this floor.
+
+## Not in the tree yet
+
+blocks/bias.spice is back to the constant-gm floor, and the flatter floor is kept at commit
+3976b70. With it, osc_op's band 3 start-up at ss settled at 0.141 V a side with swing_ok never
+high, where the constant-gm floor gives 0.168 V and swing_ok from 0.45 us. The present amplitude
+loop's integrator cannot reach below a vint of about 0.34 V at ss (doc/notes/amplitude-loop.md),
+so the 13 % lower floor at ss leaves it short of current, and swing_ok_time, which holds at ss
+today, would fail. The floor goes in together with an amplitude loop whose range covers it
+(run /work/runs/main/osc_op_ss, schematic, commit 9a98e28).
+

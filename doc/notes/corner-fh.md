@@ -34,8 +34,6 @@ The constant-gm bias gives the tank a floor of 29.5 uA against the 15 to 25 uA o
 (1.44 of the 20.5 uA at tt). The row cannot hold the 2:1 spread between sc and fh with this
 bias (doc/notes/corner-sc.md). Run: /work/runs/five/bias_fh.
 
-The floor now gives 21.99 uA at fh (doc/notes/bias-flat-floor.md). Run: /work/runs/bias/attempt3.
-
 ## Output buffer
 
 With the pairs' tail current up by the same factor, outbuf's edge delay moves by 0.080 ps per %

@@ -13,9 +13,6 @@ The bias block gives the tank a floor of 14.8 uA against the 15 to 25 uA of bias
 corners cannot fit a 25 % window. A floor within the window needs a reference that does not
 follow the devices, and none has been tried. Run: /work/runs/five/bias_sc.
 
-The floor is now the sum of a constant-gm half and a VGS/R half, and gives 19.05 uA at sc and
-21.99 uA at fh (doc/notes/bias-flat-floor.md). Run: /work/runs/bias/attempt3.
-
 ## Amplitude loop
 
 osc_op's start-up (band 3, vctl at vmid, integrator from rest) leaves the tank dead for about

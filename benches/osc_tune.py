@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
@@ -19,6 +21,35 @@ STEP = OUT_PERIOD / 50
 STOP = 10e-9
 SETTLE = 5e-9
 KICK = 0.01
+
+# The middle run of a code enters the range ends only through the slope towards an end run, so
+# it runs 8 ns and is read from 4.5 ns. It starts near the settled swing (SWING), with the coil
+# current of a zero crossing set by the kick through the coil's series resistance. The core adds
+# about a fifth in the first cycle, so the kick is scaled down to avoid an overshoot, and the
+# middle run's stress is read from the same window as its frequency.
+MIDDLE_STOP = 8e-9
+MIDDLE_SETTLE = 4.5e-9
+SWING = 0.17
+KICK_SCALE = 0.8
+
+# Short runs of the chosen band near 3.2 GHz, at the corner and at its other temperature end.
+# The curve through three runs misses the varactor's knee by up to 0.1 V, so the answer comes
+# from runs that land near it.
+LOCAL_STOP = 6e-9
+LOCAL_SETTLE = 2.5e-9
+NEAR = 0.12
+
+# band choice, as ctrl makes it
+TARGET = 3.2e9
+WINDOW = (10 / 24, 14 / 24)
+SEARCH_BITS = (4, 2, 1)
+REFINES = 2
+
+# Each corner's process is also run at its other temperature end, with the amplitude preset of
+# the corner that shares process and supply there. tt has no preset at either end, and from its
+# own the swing at -40 C fell from 0.19 to 0.14 V within 8 ns, so tt runs at 27 C only.
+OPPOSITE = {"tt": (), "ss": ((-40, "sc"),), "sc": ((105, "ss"),), "ff": ((105, "fh"),), "fh": ((-40, "ff"),)}
+DRIFT = 0.15 / 145
 LOADS = ("div_cml", "outbuf", "injgen")
 STRESS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -228,23 +259,23 @@ def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
     return lines
 
 
-def code_runs(code, levels, vectors, folder, vdd, amplitude=False):
+def code_runs(code, levels, vectors, folder, vdd, amplitude=False, stop=STOP, preset=None, tag=""):
     """Control lines that run the tank at one band code for each starting level of vctl."""
     lines = [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
     for index, level in enumerate(levels):
         if amplitude:
             from model import amplitude_preset
-            lines += amplitude_preset.alter_lines(spice.corner()["name"], code, level)
+            lines += amplitude_preset.alter_lines(preset or spice.corner()["name"], code, level)
         lines += [
             f"alter vctlsrc dc = {level:.4f}",
-            f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-            *spice.wrdata_lines(folder / f"tune_c{code}_p{index}.dat", vectors),
+            f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+            *spice.wrdata_lines(folder / f"tune{tag}_c{code}_p{index}.dat", vectors),
             "destroy all",
         ]
     return lines
 
 
-def start_lines(body, vdd):
+def start_lines(body, vdd, kick=KICK, preset=None):
     """.ic lines that start the tank near its swing.
 
     The tank starts 10 mV off balance, which leaves a few mA in the coil, so it reaches its
@@ -252,21 +283,40 @@ def start_lines(body, vdd):
     values for the corner, band and vctl, held through the operating point by switches whose
     sources each run sets, because the loop's own settling takes a few hundred ns.
     """
-    lines = [f".ic v(outp)={vdd + KICK:.4f} v(outn)={vdd - KICK:.4f}"]
+    lines = [f".ic v(outp)={vdd + kick:.4f} v(outn)={vdd - kick:.4f}"]
     if any(line.startswith("xamp ") for line in body):
         from model import amplitude_preset
-        lines += amplitude_preset.hold_lines("xamp", spice.corner()["name"])
+        lines += amplitude_preset.hold_lines("xamp", preset or spice.corner()["name"])
     return lines
 
 
-def code_deck(title, body, codes, levels, vectors, folder):
+def code_deck(title, body, codes, levels, vectors, folder, kick=KICK, stop=STOP, header=None, preset=None, tag=""):
     """One deck that runs the tank at each band code and starting level of vctl."""
     vdd = float(re.search(r"vsup vdd 0 (\S+)", "\n".join(body)).group(1))
+    amplitude = any(line.startswith("xamp ") for line in body)
     control = [".control", "save " + " ".join(vectors)]
     for code in np.atleast_1d(codes):
-        control += code_runs(int(code), levels, vectors, folder, vdd, any(line.startswith("xamp ") for line in body))
+        control += code_runs(int(code), levels, vectors, folder, vdd, amplitude, stop, preset, tag)
     control.append(".endc")
-    return "\n".join([title, f".include {spice.header()[0]}", *body, *start_lines(body, vdd), *control, ".end", ""])
+    return "\n".join([title, f".include {header or spice.header()[0]}", *body, *start_lines(body, vdd, kick, preset),
+                      *control, ".end", ""])
+
+
+def header_at(header, temp, folder):
+    """A copy of the corner's header at another temperature."""
+    text = Path(header).read_text()
+    if len(re.findall(r"^\.temp\s", text, re.M)) != 1:
+        raise spice.SimulationError(f"{header} does not set .temp exactly once")
+    path = Path(folder) / f"header_{temp:g}c.spice"
+    path.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M))
+    return path
+
+
+def check_temperature(log, temp):
+    """Every analysis in an ngspice log ran at temp."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if not found or any(abs(value - temp) > 1e-6 for value in found):
+        raise spice.SimulationError(f"ngspice ran at {sorted(set(found))} C, not {temp:g} C")
 
 
 def cycle_window(time, diff, start):
@@ -327,6 +377,108 @@ def overlap_pct(low, high):
     return min((high[c + 1] - low[c]) / min(width[c], width[c + 1]) * 100 for c in codes if c + 1 in high)
 
 
+def tuning_curve(vctl, freq):
+    """Monotone cubic through the runs of one code, frequency against vctl.
+
+    A quadratic through three runs dips at the low end, where the varactor flattens out.
+    """
+    vctl = np.asarray(vctl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctl.ndim != 1 or vctl.size < 3 or vctl.size != freq.size:
+        raise MeasureError(f"{vctl.size} vctl values against {freq.size} frequencies")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(freq))):
+        raise MeasureError("vctl or frequency holds values that are not finite")
+    order = np.argsort(vctl)
+    vctl, freq = vctl[order], freq[order]
+    if np.any(np.diff(vctl) <= 0):
+        raise MeasureError("two runs ended at the same vctl")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not rise with vctl over the runs")
+    return PchipInterpolator(vctl, freq, extrapolate=False)
+
+
+def vctl_for(curve, target):
+    """vctl at which a tuning curve runs at target, -inf below its span and +inf above it."""
+    first, last = curve.x[0], curve.x[-1]
+    if target < curve(first):
+        return -np.inf
+    if target > curve(last):
+        return np.inf
+    return float(brentq(lambda vctl: curve(vctl) - target, first, last, xtol=1e-7))
+
+
+def chosen_band(curves, vdd, target=TARGET):
+    """Band that ctrl settles in: SEARCH with vctl at vmid, then REFINE on the window flags.
+
+    A try keeps its bit when the trial runs faster than target. TRACK takes vctl to where the
+    band runs at target, or to a compliance end, and REFINE steps the band up on win_lo and down
+    on win_hi, at most twice. None if ctrl would give up with CAL_FAIL.
+    """
+    if sorted(curves) != list(CODES):
+        raise MeasureError(f"band choice needs codes 0 to 7, not {sorted(curves)}")
+    band = 0
+    for bit in SEARCH_BITS:
+        trial = band | bit
+        if curves[trial](vdd / 2) > target:
+            band = trial
+    for _ in range(REFINES):
+        vctl = vctl_for(curves[band], target)
+        if vctl < WINDOW[0] * vdd:
+            if band == max(CODES):
+                return None
+            band += 1
+        elif vctl > WINDOW[1] * vdd:
+            if band == min(CODES):
+                return None
+            band -= 1
+        else:
+            break
+    return band
+
+
+def retarget(curve, vctl, freq, target=TARGET):
+    """vctl for target from one run near it, along the slope of a tuning curve at the same frequency.
+
+    A temperature step mostly moves the varactor's threshold, so the curve at the other end is
+    close to this one shifted along vctl, and its slope at target equals this one's there.
+    """
+    if not (np.isfinite(vctl) and np.isfinite(freq)):
+        raise MeasureError("the run's vctl or frequency is not finite")
+    where = vctl_for(curve, target)
+    if not np.isfinite(where):
+        raise MeasureError(f"the tuning curve does not reach {target / 1e9:.3f} GHz")
+    slope = curve.derivative()(where)
+    return float(vctl + (target - freq) / slope)
+
+
+def secant(points, target=TARGET):
+    """vctl for target on the line through two runs, as (vctl, frequency)."""
+    if len(points) != 2:
+        raise MeasureError(f"{len(points)} runs for a secant")
+    (v1, f1), (v2, f2) = points
+    if not all(np.isfinite([v1, f1, v2, f2])):
+        raise MeasureError("a run's vctl or frequency is not finite")
+    if v1 == v2 or (f2 - f1) / (v2 - v1) <= 0:
+        raise MeasureError("the two runs do not show frequency rising with vctl")
+    return float(v1 + (target - f1) * (v2 - v1) / (f2 - f1))
+
+
+def bracket(points, target=TARGET):
+    """The two runs, as (vctl, frequency), nearest the target in frequency, on either side of it if any are."""
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} runs to bracket the target")
+    below = [point for point in points if point[1] <= target]
+    above = [point for point in points if point[1] > target]
+    if below and above:
+        return [max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])]
+    return sorted(points, key=lambda point: abs(point[1] - target))[:2]
+
+
+def margin(vctl, low, high):
+    """Distance from vctl to the nearer compliance end, negative outside the range."""
+    return float(min(vctl - low, high - vctl))
+
+
 def stress(columns, devices):
     worst = 0.0
     for _, nodes, _ in devices:
@@ -360,24 +512,36 @@ def main():
     vdd = corner["vdd"]
     low, high = COMPLIANCE, vdd - COMPLIANCE
     levels = [low - OUTSIDE, vdd / 2, high + OUTSIDE]
+    kick = KICK_SCALE * SWING / corner["coil_q"]
 
-    # every code in one ngspice run
-    deck = code_deck(f"* osc_tune at {corner['name']}", body, list(CODES), levels, vectors, folder)
+    # end runs of every code in one ngspice run, middle runs in another
+    deck = code_deck(f"* osc_tune at {corner['name']}", body, list(CODES), [levels[0], levels[2]], vectors, folder)
     spice.run(deck, "osc_tune", folder)
+    deck = code_deck(f"* osc_tune middle runs at {corner['name']}", body, list(CODES), [levels[1]], vectors, folder,
+                     kick=kick, stop=MIDDLE_STOP, tag="_mid")
+    spice.run(deck, "osc_tune_mid", folder)
+
+    def run_result(path, settle):
+        columns = spice.read_wrdata(path, names)
+        time = columns["time"]
+        edges = cycle_window(time, columns["outp"] - columns["outn"], settle)
+        return columns, {
+            "settled": {name: wave[time >= settle] for name, wave in columns.items()},
+            "f": (edges.size - 1) / (edges[-1] - edges[0]),
+            "vctl": mean_between(time, columns["vctl"], edges[0], edges[-1]),
+            "supply": mean_between(time, columns["i_osc_supply"], edges[0], edges[-1]),
+        }
 
     results = []
     for code in CODES:
         for index, level in enumerate(levels):
-            columns = spice.read_wrdata(folder / f"tune_c{code}_p{index}.dat", names)
-            time = columns["time"]
-            edges = cycle_window(time, columns["outp"] - columns["outn"], SETTLE)
-            results.append({
-                "code": code, "start": level,
-                "f": (edges.size - 1) / (edges[-1] - edges[0]),
-                "vctl": mean_between(time, columns["vctl"], edges[0], edges[-1]),
-                "stress": stress(columns, devices),
-                "supply": mean_between(time, columns["i_osc_supply"], edges[0], edges[-1]),
-            })
+            if index == 1:
+                columns, row = run_result(folder / f"tune_mid_c{code}_p0.dat", MIDDLE_SETTLE)
+                columns = row["settled"]
+            else:
+                columns, row = run_result(folder / f"tune_c{code}_p{index // 2}.dat", SETTLE)
+            del row["settled"]
+            results.append({"code": code, "start": level, "stress": stress(columns, devices), **row})
 
     with open(folder / "tune.csv", "w", newline="") as out:
         writer = csv.writer(out)
@@ -406,6 +570,57 @@ def main():
     spice.figure("kvco_mhz_per_v", (kvco[3] + kvco[4]) / 2)
     spice.figure("vctl_shift_mv", max((r["vctl"] - r["start"] for r in results), key=abs) * 1e3)
     spice.figure("osc_power_mw", vdd * float(np.mean([r["supply"] for r in results])) * 1e3)
+
+    # band ctrl chooses, and the vctl that holds TARGET in it at both temperature ends
+    curves = {code: tuning_curve([r["vctl"] for r in results if r["code"] == code],
+                                 [r["f"] for r in results if r["code"] == code]) for code in CODES}
+    band = chosen_band(curves, vdd)
+    if band is None:
+        raise spice.SimulationError(f"ctrl's band choice ends in CAL_FAIL at {corner['name']}")
+    own = vctl_for(curves[band], TARGET)
+    if not np.isfinite(own):
+        raise spice.SimulationError(f"band {band} does not reach {TARGET / 1e9:g} GHz at {corner['name']}")
+    runs = [(r["vctl"], r["f"]) for r in results if r["code"] == band]
+
+    def local_run(temp, level, header_path, preset, attempt):
+        level = min(max(level, low - OUTSIDE), high + OUTSIDE)
+        tag = f"_{temp:g}c{attempt}".replace("-", "m")
+        deck = code_deck(f"* osc_tune at {corner['name']}, band {band} at {temp:g} C", body, [band], [level], vectors,
+                         folder, kick=kick, stop=LOCAL_STOP, header=header_path, preset=preset, tag=tag)
+        check_temperature(spice.run(deck, f"osc_tune{tag}", folder), temp)
+        _, row = run_result(folder / f"tune{tag}_c{band}_p0.dat", LOCAL_SETTLE)
+        return level, (row["vctl"], row["f"])
+
+    def hold_target(temp, level, header_path, preset, known=()):
+        """vctl that holds TARGET in the chosen band at temp, from the secant through two runs around it.
+
+        The second run is aimed along the corner's own curve. A third is run when the first two
+        both lie on one side of the target, because a secant extrapolated across the varactor's
+        knee missed by up to 35 mV.
+        """
+        level, first = local_run(temp, level, header_path, preset, 0)
+        points = [first]
+        # a run of the corner's own set on the far side of the target and close by serves as the second
+        across = [point for point in known if (point[1] - TARGET) * (first[1] - TARGET) <= 0
+                  and abs(point[0] - first[0]) <= NEAR]
+        if across:
+            return secant([first, min(across, key=lambda point: abs(point[0] - first[0]))])
+        level += retarget(curves[band], *first) - first[0]
+        points.append(local_run(temp, level, header_path, preset, 1)[1])
+        if (points[0][1] - TARGET) * (points[1][1] - TARGET) > 0:
+            points.append(local_run(temp, level + secant(points) - points[1][0], header_path, preset, 2)[1])
+        return secant(bracket(points))
+    held = {corner["temp"]: hold_target(corner["temp"], own, header, None, runs)}
+    for temp, preset in OPPOSITE[corner["name"]]:
+        held[temp] = hold_target(temp, held[corner["temp"]] + DRIFT * (temp - corner["temp"]),
+                                 header_at(header, temp, folder), preset)
+    spice.figure("band_chosen", band)
+    for temp, vctl in held.items():
+        name = f"{temp:g}c".replace("-", "m")
+        spice.figure(f"vctl_{name}_v", vctl)
+        spice.figure(f"margin_low_{name}_mv", (vctl - low) * 1e3)
+        spice.figure(f"margin_high_{name}_mv", (high - vctl) * 1e3)
+    spice.figure("temp_margin_mv", min(margin(vctl, low, high) for vctl in held.values()) * 1e3)
 
 
 if __name__ == "__main__":

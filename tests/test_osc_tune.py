@@ -93,3 +93,149 @@ def test_a_dead_tank_fails():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(spice.SimulationError):
         tune.frequency(time, 1e-3 * np.sin(2 * np.pi * time / 2e-9), 5e-9)
+
+
+# vctl for 3.2 GHz
+
+def lines(vdd, at_vmid, gain=250e6, span=0.35):
+    """Straight tuning curves through (vmid, at_vmid[code]) sampled at three runs."""
+    vctl = np.array([vdd / 2 - span, vdd / 2, vdd / 2 + span])
+    return {code: tune.tuning_curve(vctl, f + gain * (vctl - vdd / 2)) for code, f in at_vmid.items()}
+
+
+def test_vctl_for_a_known_line():
+    curve = tune.tuning_curve([0.3, 0.6, 0.9], [3.1e9, 3.2e9, 3.3e9])
+    assert tune.vctl_for(curve, 3.15e9) == pytest.approx(0.45, abs=1e-6)
+    assert tune.vctl_for(curve, 3.25e9) == pytest.approx(0.75, abs=1e-6)
+
+
+def test_vctl_for_outside_the_curve():
+    curve = tune.tuning_curve([0.3, 0.6, 0.9], [3.1e9, 3.2e9, 3.3e9])
+    assert tune.vctl_for(curve, 3.0e9) == -np.inf
+    assert tune.vctl_for(curve, 3.4e9) == np.inf
+
+
+def test_curve_follows_a_flat_low_end_without_a_dip():
+    curve = tune.tuning_curve([0.277, 0.600, 0.914], [3.17696e9, 3.21565e9, 3.33621e9])
+    span = np.linspace(0.277, 0.914, 50)
+    assert np.all(np.diff(curve(span)) > 0)
+    assert 0.277 < tune.vctl_for(curve, 3.2e9) < 0.600
+
+
+@pytest.mark.parametrize("vctl, freq", [([0.3, 0.6], [3.1e9, 3.2e9]), ([0.3, 0.6, 0.9], [3.1e9, 3.2e9]),
+                                        ([0.3, 0.3, 0.9], [3.1e9, 3.2e9, 3.3e9]),
+                                        ([0.3, 0.6, 0.9], [3.1e9, np.nan, 3.3e9]),
+                                        ([0.3, 0.6, 0.9], [3.3e9, 3.2e9, 3.1e9])])
+def test_curve_refuses_garbled_input(vctl, freq):
+    with pytest.raises(MeasureError):
+        tune.tuning_curve(vctl, freq)
+
+
+# band choice
+
+def test_search_keeps_the_last_band_faster_than_the_target():
+    vdd = 1.2
+    curves = lines(vdd, {code: 3.40e9 - 0.05e9 * code for code in range(8)})
+    # band 3 runs at 3.25 GHz at vmid, so 3.2 GHz is 0.2 V lower, past win_lo, and band 4 holds it
+    assert tune.chosen_band(curves, vdd) == 4
+    curves = lines(vdd, {code: 3.40e9 - 0.06e9 * code for code in range(8)})
+    assert tune.chosen_band(curves, vdd) == 3
+
+
+def test_refine_steps_back_down_on_win_hi():
+    vdd = 1.2
+    at_vmid = {code: 3.40e9 - 0.05e9 * code for code in range(8)}
+    at_vmid[3] = 3.22e9
+    at_vmid[4] = 3.15e9
+    curves = lines(vdd, at_vmid, gain=100e6)
+    # 3.2 GHz sits 0.2 V under vmid in band 3: win_lo takes it to band 4, 0.5 V over, and win_hi back
+    assert tune.chosen_band(curves, vdd) == 3
+
+
+def test_refine_stops_after_two_steps():
+    vdd = 1.14
+    curves = lines(vdd, {code: 3.4088e9 - 0.06e9 * code for code in range(8)}, gain=240e6)
+    # bands 0.25 V apart against a 0.19 V window: band 3 lies under it and band 4 over it
+    assert tune.vctl_for(curves[3], 3.2e9) < 10 / 24 * vdd
+    assert tune.vctl_for(curves[4], 3.2e9) > 14 / 24 * vdd
+    assert tune.chosen_band(curves, vdd) == 3
+
+
+def test_band_range_ends_in_cal_fail():
+    vdd = 1.2
+    assert tune.chosen_band(lines(vdd, {code: 3.0e9 - 0.01e9 * code for code in range(8)}), vdd) is None
+    assert tune.chosen_band(lines(vdd, {code: 3.6e9 - 0.01e9 * code for code in range(8)}), vdd) is None
+
+
+def test_band_choice_needs_every_code():
+    with pytest.raises(MeasureError):
+        tune.chosen_band(lines(1.2, {code: 3.2e9 for code in range(7)}), 1.2)
+
+
+# other temperature end
+
+def test_retarget_follows_a_shifted_curve():
+    curve = tune.tuning_curve([0.3, 0.6, 0.9], [3.1e9, 3.2e9, 3.3e9])
+    # the same line moved 0.15 V up: a run at 0.70 V gives 3.1833 GHz
+    assert tune.retarget(curve, 0.70, 3.2e9 - 0.05e9 / 3) == pytest.approx(0.75, abs=1e-6)
+    assert tune.retarget(curve, 0.80, 3.2e9 + 0.05e9 / 3) == pytest.approx(0.75, abs=1e-6)
+
+
+def test_retarget_refuses_a_curve_short_of_the_target():
+    curve = tune.tuning_curve([0.3, 0.6, 0.9], [3.3e9, 3.4e9, 3.5e9])
+    with pytest.raises(MeasureError):
+        tune.retarget(curve, 0.5, 3.2e9)
+    with pytest.raises(MeasureError):
+        tune.retarget(tune.tuning_curve([0.3, 0.6, 0.9], [3.1e9, 3.2e9, 3.3e9]), np.nan, 3.2e9)
+
+
+def test_margin_to_the_nearer_end_either_way():
+    assert tune.margin(0.35, 0.3, 0.84) == pytest.approx(0.05)
+    assert tune.margin(0.82, 0.3, 0.84) == pytest.approx(0.02)
+    assert tune.margin(0.86, 0.3, 0.84) == pytest.approx(-0.02)
+
+
+def test_header_at_another_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.lib models mos_ss\n.temp 105\n.param vdd=1.14\n")
+    text = tune.header_at(header, -40, tmp_path).read_text()
+    assert ".temp -40\n" in text and ".temp 105" not in text and ".param vdd=1.14" in text
+    header.write_text("* ss\n.lib models mos_ss\n")
+    with pytest.raises(spice.SimulationError):
+        tune.header_at(header, -40, tmp_path)
+
+
+def test_log_must_show_the_temperature():
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" * 2
+    tune.check_temperature(log, -40)
+    with pytest.raises(spice.SimulationError):
+        tune.check_temperature(log, 105)
+    with pytest.raises(spice.SimulationError):
+        tune.check_temperature(log + "Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\n", -40)
+    with pytest.raises(spice.SimulationError):
+        tune.check_temperature("no analysis\n", -40)
+
+
+def test_secant_through_two_runs_either_order():
+    assert tune.secant([(0.5, 3.19e9), (0.6, 3.23e9)]) == pytest.approx(0.525)
+    assert tune.secant([(0.6, 3.23e9), (0.5, 3.19e9)]) == pytest.approx(0.525)
+    assert tune.secant([(0.5, 3.17e9), (0.6, 3.19e9)]) == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("points", [[(0.5, 3.19e9)], [(0.5, 3.19e9), (0.5, 3.21e9)],
+                                    [(0.5, 3.21e9), (0.6, 3.19e9)], [(0.5, np.nan), (0.6, 3.21e9)]])
+def test_secant_refuses_garbled_runs(points):
+    with pytest.raises(MeasureError):
+        tune.secant(points)
+
+
+def test_bracket_takes_the_runs_either_side_in_any_order():
+    points = [(0.40, 3.185e9), (0.45, 3.195e9), (0.52, 3.210e9), (0.60, 3.240e9)]
+    assert tune.bracket(points) == [(0.45, 3.195e9), (0.52, 3.210e9)]
+    assert tune.bracket(points[::-1]) == [(0.45, 3.195e9), (0.52, 3.210e9)]
+
+
+def test_bracket_falls_back_to_the_two_nearest():
+    assert tune.bracket([(0.35, 3.188e9), (0.41, 3.195e9), (0.30, 3.180e9)]) == [(0.41, 3.195e9), (0.35, 3.188e9)]
+    with pytest.raises(MeasureError):
+        tune.bracket([(0.41, 3.195e9)])

@@ -164,9 +164,9 @@ dj-fine:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# at most four runs at once: on this machine eight cost about 1.3 times the CPU of one each and
+# at most three runs at once: on this machine eight cost about 1.3 times the CPU of one each and
 # four 1.14, and CI's bound is on CPU, not on wall time
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
 
 signoff:
 	@for config in $(CONFIGS); do \

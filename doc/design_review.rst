@@ -348,8 +348,10 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - Fast devices at 105 C: the amplitude loop drives the tank to 0.32 to 0.36 V a side,
        and at 1.26 V osc_op's start-up stops with "timestep too small".
      - stress over 1.5 V, CAL_FAIL
-     - Corner fh in the locked limits. The detector, its replica and a clamp on the detected
-       swing are not built yet.
+     - Corner fh in the locked limits. A detector with replicas of its own follower pair,
+       which track it within 3 mV from sc to fh, a symmetrical integrator and a clamp were tried
+       in a first recorded attempt, which did not settle at fh (doc/notes/amplitude-five-corners.md).
+       Not in the tree.
      - Bench ``osc_op`` at fh (rows tank_swing_stress, tank_startup). The start-ups of bands 0
        and 7 from either rail are not built yet.
    * - C3
@@ -382,7 +384,10 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - A tail-current limit sized for stress at fh starves the tank at sc, where band 7 needs
        the most current.
      - no start, CAL_FAIL
-     - Not built yet. The stress bound is to come from the detected swing itself.
+     - A clamp on the detected swing against its own replica, with the current limit sized
+       for band 7 at sc, was tried in a first recorded attempt at the loop. The clamp could not
+       stop a tank started at full current (0.51 to 0.65 V a side), and the loop did not
+       settle at ss and fh (doc/notes/amplitude-five-corners.md). Not in the tree.
      - The start-ups of C2 at sc and fh: not built yet.
    * - V2
      - Twelve amplitude start-ups at each of five corners cost about 200 CPU-minutes in CI.
@@ -401,8 +406,13 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - At 1.14 V the vctl window leaves 20 mV to the compliance end after a full temperature
        ramp, against temp_track's 50 mV.
      - misses temp_track, false loss of lock
-     - Not built yet.
-     - osc_tune at the opposite temperature end, and temp_track in the model: not built yet.
+     - osc_tune runs the band that ctrl's rule chooses at the other temperature end of the
+       corner's process. On the whole tank vctl moves 50 to 95 mV over the span, less than the
+       varactor's threshold alone, so the present window and band choice leave 136 to 262 mV
+       (doc/notes/osc-tune-temperature-ends.md). At ss the bands lie 0.25 V apart against the
+       0.19 V window, and band 2 falls 16 mV inside it.
+     - Bench ``osc_tune`` (row tune_temp_margin, at least 50 mV) at ss, sc, ff and fh; tt runs
+       at 27 C only. temp_track in the model: not built yet.
    * - V5
      - The constant-gm floor spreads 2:1 from sc to fh against its 15 to 25 uA row, and the
        floor alone does not start band 3 at ss.

@@ -118,7 +118,16 @@ outbuf gives no clock from that swing, the pump's precharge never comes within 5
 and the constant-gm floor falls to 14.8 uA. At fh the amplitude loop runs away from rest to
 0.38 V a side and ngspice stops the start-up with "Timestep too small", and the floor rises to
 29.5 uA. The injection, the dividers, the pump's steps, bbpd, refdel and refbuf meet their rows
-at both corners. The sc and fh entries of the amplitude presets and of the swing and range
+at both corners. A floor of a constant-gm half and a V_GS/R half gives 19.0 to 22.0 uA at all
+five corners (doc/notes/bias-flat-floor.md), but the present amplitude loop settles band 3 at ss
+at 0.141 V a side on its lower value there, so it waits for the amplitude repair. A first
+redesign of the amplitude loop (replicas of the detector's own followers, a symmetrical
+integrator, a clamp on the detected swing) did not yet settle at ss and fh and is not in the tree
+(doc/notes/amplitude-five-corners.md).
+
+osc_tune also runs the band that ctrl's rule chooses at the other temperature end of each
+corner's process. vctl moves 50 to 95 mV over the span, and the least margin to a compliance end
+is 136 mV, at ss (doc/notes/osc-tune-temperature-ends.md). The sc and fh entries of the amplitude presets and of the swing and range
 tables come from runs at those corners (`make corner-tables`, doc/runs/corner-tables.txt).
 
 ctrl's cocotb testbench runs 27 cases around the loop plant of model/loop.py with the tt, ss and

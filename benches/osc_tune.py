@@ -335,18 +335,24 @@ def frequency(time, diff, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def curve_points(vctl, freq, least):
+    """vctl and frequency of one code's runs as float arrays, at least least of them."""
+    vctl = np.asarray(vctl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctl.ndim != 1 or vctl.size < least or vctl.size != freq.size:
+        raise MeasureError(f"{vctl.size} vctl values against {freq.size} frequencies")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(freq))):
+        raise MeasureError("vctl or frequency holds values that are not finite")
+    return vctl, freq
+
+
 def range_ends(vctl, freq, low, high, reach=EXTRAPOLATE):
     """Least and greatest frequency of one code over vctl from low to high.
 
     vctl and freq are the measured means of the runs. The ends are interpolated between runs,
     or extrapolated by at most reach beyond the outermost run.
     """
-    vctl = np.asarray(vctl, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vctl.ndim != 1 or vctl.size < 2 or vctl.size != freq.size:
-        raise MeasureError(f"{vctl.size} vctl values against {freq.size} frequencies")
-    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(freq))):
-        raise MeasureError("vctl or frequency holds values that are not finite")
+    vctl, freq = curve_points(vctl, freq, 2)
     if not low < high:
         raise MeasureError(f"the range {low} to {high} V is empty")
     order = np.argsort(vctl)
@@ -382,12 +388,7 @@ def tuning_curve(vctl, freq):
 
     A quadratic through three runs dips at the low end, where the varactor flattens out.
     """
-    vctl = np.asarray(vctl, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vctl.ndim != 1 or vctl.size < 3 or vctl.size != freq.size:
-        raise MeasureError(f"{vctl.size} vctl values against {freq.size} frequencies")
-    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(freq))):
-        raise MeasureError("vctl or frequency holds values that are not finite")
+    vctl, freq = curve_points(vctl, freq, 3)
     order = np.argsort(vctl)
     vctl, freq = vctl[order], freq[order]
     if np.any(np.diff(vctl) <= 0):

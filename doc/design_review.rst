@@ -350,7 +350,7 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - stress over 1.5 V, CAL_FAIL
      - Corner fh in the locked limits. A detector with replicas of its own follower pair,
        which track it within 3 mV from sc to fh, a symmetrical integrator and a clamp were tried
-       in a first recorded attempt, which did not settle at fh (doc/notes/amplitude-five-corners.md).
+       in two recorded attempts, which did not settle at fh (doc/notes/amplitude-five-corners.md).
        Not in the tree.
      - Bench ``osc_op`` at fh (rows tank_swing_stress, tank_startup). The start-ups of bands 0
        and 7 from either rail are not built yet.
@@ -385,7 +385,7 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
        the most current.
      - no start, CAL_FAIL
      - A clamp on the detected swing against its own replica, with the current limit sized
-       for band 7 at sc, was tried in a first recorded attempt at the loop. The clamp could not
+       for band 7 at sc, was tried in two recorded attempts at the loop. The clamp could not
        stop a tank started at full current (0.51 to 0.65 V a side), and the loop did not
        settle at ss and fh (doc/notes/amplitude-five-corners.md). Not in the tree.
      - The start-ups of C2 at sc and fh: not built yet.

@@ -120,9 +120,10 @@ and the constant-gm floor falls to 14.8 uA. At fh the amplitude loop runs away f
 29.5 uA. The injection, the dividers, the pump's steps, bbpd, refdel and refbuf meet their rows
 at both corners. A floor of a constant-gm half and a V_GS/R half gives 19.0 to 22.0 uA at all
 five corners (doc/notes/bias-flat-floor.md), but the present amplitude loop settles band 3 at ss
-at 0.141 V a side on its lower value there, so it waits for the amplitude repair. A first
-redesign of the amplitude loop (replicas of the detector's own followers, a symmetrical
-integrator, a clamp on the detected swing) did not yet settle at ss and fh and is not in the tree
+at 0.141 V a side on its lower value there, so it waits for the amplitude repair. Two recorded
+attempts at a redesign of the amplitude loop (replicas of the detector's own followers, a
+symmetrical integrator, a clamp on the detected swing) did not yet settle at ss and fh and are not
+in the tree
 (doc/notes/amplitude-five-corners.md).
 
 osc_tune also runs the band that ctrl's rule chooses at the other temperature end of each

@@ -104,3 +104,82 @@ stale presets put the tank far from its settled state.
 
 Not run: osc_op at ff, the start-up set, the preset search, the corner tables and osc_tune. The
 detector's tank-side load was unchanged, so the tank's frequencies were not expected to move.
+
+## Second attempt
+
+The first attempt left four faults. Each was traced in small decks of the block with an ideal
+floor current and driven inputs (schematic, decks in /work/runs/amp2), and two of them had a
+plain cause in one circuit.
+
+| fault | cause as measured | change |
+|---|---|---|
+| fh, both start-ups relax between a dead tank and the clamp | the clamp comparator tripped on its common mode, 38 mV below its tap, at 0.15 V a side (doc/notes/amplitude-clamp-common-mode.md) | clamp built like the window comparators, within 2 mV of its tap at four corners |
+| sc, swing_ok stays low | the window comparators took about 150 ns to trip on a 12 mV overdrive (doc/notes/amplitude-window-speed.md) | comparators at 5 uA with 1 um loads, 25 ns |
+| ss band 7, the tank never starts | the integrator's pair is in triode at ss with no swing and gives about 1.5 uA (doc/notes/amplitude-integrator-range.md) | wider loads tried, and taken back because of sc |
+| tt band 0 above the window | vpk settled 6 to 15 mV over vrep (0.742 V) in the first attempt, more at the higher vint, so the integrator's static error moves with vint | not changed |
+
+With the clamp fixed, fh still relaxes, for a second reason. From rest the tank at fh starts only
+near 3 mA, about 40 ns after enable has brought vint down. While it builds up, the integrator
+keeps raising the current, and the tank reaches 0.43 V a side at 4.7 mA before the detector
+reports it (vpk 0.87 V with 0.41 V a side at 100 ns). The clamp then cuts the tail to the floor,
+which cannot hold band 7 at fh, so the tank dies. vpk droops at about 1.2 mV/ns, and by the time
+it passes the clamp tap the integrator, whose input is then only about 25 mV, has raised vint
+from 0.30 V to 0.54 V only. That still gives 2.6 mA, so the tank overshoots again, every 80 to
+100 ns (/work/runs/amp2/op/fh, start-up of band 7). The same happens at tt and sc whenever the
+integrator is fast enough to overshoot past the clamp.
+
+The integrator loads of 24 um by 4 um, which start band 7 at ss, made tt and sc overshoot into the
+clamp in the same way, and tt band 0 stopped with "Timestep too small" at 106 ns at 0.43 V a
+side. The attempt's block keeps the 8 um by 4 um loads. The runs with the wide loads are listed below
+because they are the only osc_op runs at fh, ss and tt in this attempt.
+
+### osc_op
+
+Schematic, bias with the flatter floor. Each start-up's swing is the envelope over its last 20 ns,
+and "ok while dead" is the longest time swing_ok is high while the swing is under 0.1 V a side,
+read from the start-up waveforms in 2 ns steps.
+
+| run | integrator loads | start-up | swing at 0.35 us (V a side) | swing_ok at the end | ok while dead (ns) | bench CPU (s) |
+|---|---|---|---|---|---|---|
+| /work/runs/amp2/op/fh | 24 um | band 7 from vdd | relaxes, 0.002 at the end | low | 12 | 578 |
+| | | band 0 from 0 V | relaxes, 0.218 | high | 4 | |
+| /work/runs/amp2/op/ss | 24 um | band 7 from vdd | 0.135, still falling | high | 0 | 501 |
+| | | band 0 from 0 V | 0.155, still falling | low | 18 | |
+| /work/runs/amp2/op/sc | 24 um | band 7 from vdd | 0.159 after one clamp cycle | high | 18 | 390 |
+| | | band 0 from 0 V | relaxes, 0.339 | low | 18 | |
+| /work/runs/amp2/op/tt | 24 um | band 7 from vdd | relaxes, 0.001 at the end | high | 20 | 302, stopped |
+| | | band 0 from 0 V | stopped at 106 ns | none | none | |
+| /work/runs/amp2/op/sc_b | 8 um, this attempt's block | band 7 from vdd | 0.165, swing_ok from about 220 ns | high | 0 | 552 |
+| | | band 0 from 0 V | 0.166 after one clamp cycle | high | 6 | |
+| /work/runs/amp2/tt_final (decks) | 8 um, this attempt's block | band 7 from vdd | 0.175, vpk 0.748 V against vrhi 0.751 V | toggling | 0 | |
+| | | band 0 from 0 V | 0.187, vpk 0.755 V, as in the first attempt | low | 0 | |
+
+The block of this attempt (branch amp, commit 8716497: clamp and window comparators of this attempt,
+integrator loads of the first) was run in osc_op at sc only (/work/runs/amp2/op/sc_b). There the bench itself gives
+swing_settled_min_v 0.1649 and swing_settled_max_v 0.1654, startup_us 0.245 and swing_ok_us
+0.247, so both start-ups settle inside the window and swing_ok rises with them. swing_ok_dead_ns
+is 7.1, from the one clamp cycle of band 0 (the tank reached 0.31 V a side at 130 ns). The band
+runs from the old presets stopped in band 2 with "Timestep too small", as in the first attempt. At tt its two start-ups were run as
+ngspice decks outside the bench (/work/runs/amp2/tt_final, the bench's own decks with the
+attempt's block), and fh, ss and ff were not run on it.
+
+### What remains
+
+- fh: the loop overshoots into the clamp from rest and relaxes. The clamp cuts to a floor that
+  cannot hold band 7, and releases while vint is still far on the full-on side. Next to try: a
+  clamp that releases only when vpk is back at vrep and raises vint while it holds, or a partial
+  cut instead of opening XMad's source.
+- ss: the integrator's pair needs more drain headroom at 1.14 V and 105 C without making the
+  loop faster at sc and tt. A lower PMOS VGS at the same slew (wider loads with less pair
+  current), or raising the pair's common mode, are the two candidates.
+- tt band 0: the static error of the integrator, 6 to 15 mV at vpk, is as large as half the
+  window (9 mV at vpk), so it needs either a smaller error or a wider window at the detector.
+- swing_ok is held by vpk for 10 to 20 ns after the tank dies in every relaxing run, because vpk
+  droops at only 1.2 to 2 mV/ns. It goes away with the relaxation.
+- The band runs still judge the presets of the earlier block. With them the band runs at ss
+  gave 0.197 to 0.224 V a side, margin_m3_v -20 mV and amp_vint_drift_mv -99, and at fh
+  0.107 to 0.248 V with vstress_v 1.516 V, both with the 24 um loads. `make amplitude-presets`
+  needs settled start-ups at all five corners first.
+
+Not run in this attempt: osc_op at ff, `make amplitude-startups`, `make amplitude-presets`,
+`make corner-tables` and osc_tune. The detector's tank-side load is unchanged.

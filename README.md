@@ -34,30 +34,28 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
 is drawn yet) and comes from the bench named beside it at the five corners of the locked limits
 (tt: 27 C, 1.2 V; ss: slow, 105 C, 1.14 V; sc: slow, -40 C, 1.14 V; ff: fast, -40 C, 1.26 V; fh:
-fast, 105 C, 1.26 V), in the clean-clone CI run of commit d2dd9b9 (`signoff run`). The limit is the
+fast, 105 C, 1.26 V), in the clean-clone CI run of commit e1e2307 (`signoff run`) for the first table and the loop's, and of commit d2dd9b9 for the tables of block figures below them, whose benches were since cut within the tolerances of doc/notes/ci-bench-time-blocks.md. The limit is the
 specification's. A figure in bold misses its row, and "voided" marks a figure that the bench
 printed before it failed, which sign-off does not count. Figures of the z-domain model are missing because the model's own
 bench is not built yet. A row that misses stands in signoff/pending with its reason.
 
 | row | figure | limit | tt | ss | sc | ff | fh | bench |
 |---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.975 | 2.898 | 2.915 | 3.035 | 3.028 | osc_tune |
+| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.975 | 2.898 | 2.915 | 3.035 | 3.027 | osc_tune |
 | range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.541 | 3.480 | 3.488 | 3.584 | 3.558 | osc_tune |
-| band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.0 | 52.6 | 53.3 | 67.0 | 60.5 | osc_tune |
+| band_overlap | least overlap of adjacent bands (%) | at least 20 | 60.1 | 52.6 | 53.3 | 67.0 | 60.5 | osc_tune |
 | device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.373 | 1.313 | 1.289 | 1.436 | 1.471 | osc_tune |
-| duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | **no clock** | 50.27 (0.12) | 50.22 (0.13) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.49 | 0.77 | **no lock point** | 0.27 | **no lock point** | loop |
-| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.89 | 1.43 | **no lock point** | 0.88 | **no lock point** | loop |
-| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 at tt | 7.06 | 6.50 | | 7.65 | | loop |
+| duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.13) | 50.01 (0.23) | **no clock** | 50.25 (0.12) | 50.22 (0.13) | outbuf |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.36 | 1.21 | **no lock point** | 1.15 | **no lock point** | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.83 | 1.39 | **no lock point** | 0.79 | **no lock point** | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 at tt | 7.03 | 6.47 | | 7.61 | | loop |
 | logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 27 | | | | | logic |
 
-The loop rows above come from the CI run named above, in the loop bench's earlier form. The
-loop bench now runs the specification's two-run form, because the whole IP costs about 29
+The loop bench runs the specification's two-run form, because the whole IP costs about 29
 CPU-seconds a reference cycle (doc/notes/loop-two-run-form.md). At each corner with a lock point
 it starts the whole IP in lock from model/loop_preset.py (found by `make loop-presets`, with refd
 placed on bbpd's flip in place by `make loop-place`) and runs 20 cycles with ctrl's RTL through
-d_cosim, with a gated decision in cycle 16. In runs of this tree (schematic, `signoff sim`) the
-lock run gave:
+d_cosim, with a gated decision in cycle 16. In the same CI run the lock run gave:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

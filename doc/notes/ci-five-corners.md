@@ -59,3 +59,31 @@ reduced to its off switch saved a quarter of osc_op's start-up but moved the set
 Eight runs at once cost about 1.3 times the CPU of one run alone here (eight copies of the cp
 bench: 138 s each against 105 s alone, 120 s with four at once), so sign-off now runs at most six
 at a time.
+
+## The clean-clone run of e1e2307
+
+With the loop bench in its two-run form, the block benches cut and osc_tune's runs at both
+temperature ends, the clean-clone .ci/run of commit e1e2307 (8 cores, sign-off at three runs at
+once) ended SIGNOFF OPEN in 4185 s of wall time and 13243 s of CPU, 221 CPU-minutes against the 200
+that CI must stay under. Read from the run folders' file times:
+
+| bench, five corners | CPU-minutes |
+|---|---|
+| loop (tt, ss, ff; sc and fh stop at once) | 55 |
+| osc_tune | 47 |
+| osc_op | 38 |
+| injection | 20 |
+| cp | 14 |
+| dividers | 11 |
+| bbpd | 10 |
+| outbuf | 9 |
+| refdel_range | 8 |
+| refbuf | 4 |
+| cp_ends, logic, bias, cp_window | 3 |
+
+The interrupted run of 90a8faf, at six runs at once, gave about 210 CPU-minutes for the same
+benches without osc_tune's new runs, so three runs at once saved nothing that this machine's
+spread between runs shows. The tank benches (osc_tune, osc_op, injection) are half of the budget,
+and the loop bench a quarter. No further cut has been made, and the figure stands in
+signoff/pending as ci_cpu_time.
+

@@ -164,8 +164,8 @@ dj-fine:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# at most three runs at once: on this machine eight cost about 1.3 times the CPU of one each and
-# four 1.14, and CI's bound is on CPU, not on wall time
+# at most three runs at once: eight copies of one bench cost about 1.3 times the CPU of one each and
+# four 1.14, but the whole sign-off at three (221 CPU-minutes) was no cheaper than at six (about 210)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
 
 signoff:

@@ -164,9 +164,9 @@ dj-fine:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# at most three runs at once: eight copies of one bench cost about 1.3 times the CPU of one each and
-# four 1.14, but the whole sign-off at three (221 CPU-minutes) was no cheaper than at six (about 210)
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
+# as many runs at once as there are cores: eight copies of one bench cost about 1.3 times the CPU of
+# one each, and the whole sign-off at three at once (221 CPU-minutes) was no cheaper than at six
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff:
 	@for config in $(CONFIGS); do \

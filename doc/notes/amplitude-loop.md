@@ -1,5 +1,8 @@
 # Amplitude loop on the tank's tail
 
+This loop is no longer in the tree. The block that replaced it, a tail DAC that ctrl steps from
+three window comparators, is described in doc/notes/amplitude-tail-dac.md.
+
 No fixed tail current keeps the tank between 0.1 V a side, where its loads stop working, and
 the 1.5 V stress limit at every corner and crossing (doc/notes/osc-bias-flat.md). The block
 amplitude therefore sets the tail. It takes the bias block's 20 uA (floor), mirrors 40 uA of it

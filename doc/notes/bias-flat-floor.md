@@ -90,13 +90,21 @@ flat over temperature instead of rising with it. At sc the floor is 29 % higher 
 at fh 25 % lower. The benches of the tank and the loop (osc_op, osc_tune, injection, cp, loop)
 were not rerun with this floor.
 
-## Not in the tree yet
+## In the tree
 
-blocks/bias.spice is back to the constant-gm floor, and the flatter floor is kept at commit
-3976b70. With it, osc_op's band 3 start-up at ss settled at 0.141 V a side with swing_ok never
-high, where the constant-gm floor gives 0.168 V and swing_ok from 0.45 us. The present amplitude
-loop's integrator cannot reach below a vint of about 0.34 V at ss (doc/notes/amplitude-loop.md),
-so the 13 % lower floor at ss leaves it short of current, and swing_ok_time, which holds at ss
-today, would fail. The floor goes in together with an amplitude loop whose range covers it
-(run /work/runs/main/osc_op_ss, schematic, commit 9a98e28).
+The flatter floor was first held back, because the integrator of the continuous amplitude loop
+could not reach below a vint of about 0.34 V at ss (doc/notes/amplitude-loop.md). With the 13 %
+lower floor at ss, osc_op's band 3 start-up there settled at 0.141 V a side with swing_ok never
+high (run /work/runs/main/osc_op_ss, schematic, commit 9a98e28). The amplitude block now has a
+tail DAC of floor units that ctrl steps, so the floor sets the size of a code and no longer the
+range of a loop, and the floor of attempt 3 is back in blocks/bias.spice.
 
+The bias bench on the restored block gives the figures of attempt 3 (schematic):
+
+| corner | tt | ss | sc | ff | fh |
+|---|---|---|---|---|---|
+| i_osc (uA) | 19.87 | 19.05 | 19.05 | 20.97 | 21.99 |
+| i_osc_sigma_pct | 1.87 | 1.83 | 1.78 | 1.92 | 1.96 |
+| startup_ns | 143 | 169 | 161 | 119 | 145 |
+
+Runs: /work/runs/amp/bias_tt, bias_ss, bias_sc, bias_ff and bias_fh.

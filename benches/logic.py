@@ -20,6 +20,9 @@ TESTS = ROOT / "tb" / "test_ctrl.py"
 RESET_BENCH = ROOT / "tb" / "ctrl_reset_tb.sv"
 RESET_RESULT = re.compile(r"^reset_tb: checks (\d+) failures (\d+)$", re.M)
 
+# the cases whose lock from release is printed, by their label in the testbench
+LOCK_CASES = {"tt": "lock_tt_us", "ss": "lock_ss_us", "ff": "lock_ff_us"}
+
 
 class BenchError(RuntimeError):
     pass
@@ -80,16 +83,50 @@ def cocotb_cases(folder, chosen=None):
     runner.build(sources=SOURCES, hdl_toplevel="ctrl", build_dir=build, build_args=["-g2012"],
                  timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     results = folder / "results.xml"
-    if results.exists():
-        results.unlink()
+    locks = folder / "lock_times.txt"
+    for stale in (results, locks):
+        if stale.exists():
+            stale.unlink()
     # the runner hands its own sys.path to the simulator's Python
     sys.path.insert(0, str(ROOT / "tb"))
     try:
         runner.test(test_module="test_ctrl", hdl_toplevel="ctrl", build_dir=build, test_dir=folder,
-                    results_xml=str(results), seed=1, log_file=folder / "cocotb.log", testcase=chosen or None)
+                    results_xml=str(results), seed=1, log_file=folder / "cocotb.log", testcase=chosen or None,
+                    extra_env={"LOGIC_LOCK_TIMES": str(locks)})
     except SystemExit as error:
         raise BenchError(f"cocotb stopped with {error.code}") from None
     return junit_results(results, expected)
+
+
+def lock_times(path):
+    """Lock from release in us by the testbench's label, None for a run that ended out of lock."""
+    if not path.exists():
+        raise BenchError(f"the testbench wrote no lock times ({path.name})")
+    times = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("\t")
+        if len(fields) != 2 or not fields[0]:
+            raise BenchError(f"{path.name} line {number} unreadable: {line!r}")
+        label, value = fields
+        try:
+            times[label] = None if value == "none" else float(value)
+        except ValueError:
+            raise BenchError(f"{path.name} line {number} unreadable: {line!r}") from None
+    if not times:
+        raise BenchError(f"{path.name} is empty")
+    return times
+
+
+def print_locks(times):
+    """The lock time at each corner's own case and the longest over every lock from release."""
+    for label, name in LOCK_CASES.items():
+        if times.get(label) is None:
+            raise BenchError(f"no lock time for the case labelled {label}")
+        spice.figure(name, times[label])
+    if any(value is None for value in times.values()):
+        unlocked = [label for label, value in times.items() if value is None]
+        raise BenchError(f"no lock in {', '.join(unlocked)}")
+    spice.figure("lock_worst_us", max(times.values()))
 
 
 def reset_case(folder):
@@ -136,6 +173,10 @@ def main(argv=None):
         return 0
     spice.figure("failures", sum(not passed for passed in results.values()))
     spice.figure("cases", len(results))
+    try:
+        print_locks(lock_times(folder / "lock_times.txt"))
+    except BenchError as error:
+        print(f"lock times not printed: {error}", file=sys.stderr)
     return 0
 
 

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model import amplitude_code
+
 PS = 1e-12
 RATIO = 16
 
@@ -92,6 +94,97 @@ DETECTOR_NOISE = 0.1 * PS
 WINDOW = 0.1
 EDGE_MARGIN = 0.05
 
+# The tank's swing settles within 2 % this long after a step of the tail current (design review
+# D1, a fixed current into the tail mirror at fh band 0 and sc band 7).
+SWING_SETTLE = 50e-9
+
+
+def swing(corner, band, code):
+    """Settled swing a side (V) at an amplitude code, linear in code through the corner's points
+    of model/amplitude_code.py, extended beyond them along the end segments and 0 below the start."""
+    points = _swing_points(corner, band)
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+        raise ValueError(f"amplitude code must be an integer 0 to 63, not {code!r}")
+    codes = [point[0] for point in points]
+    index = int(np.clip(np.searchsorted(codes, code) - 1, 0, len(points) - 2))
+    (code_a, swing_a), (code_b, swing_b) = points[index], points[index + 1]
+    value = swing_a + (swing_b - swing_a) * (code - code_a) / (code_b - code_a)
+    return max(value, 0.0)
+
+
+def _swing_points(corner, band):
+    table = amplitude_code.SWING.get(corner)
+    if table is None:
+        raise KeyError(f"no swing table for corner {corner!r}; known: {', '.join(amplitude_code.SWING)}")
+    if isinstance(band, bool) or band not in table:
+        raise KeyError(f"no swing points for band {band!r} at {corner}")
+    points = tuple(table[band])
+    if len(points) < 2:
+        raise ValueError(f"{corner} band {band}: need two swing points, got {len(points)}")
+    for point in points:
+        if len(point) != 2 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in point):
+            raise ValueError(f"{corner} band {band}: bad swing point {point!r}")
+    codes = [point[0] for point in points]
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise ValueError(f"{corner} band {band}: codes not rising ({codes})")
+    return points
+
+
+def swing_run(corner, band=None):
+    """The runs that the corner's codes and swings came from (the band's own where they are named
+    by band), as one line."""
+    if corner not in amplitude_code.RUNS:
+        raise KeyError(f"no runs named for corner {corner!r}")
+    runs = amplitude_code.RUNS[corner]
+    if isinstance(runs, str):
+        names = [runs]
+    elif isinstance(runs, dict) and band is None:
+        names = sorted(set(map(str, runs.values())))
+    elif isinstance(runs, dict):
+        names = [str(runs[band])] if band in runs else []
+    else:
+        names = list(map(str, runs))
+    text = ", ".join(names) or "no run named"
+    provisional = getattr(amplitude_code, "PROVISIONAL", {}).get(corner)
+    if provisional and (band is None or band in provisional):
+        text += "; provisional" if band is not None else f"; bands {', '.join(map(str, provisional))} provisional"
+    return text
+
+
+# Where no stress run is named, the swing that puts the limit across a tank device is taken as
+# the limit less the corner's supply, since vdd + swing reaches a drain against a grounded
+# terminal.
+STRESS_LIMIT = 1.5
+SUPPLY = {"tt": 1.20, "ss": 1.14, "sc": 1.14, "ff": 1.26, "fh": 1.26}
+
+
+def stress_swing(corner):
+    """Swing a side (V) that puts the stress limit across a tank device at the corner, and its source.
+
+    A stress code from osc_op (the lowest code over the limit in band 0) gives the swing of the
+    code below it, the highest one known to be safe, and None there means no code reaches it."""
+    if corner in getattr(amplitude_code, "STRESS_SWING", {}):
+        return amplitude_code.STRESS_SWING[corner], "STRESS_SWING"
+    stress_codes = getattr(amplitude_code, "STRESS_CODE", {})
+    if corner in stress_codes:
+        code = stress_codes[corner]
+        if code is None:
+            return math.inf, "no code over the stress limit"
+        if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code <= 63:
+            raise ValueError(f"stress code {code!r} at {corner}")
+        return swing(corner, 0, code - 1), f"band 0 below the stress code {code}"
+    if corner not in SUPPLY:
+        raise KeyError(f"no stress figure for corner {corner!r}")
+    return STRESS_LIMIT - SUPPLY[corner], "estimate from the supply, no stress run"
+
+
+def swing_flags(value):
+    """swing_lo, swing_mid and swing_hi for a swing a side."""
+    low, middle, high = amplitude_code.WINDOW_V
+    if not low < middle < high:
+        raise ValueError(f"window not rising: {amplitude_code.WINDOW_V}")
+    return int(value < low), int(value > middle), int(value > high)
+
 
 @dataclass
 class Controls:
@@ -106,14 +199,17 @@ class Controls:
     ifine: bool = True
     prop: bool = False
     pre: bool = True
+    en: bool = True
+    amp_code: int = amplitude_code.RESET_CODE
 
 
 @dataclass
 class Cycle:
     """One reference edge: the detector's outputs and flags after it, and div32's edges up to the next.
 
-    error is e- at this edge and drift the D that follows it. div32 holds (time after the
-    edge, level) pairs.
+    error is e- at this edge and drift the D that follows it. swing is the tank's swing a side
+    after the edge and swing_lo, swing_mid, swing_hi its comparators. div32 holds (time after
+    the edge, level) pairs.
     """
 
     dec: int
@@ -124,6 +220,10 @@ class Cycle:
     error: float
     drift: float
     pumped: bool
+    swing: float = 0.0
+    swing_lo: int = 1
+    swing_mid: int = 0
+    swing_hi: int = 0
     div32: list = field(default_factory=list)
 
 
@@ -142,8 +242,13 @@ class Plant:
     """
 
     def __init__(self, corner, fref=200e6, scale=1.0, pull=0.0, lock_phase=40 * PS, vctl=None,
-                 noise=DETECTOR_NOISE, prop_steps=PROP_STEPS, seed=1):
+                 noise=DETECTOR_NOISE, prop_steps=PROP_STEPS, seed=1, swing_corner=None):
         self.corner = corner
+        self.swing_corner = corner.name if swing_corner is None else swing_corner
+        swing_run(self.swing_corner)
+        self.swing = 0.0
+        self.swing_scale = 1.0
+        self.dead = False
         self.period = 1 / fref
         self.scale = scale
         self.pull = pull
@@ -208,11 +313,19 @@ class Plant:
         self.phase += frequency * self.period
         self.error = moved + drift
 
+        # swing, first order toward the code's settled value
+        settled = 0.0
+        if controls.en and not self.dead:
+            settled = self.swing_scale * swing(self.swing_corner, controls.band, controls.amp_code)
+        self.swing += (settled - self.swing) * (1 - math.exp(-4 * self.period / SWING_SETTLE))
+        swing_lo, swing_mid, swing_hi = swing_flags(self.swing)
+
         vmid = corner.vmid
         return Cycle(dec=self.dec, dec_prev=self.dec_prev, win_lo=int(self.vctl < vmid - WINDOW),
                      win_hi=int(self.vctl > vmid + WINDOW),
                      edge=int(not COMPLIANCE + EDGE_MARGIN <= self.vctl <= corner.vdd - COMPLIANCE - EDGE_MARGIN),
-                     error=error, drift=drift, pumped=pumped, div32=edges)
+                     error=error, drift=drift, pumped=pumped, swing=self.swing, swing_lo=swing_lo,
+                     swing_mid=swing_mid, swing_hi=swing_hi, div32=edges)
 
 
 def mean_drift(drifts, window):

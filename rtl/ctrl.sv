@@ -1,8 +1,8 @@
 `default_nettype none
 
-// ctrl sequences Reuvix on clk_ctl (ref/2). After bias and the tank's amplitude loop settle,
-// it picks the band by a binary search on a div32 count, tracks without injection and
-// refines the band from the vctl window flags, turns injection on while refdel is aligned to
+// ctrl sequences Reuvix on clk_ctl (ref/2). Once ctrl_amp has brought the tank's swing into
+// its window, it picks the band by a binary search on a div32 count, tracks without injection
+// and refines the band from the vctl window flags, turns injection on while refdel is aligned to
 // the locked div16 edge, and then tracks frequency by pulse gating until both loops alternate.
 // Each logic cycle sees the detector's two decisions of the previous two reference cycles as
 // the pair (dec, dec_prev), two clk_ctl cycles late through the synchronisers.
@@ -11,13 +11,15 @@ module ctrl (
     input  wire        rst_n,
 
     // register port
-    input  wire [2:0]  addr,
+    input  wire [3:0]  addr,
     input  wire [7:0]  wdata,
     input  wire        we,
     output wire [7:0]  rdata,
 
     // from the analog side
-    input  wire        swing_ok,
+    input  wire        swing_lo,
+    input  wire        swing_mid,
+    input  wire        swing_hi,
     input  wire        dec,
     input  wire        dec_prev,
     input  wire        win_lo,
@@ -36,6 +38,7 @@ module ctrl (
     output logic       ifine,
     output logic       prop,
     output logic       pre,
+    output logic [5:0] amp_code,
 
     // pins
     output logic       lock,
@@ -47,13 +50,14 @@ module ctrl (
                            INJECT = 4'd5, FTL = 4'd6, LOCKED = 4'd7, CAL_FAIL = 4'd8,
                            FREE = 4'd9, OFF = 4'd10;
     localparam logic [1:0] ILCM = 2'd0, MANUAL = 2'd1, FREE_RUN = 2'd2, POWER_OFF = 2'd3;
-    localparam logic [1:0] CAUSE_TIMEOUT = 2'd0, CAUSE_RANGE = 2'd1, CAUSE_EDGE = 2'd2,
-                           CAUSE_ALIGN = 2'd3;
+    localparam logic [2:0] CAUSE_TIMEOUT = 3'd0, CAUSE_RANGE = 3'd1, CAUSE_EDGE = 3'd2,
+                           CAUSE_ALIGN = 3'd3, CAUSE_AMPLITUDE = 3'd4;
 
     // sequence timing in clk_ctl cycles
     localparam int SWING_HOLD = 16;
-    localparam int BIAS_TIMEOUT = 400;
+    localparam int BIAS_DWELLS = 80;
     localparam int SETTLE = 8;
+    localparam int TRIM_DWELLS = 8;
     localparam int WINDOW = 128;
     localparam int RANGE_LIMIT = 6;
     localparam int TRACK_TIMEOUT = 250;
@@ -75,12 +79,15 @@ module ctrl (
     assign reset_n = reset_sync[1];
 
     // synchronisers
-    logic s_swing, s_dec, s_prev, s_lo, s_hi, s_edge;
+    logic s_swing_lo, s_swing_mid, s_swing_hi, s_dec, s_prev, s_lo, s_hi, s_edge;
+    logic s_swing;
 
-    ctrl_sync #(.WIDTH(6)) inputs (
+    ctrl_sync #(.WIDTH(8)) inputs (
         .clk(clk_ctl), .rst_n(reset_n),
-        .in({swing_ok, dec, dec_prev, win_lo, win_hi, vctl_edge}),
-        .out({s_swing, s_dec, s_prev, s_lo, s_hi, s_edge}));
+        .in({swing_lo, swing_mid, swing_hi, dec, dec_prev, win_lo, win_hi, vctl_edge}),
+        .out({s_swing_lo, s_swing_mid, s_swing_hi, s_dec, s_prev, s_lo, s_hi, s_edge}));
+
+    assign s_swing = !s_swing_lo && !s_swing_hi;
 
     // div32 count and its running difference from clk_ctl
     logic [7:0] count, clock_count, difference;
@@ -96,7 +103,9 @@ module ctrl (
     // registers
     logic       enable, relock, clear_lol, track_current, track_prop, ftl_fine;
     logic [1:0] nudge_codes;
-    logic [1:0] mode, cause;
+    logic [1:0] mode, amp_dwell;
+    logic [2:0] cause;
+    logic [5:0] amp_reset;
     logic [2:0] band_preset, coarse_preset;
     logic [6:0] fine_preset;
     logic [5:0] gate_period;
@@ -110,7 +119,8 @@ module ctrl (
         .track_prop(track_prop), .ftl_fine(ftl_fine), .nudge_codes(nudge_codes),
         .gate_period(gate_period),
         .lock_windows(lock_windows), .run_limit(run_limit), .clear_lol(clear_lol),
-        .band(band), .coarse(coarse), .fine(fine), .state(state), .lock(lock), .lol(lol),
+        .amp_reset(amp_reset), .amp_dwell(amp_dwell),
+        .band(band), .coarse(coarse), .fine(fine), .amp_code(amp_code), .state(state), .lol(lol),
         .cause(cause));
 
     // sequencer state
@@ -122,13 +132,34 @@ module ctrl (
     logic [7:0]  search_base;
     logic        enable_q;
     logic [1:0]  mode_q;
-    logic        timed_out, precharging;
+    logic        timed_out, precharging, counting;
     logic [3:0]  low_recent, high_recent;
     logic        low_seen, high_seen;
     logic        lol_flag;
 
     logic entered;
     assign entered = state != state_q;
+
+    // amplitude calibration, off with the bias and restarted from the reset code on each start
+    logic amp_load, amp_patient, amp_dwell_done, amp_trimmed, amp_stuck, starting;
+    logic [6:0] dwells;
+
+    // The code reloads on the same edge as the start changes the band, since a running code
+    // in a stronger band would overstress the tank for a cycle.
+    assign amp_load = state == IDLE || state == OFF || starting;
+    assign amp_patient = state == INJECT || state == FTL || state == LOCKED;
+
+    ctrl_amp amp (
+        .clk(clk_ctl), .rst_n(reset_n), .load(amp_load), .patient(amp_patient), .band(band),
+        .reset_code(amp_reset), .dwell_select(amp_dwell), .low(s_swing_lo), .middle(s_swing_mid),
+        .high(s_swing_hi), .code(amp_code), .dwell(amp_dwell_done), .trimmed(amp_trimmed),
+        .stuck(amp_stuck));
+
+    always_ff @(posedge clk_ctl or negedge reset_n) begin
+        if (!reset_n)                            dwells <= '0;
+        else if (entered || starting || (state == SEARCH && timer == 11'd1)) dwells <= '0;
+        else if (amp_dwell_done && dwells != 7'h7f) dwells <= dwells + 7'd1;
+    end
 
     // gating
     logic [5:0] gate_count;
@@ -338,6 +369,11 @@ module ctrl (
     logic [2:0] trial;
 
     assign release_now = (enable && !enable_q) || mode != mode_q;
+
+    // entry to FREE or a fresh BIAS, in the sequencer's own order of priority
+    assign starting = enable && mode != POWER_OFF
+                      && (mode == FREE_RUN ? state != FREE
+                                           : release_now || state == IDLE || state == OFF || state == FREE);
     assign window_count = count - search_base;
     assign too_fast = window_count > 8'(WINDOW);
     assign trial = band_code | (3'd1 << search_bit);
@@ -357,6 +393,7 @@ module ctrl (
             mode_q      <= ILCM;
             timed_out   <= 1'b0;
             precharging <= 1'b0;
+            counting    <= 1'b0;
             lol_flag    <= 1'b0;
             cause       <= CAUSE_TIMEOUT;
             gate_count  <= '0;
@@ -376,6 +413,7 @@ module ctrl (
 
             if (clear_lol) lol_flag <= 1'b0;
             if (state != REFINE) precharging <= 1'b0;
+            if (state != SEARCH) counting <= 1'b0;
 
             if (!enable) begin
                 state <= IDLE;
@@ -395,6 +433,9 @@ module ctrl (
                 search_bit <= 2'd2;
                 refines    <= '0;
                 lol_flag   <= 1'b0;
+            end else if (amp_stuck && state >= BIAS && state <= FTL) begin
+                state <= CAL_FAIL;
+                cause <= CAUSE_AMPLITUDE;
             end else begin
                 case (state)
                     BIAS: begin
@@ -404,18 +445,24 @@ module ctrl (
                             band_code  <= mode == MANUAL ? band_preset : 3'd0;
                             search_bit <= 2'd2;
                             refines    <= '0;
-                        end else if (timer >= 11'(BIAS_TIMEOUT)) begin
+                        end else if (dwells >= 7'(BIAS_DWELLS)) begin
                             state <= CAL_FAIL;
                             cause <= CAUSE_TIMEOUT;
                         end
                     end
 
-                    // band_code holds the bits decided so far, and band shows the trial
+                    // band_code holds the bits decided so far, and band shows the trial. The
+                    // count window opens once the amplitude has been trimmed for the trial band.
                     SEARCH: begin
-                        if (timer == 11'(SETTLE)) begin
-                            search_base <= count;
-                        end else if (timer == 11'(SETTLE + WINDOW)) begin
-                            timer <= 11'd1;
+                        if (!counting) begin
+                            if (timer >= 11'(SETTLE) && (amp_trimmed || dwells >= 7'(TRIM_DWELLS))) begin
+                                search_base <= count;
+                                counting    <= 1'b1;
+                                timer       <= 11'd1;
+                            end
+                        end else if (timer == 11'(WINDOW)) begin
+                            timer    <= 11'd1;
+                            counting <= 1'b0;
                             if (too_fast) band_code <= trial;
                             if (search_bit != 2'd0) begin
                                 search_bit <= search_bit - 2'd1;
@@ -492,7 +539,7 @@ module ctrl (
 
                     // loss of lock is flagged and left to CTRL.relock
                     LOCKED: begin
-                        if (slipped || gated_run >= run_limit || s_edge || !s_swing || stuck)
+                        if (slipped || gated_run >= run_limit || s_edge || amp_stuck || stuck)
                             lol_flag <= 1'b1;
                     end
 

@@ -3,7 +3,7 @@
 module ctrl_regs (
     input  wire       clk,
     input  wire       rst_n,
-    input  wire [2:0] addr,
+    input  wire [3:0] addr,
     input  wire [7:0] wdata,
     input  wire       we,
     output logic [7:0] rdata,
@@ -23,20 +23,23 @@ module ctrl_regs (
     output logic [3:0] lock_windows,
     output logic [4:0] run_limit,
     output logic       clear_lol,
+    output logic [5:0] amp_reset,
+    output logic [1:0] amp_dwell,
 
     // results
     input  wire [2:0] band,
     input  wire [2:0] coarse,
     input  wire [6:0] fine,
+    input  wire [5:0] amp_code,
     input  wire [3:0] state,
-    input  wire       lock,
     input  wire       lol,
-    input  wire [1:0] cause
+    input  wire [2:0] cause
 );
 
-    localparam logic [2:0] CTRL = 3'd0, BAND = 3'd1, TRIM = 3'd2, PUMP = 3'd3,
-                           GATE = 3'd4, LOCK = 3'd5, STATUS = 3'd6, ID = 3'd7;
-    localparam logic [7:0] VERSION = 8'h12;
+    localparam logic [3:0] CTRL = 4'd0, BAND = 4'd1, TRIM = 4'd2, PUMP = 4'd3,
+                           GATE = 4'd4, LOCK = 4'd5, STATUS = 4'd6, ID = 4'd7, AMP = 4'd8;
+    localparam logic [7:0] VERSION = 8'h13;
+    localparam logic [5:0] AMP_RESET = 6'd7;
 
     logic [4:0] pump_bits;
     logic [5:0] gate_bits;
@@ -54,9 +57,11 @@ module ctrl_regs (
             pump_bits     <= 5'b01111;
             gate_bits     <= 6'd8;
             lock_bits     <= 8'hc4;
+            amp_reset     <= AMP_RESET;
+            amp_dwell     <= 2'd0;
         end else begin
             relock    <= we && addr == CTRL && wdata[3];
-            clear_lol <= we && addr == STATUS && wdata[5];
+            clear_lol <= we && addr == STATUS && wdata[4];
             if (we) begin
                 case (addr)
                     CTRL: begin
@@ -71,6 +76,10 @@ module ctrl_regs (
                     PUMP: pump_bits <= wdata[4:0];
                     GATE: gate_bits <= wdata[5:0];
                     LOCK: lock_bits <= wdata;
+                    AMP: begin
+                        amp_reset <= wdata[5:0];
+                        amp_dwell <= wdata[7:6];
+                    end
                     default: ;
                 endcase
             end
@@ -94,9 +103,10 @@ module ctrl_regs (
             PUMP:    rdata = {3'b0, pump_bits};
             GATE:    rdata = {2'b0, gate_bits};
             LOCK:    rdata = lock_bits;
-            STATUS:  rdata = {cause, lol, lock, state};
+            STATUS:  rdata = {cause, lol, state};
             ID:      rdata = VERSION;
-            default: rdata = VERSION;
+            AMP:     rdata = {amp_dwell, amp_code};
+            default: rdata = 8'h00;
         endcase
     end
 

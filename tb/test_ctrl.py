@@ -2,6 +2,7 @@
 
 import heapq
 import os
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -13,7 +14,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
+from model import amplitude_code, loop  # noqa: E402
 
 PS = 1e-12
 US = 1e-6
@@ -26,11 +27,20 @@ DECISION_DELAY = 1000 * PS
 LOCK_LIMIT = 20 * US
 SETTLED = 5 * PS
 
-# STATUS state codes
-BIAS, SEARCH, TRACK, INJECT, FTL, LOCKED, CAL_FAIL = 1, 2, 3, 5, 6, 7, 8
+# BIAS's share of the lock-time budget, and the least swing a side after BIAS
+BIAS_BUDGET = 3 * US
+SWING_FLOOR = 0.1
+
+# STATUS state codes and the amplitude cause of CAL_FAIL
+BIAS, SEARCH, TRACK, REFINE, INJECT, FTL, LOCKED, CAL_FAIL, FREE = 1, 2, 3, 4, 5, 6, 7, 8, 9
+CAUSE_AMPLITUDE = 4
 
 # register addresses
-CTRL, BAND, TRIM, PUMP, GATE, LOCK, STATUS, ID = range(8)
+CTRL, BAND, TRIM, PUMP, GATE, LOCK, STATUS, ID, AMP = range(9)
+
+# one dwell in reference cycles, and the dwells a window flag must hold from INJECT on
+DWELL = 2 * amplitude_code.DWELL_CYCLES
+PATIENCE = 64
 
 
 def level(handle):
@@ -51,7 +61,6 @@ class Loop:
         self.captured = loop.Controls()
         self.writes = []
         self.history = []
-        self.swing_ok = 1
         self.push(self.start + self.period, "ref", None)
 
     def push(self, time, kind, value):
@@ -67,7 +76,7 @@ class Loop:
             band=level(dut.band), coarse=level(dut.coarse), fine=level(dut.fine),
             inj_en=bool(level(dut.inj_en)), pump_en=bool(level(dut.pump_en)),
             track=bool(level(dut.track)), ifine=bool(level(dut.ifine)), prop=bool(level(dut.prop)),
-            pre=bool(level(dut.pre)))
+            pre=bool(level(dut.pre)), en=bool(level(dut.en)), amp_code=level(dut.amp_code))
 
     @property
     def now(self):
@@ -91,7 +100,8 @@ class Loop:
                 await Timer(wait, "ps")
             if kind == "ref":
                 cycle = self.plant.step(self.captured)
-                self.history.append((self.now, cycle, self.captured, self.state(), level(dut.lock)))
+                self.history.append((self.now, cycle, self.captured, self.state(), level(dut.lock),
+                                     level(dut.amp.trimmed), level(dut.counting), level(dut.lol)))
                 first = self.edge % 2 == 0
                 self.push(time + CLOCK_DELAY, "clock", 1 if first else 0)
                 self.push(time + DECISION_DELAY, "decision", cycle)
@@ -119,7 +129,9 @@ class Loop:
                 dut.win_lo.value = value.win_lo
                 dut.win_hi.value = value.win_hi
                 dut.vctl_edge.value = value.edge
-                dut.swing_ok.value = self.swing_ok
+                dut.swing_lo.value = value.swing_lo
+                dut.swing_mid.value = value.swing_mid
+                dut.swing_hi.value = value.swing_hi
             elif kind == "div32":
                 dut.div32.value = value
             elif kind == "capture":
@@ -139,9 +151,10 @@ class Loop:
 async def release(dut, plant, cycles=0):
     """Hold reset for 20 ns with the clock stopped, release it, and return the loop from the release."""
     dut.rst_n.value = 0
-    for name in ("clk_ctl", "dec", "dec_prev", "win_lo", "win_hi", "vctl_edge", "div32", "we", "addr", "wdata"):
+    for name in ("clk_ctl", "dec", "dec_prev", "win_lo", "win_hi", "vctl_edge", "div32", "we", "addr", "wdata",
+                 "swing_mid", "swing_hi"):
         getattr(dut, name).value = 0
-    dut.swing_ok.value = 1
+    dut.swing_lo.value = 1
     await Timer(20, "ns")
     dut.rst_n.value = 1
     harness = Loop(dut, plant)
@@ -153,10 +166,11 @@ async def release(dut, plant, cycles=0):
 def dump(harness, path):
     """Each reference cycle's state, codes, decision, e and D, for a look at a failing case."""
     with open(path, "w") as file:
-        for time, cycle, controls, state, locked in harness.history:
+        for time, cycle, controls, state, locked, *_ in harness.history:
             file.write(f"{(time - harness.start) / US:.4f} {state} {locked} {controls.band} {controls.coarse} "
                        f"{controls.fine} {int(controls.inj_en)} {int(controls.pump_en)} {int(controls.track)} "
-                       f"{cycle.dec} {int(cycle.pumped)} {cycle.error / PS:.2f} {cycle.drift / PS:.3f}\n")
+                       f"{cycle.dec} {int(cycle.pumped)} {cycle.error / PS:.2f} {cycle.drift / PS:.3f} "
+                       f"{controls.amp_code} {cycle.swing:.4f}\n")
 
 
 def transitions(harness):
@@ -185,21 +199,74 @@ def lock_time(harness, since=0.0):
     return history[end][0] - harness.start - since
 
 
+def bias_end(harness, since=0.0):
+    """Time from since to the first cycle after BIAS, or None while BIAS lasts."""
+    history = [entry for entry in harness.history if entry[0] - harness.start >= since]
+    started = False
+    for entry in history:
+        if entry[3] == BIAS:
+            started = True
+        elif started:
+            return entry[0] - harness.start - since
+    return None
+
+
+def swing_misses(harness, since=0.0):
+    """The swing's excursions outside the stress swing over the run, and below SWING_FLOOR after BIAS."""
+    plant = harness.plant
+    stress, _ = loop.stress_swing(plant.swing_corner)
+    history = [entry for entry in harness.history if entry[0] - harness.start >= since]
+    misses = []
+    highest = max(history, key=lambda entry: entry[1].swing)
+    if highest[1].swing > stress:
+        misses.append(f"swing {highest[1].swing:.3f} V over the stress swing {stress:.3f} V "
+                      f"at {(highest[0] - harness.start) / US:.2f} us, code {highest[2].amp_code}")
+    past = [entry for entry in history if entry[3] not in (BIAS, CAL_FAIL)]
+    if past and not plant.dead:
+        lowest = min(past, key=lambda entry: entry[1].swing)
+        if lowest[1].swing < SWING_FLOOR:
+            misses.append(f"swing {lowest[1].swing:.3f} V after BIAS at {(lowest[0] - harness.start) / US:.2f} us, "
+                          f"state {lowest[3]}, band {lowest[2].band}, code {lowest[2].amp_code}")
+    return misses
+
+
+def swing_text(harness):
+    plant = harness.plant
+    stress, source = loop.stress_swing(plant.swing_corner)
+    return (f"amplitude code {level(harness.dut.amp_code)}, swing {plant.swing:.3f} V, stress swing "
+            f"{stress:.3f} V ({source}; {plant.swing_corner} band {level(harness.dut.band)}: "
+            f"{loop.swing_run(plant.swing_corner, level(harness.dut.band))})")
+
+
+def record_lock(label, taken):
+    """One line per lock from release into $LOGIC_LOCK_TIMES, for the bench to print."""
+    path = os.environ.get("LOGIC_LOCK_TIMES")
+    if path:
+        with open(path, "a") as file:
+            file.write(f"{label}\t{'none' if taken is None else f'{taken / US:.4f}'}\n")
+
+
 async def lock_from_release(dut, plant, label, extra=400):
     harness = await release(dut, plant)
     cycles = int(LOCK_LIMIT / plant.period)
     await harness.run(cycles, until=lambda loop_: level(dut.lock) == 1 or loop_.state() == CAL_FAIL)
     await harness.run(extra)
     taken = lock_time(harness)
+    biased = bias_end(harness)
     vctl = harness.plant.vctl
     if os.environ.get("LOGIC_DUMP"):
         dump(harness, os.environ["LOGIC_DUMP"])
     dut._log.info(f"{label}: state {harness.state()}, lock time "
-                  f"{'none' if taken is None else f'{taken / US:.2f} us'}, band {level(dut.band)}, "
-                  f"refdel {level(dut.coarse)}/{level(dut.fine)}, vctl {vctl:.3f} V, states {transitions(harness)}")
+                  f"{'none' if taken is None else f'{taken / US:.2f} us'}, BIAS left at "
+                  f"{'never' if biased is None else f'{biased / US:.2f} us'}, band {level(dut.band)}, "
+                  f"refdel {level(dut.coarse)}/{level(dut.fine)}, vctl {vctl:.3f} V, {swing_text(harness)}, "
+                  f"states {transitions(harness)}")
+    record_lock(label, taken)
     assert harness.state() != CAL_FAIL, f"{label}: CAL_FAIL, cause {level(dut.cause)}"
     assert taken is not None, f"{label}: no lock with |e| within 5 ps"
     assert taken <= LOCK_LIMIT, f"{label}: lock after {taken / US:.2f} us"
+    misses = swing_misses(harness)
+    assert not misses, f"{label}: " + "; ".join(misses)
     return harness
 
 
@@ -415,17 +482,30 @@ async def offset_sweep_peak(dut):
 async def lol_offset_20mhz(dut):
     harness = await lock_from_release(dut, corner_plant("tt", seed=61), "before the offset")
     harness.plant.detune = 20e6
+    offset = len(harness.history)
     await harness.run(1000, until=lambda loop_: level(dut.lol) == 1)
+    dut._log.info(f"20 MHz offset: lol {level(dut.lol)} after {len(harness.history) - offset} reference cycles")
     assert level(dut.lol) == 1, "no loss of lock within 1000 reference cycles of a 20 MHz offset"
     assert level(dut.lock) == 0, "lock still asserted with lol"
 
 
+# The tank dies in LOCKED. The plant keeps div32 and the detector running, so loss of lock here
+# can only come from the amplitude rule: 64 dwells of swing_lo, the climb to code 63, and four
+# dwells there.
 @cocotb.test()
 async def lol_swing(dut):
-    harness = await lock_from_release(dut, corner_plant("tt", seed=62), "before swing_ok falls")
-    harness.swing_ok = 0
-    await harness.run(20)
-    assert level(dut.lol) == 1 and level(dut.lock) == 0, "swing_ok falling did not raise loss of lock"
+    harness = await lock_from_release(dut, corner_plant("tt", seed=62), "before the tank dies")
+    harness.plant.dead = True
+    died = len(harness.history)
+    await harness.run(int(16 * US / harness.period), until=lambda loop_: level(dut.lol) == 1)
+    after = harness.history[died:]
+    raised = next((index for index, entry in enumerate(after) if entry[7]), None)
+    dut._log.info(f"dead tank in LOCKED: lol after "
+                  f"{'none' if raised is None else f'{raised * harness.period / US:.2f} us'}, {swing_text(harness)}")
+    assert raised is not None, "a dead tank in LOCKED did not raise loss of lock within 16 us"
+    assert level(dut.lock) == 0, "lock still asserted with lol"
+    assert level(dut.amp_code) == 63, f"loss of lock with the code at {level(dut.amp_code)}, not at its end"
+    assert raised > PATIENCE * DWELL, "loss of lock before 64 dwells of swing_lo"
 
 
 @cocotb.test()
@@ -486,4 +566,197 @@ async def relock(dut):
     states = [entry[3] for entry in harness.history if entry[0] - harness.start > changed]
     assert SEARCH in states, "relock did not restart at SEARCH"
     taken = lock_time(harness, changed)
+    dut._log.info(f"relock: lock time {'none' if taken is None else f'{taken / US:.2f} us'}, {swing_text(harness)}")
     assert taken is not None and taken <= LOCK_LIMIT, "no lock after relock"
+    misses = swing_misses(harness, changed)
+    assert not misses, "; ".join(misses)
+
+
+# amplitude calibration
+
+def rtl_weights():
+    """ctrl_amp's band weights, read from its source."""
+    text = (ROOT / "rtl" / "ctrl_amp.sv").read_text()
+    entries = re.findall(r"(3'd(\d)|default): weight = 9'd(\d+);", text)
+    weights = {7 if label == "default" else int(band): int(value) for label, band, value in entries}
+    assert sorted(weights) == list(range(8)), f"weight table incomplete: {weights}"
+    return weights
+
+
+def scaled_code(code, old, new, weights, down=False):
+    """ctrl_amp's band scaling, rounded down for the reset code."""
+    ratio = (256 * weights[new] + weights[old] // 2) // weights[old]
+    return min(max((((code + 10) * ratio + (0 if down else 128)) >> 8) - 10, 0), 63)
+
+
+def target_code(plant, band):
+    """The lowest code whose settled swing is above the target comparator's trip."""
+    middle = amplitude_code.WINDOW_V[1]
+    return next(code for code in range(64)
+                if plant.swing_scale * loop.swing(plant.swing_corner, band, code) > middle)
+
+
+async def calibration_case(dut, swing_corner, band, seed):
+    """MANUAL from the reset code scaled to the band preset, tt's loop figures around the corner's swing."""
+    plant = corner_plant("tt", swing_corner=swing_corner, seed=seed)
+    harness = await release(dut, plant, 4)
+    harness.write(BAND, 0x30 | band)
+    harness.write(CTRL, 0x03)
+    await harness.run(8)
+    changed = harness.elapsed
+    await harness.run(int(6 * US / plant.period), until=lambda loop_: loop_.history[-1][5] == 1)
+    biased = bias_end(harness, changed)
+    trimmed = [entry for entry in harness.history if entry[0] - harness.start >= changed and entry[5]]
+    misses = swing_misses(harness, changed)
+    codes = [entry[2].amp_code for entry in harness.history if entry[0] - harness.start >= changed]
+    wanted = target_code(plant, band)
+    dut._log.info(f"calibration at {swing_corner} band {band}: BIAS left "
+                  f"{'never' if biased is None else f'{biased / US:.2f} us'} after the start, trimmed "
+                  f"{'never' if not trimmed else f'{(trimmed[0][0] - harness.start - changed) / US:.2f} us'} "
+                  f"on code {codes[-1]} (target {wanted}), codes {min(codes)} to {max(codes)}, "
+                  f"largest swing {max(entry[1].swing for entry in harness.history):.3f} V, {swing_text(harness)}")
+    start = scaled_code(amplitude_code.RESET_CODE, 0, band, rtl_weights(), down=True)
+    assert start in codes[:12], f"calibration started with codes {codes[:12]}, not from the reset code scaled to {start}"
+    assert biased is not None and biased <= BIAS_BUDGET, "BIAS not left within its 3 us budget"
+    assert trimmed, "calibration never ended on the target"
+    assert trimmed[0][2].amp_code == wanted, f"ended on code {trimmed[0][2].amp_code}, not {wanted}"
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def calibrate_sc_band7(dut):
+    await calibration_case(dut, "sc", 7, 111)
+
+
+@cocotb.test()
+async def calibrate_fh_band0(dut):
+    await calibration_case(dut, "fh", 0, 112)
+
+
+async def search_swing_case(dut, swing_corner, seed):
+    """Every band step of the search and of REFINE re-trims before its count, within 0.1 V and stress."""
+    plant = corner_plant("tt", swing_corner=swing_corner, seed=seed)
+    harness = await lock_from_release(dut, plant, f"tt loop, {swing_corner} swing")
+    low, _, high = amplitude_code.WINDOW_V
+    counted = [entry for entry in harness.history if entry[3] == SEARCH and entry[6]]
+    bands = sorted({entry[2].band for entry in counted})
+    outside = [entry for entry in counted if not low <= entry[1].swing <= high]
+    assert len(bands) == 3, f"count windows in bands {bands}, not three"
+    assert not outside, (f"swing {outside[0][1].swing:.3f} V outside the window in band "
+                         f"{outside[0][2].band}'s count")
+
+
+@cocotb.test()
+async def search_swing_sc(dut):
+    await search_swing_case(dut, "sc", 121)
+
+
+@cocotb.test()
+async def search_swing_fh(dut):
+    await search_swing_case(dut, "fh", 122)
+
+
+@cocotb.test()
+async def dead_tank_bias(dut):
+    plant = corner_plant("tt", seed=131)
+    plant.dead = True
+    harness = await release(dut, plant)
+    await harness.run(int(LOCK_LIMIT / plant.period), until=lambda loop_: loop_.state() == CAL_FAIL)
+    await harness.run(40)
+    dut._log.info(f"dead tank: state {harness.state()}, cause {level(dut.cause)}, {swing_text(harness)}, "
+                  f"states {transitions(harness)}")
+    states = [entry[3] for entry in harness.history]
+    assert harness.state() == CAL_FAIL, f"no CAL_FAIL within 20 us, state {harness.state()}"
+    assert set(states) <= {BIAS, CAL_FAIL}, "a dead tank left BIAS"
+    assert level(dut.cause) == CAUSE_AMPLITUDE, f"CAL_FAIL cause {level(dut.cause)}, not amplitude"
+    assert (await harness.read(STATUS)) >> 5 == CAUSE_AMPLITUDE, "STATUS does not show the amplitude cause"
+    assert level(dut.amp_code) == 63 and level(dut.cal_fail) == 1 and level(dut.inj_en) == 0
+
+
+# The swing falls 15 % over 20 us in LOCKED, as a warm-up might, and stays there.
+@cocotb.test()
+async def swing_drift_locked(dut):
+    harness = await lock_from_release(dut, corner_plant("tt", seed=141), "before the drift")
+    plant = harness.plant
+    start = len(harness.history)
+    code = level(dut.amp_code)
+    for step in range(40):
+        plant.swing_scale = 1 - 0.15 * (step + 1) / 40
+        await harness.run(100)
+    await harness.run(int(10 * US / harness.period))
+    after = harness.history[start:]
+    low, _, high = amplitude_code.WINDOW_V
+    dut._log.info(f"swing drift: code {code} to {level(dut.amp_code)}, least swing "
+                  f"{min(entry[1].swing for entry in after):.3f} V, {swing_text(harness)}")
+    assert all(entry[4] for entry in after) and level(dut.lol) == 0, "lock lost in the drift"
+    assert level(dut.amp_code) > code, "no re-trim in the drift"
+    assert low <= plant.swing <= high, f"swing {plant.swing:.3f} V outside the window after the re-trim"
+    assert level(dut.amp_code) == target_code(plant, level(dut.band)), "the re-trim did not end on the target"
+    assert not swing_misses(harness)
+
+
+# swing_lo for 60 dwells in LOCKED is short of the 64 that a step needs
+@cocotb.test()
+async def patience_locked(dut):
+    harness = await lock_from_release(dut, corner_plant("tt", seed=151), "before the dip")
+    code = level(dut.amp_code)
+    harness.plant.swing_scale = 0.8
+    await harness.run(60 * DWELL)
+    harness.plant.swing_scale = 1.0
+    await harness.run(20 * DWELL)
+    assert level(dut.amp_code) == code, f"code moved from {code} to {level(dut.amp_code)} within 64 dwells"
+    assert level(dut.lock) == 1 and level(dut.lol) == 0
+
+
+# FREE straight from reset, at sc's swing, where the reset code leaves the tank nearly dead
+@cocotb.test()
+async def free_from_reset(dut):
+    plant = corner_plant("tt", swing_corner="sc", seed=161)
+    harness = await release(dut, plant, 8)
+    harness.write(BAND, 0x35)
+    harness.write(CTRL, 0x05)
+    await harness.run(int(5 * US / plant.period))
+    low, _, high = amplitude_code.WINDOW_V
+    dut._log.info(f"FREE from reset: {swing_text(harness)}, band {level(dut.band)}")
+    assert harness.state() == FREE
+    assert level(dut.band) == 5 and level(dut.pre) == 1 and level(dut.inj_en) == 0 and level(dut.pump_en) == 0
+    assert low <= plant.swing <= high, f"swing {plant.swing:.3f} V outside the window in FREE"
+    assert level(dut.amp_code) == target_code(plant, 5), "FREE did not end on the target code"
+    assert (await harness.read(AMP)) & 0x3f == level(dut.amp_code), "AMP does not read back the code in use"
+
+
+# band changes in FREE, each from a trimmed code
+@cocotb.test()
+async def band_scaling_free(dut):
+    weights = rtl_weights()
+    harness = await release(dut, corner_plant("tt", swing_corner="sc", seed=171), 8)
+    harness.write(BAND, 0x34)
+    harness.write(CTRL, 0x05)
+    misses = []
+    for new in (0, 7, 3, 5, 1, 6):
+        await harness.run(int(4 * US / harness.period), until=lambda loop_: loop_.history[-1][5] == 1)
+        old, before = level(dut.band), level(dut.amp_code)
+        harness.write(BAND, 0x30 | new)
+        await harness.run(12)
+        wanted = scaled_code(before, old, new, weights)
+        codes = [entry[2].amp_code for entry in harness.history[-12:] if entry[2].band == new]
+        late = len(codes) - len([code for code in codes if code == wanted])
+        if codes[late:] != [wanted] * (len(codes) - late) or codes[:late] != [before] * late or late > 2:
+            misses.append(f"band {old} to {new}: code {before} became {codes}, not {wanted}")
+        dut._log.info(f"band {old} to {new}: code {before} to {codes[-1]}")
+    assert not misses, "; ".join(misses)
+
+
+# A start from LOCKED into band 0 must not run band 0 at band 4's code for even one cycle.
+@cocotb.test()
+async def restart_reloads_code(dut):
+    harness = await lock_from_release(dut, corner_plant("tt", swing_corner="fh", seed=181), "before the restart")
+    running = level(dut.amp_code)
+    harness.write(BAND, 0x30)
+    harness.write(CTRL, 0x03)
+    start = len(harness.history)
+    await harness.run(40)
+    first = next(entry for entry in harness.history[start:] if entry[2].band == 0)
+    dut._log.info(f"restart into band 0: code {running} before, {first[2].amp_code} on the first band 0 cycle")
+    assert first[2].amp_code == amplitude_code.RESET_CODE, \
+        f"band 0 ran at code {first[2].amp_code} after the restart, not the reset code"

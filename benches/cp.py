@@ -321,15 +321,14 @@ def tank_runs(corner, header, netlist, present, folder):
     # The reference starts high and falls once before inj_en rises, so injgen's flip-flop holds 0 until
     # FIRST_PULSE whatever state the operating point left it in.
     def deck(name, ref_delay, up, runs):
-        body = osc_tune.deck_body(corner, netlist, present, inj_en="inj_en", pump="up 0 fine 0")
+        body = osc_tune.deck_body(corner, netlist, present, inj_en="inj_en", pump="up 0 fine 0", band=KICK_BAND)
         body = [line if not line.startswith("vref ") else
                 f"vref refs 0 pulse({vdd} 0 {REF_START - REF_PERIOD / 2 + ref_delay:.6g} 100p 100p "
                 f"{REF_PERIOD / 2 - 100e-12:.4g} {REF_PERIOD:.4g})" for line in body]
         lines = [f"* cp bench: {name}", f".include {header}", *body,
                  *source("inj_en", "inj_en", inj_en), *source("up", "up", up), *source("fine", "fine", vdd),
-                 *osc_tune.start_lines(body, vdd),
-                 ".control", "save " + " ".join(KICK_VECTORS),
-                 *[f"alter vb{bit} dc = {vdd if KICK_BAND >> bit & 1 else 0}" for bit in range(3)]]
+                 *osc_tune.start_lines(vdd, osc_tune.start_kick(corner)),
+                 ".control", "save " + " ".join(KICK_VECTORS)]
         for index, (level, stop) in enumerate(runs):
             lines += [f"alter vctlsrc dc = {level:.4f}", f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
                       *spice.wrdata_lines(folder / f"{name}_{index}.data", KICK_VECTORS), "destroy all"]

@@ -15,30 +15,22 @@ TANK_OHM = 170
 BENCH_CURRENT = 50e-6
 NOMINAL_GHZ = 3.2
 
-# Drive, the least swing a side that the whole tank gives at each corner. It is half of swing_v
-# from the osc_op bench (signoff sim signoff/reuvix.toml osc_op --corner X, schematic), which
-# takes the tank at band 7 and vctl 0.3 V, where its loss is highest.
+# Drive, the least swing a side that the whole tank gives at each corner, is osc_tune's swing_min_v
+# rounded down to the mV: the least over every band in the runs near either compliance end and at
+# vmid, with the amplitude DAC at calibration's code for the band. The count is also taken at the
+# ends of the tank's range at that corner, osc_tune's cover_low_ghz and cover_high_ghz widened by
+# 2 % and rounded outwards to 10 MHz, because the band search counts div32 in every band. Both
+# come from the same osc_tune runs (schematic, make corner-tables, doc/runs/corner-tables.txt).
 #
-# The count is also taken at the ends of the tank's range at that corner, osc_tune's cover_low_ghz
-# and cover_high_ghz (schematic, doc/notes/osc-bias-flat.md) widened by 2 %, because the band
-# search counts div32 in every band.
-#
-# | corner | osc_op swing_v (V, differential) | drive (V a side) | osc_tune cover (GHz) | counted at (GHz) |
-# |---|---|---|---|---|
-# | tt | 0.2866 | 0.143 | 2.968 to 3.499 | 2.90 and 3.57 |
-# | ss | 0.2411 | 0.120 | 2.880 to 3.383 | 2.82 and 3.46 |
-# | ff | 0.2484 | 0.124 | 3.033 to 3.598 | 2.97 and 3.67 |
-#
-# sc and fh take osc_op's swing_min_v, the least swing a side over its band runs, and the cover
-# of osc_tune, both run by make corner-tables (doc/runs/corner-tables.txt). At fh the amplitude
-# loop does not settle, and the swing is still growing at the end of the band runs.
-#
-# | corner | osc_op swing_min_v (V a side) | drive (V a side) | osc_tune cover (GHz) | counted at (GHz) |
-# |---|---|---|---|---|
-# | sc | 0.1507 | 0.151 | 2.915 to 3.488 | 2.85 and 3.56 |
-# | fh | 0.2122 | 0.212 | 3.028 to 3.558 | 2.96 and 3.63 |
-DRIVE = {"tt": 0.143, "ss": 0.120, "ff": 0.124, "sc": 0.151, "fh": 0.212}
-RANGE_GHZ = {"tt": (2.90, 3.57), "ss": (2.82, 3.46), "ff": (2.97, 3.67), "sc": (2.85, 3.56), "fh": (2.96, 3.63)}
+# | corner | swing_min_v (V a side) | drive (V a side) | where it is least | osc_tune cover (GHz) | counted at (GHz) |
+# |---|---|---|---|---|---|
+# | tt | 0.1627 | 0.162 | band 0, vctl 0.28 V | 2.974 to 3.544 | 2.91 and 3.62 |
+# | ss | 0.1610 | 0.161 | band 2, vctl 0.28 V | 2.901 to 3.484 | 2.84 and 3.56 |
+# | sc | 0.1588 | 0.158 | band 1, vctl 0.27 V | 2.920 to 3.499 | 2.86 and 3.57 |
+# | ff | 0.1664 | 0.166 | band 0, vctl 0.28 V | 3.034 to 3.588 | 2.97 and 3.67 |
+# | fh | 0.1698 | 0.169 | band 6, vctl 0.28 V | 3.024 to 3.559 | 2.96 and 3.64 |
+DRIVE = {"tt": 0.162, "ss": 0.161, "ff": 0.166, "sc": 0.158, "fh": 0.169}
+RANGE_GHZ = {"tt": (2.91, 3.62), "ss": (2.84, 3.56), "ff": (2.97, 3.67), "sc": (2.86, 3.57), "fh": (2.96, 3.64)}
 # The chain starts from rest in every run. At sc div_cml takes up to about 10 ns to start and
 # div16's delay settles a few ns later, so the edges are judged from 16 ns on.
 SETTLE_NS = 16

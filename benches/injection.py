@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from model import amplitude_code, spice  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
 
 ROOT = Path.cwd()
@@ -23,7 +23,12 @@ BAND = 4
 TANK_BLOCKS = ("osc_core", "osc_bank", "coil")
 NEEDED = ("injgen", "bias", "div_cml", "outbuf") + TANK_BLOCKS
 UNDRAWN = ("cp", "amplitude")
+DAC_BITS = 6
 PS = 1e-12
+
+# The tank starts off balance near the target swing, the kick scaled down by the fifth that the
+# core adds in the first cycle, and it settles at the band's calibrated amplitude code.
+KICK_SCALE = 0.8
 
 
 def present_blocks(netlist_text):
@@ -159,6 +164,7 @@ def pulse_figures(columns, vdd):
 def tank_lines(corner, netlist_text, enable):
     vdd = corner["vdd"]
     vctl = vdd / 2
+    kick = KICK_SCALE * amplitude_code.WINDOW_V[1] / corner["coil_q"]
     lines = [
         ".options method=trap",
         f"vsup vdd 0 {vdd}",
@@ -169,11 +175,11 @@ def tank_lines(corner, netlist_text, enable):
         *[f".ic v(xcp.{node})={vctl:.4f}" for node in grounded_caps(netlist_text, "cp") if node != "vctl"],
         f".ic v(vctl)={vctl:.4f}",
         "",
-        "* bias, and the amplitude loop on the tank's tail started at its settled integrator",
+        "* bias, and the amplitude DAC at the band's calibrated code",
         "xbias vdd 0 vdd vmid i_osc i_cml i_cp i_buf bias",
-        "xamp vdd 0 outp outn i_osc tail swing_ok amplitude",
-        "cswing_ok swing_ok 0 5f",
-        amplitude_ic("xamp", corner["name"], vctl),
+        *[f"va{bit} a{bit} 0 {level}" for bit, level in enumerate(dac_levels(corner))],
+        "xamp vdd 0 outp outn i_osc tail a0 a1 a2 a3 a4 a5 swing_lo swing_mid swing_hi amplitude",
+        *[f"c{flag} {flag} 0 5f" for flag in ("swing_lo", "swing_mid", "swing_hi")],
         "",
         "* tank and its loads",
         "xosc vdd 0 outp outn vctl tail b0 b1 b2 osc",
@@ -186,18 +192,21 @@ def tank_lines(corner, netlist_text, enable):
         f"ven inj_en 0 {vdd if enable else 0}",
         "xinj vdd 0 ref inj_en outp outn injgen",
         "",
-        "* start-up kick",
-        "ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)",
+        "* start near the swing",
+        f".ic v(outp)={vdd + kick:.4f} v(outn)={vdd - kick:.4f}",
     ]
     return lines
 
 
-def amplitude_ic(instance, corner_name, vctl):
+def dac_levels(corner):
+    """Levels of a0 to a5 for band BAND's calibrated amplitude code at the corner, least significant first."""
     try:
-        from model.amplitude_preset import ic_line
-    except ImportError as error:
-        raise spice.SimulationError(f"no amplitude preset ({error})") from None
-    return ic_line(instance, corner_name, band=BAND, vctl=vctl)
+        value = amplitude_code.code(corner["name"], BAND)
+    except KeyError as error:
+        raise spice.SimulationError(f"no amplitude code: {error}") from None
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << DAC_BITS:
+        raise spice.SimulationError(f"amplitude code {value!r} does not fit in {DAC_BITS} bits")
+    return [corner["vdd"] if value >> bit & 1 else 0 for bit in range(DAC_BITS)]
 
 
 def tank_deck(corner, present, netlist_text, name, fall, stop, enable):

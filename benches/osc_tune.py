@@ -11,26 +11,22 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from model import amplitude_code, spice  # noqa: E402
 from model.measure import MeasureError, crossings, mean_between  # noqa: E402
 
 ROOT = Path.cwd()
 CODES = range(8)
 OUT_PERIOD = 5e-9 / 16
 STEP = OUT_PERIOD / 50
-STOP = 10e-9
-SETTLE = 5e-9
-KICK = 0.01
+STOP = 8.5e-9
+SETTLE = 4.5e-9
 
-# The middle run of a code enters the range ends only through the slope towards an end run, so
-# it runs 8 ns and is read from 4.5 ns. It starts near the settled swing (SWING), with the coil
-# current of a zero crossing set by the kick through the coil's series resistance. The core adds
-# about a fifth in the first cycle, so the kick is scaled down to avoid an overshoot, and the
-# middle run's stress is read from the same window as its frequency.
-MIDDLE_STOP = 8e-9
-MIDDLE_SETTLE = 4.5e-9
-SWING = 0.17
+# Every run holds the band's calibrated amplitude code and starts near the target swing, with the
+# coil current of a zero crossing set by the kick through the coil's series resistance. The core
+# adds about a fifth in the first cycle, so the kick is scaled down to avoid an overshoot.
+SWING = amplitude_code.WINDOW_V[1]
 KICK_SCALE = 0.8
+DAC_BITS = 6
 
 # Short runs of the chosen band near 3.2 GHz, at the corner and at its other temperature end.
 # The curve through three runs misses the varactor's knee by up to 0.1 V, so the answer comes
@@ -39,16 +35,21 @@ LOCAL_STOP = 6e-9
 LOCAL_SETTLE = 2.5e-9
 NEAR = 0.12
 
+# Two runs of a secant stay at least 30 mV apart. A short run reads about 1 MHz below a sweep run
+# at the same vctl, because its swing is still settling, and at sc two runs 0.7 mV apart gave a
+# falling secant.
+SPAN = 0.03
+
 # band choice, as ctrl makes it
 TARGET = 3.2e9
 WINDOW = (10 / 24, 14 / 24)
 SEARCH_BITS = (4, 2, 1)
 REFINES = 2
 
-# Each corner's process is also run at its other temperature end, with the amplitude preset of
-# the corner that shares process and supply there. tt has no preset at either end, and from its
-# own the swing at -40 C fell from 0.19 to 0.14 V within 8 ns, so tt runs at 27 C only.
-OPPOSITE = {"tt": (), "ss": ((-40, "sc"),), "sc": ((105, "ss"),), "ff": ((105, "fh"),), "fh": ((-40, "ff"),)}
+# Each corner's process is also run at its other temperature end, tt at both, with the amplitude
+# codes calibrated there.
+OPPOSITE = {"tt": ((-40, "cold"), (105, "hot")), "ss": ((-40, "cold"),), "sc": ((105, "hot"),),
+            "ff": ((105, "hot"),), "fh": ((-40, "cold"),)}
 DRIFT = 0.15 / 145
 LOADS = ("div_cml", "outbuf", "injgen")
 STRESS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -179,13 +180,43 @@ def load_name(load, present):
     return load if load in present else f"{load}_standin"
 
 
-def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
+def dac_code(name, band, end=None):
+    """Calibrated amplitude code of a band, at the corner's own temperature or at end ("cold", "hot")."""
+    try:
+        return amplitude_code.code(name, band, end)
+    except KeyError as error:
+        raise spice.SimulationError(f"no amplitude code: {error}") from None
+
+
+def estimated_bands(key, bands):
+    """Bands of bands whose code at key the table still marks as an estimate rather than a run."""
+    marked = getattr(amplitude_code, "PROVISIONAL", {}).get(key, ())
+    return sorted(set(bands) & set(marked))
+
+
+def code_levels(vdd, value, bits):
+    """Levels of the bits of value, least significant first."""
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << bits:
+        raise spice.SimulationError(f"code {value!r} does not fit in {bits} bits")
+    return [vdd if value >> bit & 1 else 0 for bit in range(bits)]
+
+
+def band_lines(vdd, band, dac=None):
+    """Control lines that set the band code and, where the amplitude block is in the deck, its DAC code."""
+    lines = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(code_levels(vdd, band, 3))]
+    if dac is not None:
+        lines += [f"alter va{bit} dc = {level}" for bit, level in enumerate(code_levels(vdd, dac, DAC_BITS))]
+    return lines
+
+
+def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0", band=0, end=None):
     """The tank, its loads and the pump that holds vctl, for decks of this bench and others.
 
     vctl is set by the source vctlsrc through the pump's own precharge path, which holds the loop
     capacitor during the operating point and lets go 40 ps into a transient. From then on vctl
     floats on the loop capacitor, as in the loop with the pump idle. pump names the nodes of up,
-    dn, ifine and prop, all low by default.
+    dn, ifine and prop, all low by default. The band sources vb0 to vb2 and the amplitude code
+    sources va0 to va5 start at band and its calibrated code, and band_lines moves them.
     """
     vdd = corner["vdd"]
     div, buf, inj = (load_name(load, present) for load in LOADS)
@@ -205,7 +236,7 @@ def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
         "vmeas vdd vdd_osc 0",
         "",
         "* band code",
-        *[f"vb{bit} b{bit} 0 0" for bit in range(3)],
+        *[f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(code_levels(vdd, band, 3))],
         "",
         "* pump, precharged to vctlsrc and released",
         "vctlsrc vset 0 0.6",
@@ -236,11 +267,15 @@ def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
         ]
     ref_period = 5e-9
     if amplitude:
+        levels = code_levels(vdd, dac_code(corner["name"], band, end), DAC_BITS)
         lines += [
             "",
-            "* amplitude loop, swing_ok into ctrl's synchroniser",
-            "xamp vdd 0 outp outn i_osc tail swing_ok amplitude",
-            "cswing swing_ok 0 2f",
+            "* amplitude DAC at the band's calibrated code, flags into ctrl's synchronisers",
+            *[f"va{bit} a{bit} 0 {level}" for bit, level in enumerate(levels)],
+            "xamp vdd 0 outp outn i_osc tail a0 a1 a2 a3 a4 a5 swing_lo swing_mid swing_hi amplitude",
+            "cswing_lo swing_lo 0 2f",
+            "cswing_mid swing_mid 0 2f",
+            "cswing_hi swing_hi 0 2f",
         ]
     lines += [
         "",
@@ -259,13 +294,20 @@ def deck_body(corner, netlist, present, inj_en="0", pump="0 0 0 0"):
     return lines
 
 
-def code_runs(code, levels, vectors, folder, vdd, amplitude=False, stop=STOP, preset=None, tag=""):
+def start_kick(corner):
+    """Differential half-kick that starts the tank near the target swing."""
+    return KICK_SCALE * SWING / corner["coil_q"]
+
+
+def start_lines(vdd, kick):
+    """.ic lines that start the tank kick off balance, which leaves a few mA in the coil."""
+    return [f".ic v(outp)={vdd + kick:.4f} v(outn)={vdd - kick:.4f}"]
+
+
+def code_runs(code, levels, vectors, folder, vdd, dac=None, stop=STOP, tag=""):
     """Control lines that run the tank at one band code for each starting level of vctl."""
-    lines = [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+    lines = band_lines(vdd, code, dac)
     for index, level in enumerate(levels):
-        if amplitude:
-            from model import amplitude_preset
-            lines += amplitude_preset.alter_lines(preset or spice.corner()["name"], code, level)
         lines += [
             f"alter vctlsrc dc = {level:.4f}",
             f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
@@ -275,30 +317,21 @@ def code_runs(code, levels, vectors, folder, vdd, amplitude=False, stop=STOP, pr
     return lines
 
 
-def start_lines(body, vdd, kick=KICK, preset=None):
-    """.ic lines that start the tank near its swing.
+def code_deck(title, body, codes, levels, vectors, folder, kick, stop=STOP, header=None, end=None, tag=""):
+    """One deck that runs the tank at each band code and starting level of vctl.
 
-    The tank starts 10 mV off balance, which leaves a few mA in the coil, so it reaches its
-    swing within a few ns. The amplitude loop's integrator and detector start at their settled
-    values for the corner, band and vctl, held through the operating point by switches whose
-    sources each run sets, because the loop's own settling takes a few hundred ns.
+    The amplitude code follows the band, from the table at the corner's own temperature or at end.
     """
-    lines = [f".ic v(outp)={vdd + kick:.4f} v(outn)={vdd - kick:.4f}"]
-    if any(line.startswith("xamp ") for line in body):
-        from model import amplitude_preset
-        lines += amplitude_preset.hold_lines("xamp", preset or spice.corner()["name"])
-    return lines
-
-
-def code_deck(title, body, codes, levels, vectors, folder, kick=KICK, stop=STOP, header=None, preset=None, tag=""):
-    """One deck that runs the tank at each band code and starting level of vctl."""
-    vdd = float(re.search(r"vsup vdd 0 (\S+)", "\n".join(body)).group(1))
-    amplitude = any(line.startswith("xamp ") for line in body)
+    joined = "\n".join(body)
+    vdd = float(re.search(r"vsup vdd 0 (\S+)", joined).group(1))
+    amplitude = re.search(r"^xamp ", joined, re.M) is not None
+    name = spice.corner()["name"]
     control = [".control", "save " + " ".join(vectors)]
     for code in np.atleast_1d(codes):
-        control += code_runs(int(code), levels, vectors, folder, vdd, amplitude, stop, preset, tag)
+        dac = dac_code(name, int(code), end) if amplitude else None
+        control += code_runs(int(code), levels, vectors, folder, vdd, dac, stop, tag)
     control.append(".endc")
-    return "\n".join([title, f".include {header or spice.header()[0]}", *body, *start_lines(body, vdd, kick, preset),
+    return "\n".join([title, f".include {header or spice.header()[0]}", *body, *start_lines(vdd, kick),
                       *control, ".end", ""])
 
 
@@ -333,6 +366,33 @@ def frequency(time, diff, start):
     """Mean frequency over the whole cycles after start."""
     edges = cycle_window(time, diff, start)
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def cycle_swings(time, diff, edges):
+    """Half the differential peak-to-peak (the swing a side) of each whole cycle between rising crossings."""
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.shape != diff.shape or edges.size < 2 or not np.all(np.isfinite(diff)):
+        raise MeasureError(f"{time.size} samples against {diff.size} values and {edges.size} crossings")
+    if edges[0] < time[0] or edges[-1] > time[-1] or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the crossings do not rise inside the record")
+    swings = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time < last)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"{np.count_nonzero(inside)} samples in the cycle at {first:.4g} s")
+        swings.append(np.ptp(diff[inside]) / 4)
+    return np.array(swings)
+
+
+def swing_drift_pct(swings):
+    """Change of the mean swing from the first half of the cycles to the second, in % of the whole mean."""
+    swings = np.asarray(swings, dtype=float)
+    if swings.ndim != 1 or swings.size < 4 or not np.all(np.isfinite(swings)) or np.any(swings <= 0):
+        raise MeasureError(f"{swings.size} cycle swings, need four or more positive ones")
+    half = swings.size // 2
+    return float(100 * (np.mean(swings[-half:]) - np.mean(swings[:half])) / np.mean(swings))
 
 
 def curve_points(vctl, freq, least):
@@ -464,6 +524,19 @@ def secant(points, target=TARGET):
     return float(v1 + (target - f1) * (v2 - v1) / (f2 - f1))
 
 
+def across_runs(first, known, target=TARGET):
+    """Runs of known, as (vctl, frequency), on the far side of target from first and SPAN to NEAR from it in vctl."""
+    return [point for point in known if (point[1] - target) * (first[1] - target) <= 0
+            and SPAN <= abs(point[0] - first[0]) <= NEAR]
+
+
+def widened(step):
+    """A vctl step of at least SPAN, in the direction of step (upwards when step is zero)."""
+    if not np.isfinite(step):
+        raise MeasureError("the vctl step is not finite")
+    return float(step) if abs(step) >= SPAN else (SPAN if step >= 0 else -SPAN)
+
+
 def bracket(points, target=TARGET):
     """The two runs, as (vctl, frequency), nearest the target in frequency, on either side of it if any are."""
     if len(points) < 2:
@@ -513,42 +586,47 @@ def main():
     vdd = corner["vdd"]
     low, high = COMPLIANCE, vdd - COMPLIANCE
     levels = [low - OUTSIDE, vdd / 2, high + OUTSIDE]
-    kick = KICK_SCALE * SWING / corner["coil_q"]
+    kick = start_kick(corner)
 
-    # end runs of every code in one ngspice run, middle runs in another
-    deck = code_deck(f"* osc_tune at {corner['name']}", body, list(CODES), [levels[0], levels[2]], vectors, folder)
+    estimated = estimated_bands(corner["name"], CODES)
+    if estimated:
+        print(f"amplitude codes at {corner['name']} still estimated in bands {', '.join(map(str, estimated))}",
+              file=sys.stderr)
+
+    # every code at the three levels in one ngspice run
+    deck = code_deck(f"* osc_tune at {corner['name']}", body, list(CODES), levels, vectors, folder, kick)
     spice.run(deck, "osc_tune", folder)
-    deck = code_deck(f"* osc_tune middle runs at {corner['name']}", body, list(CODES), [levels[1]], vectors, folder,
-                     kick=kick, stop=MIDDLE_STOP, tag="_mid")
-    spice.run(deck, "osc_tune_mid", folder)
 
     def run_result(path, settle):
         columns = spice.read_wrdata(path, names)
         time = columns["time"]
-        edges = cycle_window(time, columns["outp"] - columns["outn"], settle)
-        return columns, {
+        diff = columns["outp"] - columns["outn"]
+        edges = cycle_window(time, diff, settle)
+        swings = cycle_swings(time, diff, edges)
+        return {
             "settled": {name: wave[time >= settle] for name, wave in columns.items()},
             "f": (edges.size - 1) / (edges[-1] - edges[0]),
             "vctl": mean_between(time, columns["vctl"], edges[0], edges[-1]),
             "supply": mean_between(time, columns["i_osc_supply"], edges[0], edges[-1]),
+            "swing": float(np.mean(swings)),
+            "drift": swing_drift_pct(swings),
         }
 
+    # Stress is read over the same window as the frequency, which leaves out the kick's first cycles.
     results = []
     for code in CODES:
         for index, level in enumerate(levels):
-            if index == 1:
-                columns, row = run_result(folder / f"tune_mid_c{code}_p0.dat", MIDDLE_SETTLE)
-                columns = row["settled"]
-            else:
-                columns, row = run_result(folder / f"tune_c{code}_p{index // 2}.dat", SETTLE)
-            del row["settled"]
+            row = run_result(folder / f"tune_c{code}_p{index}.dat", SETTLE)
+            columns = row.pop("settled")
             results.append({"code": code, "start": level, "stress": stress(columns, devices), **row})
 
     with open(folder / "tune.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["code", "vctl_start_v", "vctl_v", "f_ghz"])
+        writer.writerow(["code", "amplitude_code", "vctl_start_v", "vctl_v", "f_ghz", "swing_v", "swing_drift_pct"])
         for row in results:
-            writer.writerow([row["code"], f"{row['start']:.4f}", f"{row['vctl']:.4f}", f"{row['f'] / 1e9:.5f}"])
+            writer.writerow([row["code"], dac_code(corner["name"], row["code"]), f"{row['start']:.4f}",
+                             f"{row['vctl']:.4f}", f"{row['f'] / 1e9:.5f}", f"{row['swing']:.4f}",
+                             f"{row['drift']:.2f}"])
 
     low_f, high_f, kvco = {}, {}, {}
     for code in CODES:
@@ -572,6 +650,14 @@ def main():
     spice.figure("vctl_shift_mv", max((r["vctl"] - r["start"] for r in results), key=abs) * 1e3)
     spice.figure("osc_power_mw", vdd * float(np.mean([r["supply"] for r in results])) * 1e3)
 
+    # least and greatest swing a side at the calibrated codes, with the run of the least
+    smallest = min(results, key=lambda r: r["swing"])
+    spice.figure("swing_min_v", smallest["swing"])
+    spice.figure("swing_min_band", smallest["code"])
+    spice.figure("swing_min_vctl_v", smallest["vctl"])
+    spice.figure("swing_max_v", max(r["swing"] for r in results))
+    spice.figure("swing_drift_pct", max((r["drift"] for r in results), key=abs))
+
     # band ctrl chooses, and the vctl that holds TARGET in it at both temperature ends
     curves = {code: tuning_curve([r["vctl"] for r in results if r["code"] == code],
                                  [r["f"] for r in results if r["code"] == code]) for code in CODES}
@@ -583,38 +669,42 @@ def main():
         raise spice.SimulationError(f"band {band} does not reach {TARGET / 1e9:g} GHz at {corner['name']}")
     runs = [(r["vctl"], r["f"]) for r in results if r["code"] == band]
 
-    def local_run(temp, level, header_path, preset, attempt):
+    def local_run(temp, level, header_path, end, attempt):
         level = min(max(level, low - OUTSIDE), high + OUTSIDE)
         tag = f"_{temp:g}c{attempt}".replace("-", "m")
         deck = code_deck(f"* osc_tune at {corner['name']}, band {band} at {temp:g} C", body, [band], [level], vectors,
-                         folder, kick=kick, stop=LOCAL_STOP, header=header_path, preset=preset, tag=tag)
+                         folder, kick, stop=LOCAL_STOP, header=header_path, end=end, tag=tag)
         check_temperature(spice.run(deck, f"osc_tune{tag}", folder), temp)
-        _, row = run_result(folder / f"tune{tag}_c{band}_p0.dat", LOCAL_SETTLE)
+        row = run_result(folder / f"tune{tag}_c{band}_p0.dat", LOCAL_SETTLE)
         return level, (row["vctl"], row["f"])
 
-    def hold_target(temp, level, header_path, preset, known=()):
+    def hold_target(temp, level, header_path, end, known=()):
         """vctl that holds TARGET in the chosen band at temp, from the secant through two runs around it.
 
         The second run is aimed along the corner's own curve. A third is run when the first two
         both lie on one side of the target, because a secant extrapolated across the varactor's
         knee missed by up to 35 mV.
         """
-        level, first = local_run(temp, level, header_path, preset, 0)
+        level, first = local_run(temp, level, header_path, end, 0)
         points = [first]
         # a run of the corner's own set on the far side of the target and close by serves as the second
-        across = [point for point in known if (point[1] - TARGET) * (first[1] - TARGET) <= 0
-                  and abs(point[0] - first[0]) <= NEAR]
+        across = across_runs(first, known)
         if across:
             return secant([first, min(across, key=lambda point: abs(point[0] - first[0]))])
-        level += retarget(curves[band], *first) - first[0]
-        points.append(local_run(temp, level, header_path, preset, 1)[1])
+        level += widened(retarget(curves[band], *first) - first[0])
+        points.append(local_run(temp, level, header_path, end, 1)[1])
         if (points[0][1] - TARGET) * (points[1][1] - TARGET) > 0:
-            points.append(local_run(temp, level + secant(points) - points[1][0], header_path, preset, 2)[1])
+            points.append(local_run(temp, level + secant(points) - points[1][0], header_path, end, 2)[1])
         return secant(bracket(points))
+
+    if corner["name"] not in OPPOSITE:
+        raise spice.SimulationError(f"no other temperature end is known for corner {corner['name']}")
     held = {corner["temp"]: hold_target(corner["temp"], own, header, None, runs)}
-    for temp, preset in OPPOSITE[corner["name"]]:
+    for temp, end in OPPOSITE[corner["name"]]:
+        if estimated_bands(f"{corner['name']}_{end}", [band]):
+            print(f"amplitude code of band {band} at {corner['name']}_{end} still estimated", file=sys.stderr)
         held[temp] = hold_target(temp, held[corner["temp"]] + DRIFT * (temp - corner["temp"]),
-                                 header_at(header, temp, folder), preset)
+                                 header_at(header, temp, folder), end)
     spice.figure("band_chosen", band)
     for temp, vctl in held.items():
         name = f"{temp:g}c".replace("-", "m")

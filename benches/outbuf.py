@@ -16,11 +16,11 @@ SETTLE_CYCLES = 16
 MEASURE_CYCLES = 8
 CALIBRATION_CYCLES = 10
 
-# Smallest swing a side (half the differential peak) that the whole tank gives, from osc_op on
-# the schematic (band 7, vctl 0.3 V, run build/runs/outbuf/osc_op_<corner>). sc and fh take
-# osc_op's swing_min_v over its band runs (make corner-tables, doc/runs/corner-tables.txt). At fh
-# the amplitude loop does not settle and the swing is still growing at the end of those runs.
-SMALLEST_SWING = {"tt": 0.143, "ss": 0.121, "ff": 0.124, "sc": 0.151, "fh": 0.212}
+# Smallest swing a side (half the differential peak) that the whole tank gives at each corner,
+# osc_tune's swing_min_v rounded down to the mV: the least over every band in the runs near either
+# compliance end and at vmid, with the amplitude DAC at calibration's code for the band
+# (schematic, make corner-tables, doc/runs/corner-tables.txt).
+SMALLEST_SWING = {"tt": 0.162, "ss": 0.161, "ff": 0.166, "sc": 0.158, "fh": 0.169}
 TOGGLE_SWING = 0.1
 SLOPE_SCALES = (0.9, 1.0, 1.1)
 

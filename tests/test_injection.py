@@ -181,3 +181,30 @@ def test_displacement_floor_is_the_largest_either_sign(early, late):
     pulsed[2] += early * PS
     pulsed[5] += late * PS
     assert injection.displacement(free, pulsed, 10e-9, T0)[2] == pytest.approx(0.05 * PS)
+
+
+# amplitude code and start of the tank runs
+
+def test_dac_levels_follow_the_table_least_significant_first():
+    from model import amplitude_code
+    corner = {"name": "ss", "vdd": 1.14, "temp": 105, "coil_q": 10}
+    value = amplitude_code.code("ss", injection.BAND)
+    levels = injection.dac_levels(corner)
+    assert len(levels) == 6
+    assert sum(1 << bit for bit, level in enumerate(levels) if level == 1.14) == value
+    assert all(level in (0, 1.14) for level in levels)
+
+
+def test_dac_levels_refuse_an_unknown_corner():
+    with pytest.raises(SimulationError):
+        injection.dac_levels({"name": "xx", "vdd": 1.2, "temp": 27, "coil_q": 11})
+
+
+def test_tank_lines_hold_the_code_and_start_near_the_swing():
+    corner = {"name": "tt", "vdd": 1.2, "temp": 27, "coil_q": 10}
+    lines = injection.tank_lines(corner, NETLIST, True)
+    assert "xamp vdd 0 outp outn i_osc tail a0 a1 a2 a3 a4 a5 swing_lo swing_mid swing_hi amplitude" in lines
+    assert sum(line.startswith("va") for line in lines) == 6
+    kick = 0.8 * 0.170 / 10
+    assert f".ic v(outp)={1.2 + kick:.4f} v(outn)={1.2 - kick:.4f}" in lines
+    assert not any("vint" in line or "ikick" in line for line in lines)

@@ -239,3 +239,130 @@ def test_bracket_falls_back_to_the_two_nearest():
     assert tune.bracket([(0.35, 3.188e9), (0.41, 3.195e9), (0.30, 3.180e9)]) == [(0.41, 3.195e9), (0.35, 3.188e9)]
     with pytest.raises(MeasureError):
         tune.bracket([(0.41, 3.195e9)])
+
+
+# swing a side
+
+def sine(amplitude, cycles=12, frequency=3.2e9, step=1e-12):
+    time = np.arange(0, cycles / frequency, step)
+    return time, 2 * amplitude(time) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_cycle_swings_are_half_the_differential_peak():
+    time, diff = sine(lambda t: 0.17 + 0 * t)
+    edges = tune.cycle_window(time, diff, 0.0)
+    swings = tune.cycle_swings(time, diff, edges)
+    assert swings.size == edges.size - 1
+    assert swings == pytest.approx(0.17, rel=1e-3)
+
+
+def test_swing_drift_follows_a_growing_or_falling_tank():
+    growing = np.linspace(0.15, 0.17, 10)
+    assert tune.swing_drift_pct(growing) == pytest.approx(100 * 0.0111 / 0.16, rel=0.01)
+    assert tune.swing_drift_pct(growing[::-1]) == pytest.approx(-100 * 0.0111 / 0.16, rel=0.01)
+    assert tune.swing_drift_pct(np.full(6, 0.17)) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("swings", [[0.17, 0.17, 0.17], [0.17, 0.17, np.nan, 0.17], [0.17, 0.0, 0.17, 0.17]])
+def test_swing_drift_refuses_garbled_input(swings):
+    with pytest.raises(MeasureError):
+        tune.swing_drift_pct(swings)
+
+
+def test_cycle_swings_refuse_crossings_outside_the_record():
+    time, diff = sine(lambda t: 0.17 + 0 * t)
+    with pytest.raises(MeasureError):
+        tune.cycle_swings(time, diff, [time[-1] - 1e-10, time[-1] + 1e-10])
+    with pytest.raises(MeasureError):
+        tune.cycle_swings(time, diff[:-1], [1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        tune.cycle_swings(time, diff, [2e-9, 1e-9])
+
+
+# amplitude and band codes in the deck
+
+def test_code_levels_least_significant_first():
+    assert tune.code_levels(1.2, 5, 3) == [1.2, 0, 1.2]
+    assert tune.code_levels(1.2, 32, 6) == [0, 0, 0, 0, 0, 1.2]
+    assert tune.code_levels(1.14, 1, 6) == [1.14, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("value", [8, -1, True, 2.0])
+def test_code_levels_refuse_a_code_that_does_not_fit(value):
+    with pytest.raises(spice.SimulationError):
+        tune.code_levels(1.2, value, 3)
+
+
+def test_band_lines_set_band_and_amplitude_code():
+    lines = tune.band_lines(1.2, 6, 33)
+    assert lines[:3] == ["alter vb0 dc = 0", "alter vb1 dc = 1.2", "alter vb2 dc = 1.2"]
+    assert lines[3:] == ["alter va0 dc = 1.2", *[f"alter va{bit} dc = 0" for bit in range(1, 5)], "alter va5 dc = 1.2"]
+    assert tune.band_lines(1.2, 1) == ["alter vb0 dc = 1.2", "alter vb1 dc = 0", "alter vb2 dc = 0"]
+
+
+def test_dac_code_reads_the_table_at_either_end():
+    from model import amplitude_code
+    assert tune.dac_code("ss", 7) == amplitude_code.CODES["ss"][7]
+    assert tune.dac_code("tt", 3, "cold") == amplitude_code.CODES["tt_cold"][3]
+    assert tune.dac_code("tt", 3, "hot") == amplitude_code.CODES["tt_hot"][3]
+    with pytest.raises(spice.SimulationError):
+        tune.dac_code("xx", 3)
+    with pytest.raises(spice.SimulationError):
+        tune.dac_code("ss", 8)
+    with pytest.raises(spice.SimulationError):
+        tune.dac_code("ss", 3, "warm")
+
+
+def test_every_corner_has_codes_at_its_other_temperature_ends():
+    for name, ends in tune.OPPOSITE.items():
+        for _, end in ends:
+            assert all(isinstance(tune.dac_code(name, band, end), int) for band in tune.CODES)
+
+
+def test_deck_drives_the_dac_at_the_band_code(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt amplitude vdd vss outp outn floor tail a0 a1 a2 a3 a4 a5 swing_lo swing_mid swing_hi\n"
+                       "XM1 tail floor vdd vdd sg13_lv_pmos w=4u l=1u\n.ends amplitude\n")
+    corner = {"name": "ff", "vdd": 1.26, "temp": -40, "coil_q": 12}
+    present = tune.netlist_blocks(netlist.read_text())
+    body = tune.deck_body(corner, netlist, present, band=5)
+    value = tune.dac_code("ff", 5)
+    for bit in range(6):
+        assert f"va{bit} a{bit} 0 {1.26 if value >> bit & 1 else 0}" in body
+    assert [f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate([1.26, 0, 1.26])] == \
+        [line for line in body if line.startswith("vb")]
+    assert "xamp vdd 0 outp outn i_osc tail a0 a1 a2 a3 a4 a5 swing_lo swing_mid swing_hi amplitude" in body
+    assert any(line.startswith("xosc vdd_osc 0 outp outn vctl tail ") for line in body)
+    assert not any("vint" in line or "swing_ok" in line for line in body)
+
+
+def test_start_kick_puts_the_tank_near_its_target():
+    corner = {"name": "tt", "vdd": 1.2, "temp": 27, "coil_q": 10}
+    kick = tune.start_kick(corner)
+    assert kick == pytest.approx(0.8 * 0.170 / 10)
+    assert tune.start_lines(1.2, kick) == [f".ic v(outp)={1.2 + kick:.4f} v(outn)={1.2 - kick:.4f}"]
+
+
+def test_estimated_bands_come_from_the_table(monkeypatch):
+    monkeypatch.setattr(tune.amplitude_code, "PROVISIONAL", {"tt": (0, 5, 7), "ss": ()}, raising=False)
+    assert tune.estimated_bands("tt", range(8)) == [0, 5, 7]
+    assert tune.estimated_bands("tt", [3, 4, 5]) == [5]
+    assert tune.estimated_bands("ss", range(8)) == []
+    assert tune.estimated_bands("fh_cold", range(8)) == []
+
+
+def test_across_runs_keep_the_far_side_at_a_usable_distance():
+    first = (0.5725, 3.19937e9)
+    known = [(0.5718, 3.20044e9), (0.62, 3.212e9), (0.75, 3.25e9), (0.50, 3.18e9)]
+    assert tune.across_runs(first, known) == [(0.62, 3.212e9)]
+    assert tune.across_runs((0.62, 3.212e9), known) == [(0.50, 3.18e9)]
+    assert tune.across_runs(first, [(0.5718, 3.20044e9)]) == []
+
+
+def test_widened_keeps_the_sign_and_a_least_span():
+    assert tune.widened(0.002) == pytest.approx(0.03)
+    assert tune.widened(-0.002) == pytest.approx(-0.03)
+    assert tune.widened(0.0) == pytest.approx(0.03)
+    assert tune.widened(-0.08) == pytest.approx(-0.08)
+    with pytest.raises(MeasureError):
+        tune.widened(np.nan)

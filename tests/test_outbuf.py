@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -101,3 +104,25 @@ def test_worst_slope_takes_the_larger_magnitude_in_either_order():
     assert outbuf.worst_slope(-0.04, 0.01) == pytest.approx(0.04)
     assert outbuf.worst_slope(0.03, 0.02) == pytest.approx(0.03)
     assert outbuf.worst_slope(0.02, 0.03) == pytest.approx(0.03)
+
+
+# the smallest swing against the corner-table runs it was copied from
+
+def recorded_least_swings():
+    """swing_min_v and the exit code of each corner in doc/runs/corner-tables.txt."""
+    text = (Path(__file__).resolve().parent.parent / "doc" / "runs" / "corner-tables.txt").read_text()
+    found = {}
+    for corner, body in re.findall(r"^(\w+):\n((?:  .*\n)+)", text, re.M):
+        swing = re.search(r"^  swing_min_v = (\S+)$", body, re.M)
+        ended = re.search(r"^  exit (\d+)\b", body, re.M)
+        found[corner] = (float(swing.group(1)) if swing else None, int(ended.group(1)) if ended else None)
+    return found
+
+
+def test_smallest_swing_is_the_recorded_least_swing_rounded_down():
+    recorded = recorded_least_swings()
+    assert sorted(outbuf.SMALLEST_SWING) == ["ff", "fh", "sc", "ss", "tt"]
+    for corner, swing in outbuf.SMALLEST_SWING.items():
+        least, ended = recorded[corner]
+        assert ended == 0
+        assert 0 <= least - swing < 1e-3

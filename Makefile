@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop loop-presets loop-place loop-step gmid corner-tables corner-tables-record settling settling-fit settling-fit-record settling-record bench logic dj-fine test unit signoff lock clean
+.PHONY: all loop loop-presets loop-place loop-step gmid amplitude-codes amplitude-startups corner-tables corner-tables-record settling settling-fit settling-fit-record settling-record bench logic dj-fine test unit signoff lock clean
 
 all: loop
 
@@ -13,17 +13,27 @@ loop:
 	signoff sim signoff/reuvix.toml loop --corner $(CORNER)
 
 # the loop bench's lock points, searched on the whole IP at each corner outside CI (about 40
-# CPU-minutes a corner); writes model/loop_preset.py and records every search, a failure too
+# CPU-minutes a corner); writes model/loop_preset.py and records every search, a failure too.
+# Each corner is written on its own, so a failed search leaves the others' lock points stored.
+PRESET_CORNERS ?= tt ss ff
+PRESET_RUNS ?= build/loop_presets
+
 loop-presets:
-	mkdir -p build/loop_presets doc/runs
-	for corner in tt ss ff; do \
-		signoff sim model/loop_presets.toml loop_search --corner $$corner -j 1 --out build/loop_presets/$$corner \
-			> build/loop_presets/$$corner.log 2>&1 & \
+	mkdir -p $(PRESET_RUNS) doc/runs
+	for corner in $(PRESET_CORNERS); do \
+		signoff sim model/loop_presets.toml loop_search --corner $$corner -j 1 --out $(PRESET_RUNS)/$$corner \
+			> $(PRESET_RUNS)/$$corner.log 2>&1 & \
 	done; wait
-	for corner in tt ss ff; do \
-		echo "$$corner:"; grep -h "search:\|lock point:\|failed" build/loop_presets/$$corner/spec/loop_search/*/command.log; \
-	done > doc/runs/loop-presets.txt
-	$(PYTHON) model/bench.py write-presets build/loop_presets/tt build/loop_presets/ss build/loop_presets/ff
+	{ echo "make loop-presets (model/bench.py search, bench loop_search of model/loop_presets.toml), schematic,"; \
+	  echo "one 6.25 ps step, the whole IP with the amplitude code of model/amplitude_code.py stepped as ctrl steps it."; \
+	  for corner in $(PRESET_CORNERS); do \
+		echo "$$corner:"; logs=$$(ls $(PRESET_RUNS)/$$corner/spec/loop_search/*/command.log 2>/dev/null); \
+		if [ -n "$$logs" ]; then grep -h "search:\|lock point:\|failed" $$logs | sed 's/^/  /'; \
+		else echo "  no command.log"; fi; \
+	  done; } > doc/runs/loop-presets.txt
+	failed=0; for corner in $(PRESET_CORNERS); do \
+		$(PYTHON) model/bench.py write-presets $(PRESET_RUNS)/$$corner || failed=1; \
+	done; exit $$failed
 
 # refd placed on bbpd's flip in place on each corner's stored lock point (about 20 CPU-minutes a
 # corner, outside CI): the lock-point run, refdel's table and the detector decks driven by the run's
@@ -37,10 +47,15 @@ loop-place:
 		signoff sim model/loop_presets.toml loop_place --corner $$corner -j 1 --out $(PLACE_RUNS)/$$corner \
 			> $(PLACE_RUNS)/$$corner.log 2>&1 & \
 	done; wait
-	for corner in $(PLACE_CORNERS); do \
-		echo "$$corner:"; sed 's/^/  /' $(PLACE_RUNS)/$$corner/spec/loop_place/$$corner/command.log; \
-	done > doc/runs/loop-place.txt
-	$(PYTHON) model/bench.py write-presets $(addprefix $(PLACE_RUNS)/,$(PLACE_CORNERS))
+	{ echo "make loop-place (model/bench.py place, bench loop_place of model/loop_presets.toml), schematic,"; \
+	  echo "one 6.25 ps step, each corner's stored lock point on the whole IP at its stored amplitude code."; \
+	  for corner in $(PLACE_CORNERS); do \
+		echo "$$corner:"; sed 's/^/  /' $(PLACE_RUNS)/$$corner/spec/loop_place/$$corner/command.log \
+			2>/dev/null || echo "  no command.log"; \
+	  done; } > doc/runs/loop-place.txt
+	failed=0; for corner in $(PLACE_CORNERS); do \
+		$(PYTHON) model/bench.py write-presets $(PLACE_RUNS)/$$corner || failed=1; \
+	done; exit $$failed
 
 # the transistor loop's response to a 20 ps step after ten settled cycles, as the architecture's
 # loop run defines it (about 30 CPU-minutes a corner, outside CI); records its runs, a failure too
@@ -57,39 +72,34 @@ loop-step:
 		echo "$$corner:"; sed 's/^/  /' $(STEP_RUNS)/$$corner/spec/loop_step/$$corner/command.log; \
 	done > doc/runs/loop-step.txt
 
-# The tables that benches keep by corner, found at sc and fh outside CI (25 to 35 CPU-minutes a
-# corner): osc_op's start-up gives the amplitude presets, then osc_op's band runs give the least
-# swing (benches/outbuf.py, benches/dividers.py) and osc_tune the range (benches/dividers.py). The
-# tables are copied from doc/runs/corner-tables.txt by hand; model/amplitude_preset.py is written.
-# fh's start-up never settles, so its presets aim at FH_SWING, the swing that ff settles at.
-FH_SWING ?= 0.1744
+# The tables that benches keep by corner, found outside CI by osc_tune at every corner (about 5
+# CPU-minutes a corner) with the amplitude DAC at calibration's code in each band: the least swing a
+# side over the bands and vctl (benches/outbuf.py, benches/dividers.py) and the range
+# (benches/dividers.py). The tables are copied from doc/runs/corner-tables.txt by hand. Each run
+# keeps the code table it read, since model/amplitude_code.py is generated too.
+TABLE_CORNERS ?= tt ss sc ff fh
+TABLE_JOBS ?= 5
 TABLE_RUNS ?= build/corner_tables
 
 corner-tables:
 	mkdir -p $(TABLE_RUNS) doc/runs
-	for corner in sc fh; do \
-		signoff sim signoff/reuvix.toml osc_op --corner $$corner -j 1 --out $(TABLE_RUNS)/start_$$corner \
-			> $(TABLE_RUNS)/start_$$corner.log 2>&1 & \
-	done; wait
-	$(PYTHON) benches/osc_op.py --preset $(TABLE_RUNS)/start_sc > $(TABLE_RUNS)/preset_sc.log 2>&1; \
-		echo "exit $$?" >> $(TABLE_RUNS)/preset_sc.log
-	$(PYTHON) benches/osc_op.py --preset $(TABLE_RUNS)/start_fh --target $(FH_SWING) > $(TABLE_RUNS)/preset_fh.log 2>&1; \
-		echo "exit $$?" >> $(TABLE_RUNS)/preset_fh.log
-	for corner in sc fh; do for bench in osc_op osc_tune; do \
-		signoff sim signoff/reuvix.toml $$bench --corner $$corner -j 1 --out $(TABLE_RUNS)/$${bench}_$$corner \
-			> $(TABLE_RUNS)/$${bench}_$$corner.log 2>&1 & \
-	done; done; wait
+	printf '%s\n' $(TABLE_CORNERS) | xargs -P $(TABLE_JOBS) -I{} sh -c \
+		'cp model/amplitude_code.py $(TABLE_RUNS)/amplitude_code_{}.py; \
+		signoff sim signoff/reuvix.toml osc_tune --corner {} -j 1 --out $(TABLE_RUNS)/osc_tune_{} \
+			> $(TABLE_RUNS)/osc_tune_{}.log 2>&1; echo "exit $$?" >> $(TABLE_RUNS)/osc_tune_{}.log'
 	$(MAKE) corner-tables-record
 
 corner-tables-record:
-	for corner in sc fh; do \
+	{ echo "Runs behind benches/outbuf.py (SMALLEST_SWING) and benches/dividers.py (DRIVE, RANGE_GHZ),"; \
+	  echo "schematic: bench osc_tune with the amplitude DAC at each band's calibrated code, in $(TABLE_RUNS)."; \
+	  echo "swing_min_v is the least swing a side over the bands and the three vctl levels, and"; \
+	  echo "cover_low_ghz and cover_high_ghz give the range. Written by make corner-tables-record."; \
+	  for corner in $(TABLE_CORNERS); do \
 		echo "$$corner:"; \
-		echo "  osc_op start-up:"; sed 's/^/    /' $(TABLE_RUNS)/start_$$corner/spec/osc_op/$$corner/command.log; \
-		echo "  preset search:"; grep -v " code " $(TABLE_RUNS)/preset_$$corner.log | sed 's/^/    /'; \
-		for bench in osc_op osc_tune; do \
-			echo "  $$bench:"; sed 's/^/    /' $(TABLE_RUNS)/$${bench}_$$corner/spec/$$bench/$$corner/command.log; \
-		done; \
-	done > doc/runs/corner-tables.txt
+		echo "  codes: `grep -m 1 \"^    '$$corner':\" $(TABLE_RUNS)/amplitude_code_$$corner.py 2>&1`"; \
+		sed 's/^/  /' $(TABLE_RUNS)/osc_tune_$$corner/spec/osc_tune/$$corner/command.log 2>&1 || echo "  no command.log"; \
+		grep -h "^exit" $(TABLE_RUNS)/osc_tune_$$corner.log 2>&1 | sed 's/^/  /'; \
+	  done; } > doc/runs/corner-tables.txt
 
 # gm/ID of the oscillator's devices at their operating points, which the core's capacitor ratio
 # and sizes were chosen from, at every corner, outside CI; records its output, a failure too
@@ -144,6 +154,38 @@ settling-record:
 	for corner in tt ss ff; do \
 		echo "$$corner:"; sed 's/^/  /' $(SETTLED_RUNS)/$$corner/spec/settling/$$corner/command.log; \
 	done > doc/runs/settling.txt
+
+# The amplitude code table, outside CI: osc_op's code search at each key (corner, or corner_cold
+# and corner_hot at the other temperature end) and the stress search at the five corners. Writes
+# model/amplitude_code.py, keeping entries the keys run here do not measure, and appends every run
+# to doc/runs/amplitude-codes.txt, a failure too; ctrl's band weights and reset code follow it
+# (model/amplitude_weights.py). Empty CODE_BANDS means all bands at the corners
+# and bands 2 to 5 at the temperature ends; CODE_STRESS=no skips the stress search.
+CODE_KEYS ?= tt ss sc ff fh tt_cold tt_hot ss_cold sc_hot ff_hot fh_cold
+CODE_BANDS ?=
+CODE_STRESS ?= yes
+CODE_RUNS ?= build/amplitude_codes
+CODE_JOBS ?= 3
+
+amplitude-codes:
+	mkdir -p $(CODE_RUNS) doc/runs
+	$(PYTHON) benches/osc_op.py --codes --keys "$(CODE_KEYS)" --bands "$(CODE_BANDS)" --stress $(CODE_STRESS) \
+		--runs $(CODE_RUNS) --jobs $(CODE_JOBS) --record doc/runs/amplitude-codes.txt
+	$(PYTHON) model/amplitude_weights.py
+
+# Calibration's whole climb from rest, outside CI (about 10 CPU-minutes a state at the slow
+# corners): the weakest and the strongest state at each corner, from the reset code scaled to the
+# band as ctrl starts it, the code stepped once a dwell by the deck's control script as ctrl's
+# calibrator steps it. Appends every run to doc/runs/amplitude-startups.txt, a failure too.
+STARTUP_KEYS ?= tt ss sc ff fh
+STARTUP_STATES ?= weakest strongest
+STARTUP_RUNS ?= build/amplitude_startups
+
+amplitude-startups:
+	mkdir -p $(STARTUP_RUNS) doc/runs
+	$(PYTHON) benches/osc_op.py --startups --keys "$(STARTUP_KEYS)" --states "$(STARTUP_STATES)" \
+		--runs $(STARTUP_RUNS) --jobs $(CODE_JOBS) \
+		--record doc/runs/amplitude-startups.txt
 
 # one bench at one corner, e.g. make bench BENCH=osc_tune CORNER=ss
 bench:

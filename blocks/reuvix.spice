@@ -1,6 +1,7 @@
 * reuvix: the whole IP, ctrl's outputs and inputs as ports
 .subckt reuvix vdda vddd vss ref_in clk_out clk_ctl en b0 b1 b2 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
-+ inj_en pump_en track ifine prop pre dec dec_prev win_lo win_hi edge div32 swing_ok
++ inj_en pump_en track ifine prop pre a0 a1 a2 a3 a4 a5 dec dec_prev win_lo win_hi edge div32
++ swing_lo swing_mid swing_hi
 
 * bias and reference
 xbias vdda vss en vmid i_osc i_cml i_cp i_buf bias
@@ -8,7 +9,7 @@ xrefbuf vddd vss ref_in ref refb clk_ctl refbuf
 
 * tank and injection
 xosc vdda vss outp outn vctl tail b0 b1 b2 osc
-xamp vdda vss outp outn i_osc tail swing_ok amplitude
+xamp vdda vss outp outn i_osc tail a0 a1 a2 a3 a4 a5 swing_lo swing_mid swing_hi amplitude
 xinjgen vdda vss ref inj_en outp outn injgen
 
 * divider chain

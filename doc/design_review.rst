@@ -471,3 +471,112 @@ for what each run costs and what a row reads from it.
        figure within a stated tolerance at all five corners
        (doc/notes/ci-bench-time-blocks.md, doc/notes/ci-five-corners.md).
      - .ci/run's printed CPU time; every bench's rows at five corners.
+
+Findings after the five-corner work
+-----------------------------------
+
+The amplitude notes, both recorded redesigns of the continuous loop, the loop bench's two-run
+note, the CI note and the clean-clone CI run were read again after the five-corner work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A continuous amplitude loop cannot serve five corners. At fh band 7 the tank reaches
+       0.43 V a side before the detector reports it and the loop relaxes into its clamp, at ss
+       band 7 the integrator's pair sits in triode and the tank never starts, and at tt band 0
+       the integrator's static error is half the window. The tank needs about 63 uA in band 0
+       at fh and about 175 uA in band 7 at sc.
+     - no lock at three corners
+     - The tail is a DAC of floor units (blocks/amplitude.spice) and ctrl steps it one code a
+       dwell from three comparators, from a reset code below the stress code, with a per-band
+       table on band steps (doc/notes/amplitude-tail-dac.md).
+     - Bench ``amplitude`` (rows amp_unit, amp_dnl, amp_trip_*, amp_window, amp_dead_lo) and
+       bench ``osc_op`` (rows amp_code_swing_low, amp_code_swing_high, amp_code_step,
+       amp_dead_flag, amp_climb, amp_stress_reset, amp_stress_top) at five corners; ctrl's
+       cocotb cases calibrate_sc_band7, calibrate_fh_band0, search_swing_sc, search_swing_fh
+       and dead_tank_bias; make amplitude-codes and make amplitude-startups outside CI.
+   * - D2
+     - The lock run starts in lock from a stored lock point and runs 20 cycles, so CI's loop
+       check never takes a phase error, and the transistors' step response exists only in
+       make loop-step at tt.
+     - lock check half there
+     - One loop run a corner with the 20 ps step after the settled cycles.
+     - Not built yet (signoff/pending, loop_settling_run).
+   * - D3
+     - CI ran three benches at once on eight cores: 4185 s of wall time for 221 CPU-minutes.
+     - CI time-out on a loaded machine
+     - Sign-off runs as many benches at once as there are cores (Makefile, SIGNOFF_JOBS), and
+       the CPU bound is met by cutting runs that no row reads.
+     - .ci/run's printed wall and CPU time, recorded in README.
+   * - D4
+     - model/ holds the loop bench, the ngspice runner, the measurements, the settling run and
+       the preset tables, and the model's own equations are under a tenth of it.
+     - model unreadable for its users
+     - The repository layout of the architecture (benches/loop.py, sim/, presets/, model/).
+     - Not built yet.
+   * - D5
+     - With the reference's edges slowed from 100 to 250 ps the stored tt lock point no longer
+       holds, because the reference's mid-point moves about 75 ps later.
+     - lock point tied to one reference edge
+     - The reference's edges are stated in one place with the lock point found under them, and
+       refbuf's bench prints its delay against the edge time.
+     - Not built yet.
+
+Findings on the calibrated amplitude and the one loop run
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A reset code just under the stress code plus the one or two codes of overshoot while
+       the tank builds up gives 0.25 to 0.26 V a side at the strongest state, 1.51 to 1.52 V
+       of stress at 1.26 V.
+     - device stress
+     - The reset code sits at least two codes below the stress code in the strongest state
+       over all five corners, and osc_op checks the stress at the reset code plus two there.
+     - Bench ``osc_op``, row amp_stress_reset at five corners (fh is the strongest,
+       1.49 V at the reset code plus two); the unit test
+       test_reset_code_two_below_the_stress_code on the code table and ctrl's band weights.
+   * - W2
+     - Calibration that stops at the first code inside the window leaves the swing one step
+       from an edge, and a small warm-up then raises swing_lo and the sticky loss of lock.
+     - false loss of lock
+     - Calibration ends at the target comparator's change, swing_ok only releases BIAS, and
+       amplitude raises loss of lock only for a code at an end with its flag high.
+     - ctrl's cocotb cases swing_drift_locked, patience_locked, dead_tank_bias and
+       lol_swing. The model's temperature ramp is not built yet.
+   * - W3
+     - A loop run started from codes alone cannot be settled by cycle 6.
+     - void loop run
+     - The run starts from the whole state stored at a pulse-aligned instant, and the void
+       rule reads cycles 8 to 12.
+     - Not built yet (one loop run a corner).
+   * - W4
+     - At beta 0.138 the gate and the lock window read the 20 ps step's tail.
+     - gating figure biased
+     - The gate and the lock window come first, in cycles 8 to 17, and the step at cycle 18 is
+       read over cycles 18 to 36.
+     - Not built yet (one loop run a corner).
+   * - W5
+     - The CPU budget closed only by leaving out the build, the unit tests, the cocotb bench
+       and the flow.
+     - CI over its CPU bound
+     - Every CI step is budgeted from its measured CPU time, osc_op keeps only the runs that
+       bound a row, and code sweeps go to a recorded make target (make amplitude-codes).
+     - .ci/run's printed CPU time; osc_op and osc_tune keep only the runs that their rows
+       read (about 24 and 25 CPU-minutes for five corners). The budget table by CI step is not
+       written yet.

@@ -28,7 +28,8 @@ PS = 1e-12
 MAX_STEP = float(os.environ.get("REUVIX_STEP_PS", OUT_PERIOD / 50 / 1e-12)) * 1e-12
 
 # ctrl's outputs into the IP, and the IP's ports that are not ctrl's
-LEVELS = ["en", "b0", "b1", "b2", "c0", "c1", "c2", "f0", "f1", "f2", "f3", "f4", "f5", "f6",
+CODE_BITS = ["a0", "a1", "a2", "a3", "a4", "a5"]
+LEVELS = ["en", "b0", "b1", "b2", "c0", "c1", "c2", "f0", "f1", "f2", "f3", "f4", "f5", "f6", *CODE_BITS,
           "inj_en", "pump_en", "track", "ifine", "prop", "pre"]
 OWN_PORTS = {"vdda": "vdda", "vddd": "vddd", "vss": "0", "ref_in": "ref_in", "clk_out": "clk_out"}
 
@@ -45,7 +46,8 @@ INPUT_LOADS = {
 WAVES = {"ref_in": "v(ref_in)", "div16": "v(xdut.div16)", "refd": "v(xdut.refd)", "clk_out": "v(clk_out)",
          "vctl": "v(xdut.vctl)", "outp": "v(xdut.outp)", "outn": "v(xdut.outn)", "up": "v(xdut.up)",
          "dn": "v(xdut.dn)", "dec": "v(dec)", "inj_en": "v(inj_en)", "pump_en": "v(pump_en)",
-         "idda": "i(vdda)", "iddd": "i(vddd)", "vint": "v(xdut.xamp.vint)"}
+         "idda": "i(vdda)", "iddd": "i(vddd)", "swing_lo": "v(swing_lo)", "swing_mid": "v(swing_mid)",
+         "swing_hi": "v(swing_hi)", **{bit: f"v({bit})" for bit in CODE_BITS}}
 
 # Holding the tank 10 mV off vdd during the operating point leaves a few mA in the coil, so the
 # tank starts near its full swing and has settled within 4 ns.
@@ -82,10 +84,14 @@ SEARCH_DETUNE = 0.4e6
 SEARCH_SPAN = 0.4
 SEARCH_DRIFT = 5e-12
 SLIP_DETUNE = 3e6
-VINT_REACH = 0.05
-INTEGRATOR_FAST = 6
 PAIR_VCTL = 2e-3
 PRESET_FILE = ROOT / "model" / "loop_preset.py"
+
+# amplitude code, stepped between runs as ctrl steps it
+AMPLITUDE_FILE = ROOT / "model" / "amplitude_code.py"
+CODE_TOP = 63
+FLAGS = ("swing_lo", "swing_mid", "swing_hi")
+FLAG_SPAN = 0.05
 
 # ctrl's outputs held at their preset levels from the operating point to this time
 HOLD_RELEASE = 100e-12
@@ -200,13 +206,17 @@ class Setup:
     start: float = 2.5e-9
     cycles: int = LOOP_CYCLES
     detune: float = 0.0
-    vint: float = None
+    amp_code: int = None
     step_cycle: int = None
     step: float = 0.0
 
     def levels(self):
+        code = self.amp_code
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_TOP:
+            raise ValueError(f"amplitude code {self.amp_code!r} is not a code from 0 to {CODE_TOP}")
         bits = {"en": 1, "inj_en": self.inj_en, "pump_en": self.pump_en, "track": self.track,
                 "ifine": self.ifine, "prop": self.prop, "pre": self.pre}
+        bits.update({bit: (self.amp_code >> index) & 1 for index, bit in enumerate(CODE_BITS)})
         bits.update({f"b{index}": (self.band >> index) & 1 for index in range(3)})
         bits.update({f"c{index}": (self.coarse >> index) & 1 for index in range(3)})
         bits.update({f"f{index}": (self.fine >> index) & 1 for index in range(7)})
@@ -260,17 +270,6 @@ def loop_nodes():
     return nodes
 
 
-def amplitude_ic(corner, setup):
-    """.ic of the amplitude loop: the lock point's own integrator where given, else the block's preset for the band and vctl."""
-    path = ROOT / "model" / "amplitude_preset.py"
-    if not path.is_file():
-        return []
-    if "xamp" not in (ROOT / "blocks" / "reuvix.spice").read_text():
-        return []
-    module = file_module(path, "amplitude_preset")
-    return ["* amplitude loop's integrator at its settled value", module.ic_line("xdut.xamp", corner["name"], setup.vint, band=setup.band, vctl=setup.vctl), ""]
-
-
 def ip_instance(ports, nodes):
     return "xdut " + " ".join(nodes[name] for name in ports) + " reuvix"
 
@@ -299,7 +298,7 @@ def start_lines(setup, corner):
             "* The operating point leaves div_static's flip-flops in whatever state the solver finds, so two",
             "* runs that differ only in a code started div16 four tank periods apart. Each slave latch",
             "* (net5, and net2 its inverse, in the kit's flip-flop) starts at 0.",
-            divider_state(vdd), "", *amplitude_ic(corner, setup)]
+            divider_state(vdd), ""]
 
 
 def deck_head(setup, corner, title):
@@ -319,6 +318,16 @@ def tran_line(setup):
     return f"tran {step} {setup.stop * 1e9:.4f}n 0 {step}"
 
 
+def held_lines(driven, levels, vdd):
+    lines = ["* ctrl's outputs held by kit tie cells, one each, and the amplitude code by DC sources"]
+    for name in driven:
+        if name in CODE_BITS:
+            lines.append(f"v{name} {name} 0 {vdd * levels[name]:g}")
+        else:
+            lines.append(f"xtie_{name} {name} vlogic 0 sg13g2_tie{'hi' if levels[name] else 'lo'}")
+    return lines
+
+
 def tie_deck(setup, corner, title):
     """The IP with ctrl's outputs held by kit tie cells, for the probe and lock-point runs."""
     ports = ip_ports()
@@ -326,8 +335,7 @@ def tie_deck(setup, corner, title):
     levels = setup.levels()
     nodes = dict(OWN_PORTS, **{name: name for name in driven + sensed})
     lines = deck_head(setup, corner, title)
-    lines += ["* ctrl's outputs held by kit tie cells, one each"]
-    lines += [f"xtie_{name} {name} vlogic 0 sg13g2_tie{'hi' if levels[name] else 'lo'}" for name in driven]
+    lines += held_lines(driven, levels, corner["vdd"])
     lines += ["", *input_loads(sensed),
               "* the IP, clk_out into 50 fF", ip_instance(ports, nodes), "cload clk_out 0 50f", "",
               *start_lines(setup, corner),
@@ -349,7 +357,7 @@ def ctrl_lines(vdd, vvp, inputs, outputs, levels):
         f"actrl [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] ctrl_rtl",
         "",
         "* d_cosim's outputs are 0 until the RTL's first event, which would pull every output that the preset",
-        "* holds high low for about 50 ps and kick the bias, the band and the amplitude loop. A latch on",
+        "* holds high low for about 50 ps and kick the bias, the band and the amplitude code. A latch on",
         "* each output holds its preset level until the release at 100 ps and is transparent after it.",
         ".model hold0 d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
         ".model hold1 d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)",
@@ -670,7 +678,7 @@ def band_step(vctl, middle, gain):
     return -1 if faster else 1
 
 
-def probe(corner, band, name):
+def probe(corner, band, name, amp_code):
     """The free tank of the whole IP, injection off, from two vctl presets around the middle.
 
     vctl floats from its .ic, as in every later run, and no bench source touches it. The tank's
@@ -680,7 +688,8 @@ def probe(corner, band, name):
     """
     vdd = corner["vdd"]
     levels = [vdd / 2 + offset for offset in PROBE_LEVELS]
-    setups = [Setup(band=band, vctl=level, inj_en=0, start=PROBE_STOP - REF_PERIOD / 2, cycles=0) for level in levels]
+    setups = [Setup(band=band, vctl=level, inj_en=0, start=PROBE_STOP - REF_PERIOD / 2, cycles=0, amp_code=amp_code)
+              for level in levels]
     with ThreadPoolExecutor(max_workers=2) as pool:
         waves = list(pool.map(lambda pair: run_ip(tie_deck(pair[1], corner, f"{name}_{pair[0]}"), f"{name}_{pair[0]}"),
                               enumerate(setups)))
@@ -723,7 +732,7 @@ def slipped(errors):
     return bool(np.any(np.abs(np.diff(errors)) > OUT_PERIOD / 4))
 
 
-def lock_point(corner, band, vctl, start, cycles, name, vint=None, code=(3, 64)):
+def lock_point(corner, band, vctl, start, cycles, name, amp_code, code=(3, 64)):
     """Injection on, pump held, vctl floating from its preset; the tank runs free until the first pulse at start.
 
     The locked figures come from the last SETTLED_CYCLES cycles. The tank's frequency between
@@ -731,7 +740,8 @@ def lock_point(corner, band, vctl, start, cycles, name, vint=None, code=(3, 64))
     div16 less the reference edge for every cycle, and the fit of its settling tells how far the
     first pulse met the tank from its locked place.
     """
-    setup = Setup(band=band, vctl=vctl, inj_en=1, start=start, cycles=cycles, vint=vint, coarse=code[0], fine=code[1])
+    setup = Setup(band=band, vctl=vctl, inj_en=1, start=start, cycles=cycles, amp_code=amp_code, coarse=code[0],
+                  fine=code[1])
     wave = run_ip(tie_deck(setup, corner, name), name)
     return read_lock_point(wave, corner, setup, name)
 
@@ -739,11 +749,17 @@ def lock_point(corner, band, vctl, start, cycles, name, vint=None, code=(3, 64))
 def read_lock_point(wave, corner, setup, name):
     """The figures of a lock-point run from its wave."""
     vdd = corner["vdd"]
-    band, vctl, start, cycles, vint = setup.band, setup.vctl, setup.start, setup.cycles, setup.vint
+    band, vctl, start, cycles = setup.band, setup.vctl, setup.start, setup.cycles
     references = rising(wave, "ref_in", vdd / 2)
     tank = tank_edges(wave)
     divided = rising(wave, "div16", vdd / 2)
-    last = references[-SETTLED_CYCLES - 1:]
+    # The figures are read over the cycles that the lock run reads, not the run's last ones. At a
+    # fixed amplitude code the swing still drifts late in the run, so a start that flattens the
+    # last cycles leaves the lock run's cycles ramping.
+    if references.size < SETTLE_IN + SETTLED_CYCLES + 1:
+        raise measure.MeasureError(f"{name}: {references.size} reference edges, too few for cycles {SETTLE_IN} to "
+                                   f"{SETTLE_IN + SETTLED_CYCLES}")
+    last = references[SETTLE_IN:SETTLE_IN + SETTLED_CYCLES + 1]
     detune = between_pulses(tank, last) - TARGET
     held = float(np.mean(cycle_means(wave, "vctl", last)))
     # clk_out may be missing here (an outbuf that does not toggle), which the loop run reports
@@ -762,10 +778,11 @@ def read_lock_point(wave, corner, setup, name):
     free = tank[tank < start]
     if free.size < 8:
         raise measure.MeasureError(f"{name}: {free.size} free tank edges before the first pulse")
-    integrator = cycle_means(wave, "vint", references)
+    flags = swing_flags(wave, last, vdd)
     return {
         "band": band, "vctl": vctl, "vctl_held": held, "detune": detune, "cycles": cycles,
-        "vint": vint, "vint_end": float(integrator[-1]), "vint_next": next_integrator(integrator, vint, corner, band, vctl),
+        "amp_code": setup.amp_code, "flags": flags, "amp_next": amplitude_step(setup.amp_code, flags),
+        "swing": tank_swing(wave, last),
         "tank": float(np.mean(after_each(tank, last[:-1]))),
         "drift_ps": float(np.ptp(after_each(divided, last[:-1])) / PS),
         "span_ps": span, "phase": phase, "divider": float(late),
@@ -778,25 +795,91 @@ def read_lock_point(wave, corner, setup, name):
     }
 
 
-def next_integrator(integrator, used, corner, band=3, vctl=None):
-    """The amplitude integrator's start for the next run, from this run's cycle means of vint.
+def amplitude_codes():
+    return file_module(AMPLITUDE_FILE, "amplitude_code")
 
-    The integrator settles over about 40 reference cycles, after a fast move in the first few
-    that every run from the same start repeats. Moving the start by the distance from the end of
-    that fast move (cycle INTEGRATOR_FAST) to where the slow part settles puts the next run on its
-    settled value after the same fast move. A slow part that the fit can't place within
-    VINT_REACH moves the start by what the run itself moved after the fast part.
+
+def start_code(corner, band):
+    """The centred amplitude code of model/amplitude_code.py at the corner and band."""
+    try:
+        value = amplitude_codes().code(corner["name"], band)
+    except KeyError as error:
+        raise spice.SimulationError(f"{AMPLITUDE_FILE.name}: {error.args[0]}") from None
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= CODE_TOP:
+        raise spice.SimulationError(f"{AMPLITUDE_FILE.name} gives code {value!r} at {corner['name']} band {band}")
+    return value
+
+
+def swing_flags(wave, references, vdd):
+    """Each window flag's share of the time high, from its cycle means over the cycles given."""
+    return {name: float(np.mean(cycle_means(wave, name, references))) / vdd for name in FLAGS}
+
+
+def amplitude_step(code, flags, swing=None, slope=None, target=None):
+    """The code that ctrl ends on from this run's flags: up while swing_lo is high, down while swing_hi is.
+
+    A flag counts as high when it is high over more than half of the cycles read. Inside the
+    window the code holds, as it does in lock. Outside it, ctrl climbs one code a dwell until
+    swing_mid turns, so where the run's swing and the swing of one code are known the code moves
+    at once to the lowest one expected at or above the target, and by one code otherwise. Flags
+    that contradict the target comparator, or a code at an end with its flag still high, fail.
     """
-    if used is None:
-        used = file_module(ROOT / "model" / "amplitude_preset.py", "amplitude_preset").preset(corner["name"], band, vctl)[0]
-    integrator = np.asarray(integrator, dtype=float)
-    if integrator.size < INTEGRATOR_FAST + 4:
-        raise measure.MeasureError(f"{integrator.size} cycles of vint, too few to place its settling")
-    after = integrator[INTEGRATOR_FAST]
-    settled, _, ratio = settling_fit(integrator[INTEGRATOR_FAST:])
-    if abs(settled - after) > VINT_REACH or ratio >= 0.99:
-        settled = integrator[-1]
-    return float(used + settled - after)
+    missing = [name for name in FLAGS if name not in flags]
+    if missing:
+        raise measure.MeasureError(f"no reading of {missing}")
+    for name, share in flags.items():
+        if not np.isfinite(share) or not -FLAG_SPAN <= share <= 1 + FLAG_SPAN:
+            raise measure.MeasureError(f"{name} reads {share!r} of vdd, not a logic level")
+    low, middle, high = (flags[name] > 0.5 for name in FLAGS)
+    if (low and (high or middle)) or (high and not middle):
+        raise spice.SimulationError("the window flags disagree: " +
+                                    ", ".join(f"{name} {share:.2f}" for name, share in flags.items()))
+    way = 1 if low else -1 if high else 0
+    moved = code + way
+    if way and 0 <= moved <= CODE_TOP and None not in (swing, slope, target) and slope > 0:
+        wanted = code + int(np.ceil((target - swing) / slope - 1e-9))
+        if (wanted - code) * way > 1:
+            moved = min(max(wanted, 0), CODE_TOP)
+    if not 0 <= moved <= CODE_TOP:
+        raise spice.SimulationError(f"amplitude code {code} with {'swing_lo' if low else 'swing_hi'} still high")
+    return moved
+
+
+def swing_slope(corner, band, runs=()):
+    """Swing a side per code: the secant of the two latest runs at different codes, else
+    model/amplitude_code.py's points at the corner and band, else None."""
+    others = [run for run in runs[:-1] if runs and run["amp_code"] != runs[-1]["amp_code"]]
+    if others:
+        later, earlier = runs[-1], others[-1]
+        secant = (later["swing"] - earlier["swing"]) / (later["amp_code"] - earlier["amp_code"])
+        if secant > 0:
+            return float(secant)
+    points = getattr(amplitude_codes(), "SWING", {}).get(corner["name"], {}).get(band)
+    if not points or len(points) < 2:
+        return None
+    codes, swings = np.array(points, dtype=float).T
+    fitted = float(np.polyfit(codes, swings, 1)[0])
+    return fitted if fitted > 0 else None
+
+
+def code_series(wave, times, vdd):
+    """The amplitude code on a0 to a5 at each of the times given."""
+    codes = np.zeros(len(times), dtype=int)
+    for index, bit in enumerate(CODE_BITS):
+        codes += (np.interp(times, wave["time"], wave[bit]) > vdd / 2).astype(int) << index
+    return codes
+
+
+def tank_swing(wave, references):
+    """Swing a side, the median over the cycles given of a quarter of the differential peak-to-peak."""
+    swings = []
+    for first, second in zip(references[:-1], references[1:]):
+        inside = (wave["time"] >= first) & (wave["time"] < second)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no tank samples in the cycle at {first * 1e9:.2f} ns")
+        differential = wave["outp"][inside] - wave["outn"][inside]
+        swings.append(np.ptp(differential) / 4)
+    return float(np.median(swings))
 
 
 def locked_shift(point, wanted_detune):
@@ -827,8 +910,8 @@ def next_start(point, vctl, free_gain, wanted_detune=0.0):
     return float(wanted - round((wanted - LOCK_START) / point["free_period"]) * point["free_period"])
 
 
-def interpolated_start(first, second, skip=3):
-    """Start that holds div16 flattest after cycle skip, from two runs at one lock point that differ in start.
+def interpolated_start(first, second, skip=SETTLE_IN, cycles=SETTLED_CYCLES):
+    """Start that holds div16 flattest over cycles skip on, from two runs at one lock point that differ in start.
 
     The error moves linearly with the start, so the run at first's start plus a fraction of the
     difference has first's errors plus that fraction of the difference between the two runs. The
@@ -839,9 +922,9 @@ def interpolated_start(first, second, skip=3):
     if early.size != late.size or early.size < skip + 4:
         raise measure.MeasureError(f"runs of {early.size} and {late.size} cycles can't be compared after cycle {skip}")
     moved = second["start"] - first["start"]
-    difference = (late - early)[skip:]
+    difference = (late - early)[skip:skip + cycles]
     difference = difference - difference.mean()
-    tail = early[skip:] - early[skip:].mean()
+    tail = early[skip:skip + cycles] - early[skip:skip + cycles].mean()
     spread = float(difference @ difference)
     if abs(moved) < 1e-12 or spread < (0.1 * PS) ** 2 * difference.size:
         raise measure.MeasureError("the two runs start too close together to show how the start moves the error")
@@ -860,7 +943,8 @@ def code_holds(point, table, fine_step, advance):
 
 def settled(point):
     return (not point["slipped"] and point["span_ps"] is not None and point["span_ps"] <= SEARCH_SPAN
-            and abs(point["detune"]) <= SEARCH_DETUNE and point["drift_ps"] * PS <= WELL_LOCKED)
+            and abs(point["detune"]) <= SEARCH_DETUNE and point["drift_ps"] * PS <= WELL_LOCKED
+            and point["amp_next"] == point["amp_code"])
 
 
 def search(corner):
@@ -871,15 +955,20 @@ def search(corner):
     first pulse by the settling of the run before. Once the tank runs within SEARCH_DETUNE between
     pulses, runs of LOCK_CYCLES at that vctl follow until one holds its clk_out error within
     SEARCH_SPAN; that run is the stored lock point, which CI repeats.
+
+    Every run starts at the amplitude code of model/amplitude_code.py for its band or at the
+    code that the run before stepped to. A run whose window flags ask for a step is never
+    stored, and the next one runs at the stepped code, so the stored code is one on which ctrl
+    would hold.
     """
     band, tried, log = 4, set(), []
     try:
-        earlier = stored_preset(corner)
+        earlier = stored_preset(corner, SEARCH_START_KEYS)
     except spice.SimulationError:
         earlier = None
     while earlier is None:
         tried.add(band)
-        gain, wanted, frequencies = probe(corner, band, f"probe_b{band}")
+        gain, wanted, frequencies = probe(corner, band, f"probe_b{band}", start_code(corner, band))
         log.append(f"band {band}: free tank {frequencies[0] / 1e9:.4f} and {frequencies[1] / 1e9:.4f} GHz, "
                    f"{gain / 1e6:.0f} MHz/V, 3.2 GHz at vctl {wanted:.3f} V")
         move = band_step(wanted, corner["vdd"] / 2, gain)
@@ -894,7 +983,9 @@ def search(corner):
         band, wanted, gain = int(earlier["band"]), float(earlier["vctl"]), float(earlier["gain_mhz_per_v"]) * 1e6
         log.append(f"from the stored lock point: band {band}, vctl {wanted:.5f} V, {earlier['start_ns']:.4f} ns")
     runs, vctl, gain_seen = [], wanted, gain
-    vint = None if earlier is None else earlier.get("vint")
+    amp_code = start_code(corner, band)
+    target = float(amplitude_codes().WINDOW_V[1])
+    log.append(f"amplitude code {amp_code} from {AMPLITUDE_FILE.name}")
     start = LOCK_START if earlier is None else float(earlier["start_ns"]) * 1e-9
     code = (3, 64) if earlier is None else (int(earlier["coarse"]), int(earlier["fine"]))
     table, fine_step = refdel_table(corner)
@@ -903,11 +994,15 @@ def search(corner):
     for index in range(SEARCH_RUNS):
         near = (bool(runs) and abs(runs[-1]["detune"]) <= SEARCH_DETUNE and not runs[-1]["slipped"]) or \
             (earlier is not None and index == 0)
-        point = lock_point(corner, band, vctl, start, LOCK_CYCLES if near else SEARCH_CYCLES, f"search_{index}", vint,
-                           code)
+        point = lock_point(corner, band, vctl, start, LOCK_CYCLES if near else SEARCH_CYCLES, f"search_{index}",
+                           amp_code, code)
+        point["amp_next"] = amplitude_step(amp_code, point["flags"], point["swing"],
+                                           swing_slope(corner, band, runs + [point]), target)
         runs.append(point)
-        log.append(f"run {index} at vctl {vctl:.5f} V, vint {point['vint_end']:.4f} V at the end "
-                   f"(next start {point['vint_next']:.4f}), from {start * 1e9:.4f} ns: {point['detune'] / 1e6:+.3f} MHz, "
+        flags = " ".join(f"{name.removeprefix('swing_')} {share:.2f}" for name, share in point["flags"].items())
+        log.append(f"run {index} at vctl {vctl:.5f} V, amplitude code {amp_code} (swing {point['swing']:.4f} V, "
+                   f"flags {flags}, next code {point['amp_next']}), from {start * 1e9:.4f} ns: "
+                   f"{point['detune'] / 1e6:+.3f} MHz, "
                    f"div16 within {point['drift_ps']:.2f} ps, clk_out span {point['span_ps']} ps, "
                    f"settling ratio {point['ratio']:.3f}, first pulse {point['offset'] / PS:+.1f} ps off")
         print(f"search: {log[-1]}", file=sys.stderr, flush=True)
@@ -925,6 +1020,16 @@ def search(corner):
         if near and settled(point) and code_holds(point, table, fine_step, advance):
             point["log"] = log
             return point
+        # A settled run whose refd misses the flip runs again with the code alone moved. Its start
+        # stays, because at a fixed amplitude code the swing is still falling slowly at the end of
+        # the run and the first pulse's offset is what holds clk_out flat over the last cycles.
+        if near and settled(point):
+            try:
+                start, coarse, fine, _ = aligned(dict(point, offset=0.0), table, fine_step, advance, reach=0)
+                code = (coarse, fine)
+                continue
+            except spice.SimulationError:
+                pass
         # a run still pulling in reads a detune that its own phase error sets, so only its start moves
         if abs(point["detune"]) > SEARCH_DETUNE and (point["drift_ps"] * PS <= SEARCH_DRIFT or point["slipped"]):
             step_gain = gain
@@ -939,7 +1044,8 @@ def search(corner):
         else:
             moved = vctl
         pair = len(runs) >= 2 and moved == vctl and abs(runs[-2]["vctl"] - vctl) < PAIR_VCTL \
-            and PS < abs(runs[-2]["start"] - point["start"]) < OUT_PERIOD / 2 and runs[-2]["cycles"] == point["cycles"]
+            and PS < abs(runs[-2]["start"] - point["start"]) < OUT_PERIOD / 2 \
+            and runs[-2]["cycles"] == point["cycles"] and runs[-2]["amp_code"] == point["amp_code"] == point["amp_next"]
         if pair:
             start = interpolated_start(runs[-2], point)
         else:
@@ -952,19 +1058,23 @@ def search(corner):
         start, coarse, fine, _ = aligned(planned, table, fine_step, advance)
         code = (coarse, fine)
         vctl = moved
-        vint = point["vint_next"]
+        amp_code = point["amp_next"]
     raise spice.SimulationError("no lock point settled: " + "; ".join(log))
 
 
-def stored_preset(corner):
+STORED_KEYS = ("band", "vctl", "start_ns", "cycles", "gain_mhz_per_v", "coarse", "fine", "amp_code")
+# a lock point stored before the amplitude code existed still gives the search its first run
+SEARCH_START_KEYS = tuple(key for key in STORED_KEYS if key != "amp_code")
+
+
+def stored_preset(corner, needed=STORED_KEYS):
     """The lock point that make loop-presets found for this corner (model/loop_preset.py)."""
     module = file_module(PRESET_FILE, "loop_preset")
     if corner["name"] not in module.LOCK_POINTS:
         raise spice.SimulationError(f"{PRESET_FILE.name} holds no lock point for {corner['name']}; "
                                     f"run make loop-presets")
     preset = module.LOCK_POINTS[corner["name"]]
-    missing = [key for key in ("band", "vctl", "start_ns", "cycles", "gain_mhz_per_v", "coarse", "fine")
-               if key not in preset]
+    missing = [key for key in needed if key not in preset]
     if missing:
         raise spice.SimulationError(f"the lock point for {corner['name']} lacks {missing}")
     return preset
@@ -975,18 +1085,20 @@ def presets(corner, code=None, name="lock_point"):
     preset = stored_preset(corner)
     code = code or (int(preset["coarse"]), int(preset["fine"]))
     point = lock_point(corner, int(preset["band"]), float(preset["vctl"]), float(preset["start_ns"]) * 1e-9,
-                       int(preset["cycles"]), name, preset.get("vint"), code)
+                       int(preset["cycles"]), name, int(preset["amp_code"]), code)
     point["gain"] = float(preset["gain_mhz_per_v"]) * 1e6
-    point["log"] = [f"band {preset['band']}, vctl {preset['vctl']:.5f} V, first pulse at {preset['start_ns']:.4f} ns "
-                    f"(model/loop_preset.py): {point['detune'] / 1e6:+.3f} MHz between pulses, "
-                    f"div16 within {point['drift_ps']:.2f} ps"]
+    point["log"] = [f"band {preset['band']}, vctl {preset['vctl']:.5f} V, amplitude code {preset['amp_code']}, first "
+                    f"pulse at {preset['start_ns']:.4f} ns (model/loop_preset.py): {point['detune'] / 1e6:+.3f} MHz "
+                    f"between pulses, div16 within {point['drift_ps']:.2f} ps, swing {point['swing']:.4f} V a side"]
     return point
 
 
-SEARCH_KEYS = ("corner", "band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "detune_mhz",
-               "span_ps")
-PRESET_ORDER = ("band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "vint", "detune_mhz",
-                "span_ps", "lock_coarse", "lock_fine") + PLACED_KEYS + ("bench_advance_ps", "fine_step_ps")
+SEARCH_KEYS = ("corner", "band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "amp_code",
+               "detune_mhz", "span_ps")
+PRESET_ORDER = ("band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "amp_code", "swing_v",
+                "detune_mhz", "span_ps", "lock_coarse", "lock_fine", *PLACED_KEYS, "bench_advance_ps",
+                "fine_step_ps")
+INTEGER_KEYS = ("band", "cycles", "coarse", "fine", "amp_code", "lock_coarse", "lock_fine")
 
 
 def found_json(folder, name):
@@ -1006,8 +1118,7 @@ def preset_text(points):
         items = []
         for key in keys:
             value = point[key]
-            items.append(f'"{key}": {int(value)}' if key in ("band", "cycles", "coarse", "fine", "lock_coarse",
-                                                              "lock_fine") else f'"{key}": {float(value):.10g}')
+            items.append(f'"{key}": {int(value)}' if key in INTEGER_KEYS else f'"{key}": {float(value):.10g}')
         lines.append(f'    "{corner}": {{')
         for index in range(0, len(items), 6):
             lines.append("        " + ", ".join(items[index:index + 6]) + ",")
@@ -1055,8 +1166,8 @@ def write_presets(folders, path=PRESET_FILE):
 def aligned(point, table, fine_step, advance=0.0, reach=8):
     """Start of the reference and refdel codes for a run that starts in lock.
 
-    A later run starts from the lock point's band, vctl and integrator, so its tank runs free as the
-    lock point's did until the first pulse. The reference starts where the lock point's did, less
+    A later run starts from the lock point's band, vctl and amplitude code, so its tank runs free
+    as the lock point's did until the first pulse. The reference starts where the lock point's did, less
     the error that its settling shows, so that the first pulse meets the tank on its locked place.
     It may move by whole free tank periods, and each period later puts div16 one tank period earlier
     against the reference. refd goes advance after the locked div16 edge, where bbpd's decision flips.
@@ -1089,7 +1200,7 @@ def gated_preset(build, setup, cycles_to_gate):
     """ctrl's preset with the next gated decision that many reference cycles after the first pulse."""
     since = 2 * GATE_PERIOD - cycles_to_gate
     return {"band": setup.band, "coarse": setup.coarse, "fine": setup.fine, "gate_period": GATE_PERIOD,
-            "gate_phase": build.gate_phase(since)}
+            "gate_phase": build.gate_phase(since), "amp_code": setup.amp_code}
 
 
 def ctrl_run(setup, corner, name, cycles_to_gate):
@@ -1268,6 +1379,9 @@ def lock_point_in_place(corner):
                                         f"at {point['code']}")
     if point["phase"] is None:
         raise spice.SimulationError("clk_out does not toggle in the lock-point run, so it has no locked phase")
+    if point["amp_next"] != point["amp_code"]:
+        raise spice.SimulationError(f"the swing left the window at amplitude code {point['amp_code']} "
+                                    f"({point['swing']:.4f} V a side), so ctrl would step it; run make loop-presets")
     return point, dict(bench_advance=bench_advance, advance=advance, window=window, recorded=recorded, start=start,
                        coarse=coarse, fine=fine, fine_step=fine_step)
 
@@ -1306,7 +1420,8 @@ def place_bench():
 def preset_setup(preset):
     """A run that starts from a stored, placed lock point."""
     return Setup(band=int(preset["band"]), coarse=int(preset["coarse"]), fine=int(preset["fine"]),
-                 vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9, vint=preset.get("vint"))
+                 vctl=float(preset["vctl"]), start=float(preset["start_ns"]) * 1e-9,
+                 amp_code=int(preset["amp_code"]))
 
 
 def placed_preset(corner):
@@ -1384,6 +1499,14 @@ def lock_run_figures(wave, preset, corner):
     ripple = [np.ptp(wave["vctl"][(wave["time"] >= first) & (wave["time"] < second)])
               for first, second in zip(window[:-1], window[1:])]
     dj, both = dj_pp_ps(window, wave, vdd)
+    codes = code_series(wave, references, vdd)
+    flags = swing_flags(wave, window, vdd)
+    figures.update({
+        "amp_code": int(codes[-1]), "amp_code_steps": int(np.count_nonzero(np.diff(codes))),
+        "amp_code_preset": int(preset["amp_code"]), "swing_v": tank_swing(wave, window),
+        **{f"{name}_share": share for name, share in flags.items()},
+        "swing_in_window": int(flags["swing_lo"] <= 0.5 and flags["swing_hi"] <= 0.5),
+    })
     figures.update({
         "lock_drift_ps": measure.lock_drift_ps(window, divided, SETTLED_CYCLES),
         "dj_pp_ps": dj, "dj_both_edges": both,
@@ -1408,6 +1531,7 @@ def loop_bench():
     spice.figure("kvco_mhz_per_v", preset["gain_mhz_per_v"])
     spice.figure("preset_coarse", setup.coarse)
     spice.figure("preset_fine", setup.fine)
+    spice.figure("preset_amp_code", setup.amp_code)
     spice.figure("detector_advance_in_place_ps", preset["advance_ps"])
 
     # the lock run beside one sign run, then the other, so that at most two ngspice runs share the machine
@@ -1427,6 +1551,8 @@ def loop_bench():
     faults = []
     if figures["void"]:
         faults.append(f"e spans {figures['lock_point_span_ps']:.2f} ps over the settled cycles, so the run is not in lock")
+    if figures["amp_code_steps"] or figures["amp_code"] != setup.amp_code:
+        faults.append(f"ctrl moved the amplitude code from {setup.amp_code} to {figures['amp_code']} during the run")
     if not figures["gate_correction_ok"]:
         print(f"lock run: bbpd called div16 {'early' if figures['gate_decision_early'] else 'late'}, the pump went "
               f"{WAYS[figures['gate_pump']]}, vctl moved {figures['gate_vctl_move_mv']:+.3f} mV and the tank "
@@ -1458,10 +1584,13 @@ def search_bench():
     found = {"corner": corner["name"], "band": point["band"], "vctl": point["vctl"], "start_ns": point["start"] * 1e9,
              "cycles": point["cycles"], "coarse": point["code"][0], "fine": point["code"][1],
              "gain_mhz_per_v": point["gain"] / 1e6, "detune_mhz": point["detune"] / 1e6,
-             "span_ps": point["span_ps"], "vint": point["vint"], "run": point["wave"]}
+             "span_ps": point["span_ps"], "amp_code": point["amp_code"], "swing_v": point["swing"],
+             "run": point["wave"]}
     (spice.run_folder() / "lock_point.json").write_text(json.dumps(found, indent=1) + "\n")
     spice.figure("lock_point_detune_mhz", found["detune_mhz"])
     spice.figure("lock_point_span_ps", found["span_ps"])
+    spice.figure("lock_point_amp_code", found["amp_code"])
+    spice.figure("lock_point_swing_v", found["swing_v"])
 
 
 def main(argv=None):

@@ -42,12 +42,13 @@ PACE_PERIOD = 50e-12
 RISE_TO_TANH = 2 * math.atanh(0.6)
 
 # the lock point's own keys (model/loop_preset.py), and those that place div16 and refd
-LOCK_KEYS = ("band", "vctl", "coarse", "fine", "gain_mhz_per_v", "detune_mhz")
+LOCK_KEYS = ("band", "vctl", "coarse", "fine", "amp_code", "gain_mhz_per_v", "detune_mhz")
 PLACE_KEYS = ("advance_ps", "div16_ps", "refd_ps", "div16_rise_ps")
 INJECTION_KEYS = ("beta", "shift_ps", "width_ps", "delay_ps")
 
-# ctrl's inputs from blocks that the deck leaves out, at their level in lock
-TIED = {"swing_ok": 1}
+# ctrl's inputs from blocks that the deck leaves out, at their level in lock. The amplitude flags
+# are tied inside the window, where ctrl holds the lock point's code.
+TIED = {"swing_lo": 0, "swing_mid": 1, "swing_hi": 0}
 
 WAVES = {"ref_in": "v(ref_in)", "div16": "v(div16)", "div32": "v(div32)", "refd": "v(refd)", "vctl": "v(vctl)",
          "up": "v(up)", "dn": "v(dn)", "dec": "v(dec)", "inj_en": "v(inj_en)", "pump_en": "v(pump_en)",
@@ -103,7 +104,7 @@ def parameters(corner_name, preset_file=PRESET_FILE, fit_file=FIT_FILE):
     for key in INJECTION_KEYS:
         values[key] = number(injection, key, f"{Path(fit_file).name} (INJECTION) at {corner_name}")
         sources[key] = f"{Path(fit_file).name}, from {injection.get('run', 'an unnamed run')}"
-    for key in ("band", "coarse", "fine"):
+    for key in ("band", "coarse", "fine", "amp_code"):
         values[key] = int(values[key])
     checks = [(0 < values["beta"] < 1, "beta must lie between 0 and 1"),
               (values["width_ps"] > 0, "the pulse width must be positive"),
@@ -112,7 +113,8 @@ def parameters(corner_name, preset_file=PRESET_FILE, fit_file=FIT_FILE):
               (0 < values["refd_ps"] < REF_PERIOD / PS, "refd must fall within the reference cycle"),
               (values["gain_mhz_per_v"] != 0, "the oscillator's gain is zero"),
               (0 <= values["band"] <= 7 and 0 <= values["coarse"] <= 7 and 0 <= values["fine"] <= 127,
-               "band, coarse or fine code out of range")]
+               "band, coarse or fine code out of range"),
+              (0 <= values["amp_code"] <= bench.CODE_TOP, "amplitude code out of range")]
     for held, message in checks:
         if not held:
             raise spice.SimulationError(f"settling fit at {corner_name}: {message}")
@@ -444,7 +446,7 @@ def settling_run(corner, preset, folder):
     load = varactor_load(corner, preset["vctl"], folder)
     coarse, fine, fine_step = refd_code(preset, corner, folder)
     setup = bench.Setup(band=preset["band"], coarse=coarse, fine=fine, vctl=preset["vctl"], start=START,
-                        cycles=BEFORE + AFTER)
+                        cycles=BEFORE + AFTER, amp_code=preset["amp_code"])
     build = bench.file_module(ROOT / "tb" / "cosim" / "build.py", "cosim_build")
     vvp = build.build(bench.gated_preset(build, setup, BEFORE + bench.GATE_AFTER_STEP), folder)
     spice.run(settling_deck(corner, preset, osc, setup, vvp, load), "settling", folder)

@@ -1,9 +1,13 @@
+import re
+import shutil
+import subprocess
 import types
 
 import numpy as np
 import pytest
 
 from model import bench, measure
+from tb.cosim import build as cosim_build
 
 PS = 1e-12
 T0 = 312.5 * PS
@@ -21,11 +25,18 @@ def test_after_each_fails_without_a_later_edge():
 
 
 def test_levels_put_each_code_on_its_own_bits():
-    levels = bench.Setup(band=5, coarse=6, fine=0b1000001).levels()
+    levels = bench.Setup(band=5, coarse=6, fine=0b1000001, amp_code=0b100110).levels()
     assert [levels[f"b{bit}"] for bit in range(3)] == [1, 0, 1]
     assert [levels[f"c{bit}"] for bit in range(3)] == [0, 1, 1]
     assert [levels[f"f{bit}"] for bit in range(7)] == [1, 0, 0, 0, 0, 0, 1]
+    assert [levels[f"a{bit}"] for bit in range(6)] == [0, 1, 1, 0, 0, 1]
     assert set(levels) == set(bench.LEVELS)
+
+
+@pytest.mark.parametrize("code", [None, -1, 64, 17.0, True])
+def test_levels_need_an_amplitude_code(code):
+    with pytest.raises(ValueError, match="amplitude code"):
+        bench.Setup(amp_code=code).levels()
 
 
 def test_detuned_reference_is_short_by_the_detune():
@@ -52,22 +63,24 @@ def test_reference_falls_before_its_first_rising_edge():
 SUBCKT = """* top
 .subckt other a b
 .subckt reuvix vdda vddd vss ref_in clk_out clk_ctl en b0 b1 b2 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6
-+ inj_en pump_en track ifine prop pre dec dec_prev win_lo win_hi edge div32
-+ swing_ok
++ inj_en pump_en track ifine prop pre a0 a1 a2 a3 a4 a5 dec dec_prev win_lo win_hi edge div32
++ swing_lo swing_mid swing_hi
 xbias vdda vss en vmid bias
 .ends reuvix
 """
 IP = bench.subckt_ports(SUBCKT, "reuvix")
 GOOD = types.SimpleNamespace(
-    INPUTS=["clk_ctl", "swing_ok", "dec", "dec_prev", "win_lo", "win_hi", "edge", "div32"],
+    INPUTS=["clk_ctl", "swing_lo", "swing_mid", "swing_hi", "dec", "dec_prev", "win_lo", "win_hi", "edge", "div32"],
     OUTPUTS=["en", "b2", "b1", "b0", "c2", "c1", "c0", "f6", "f5", "f4", "f3", "f2", "f1", "f0",
+             "a5", "a4", "a3", "a2", "a1", "a0",
              "inj_en", "pump_en", "track", "ifine", "prop", "pre", "lock", "lol", "cal_fail"])
 
 
 def test_subckt_ports_follow_continuation_lines():
     assert IP[:6] == ["vdda", "vddd", "vss", "ref_in", "clk_out", "clk_ctl"]
-    assert IP[-2:] == ["div32", "swing_ok"]
-    assert len(IP) == 33
+    assert IP[26:32] == ["a0", "a1", "a2", "a3", "a4", "a5"]
+    assert IP[-3:] == ["swing_lo", "swing_mid", "swing_hi"]
+    assert len(IP) == 41
     with pytest.raises(bench.spice.SimulationError):
         bench.subckt_ports(SUBCKT, "missing")
 
@@ -92,9 +105,12 @@ def test_cosim_ports_fail_on_an_ip_port_without_a_bit():
     short = types.SimpleNamespace(INPUTS=GOOD.INPUTS[:-1], OUTPUTS=GOOD.OUTPUTS)
     with pytest.raises(bench.spice.SimulationError, match="div32"):
         bench.cosim_ports(short, IP)
-    without = bench.subckt_ports(SUBCKT.replace("+ swing_ok\n", ""), "reuvix")
-    with pytest.raises(bench.spice.SimulationError, match="swing_ok"):
+    without = bench.subckt_ports(SUBCKT.replace(" swing_hi\n", "\n"), "reuvix")
+    with pytest.raises(bench.spice.SimulationError, match="swing_hi"):
         bench.cosim_ports(GOOD, without)
+    uncoded = types.SimpleNamespace(INPUTS=GOOD.INPUTS, OUTPUTS=[name for name in GOOD.OUTPUTS if name != "a3"])
+    with pytest.raises(bench.spice.SimulationError, match="a3"):
+        bench.cosim_ports(uncoded, IP)
 
 
 def test_cosim_ports_fail_on_an_ip_without_ctrl_outputs():
@@ -108,8 +124,79 @@ def test_ip_instance_follows_the_subckt_line():
     words = bench.ip_instance(IP, nodes).split()
     assert words[0] == "xdut" and words[-1] == "reuvix"
     assert words[1:4] == ["vdda", "vddd", "0"]
-    assert words[-2] == "swing_ok"
+    assert words[-4:-1] == ["swing_lo", "swing_mid", "swing_hi"]
     assert len(words) == len(IP) + 2
+
+
+def test_held_lines_set_the_code_on_dc_sources_and_the_rest_on_tie_cells():
+    levels = bench.Setup(band=1, amp_code=0b000101).levels()
+    lines = bench.held_lines(bench.LEVELS, levels, 1.14)
+    assert "va0 a0 0 1.14" in lines and "va1 a1 0 0" in lines and "va2 a2 0 1.14" in lines
+    assert "xtie_b0 b0 vlogic 0 sg13g2_tiehi" in lines and "xtie_b1 b1 vlogic 0 sg13g2_tielo" in lines
+    assert len(lines) == len(bench.LEVELS) + 1
+
+
+def test_cosim_preset_needs_an_amplitude_code():
+    text = cosim_build.preset_text({"band": 5, "coarse": 2, "fine": 70, "gate_phase": 15, "amp_code": 63})
+    assert "localparam int PRESET_AMP_CODE = 63;" in text
+    for code in (64, -1, True, 17.0):
+        with pytest.raises(ValueError, match="amp_code"):
+            cosim_build.preset_text({"band": 5, "coarse": 2, "fine": 70, "gate_phase": 15, "amp_code": code})
+    with pytest.raises(ValueError, match="lacks amp_code"):
+        cosim_build.preset_text({"band": 5, "coarse": 2, "fine": 70, "gate_phase": 15})
+
+
+WRAPPER_TB = """`timescale 1ps/1ps
+module wrapper_tb;
+    reg [{inputs}:0] in_bits = '0;
+    wire [{outputs}:0] out_bits;
+    ctrl_cosim wrapper (.in_bits(in_bits), .out_bits(out_bits));
+    always #5000 in_bits[{inputs}] = ~in_bits[{inputs}];
+    initial begin
+        in_bits[{middle}] = 1'b1;
+        #500000 $display("bits %b", out_bits);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_the_wrappers_preset_reaches_ctrls_outputs(tmp_path):
+    # with its flags inside the window ctrl holds the preset code and band for 50 clk_ctl cycles; the
+    # alignment moves refdel on the constant dec, so fine is not read
+    ports = bench.file_module(bench.ROOT / "tb" / "cosim" / "ports.py", "cosim_ports")
+    preset = {"band": 3, "coarse": 5, "fine": 103, "gate_phase": 15, "amp_code": 0b100110}
+    vvp = cosim_build.build(preset, tmp_path)
+    bench_text = WRAPPER_TB.format(inputs=len(ports.INPUTS) - 1, outputs=len(ports.OUTPUTS) - 1,
+                                   middle=len(ports.INPUTS) - 1 - ports.INPUTS.index("swing_mid"))
+    (tmp_path / "wrapper_tb.sv").write_text(bench_text)
+    sources = [bench.ROOT / "tb/cosim/ctrl_cosim.sv", *sorted((bench.ROOT / "rtl").glob("*.sv"))]
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "wrapper_tb", "-o",
+                               str(tmp_path / "tb.vvp"), str(tmp_path / "wrapper_tb.sv"), *map(str, sources)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    assert vvp.is_file()
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    found = re.search(r"bits ([01]+)", run.stdout)
+    assert found, run.stdout + run.stderr
+    bits = dict(zip(ports.OUTPUTS, map(int, found.group(1))))
+    value = lambda prefix, width: sum(bits[f"{prefix}{index}"] << index for index in range(width))
+    assert (value("a", 6), value("b", 3)) == (0b100110, 3)
+    assert (bits["en"], bits["pre"], bits["cal_fail"], bits["lol"]) == (1, 0, 0, 0)
+
+
+def test_the_wrapper_the_ports_and_the_ip_agree():
+    # the real files: every bit of ctrl_cosim's vectors names a port of blocks/reuvix.spice
+    ports = bench.file_module(bench.ROOT / "tb" / "cosim" / "ports.py", "cosim_ports")
+    inputs, outputs = bench.cosim_ports(ports, bench.ip_ports())
+    wrapper = (bench.ROOT / "tb" / "cosim" / "ctrl_cosim.sv").read_text()
+    widths = {name: int(high) + 1 for high, name in re.findall(r"wire \[(\d+):0\]\s+(in_bits|out_bits)", wrapper)}
+    assert widths == {"in_bits": len(inputs), "out_bits": len(outputs)}
+    assert "dut.amp.code = 6'(PRESET_AMP_CODE);" in wrapper
+    # amp_code[5:0] follows fine in the output vector, most significant bit first
+    assert outputs[outputs.index("f0") + 1:outputs.index("f0") + 7] == ["a5", "a4", "a3", "a2", "a1", "a0"]
+    assert re.search(r"\{en, band, coarse, fine, amp_code, inj_en", wrapper)
 
 
 # lock-point measurements
@@ -312,7 +399,7 @@ def test_next_start_stays_within_half_a_tank_period_of_the_usual_start():
 
 def lock_point_json(folder, corner, **changes):
     point = {"corner": corner, "band": 4, "vctl": 0.70558, "start_ns": 10.10433, "cycles": 16, "coarse": 6, "fine": 40,
-             "gain_mhz_per_v": 511.0, "detune_mhz": 0.12, "span_ps": 0.31, "vint": 0.5432}
+             "gain_mhz_per_v": 511.0, "detune_mhz": 0.12, "span_ps": 0.31, "amp_code": 17, "swing_v": 0.1712}
     point.update(changes)
     where = folder / corner / "spec" / "loop_search" / corner
     where.mkdir(parents=True)
@@ -327,9 +414,21 @@ def test_write_presets_reads_back_every_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "PRESET_FILE", path)
     assert bench.stored_preset({"name": "ss"})["band"] == 3
     assert bench.stored_preset({"name": "tt"})["start_ns"] == pytest.approx(10.10433)
-    assert bench.stored_preset({"name": "tt"})["vint"] == pytest.approx(0.5432)
+    assert bench.stored_preset({"name": "tt"})["amp_code"] == 17
+    assert isinstance(bench.stored_preset({"name": "tt"})["amp_code"], int)
+    assert bench.stored_preset({"name": "tt"})["swing_v"] == pytest.approx(0.1712)
     with pytest.raises(bench.spice.SimulationError):
         bench.stored_preset({"name": "ff"})
+
+
+def test_a_lock_point_without_a_code_serves_only_as_the_searchs_start(tmp_path, monkeypatch):
+    path = tmp_path / "loop_preset.py"
+    path.write_text('LOCK_POINTS = {"tt": {"band": 4, "vctl": 0.7, "start_ns": 10.4, "cycles": 22, "coarse": 5, '
+                    '"fine": 103, "gain_mhz_per_v": 423, "vint": 0.5124}}\n')
+    monkeypatch.setattr(bench, "PRESET_FILE", path)
+    with pytest.raises(bench.spice.SimulationError, match="amp_code"):
+        bench.stored_preset({"name": "tt"})
+    assert bench.stored_preset({"name": "tt"}, bench.SEARCH_START_KEYS)["band"] == 4
 
 
 def test_write_presets_fails_on_a_missing_figure_or_folder(tmp_path):
@@ -354,9 +453,9 @@ def test_stored_preset_fails_on_a_missing_file(tmp_path, monkeypatch):
 
 def test_gated_preset_places_the_gate_from_the_first_pulse():
     build = types.SimpleNamespace(gate_phase=lambda since: since // 2)
-    preset = bench.gated_preset(build, bench.Setup(band=3, coarse=2, fine=70), 34)
-    assert preset == {"band": 3, "coarse": 2, "fine": 70, "gate_period": 32, "gate_phase": 15}
-    assert bench.gated_preset(build, bench.Setup(), 8)["gate_phase"] == 28
+    preset = bench.gated_preset(build, bench.Setup(band=3, coarse=2, fine=70, amp_code=21), 34)
+    assert preset == {"band": 3, "coarse": 2, "fine": 70, "gate_period": 32, "gate_phase": 15, "amp_code": 21}
+    assert bench.gated_preset(build, bench.Setup(amp_code=9), 8)["gate_phase"] == 28
 
 
 def test_sign_check_passes_opposite_moves_the_right_way():
@@ -405,23 +504,117 @@ def test_gate_and_pump_cycles_are_read_from_the_waves():
     assert bench.pump_ways(down, references, 1.2)[9] == -1
 
 
-def test_next_integrator_moves_the_start_by_what_the_slow_part_still_has_to_go():
-    cycles = np.arange(22)
-    # fast rise of 5 mV over the first cycles, then a slow fall of 10 mV toward 0.516
-    fast = 0.521 + 0.005 * (1 - 0.5 ** cycles)
-    slow = -0.010 * (1 - 0.9 ** np.maximum(cycles - 6, 0))
-    vint = fast + slow
-    nudged = bench.next_integrator(vint, 0.540, {"name": "tt"})
-    # the slow part settles at 0.516, 9.9 mV below cycle 6, so the next start is that much lower
-    assert nudged == pytest.approx(0.540 + 0.516 - vint[6], abs=0.5e-3)
-    assert nudged < 0.540
-    rising = bench.next_integrator(0.5 + 0.0005 * cycles, 0.5, {"name": "tt"})
-    assert rising > 0.5
+# amplitude code
+
+def flags(low, middle, high):
+    return {"swing_lo": low, "swing_mid": middle, "swing_hi": high}
 
 
-def test_next_integrator_fails_on_too_few_cycles():
-    with pytest.raises(bench.measure.MeasureError):
-        bench.next_integrator(np.full(5, 0.5), 0.5, {"name": "tt"})
+def test_amplitude_step_climbs_on_swing_lo_and_falls_on_swing_hi():
+    assert bench.amplitude_step(17, flags(1.0, 0.0, 0.0)) == 18
+    assert bench.amplitude_step(17, flags(0.0, 1.0, 1.0)) == 16
+    # inside the window the code holds whichever side of the target it is on
+    assert bench.amplitude_step(17, flags(0.0, 1.0, 0.0)) == 17
+    assert bench.amplitude_step(17, flags(0.0, 0.0, 0.0)) == 17
+    # a flag high over more than half of the cycles counts as high
+    assert bench.amplitude_step(17, flags(0.6, 0.1, 0.0)) == 18
+    assert bench.amplitude_step(17, flags(0.4, 0.1, 0.0)) == 17
+
+
+def test_amplitude_step_fails_at_either_end_with_its_flag_high():
+    with pytest.raises(bench.spice.SimulationError, match="63 with swing_lo"):
+        bench.amplitude_step(63, flags(1.0, 0.0, 0.0))
+    with pytest.raises(bench.spice.SimulationError, match="0 with swing_hi"):
+        bench.amplitude_step(0, flags(0.0, 1.0, 1.0))
+    assert bench.amplitude_step(0, flags(1.0, 0.0, 0.0)) == 1
+    assert bench.amplitude_step(63, flags(0.0, 1.0, 1.0)) == 62
+
+
+@pytest.mark.parametrize("reading", [flags(1.0, 1.0, 0.0), flags(1.0, 0.0, 1.0), flags(0.0, 0.0, 1.0)])
+def test_amplitude_step_fails_on_flags_that_disagree(reading):
+    # swapped swing_lo and swing_hi, or a target comparator of the wrong sign, read this way
+    with pytest.raises(bench.spice.SimulationError, match="disagree"):
+        bench.amplitude_step(17, reading)
+
+
+@pytest.mark.parametrize("reading", [flags(1.3, 0.0, 0.0), flags(np.nan, 0.0, 0.0),
+                                     {"swing_lo": 0.0, "swing_hi": 0.0}])
+def test_amplitude_step_fails_on_a_garbled_or_missing_flag(reading):
+    with pytest.raises(measure.MeasureError):
+        bench.amplitude_step(17, reading)
+
+
+def flag_wave(references, high_cycles, vdd=1.2, swing=0.17):
+    time = np.arange(references[0], references[-1] + 1e-12, 5 * PS)
+    low = np.zeros_like(time)
+    for cycle in high_cycles:
+        low[(time >= references[cycle]) & (time < references[cycle + 1])] = vdd
+    tank = swing * np.sin(2 * np.pi * 3.2e9 * time)
+    wave = {"time": time, "swing_lo": low, "swing_mid": vdd - low, "swing_hi": np.zeros_like(time),
+            "outp": vdd + tank, "outn": vdd - tank}
+    for index, bit in enumerate(bench.CODE_BITS):
+        wave[bit] = np.full_like(time, vdd * ((19 >> index) & 1))
+    return wave
+
+
+def test_swing_flags_are_shares_of_the_cycles_read():
+    references = 5e-9 * np.arange(11)
+    shares = bench.swing_flags(flag_wave(references, [0, 1, 2]), references, 1.2)
+    assert shares["swing_lo"] == pytest.approx(0.3, abs=0.01)
+    assert shares["swing_mid"] == pytest.approx(0.7, abs=0.01)
+    assert shares["swing_hi"] == pytest.approx(0.0, abs=1e-9)
+    assert bench.swing_flags(flag_wave(references, [0, 1, 2]), references[5:], 1.2)["swing_lo"] == pytest.approx(0.0)
+
+
+def test_tank_swing_reads_a_side_from_the_differential():
+    references = 5e-9 * np.arange(4)
+    assert bench.tank_swing(flag_wave(references, [], swing=0.17), references) == pytest.approx(0.17, rel=2e-3)
+    assert bench.tank_swing(flag_wave(references, [], swing=0.085), references) == pytest.approx(0.085, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        bench.tank_swing(flag_wave(references, []), np.array([0.0, 1e-15, 2e-15]))
+
+
+def test_code_series_reads_a0_as_the_least_significant_bit():
+    references = 5e-9 * np.arange(4)
+    wave = flag_wave(references, [])
+    assert bench.code_series(wave, references[:2], 1.2).tolist() == [19, 19]
+    wave["a5"] = np.where(wave["time"] > 7e-9, 1.2, 0.0)
+    assert bench.code_series(wave, references, 1.2).tolist() == [19, 19, 51, 51]
+
+
+def amplitude_file(tmp_path, monkeypatch, text):
+    path = tmp_path / "amplitude_code.py"
+    path.write_text(text)
+    monkeypatch.setattr(bench, "AMPLITUDE_FILE", path)
+
+
+CODES = """
+CODES = {"tt": {3: 17, 4: 18}, "ss": {3: 70}}
+def code(corner, band, end=None):
+    if corner not in CODES or band not in CODES[corner]:
+        raise KeyError(f"no amplitude code for band {band!r} at {corner}")
+    return CODES[corner][band]
+"""
+
+
+def test_start_code_comes_from_the_amplitude_file(tmp_path, monkeypatch):
+    amplitude_file(tmp_path, monkeypatch, CODES)
+    assert bench.start_code({"name": "tt"}, 4) == 18
+    assert bench.start_code({"name": "tt"}, 3) == 17
+    with pytest.raises(bench.spice.SimulationError, match="band 5 at tt"):
+        bench.start_code({"name": "tt"}, 5)
+    with pytest.raises(bench.spice.SimulationError, match="code 70"):
+        bench.start_code({"name": "ss"}, 3)
+
+
+def test_start_code_fails_without_the_amplitude_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "AMPLITUDE_FILE", tmp_path / "none.py")
+    with pytest.raises(bench.spice.SimulationError, match="missing"):
+        bench.start_code({"name": "tt"}, 4)
+
+
+def test_start_code_reads_the_projects_file():
+    assert 0 <= bench.start_code({"name": "tt"}, 4) <= 63
 
 
 def test_interpolated_start_flattens_the_slow_settling():
@@ -579,7 +772,7 @@ def test_a_placement_updates_its_corners_code_and_keeps_the_others(tmp_path, mon
     tt, ss = bench.placed_preset({"name": "tt"}), bench.stored_preset({"name": "ss"})
     assert (tt["coarse"], tt["fine"], tt["lock_fine"]) == (6, 43, 40)
     assert tt["advance_ps"] == pytest.approx(-11.25)
-    assert tt["vint"] == pytest.approx(0.5432)
+    assert tt["amp_code"] == 17
     assert (ss["band"], ss["fine"]) == (3, 40)
     with pytest.raises(bench.spice.SimulationError):
         bench.placed_preset({"name": "ss"})
@@ -609,3 +802,46 @@ def test_wrapped_keeps_an_offset_within_half_a_period():
     assert bench.wrapped(0.3 * T0, T0) == pytest.approx(0.3 * T0)
     assert bench.wrapped(0.7 * T0, T0) == pytest.approx(-0.3 * T0)
     assert bench.wrapped(-0.7 * T0, T0) == pytest.approx(0.3 * T0)
+
+
+# the code ctrl ends on, where the swing of one code is known
+
+def test_amplitude_step_jumps_to_the_lowest_code_at_the_target():
+    # 0.150 V at code 17, 8 mV a code: 0.170 V needs 2.5 codes, so ctrl ends on 20
+    assert bench.amplitude_step(17, flags(1.0, 0.0, 0.0), 0.150, 0.008, 0.170) == 20
+    # 0.190 V: code 15 is expected at 0.174 V, the lowest at or above the target
+    assert bench.amplitude_step(17, flags(0.0, 1.0, 1.0), 0.190, 0.008, 0.170) == 15
+    # inside the window nothing moves, whatever the estimate
+    assert bench.amplitude_step(17, flags(0.0, 0.0, 0.0), 0.160, 0.008, 0.170) == 17
+    # an estimate that points the other way, or not past one code, takes the single step
+    assert bench.amplitude_step(17, flags(1.0, 0.0, 0.0), 0.175, 0.008, 0.170) == 18
+    assert bench.amplitude_step(17, flags(1.0, 0.0, 0.0), 0.150, -0.008, 0.170) == 18
+    # the jump stops at the top code
+    assert bench.amplitude_step(60, flags(1.0, 0.0, 0.0), 0.100, 0.005, 0.170) == 63
+    with pytest.raises(bench.spice.SimulationError):
+        bench.amplitude_step(63, flags(1.0, 0.0, 0.0), 0.100, 0.005, 0.170)
+
+
+def test_swing_slope_takes_the_secant_of_the_latest_runs_at_two_codes(tmp_path, monkeypatch):
+    amplitude_file(tmp_path, monkeypatch, CODES + "SWING = {'tt': {4: ((17, 0.1612), (18, 0.1700), (19, 0.1788))}}\n")
+    runs = [{"amp_code": 17, "swing": 0.150}, {"amp_code": 20, "swing": 0.171}, {"amp_code": 20, "swing": 0.172}]
+    assert bench.swing_slope({"name": "tt"}, 4, runs) == pytest.approx(0.022 / 3)
+    assert bench.swing_slope({"name": "tt"}, 4, runs[:1]) == pytest.approx(0.0088)
+    # a secant of the wrong sign falls back on the table, and no table gives None
+    falling = [{"amp_code": 17, "swing": 0.160}, {"amp_code": 18, "swing": 0.150}]
+    assert bench.swing_slope({"name": "tt"}, 4, falling) == pytest.approx(0.0088)
+    assert bench.swing_slope({"name": "ss"}, 3, falling) is None
+
+
+def test_interpolated_start_flattens_the_cycles_that_the_lock_run_reads():
+    cycles = np.arange(22)
+    slow = 0.8 ** cycles
+    first = {"start": 10e-9, "errors": 1300 * PS - 40 * PS * slow}
+    second = {"start": 10e-9 - 20 * PS, "errors": first["errors"] + 20 * PS * slow}
+    # a late ramp after cycle 17 in both runs moves nothing
+    ramp = np.where(cycles > bench.SETTLE_IN + bench.SETTLED_CYCLES - 1, 0.3 * PS * (cycles - 17), 0.0)
+    plain = bench.interpolated_start(first, second)
+    ramped = bench.interpolated_start(dict(first, errors=first["errors"] + ramp),
+                                      dict(second, errors=second["errors"] + ramp))
+    assert plain == pytest.approx(10e-9 - 40 * PS, abs=0.05 * PS)
+    assert ramped == pytest.approx(plain, abs=0.05 * PS)

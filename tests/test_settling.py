@@ -105,7 +105,7 @@ def test_div16_follows_the_tank_and_div32_halves_it(tmp_path):
 # fit tables
 
 PRESET = '''LOCK_POINTS = {"tt": {"band": 4, "vctl": 0.7, "start_ns": 10.4, "cycles": 22, "coarse": 5, "fine": 103,
-                         "gain_mhz_per_v": 423.0, "detune_mhz": 0.16, "span_ps": 0.06,
+                         "gain_mhz_per_v": 423.0, "amp_code": 17, "detune_mhz": 0.16, "span_ps": 0.06,
                          "div16_ps": 1155.7, "refd_ps": 1144.1, "div16_rise_ps": 29.4, "advance_ps": -10.1}}
 '''
 TABLE = '''INJECTION = {"tt": {"beta": 0.17, "shift_ps": 0.23, "width_ps": 31.7, "delay_ps": 231.0, "run": "inj_tt"}}
@@ -123,6 +123,20 @@ def test_parameters_name_their_sources(tmp_path):
     assert values["beta"] == 0.17 and values["div16_ps"] == 1155.7 and values["fine"] == 103
     assert "inj_tt" in values["sources"]["beta"]
     assert values["sources"]["vctl"] == values["sources"]["div16_ps"] == "loop_preset.py"
+
+
+def test_the_amplitude_code_comes_from_the_lock_point(tmp_path):
+    assert settling.parameters("tt", *files(tmp_path))["amp_code"] == 17
+    with pytest.raises(spice.SimulationError, match="lacks amp_code"):
+        settling.parameters("tt", *files(tmp_path, preset=PRESET.replace('"amp_code": 17, ', "")))
+    with pytest.raises(spice.SimulationError, match="amplitude code out of range"):
+        settling.parameters("tt", *files(tmp_path, preset=PRESET.replace('"amp_code": 17', '"amp_code": 64')))
+
+
+def test_tied_flags_sit_inside_the_window():
+    # swing_lo or swing_hi tied high would have ctrl step the code; swing_ok is gone
+    assert settling.TIED["swing_lo"] == 0 and settling.TIED["swing_hi"] == 0
+    assert set(settling.TIED) == {"swing_lo", "swing_mid", "swing_hi"}
 
 
 def test_a_lock_point_without_its_placement_fails(tmp_path):

@@ -13,6 +13,7 @@ FIELDS = {
     "fine": ("PRESET_FINE", 0, 127),
     "gate_period": ("PRESET_GATE_PERIOD", 8, 32),
     "gate_phase": ("PRESET_GATE_PHASE", 0, 31),
+    "amp_code": ("PRESET_AMP_CODE", 0, 63),
 }
 DEFAULTS = {"gate_period": 32}
 
@@ -39,7 +40,7 @@ def preset_text(preset):
         if name not in values:
             raise ValueError(f"preset lacks {name}")
         value = values[name]
-        if not isinstance(value, int) or not low <= value <= high:
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
             raise ValueError(f"preset {name} = {value!r} is outside {low} to {high}")
         lines.append(f"localparam int {macro} = {value};")
     if values["gate_phase"] >= values["gate_period"]:

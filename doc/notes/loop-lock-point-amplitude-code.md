@@ -51,5 +51,12 @@ The tt lock point is presets4 search_2, whose figures were read again with the c
 Its first placement (/work/runs/loop/place_ttff/tt) stopped because that run's refd sat on bbpd's
 flip, so the bbpd deck on the run's own edges could not repeat the run's decision. Placed again
 from refdel (5, 110), refd goes to (5, 114) for a flip at -10.02 ps (/work/runs/loop/place_tt2/tt).
-ss kept (5, 83) for a flip at -14.71 ps (/work/runs/loop/place_ss/ss). The ss loop run on this
-point met every loop row with the code held at 28 (/work/runs/loop/loop_ss).
+ss kept (5, 83) for a flip at -14.71 ps (/work/runs/loop/place_ss/ss), and ff kept (6, 35) for
+-6.27 ps (/work/runs/loop/place_ff/ff). The loop runs on these points met every loop row with the
+code held (/work/runs/loop/loop_tt, loop_ss, loop_ff).
+
+| corner | code | lock_drift_ps | dj_pp_ps | gate_excursion_ps | detune (MHz) | span (ps) |
+|---|---|---|---|---|---|---|
+| tt | 20 | 1.43 | 1.26 | 0.89 | -0.267 | 0.100 |
+| ss | 28 | 2.24 | 1.64 | 1.33 | +0.354 | 0.163 |
+| ff | 12 | 1.01 | 0.80 | 0.39 | +0.145 | 0.130 |

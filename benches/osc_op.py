@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from model import amplitude_code, spice  # noqa: E402
+from model import amplitude_code, amplitude_weights, spice  # noqa: E402
 from model.measure import crossings  # noqa: E402
 from osc_tune import LOADS, STAND_IN, deck_body, netlist_blocks, parse, stress, tank_devices  # noqa: E402
 
@@ -263,23 +263,17 @@ def climb_bound(code, start, dwell, reach):
     return max(code - start, 0) * dwell + reach
 
 
-WEIGHT_LINE = re.compile(r"^\s*(?:3'd(\d)|default)\s*:\s*weight\s*=\s*9'd(\d+)\s*;", re.M)
-BASE_UNITS = 10
-
-
 def ctrl_weights(text):
     """ctrl's tail weight of each band against band 0, in 1/256, from rtl/ctrl_amp.sv."""
-    found = WEIGHT_LINE.findall(text)
-    weights = {int(band) if band else 7: int(value) for band, value in found}
-    if len(found) != 8 or sorted(weights) != list(range(8)) or weights[0] != 256:
-        raise MeasureError(f"ctrl's weight table has {len(found)} entries, not bands 0 to 7 against 256")
-    return weights
+    try:
+        return amplitude_weights.read(text)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
 
 
 def start_code(reset, band, weights):
     """The code ctrl starts a band with after reset: the reset code as a band 0 code, scaled down by the band's weight."""
-    units = (BASE_UNITS + reset) * weights[band] // 256
-    return min(max(units - BASE_UNITS, 0), TOP_CODE)
+    return amplitude_weights.scaled(reset, 0, band, weights, down=True)
 
 
 def code_levels(code, vdd):

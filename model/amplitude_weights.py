@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT))
 from model import amplitude_code  # noqa: E402
 
 BASE_UNITS = 10
+TOP_CODE = 63
+WEIGHT_LINE = re.compile(r"^\s*(?:3'd(\d)|default)\s*:\s*weight\s*=\s*9'd(\d+)\s*;", re.M)
 
 
 def measured(key, band):
@@ -25,6 +27,24 @@ def weights(codes=None):
         ratio = sum((BASE_UNITS + codes[key][band]) / (BASE_UNITS + codes[key][0]) for key in keys) / len(keys)
         table.append(round(256 * ratio))
     return table
+
+
+def read(text=None):
+    """ctrl_amp's weights, bands 0 to 7, from its source (rtl/ctrl_amp.sv unless text is given)."""
+    text = (ROOT / "rtl" / "ctrl_amp.sv").read_text() if text is None else text
+    found = WEIGHT_LINE.findall(text)
+    table = {int(band) if band else 7: int(value) for band, value in found}
+    if len(found) != 8 or sorted(table) != list(range(8)) or table[0] != 256:
+        raise ValueError(f"ctrl's weight table has {len(found)} entries, not bands 0 to 7 against 256")
+    return [table[band] for band in range(8)]
+
+
+def scaled(code, old, new, table, down=False):
+    """ctrl_amp's band step: (code + 10) times the ratio of the weights in 1/256, rounded, or
+    rounded down as for the reset code, less 10."""
+    ratio = (256 * table[new] + table[old] // 2) // table[old]
+    units = ((code + BASE_UNITS) * ratio + (0 if down else 128)) >> 8
+    return min(max(units - BASE_UNITS, 0), TOP_CODE)
 
 
 def rewrite(text, table, reset_code):

@@ -2,7 +2,6 @@
 
 import heapq
 import os
-import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import amplitude_code, loop  # noqa: E402
+from model.amplitude_weights import read as rtl_weights, scaled as scaled_code  # noqa: E402
 
 PS = 1e-12
 US = 1e-6
@@ -573,21 +573,6 @@ async def relock(dut):
 
 
 # amplitude calibration
-
-def rtl_weights():
-    """ctrl_amp's band weights, read from its source."""
-    text = (ROOT / "rtl" / "ctrl_amp.sv").read_text()
-    entries = re.findall(r"(3'd(\d)|default): weight = 9'd(\d+);", text)
-    weights = {7 if label == "default" else int(band): int(value) for label, band, value in entries}
-    assert sorted(weights) == list(range(8)), f"weight table incomplete: {weights}"
-    return weights
-
-
-def scaled_code(code, old, new, weights, down=False):
-    """ctrl_amp's band scaling, rounded down for the reset code."""
-    ratio = (256 * weights[new] + weights[old] // 2) // weights[old]
-    return min(max((((code + 10) * ratio + (0 if down else 128)) >> 8) - 10, 0), 63)
-
 
 def target_code(plant, band):
     """The lowest code whose settled swing is above the target comparator's trip."""

@@ -41,3 +41,23 @@ def test_rewrite_refuses_a_missing_line():
         amplitude_weights.rewrite(SAMPLE.replace("3'd4: weight = 9'd1;\n", ""), [256] * 8, 7)
     with pytest.raises(ValueError):
         amplitude_weights.set_constant(SAMPLE, "AMP_RESET", 7)
+
+
+def test_read_takes_every_band_and_refuses_a_broken_table():
+    table = amplitude_weights.read(SAMPLE.replace("9'd1;", "9'd256;", 1))
+    assert table == [256] + [1] * 7
+    with pytest.raises(ValueError):
+        amplitude_weights.read(SAMPLE)
+    with pytest.raises(ValueError):
+        amplitude_weights.read(SAMPLE.replace("default", "3'd6"))
+
+
+def test_scaled_known_answer():
+    table = [256, 512, 300] + [256] * 5
+    assert amplitude_weights.scaled(10, 0, 1, table) == 30
+    assert amplitude_weights.scaled(30, 1, 0, table) == 10
+    assert amplitude_weights.scaled(60, 0, 1, table) == 63
+    assert amplitude_weights.scaled(0, 1, 0, table) == 0
+    # 28 units x 300 / 256 = 32.8, so 33 units, or 32 rounded down
+    assert amplitude_weights.scaled(18, 0, 2, table) == 23
+    assert amplitude_weights.scaled(18, 0, 2, table, down=True) == 22

@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import amplitude_code, loop  # noqa: E402
+from model import amplitude_code, amplitude_weights, loop  # noqa: E402
+from model.amplitude_weights import measured, scaled  # noqa: E402
 from tb.cosim import build as cosim_build  # noqa: E402
 
 PS = 1e-12
@@ -275,30 +276,10 @@ def test_stress_swing_sources(monkeypatch, table):
 
 # ctrl_amp's constants against model/amplitude_code.py
 
-def rtl_table(name):
-    text = (RTL / "ctrl_amp.sv").read_text()
-    entries = re.findall(rf"(3'd(\d)|default): {name} = 9'd(\d+);", text)
-    values = {7 if label == "default" else int(band): int(value) for label, band, value in entries}
-    assert sorted(values) == list(range(8)), f"{name} table incomplete: {values}"
-    return [values[band] for band in range(8)]
-
-
 def rtl_constant(path, name):
     found = re.search(rf"localparam (?:logic \[\d+:0\]|int) {name} = (?:\d+'d)?(\d+);", (RTL / path).read_text())
     assert found, f"no {name} in {path}"
     return int(found.group(1))
-
-
-def scaled(code, old, new, weights, down=False):
-    """ctrl_amp's band scaling: (code + 10) x the weights' ratio in 1/256, rounded (down for the
-    reset code), less 10."""
-    ratio = (256 * weights[new] + weights[old] // 2) // weights[old]
-    units = ((code + 10) * ratio + (0 if down else 128)) >> 8
-    return min(max(units - 10, 0), 63)
-
-
-def measured(key, band):
-    return band not in getattr(amplitude_code, "PROVISIONAL", {}).get(key, ())
 
 
 def band_pairs():
@@ -309,12 +290,8 @@ def band_pairs():
 
 
 def test_rtl_weights_follow_the_codes():
-    weights = rtl_table("weight")
-    codes = amplitude_code.CODES
-    wanted = []
-    for band in range(8):
-        keys = [key for key in codes if measured(key, 0) and measured(key, band)] or list(codes)
-        wanted.append(round(256 * sum((10 + codes[key][band]) / (10 + codes[key][0]) for key in keys) / len(keys)))
+    weights = amplitude_weights.read()
+    wanted = amplitude_weights.weights()
     assert weights == wanted, f"ctrl_amp.sv weights {weights}, model/amplitude_code.py's codes give {wanted}"
 
 
@@ -322,7 +299,7 @@ def test_rtl_scaling_lands_within_the_trim_before_a_count():
     # k codes above the target take k + 2 dwells to trim and k below take k + 1, and SEARCH opens
     # its count after TRIM_DWELLS at most
     reach = rtl_constant("ctrl.sv", "TRIM_DWELLS") - 2
-    weights = rtl_table("weight")
+    weights = amplitude_weights.read()
     misses = []
     for key, old, new in band_pairs():
         codes = amplitude_code.CODES[key]
@@ -332,17 +309,6 @@ def test_rtl_scaling_lands_within_the_trim_before_a_count():
     assert not misses, "; ".join(misses)
 
 
-def test_scaling_known_answer():
-    weights = [256, 512, 300] + [256] * 5
-    assert scaled(10, 0, 1, weights) == 30
-    assert scaled(30, 1, 0, weights) == 10
-    assert scaled(60, 0, 1, weights) == 63
-    assert scaled(0, 1, 0, weights) == 0
-    # 28 units x 300 / 256 = 32.8, so 33 units, or 32 rounded down
-    assert scaled(18, 0, 2, weights) == 23
-    assert scaled(18, 0, 2, weights, down=True) == 22
-
-
 def test_rtl_reset_code_and_dwell():
     assert rtl_constant("ctrl_amp.sv", "RESET_CODE") == amplitude_code.RESET_CODE
     assert rtl_constant("ctrl_regs.sv", "AMP_RESET") == amplitude_code.RESET_CODE
@@ -350,7 +316,7 @@ def test_rtl_reset_code_and_dwell():
 
 
 def test_reset_code_two_below_the_stress_code():
-    weights = rtl_table("weight")
+    weights = amplitude_weights.read()
     for corner, bands in amplitude_code.SWING.items():
         if corner not in loop.SUPPLY:
             continue

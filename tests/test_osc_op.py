@@ -299,7 +299,7 @@ RTL_WEIGHTS = """
 
 def test_ctrl_weights_and_the_start_code_of_a_band():
     weights = osc_op.ctrl_weights(RTL_WEIGHTS)
-    assert weights == {0: 256, 1: 275, 2: 292, 3: 310, 4: 331, 5: 346, 6: 367, 7: 383}
+    assert weights == [256, 275, 292, 310, 331, 346, 367, 383]
     # (10 + 7) x 383 / 256 = 25.4 units, scaled down to 25, code 15
     assert osc_op.start_code(7, 7, weights) == 15
     assert osc_op.start_code(7, 0, weights) == 7

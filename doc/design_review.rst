@@ -520,14 +520,14 @@ note, the CI note and the clean-clone CI run were read again after the five-corn
        the preset tables, and the model's own equations are under a tenth of it.
      - model unreadable for its users
      - The repository layout of the architecture (benches/loop.py, sim/, presets/, model/).
-     - Not built yet.
+     - Not built yet (signoff/pending, repository_layout).
    * - D5
      - With the reference's edges slowed from 100 to 250 ps the stored tt lock point no longer
        holds, because the reference's mid-point moves about 75 ps later.
      - lock point tied to one reference edge
      - The reference's edges are stated in one place with the lock point found under them, and
        refbuf's bench prints its delay against the edge time.
-     - Not built yet.
+     - Not built yet (signoff/pending, reference_edges).
 
 Findings on the calibrated amplitude and the one loop run
 ---------------------------------------------------------

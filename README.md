@@ -34,7 +34,7 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
 is drawn yet) and comes from the bench named beside it at the five corners of the locked limits
 (tt: 27 C, 1.2 V; ss: slow, 105 C, 1.14 V; sc: slow, -40 C, 1.14 V; ff: fast, -40 C, 1.26 V; fh:
-fast, 105 C, 1.26 V), in the clean-clone CI run of commit 16c249a (`signoff run`). The limit is the
+fast, 105 C, 1.26 V), in the clean-clone CI run of commit c413440 (`signoff run`). The limit is the
 specification's. A figure in bold misses its row, and "voided" marks a figure that the bench
 printed before it failed, which sign-off does not count. Figures of the z-domain model are missing because the model's own
 bench is not built yet. A row that misses stands in signoff/pending with its reason.
@@ -199,9 +199,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 `signoff/pending` with its reason. `.ci/run` installs make and Icarus if they are missing and the Python
 packages into a virtual environment of its own, runs `make test`, prints its wall and CPU time and then
 `signoff/pending`. Sign-off runs as many benches at once as the machine has cores. A clean-clone
-run of commit 16c249a on 8 cores took 1233 s of wall time and 8727 s of CPU (8680 user, 47
-system), 145 CPU-minutes against the 200 that CI must stay under. On 2 cores the same CPU would
-take about 75 minutes, inside CI's 120-minute stop.
+run of commit c413440 on 8 cores took 1134 s of wall time and 8387 s of CPU (8345 user, 42
+system), 140 CPU-minutes against the 200 that CI must stay under. On 2 cores the same CPU would
+take about 70 minutes, inside CI's 120-minute stop.
 
 ## Repository
 

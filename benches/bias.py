@@ -1,4 +1,4 @@
-"""Bias block: output currents into consumer diodes, their mismatch spread, vmid, power, off current and start-up."""
+"""Bias block: output currents into consumer diodes, their I x R, mismatch, vmid, power, off current and start-up."""
 
 import re
 import sys
@@ -16,6 +16,9 @@ OUTPUTS = {
     "i_cp": ("0.4u", "0.5u"),
     "i_buf": ("2u", "0.5u"),
 }
+# div_cml's latch load, on the bench beside the diodes, so that I x R is read with the loads' own sheet
+PROBE = ("1u", "8.8u")
+PROBE_VOLTS = 0.1
 RAMP = 100e-9
 STOP = 1.5e-6
 SETTLED = 0.05
@@ -37,6 +40,7 @@ def deck(header, netlist, supply, enable, control):
     for name, (width, length) in OUTPUTS.items():
         lines.append(f"v{name} {name} d_{name} 0")
         lines.append(f"xd_{name} d_{name} d_{name} vss vss sg13_lv_nmos w={width} l={length}")
+    lines += ["", f"vprobe probe 0 {PROBE_VOLTS}", f"xprobe probe 0 0 rppd w={PROBE[0]} l={PROBE[1]}"]
     lines += ["", ".options method=trap", ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -45,12 +49,26 @@ def operating_point(header, netlist, vdd, enable, name):
     control = ["op"]
     for output in OUTPUTS:
         control += [f"let {output} = i(v{output})", f"print {output}"]
-    control += ["let vmid = v(vmid)", "print vmid", "let isupply = i(vsupply)", "print isupply"]
+    control += ["let vmid = v(vmid)", "print vmid", "let isupply = i(vsupply)", "print isupply",
+                "let iprobe = i(vprobe)", "print iprobe"]
     values = spice.measures(spice.run(deck(header, netlist, vdd, enable, control), name))
-    missing = [key for key in [*OUTPUTS, "vmid", "isupply"] if key not in values]
+    missing = [key for key in [*OUTPUTS, "vmid", "isupply", "iprobe"] if key not in values]
     if missing:
         raise spice.SimulationError(f"{name}: no value for {', '.join(missing)}")
     return values
+
+
+def load_drop_mv(current, probe_current):
+    """An output current times the probe resistor, in mV.
+
+    ngspice gives the probe source's current as negative while it drives the resistor, and an
+    output's ammeter reads positive while the output sources current.
+    """
+    if not probe_current < 0:
+        raise spice.SimulationError(f"probe current {probe_current} A: the probe resistor is not driven")
+    if not current > 0:
+        raise spice.SimulationError(f"output current {current} A: the output does not source current")
+    return 1e3 * current * PROBE_VOLTS / -probe_current
 
 
 def mismatch_header(header, seed):
@@ -95,6 +113,8 @@ def main():
 
     for name in OUTPUTS:
         spice.figure(f"{name}_ua", 1e6 * on[name])
+    for name in ("i_cml", "i_buf"):
+        spice.figure(f"{name}_ixr_mv", load_drop_mv(on[name], on["iprobe"]))
     spice.figure("vmid_v", on["vmid"])
     spice.figure("bias_power_mw", -1e3 * vdd * on["isupply"])
     spice.figure("off_current_ua", -1e6 * off["isupply"])

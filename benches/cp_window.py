@@ -57,13 +57,13 @@ def trip(time, vctl, flag, vdd, edge, after, before, name="flag"):
     return float(np.interp(times[0], time, vctl))
 
 
-def pre_run(header, netlist, vdd):
+def pre_run(header, netlist, vdd, start, name):
     """vmid, and the precharge's settling time, or the MeasureError of a vctl that never settles."""
     controls = {"pre": f"pwl(0 0 {PRE_AT:.4g} 0 {PRE_AT + cp.EDGE:.4g} {vdd})", "ifine": vdd}
     vectors = ["v(vctl)", "v(vmid)"]
-    text = cp.deck(f"precharge from {PRE_START} V", header, netlist, vdd, controls, PRE_START,
-                   cp.transient(STEP, PRE_STOP, vectors, "cp_pre.data"))
-    waves = cp.simulate("cp_pre", text, vectors)
+    text = cp.deck(f"precharge from {start:.3g} V", header, netlist, vdd, controls, start,
+                   cp.transient(STEP, PRE_STOP, vectors, f"{name}.data"))
+    waves = cp.simulate(name, text, vectors)
 
     # vmid rings by a few tenths of a mV on a high-impedance node, so it is read as a mean
     vmid = mean_between(waves["time"], waves["v(vmid)"], PRE_STOP - VMID_WINDOW, PRE_STOP)
@@ -107,19 +107,24 @@ def main():
     header, netlist = (cp.as_file(text, name) for text, name in zip(spice.header(), ["header.sp", "cells.sp"]))
     vdd = spice.corner()["vdd"]
 
-    vmid, pre_settle = pre_run(header, netlist, vdd)
+    # REFINE can step the band either way, so vctl may start at either compliance end
+    vmid, pre_settle = pre_run(header, netlist, vdd, PRE_START, "cp_pre")
+    _, pre_settle_high = pre_run(header, netlist, vdd, vdd - PRE_START, "cp_pre_high")
     trips = ramp_run(header, netlist, vdd)
 
     spice.figure("vmid_v", vmid)
-    if not isinstance(pre_settle, MeasureError):
-        spice.figure("pre_settle_ns", pre_settle * 1e9)
+    settled = {"pre_settle_ns": pre_settle, "pre_settle_high_ns": pre_settle_high}
+    for name, value in settled.items():
+        if not isinstance(value, MeasureError):
+            spice.figure(name, value * 1e9)
     for flag in ["win_lo", "win_hi", "edge_lo", "edge_hi"]:
         rise, fall = trips[f"trip_{flag}_v_rise"], trips[f"trip_{flag}_v_fall"]
         spice.figure(f"trip_{flag}_v", (rise + fall) / 2)
         spice.figure(f"trip_{flag}_v_rise", rise)
         spice.figure(f"trip_{flag}_v_fall", fall)
-    if isinstance(pre_settle, MeasureError):
-        raise MeasureError(f"precharge: {pre_settle}")
+    failed = [f"{name}: {value}" for name, value in settled.items() if isinstance(value, MeasureError)]
+    if failed:
+        raise MeasureError(f"precharge: {'; '.join(failed)}")
 
 
 if __name__ == "__main__":

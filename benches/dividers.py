@@ -37,8 +37,8 @@ SETTLE_NS = 16
 # The 3.2 GHz window holds two div32 rising edges at any phase, the range windows two of each edge.
 WINDOW_NS = {True: 21, False: 14}
 SUPPLIES = {"cml": "vddcml", "tspc": "vddtspc", "static": "vddstatic"}
-VECTORS = ["v(inp)", "v(inn)", "v(xcml.sp)", "v(xcml.sn)", "v(clk1g6)", "v(clk800)", "v(div16)", "v(div32)",
-           "i(vtankp)"]
+VECTORS = ["v(inp)", "v(inn)", "v(xcml.sp)", "v(xcml.sn)", "v(xcml.mp)", "v(xcml.mn)", "v(clk1g6)", "v(clk800)",
+           "v(div16)", "v(div32)", "i(vtankp)"]
 
 
 def latest_before(reference, edges):
@@ -75,6 +75,45 @@ def divides(found, frequency):
     edges, 16 periods apart within half of one, so that a short window still holds two of them.
     """
     return divides_by(found["div16"], frequency, 16) and divides_by(found["div32_both"], frequency, 16, 0.5)
+
+
+def latch_swing(time, positive, negative, period):
+    """Differential peak of a latch, half the peak-to-peak of positive - negative in each whole period, averaged.
+
+    With both sides alike this is the peak-to-peak swing of one side, I x R of a latch that steers its
+    whole tail.
+    """
+    time, positive, negative = (np.asarray(values, dtype=float) for values in (time, positive, negative))
+    if not time.ndim == positive.ndim == negative.ndim == 1 or not time.size == positive.size == negative.size:
+        raise MeasureError("time and both sides must be series of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
+        raise MeasureError("the latch record holds values that are not finite")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not period > 0:
+        raise MeasureError(f"period {period} is not positive")
+    difference = positive - negative
+    count = int((time[-1] - time[0]) // period)
+    if count < 2:
+        raise MeasureError(f"the record holds {count} whole periods, fewer than 2")
+    peaks = []
+    for index in range(count):
+        start = time[0] + index * period
+        inside = difference[(time >= start) & (time < start + period)]
+        if inside.size < 4:
+            raise MeasureError(f"period {index} holds {inside.size} samples, too few for a swing")
+        peaks.append((inside.max() - inside.min()) / 2)
+    return float(np.mean(peaks))
+
+
+def latch_swings(waves, frequency):
+    """Swing of the master and the slave at half the tank's frequency, and the least of the two."""
+    swings = {}
+    for latch, (positive, negative) in {"master": ("mp", "mn"), "slave": ("sp", "sn")}.items():
+        swings[latch] = latch_swing(waves["time"], waves[f"v(xcml.{positive})"], waves[f"v(xcml.{negative})"],
+                                    2 / frequency)
+    swings["latch"] = min(swings["master"], swings["slave"])
+    return swings
 
 
 def input_capacitance(time, current, pin, frequency):
@@ -231,6 +270,10 @@ def main():
         total += power
         spice.figure(f"div_{block}_power_mw", power)
     spice.figure("div_power_mw", total)
+
+    # latch swings
+    for name, swing in latch_swings(waves, frequency).items():
+        spice.figure(f"div_{name}_swing_mv", 1e3 * swing)
 
     # tank loading
     time = waves["time"]

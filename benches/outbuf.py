@@ -33,22 +33,63 @@ TANK_FARADS = 3.3e-12
 # clk_out's load in the IP, the 50 fF pin and the wire cw_clkout
 LOAD_FARADS = 50e-15 + 8e-15
 
+# Nodes inside the buffer whose swing the bench prints, by figure name: the pairs' outputs, the
+# gate of the first push-pull stage, the push-pull outputs and the gate of the first inverter.
+PROBES = {
+    "pair1": "p1",
+    "pair2": "p2",
+    "stage1_gate": "gn1",
+    "stage1": "q1",
+    "stage2": "q2",
+    "stage3": "q3",
+    "inverter_gate": "gi",
+}
+
 
 # measurements
 
-def cycle_swing(time, diff, start, stop):
-    """Mean over whole cycles of half the differential peak-to-peak, in V (the swing a side)."""
+def whole_cycles(time, diff, start, stop):
+    """Rising zero crossings of the tank in the window, at least three."""
     rises = measure.crossings(time, diff, 0.0, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 3:
         raise measure.MeasureError(f"{rises.size} rising zero crossings of the tank in the window, fewer than 3")
+    return rises
+
+
+def cycle_peak_to_peak(time, diff, wave, start, stop):
+    """Mean over whole tank cycles of wave's peak-to-peak, in V."""
+    if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise measure.MeasureError("the wave does not match the time axis or holds values that are not finite")
+    rises = whole_cycles(time, diff, start, stop)
     spans = []
     for first, last in zip(rises[:-1], rises[1:]):
         inside = (time >= first) & (time < last)
         if np.count_nonzero(inside) < 4:
             raise measure.MeasureError("fewer than 4 samples in one tank cycle")
-        spans.append(np.ptp(diff[inside]))
-    return float(np.mean(spans)) / 4
+        spans.append(np.ptp(wave[inside]))
+    return float(np.mean(spans))
+
+
+def cycle_swing(time, diff, start, stop):
+    """Mean over whole cycles of half the differential peak-to-peak, in V (the swing a side)."""
+    return cycle_peak_to_peak(time, diff, diff, start, stop) / 4
+
+
+def input_capacitance(time, diff, current, pin, start, stop):
+    """Capacitance in F that a pin shows at the carrier, from the fundamentals of its voltage and of
+    the current into it over whole tank cycles."""
+    rises = whole_cycles(time, diff, start, stop)
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    time, current, pin = time[inside], current[inside], pin[inside]
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    phasor = np.exp(-2j * np.pi * time / period)
+    weight = np.gradient(time)
+    voltage = np.sum((pin - pin.mean()) * phasor * weight)
+    if not abs(voltage) > 1e-6 * (time[-1] - time[0]):
+        raise measure.MeasureError("the pin does not swing at the carrier, so no capacitance can be read")
+    admittance = np.sum((current - current.mean()) * phasor * weight) / voltage
+    return float(admittance.imag * period / (2 * np.pi))
 
 
 def edge_delays(time, diff, out, level, start, stop):
@@ -79,10 +120,7 @@ def edge_delays(time, diff, out, level, start, stop):
 
 def toggles(time, diff, out, level, start, stop):
     """1 where clk_out rises exactly once in every whole tank cycle of the window, else 0."""
-    rises = measure.crossings(time, diff, 0.0, "rise")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if rises.size < 3:
-        raise measure.MeasureError(f"{rises.size} rising zero crossings of the tank in the window, fewer than 3")
+    rises = whole_cycles(time, diff, start, stop)
     edges = measure.crossings(time, out, level, "rise")
     counts = np.diff(np.searchsorted(edges, rises))
     return int(np.all(counts == 1))
@@ -138,7 +176,8 @@ def deck(header, netlist, vdd, swing, source, stop, step, data):
         ]
     lines += [
         "",
-        "xdut vdd 0 inp inn clk_out i_buf outbuf",
+        "vsense inp inp_dut 0",
+        "xdut vdd 0 inp_dut inn clk_out i_buf outbuf",
         f"cload clk_out 0 {LOAD_FARADS:g}",
         "",
         ".options method=trap",
@@ -158,7 +197,8 @@ def deck(header, netlist, vdd, swing, source, stop, step, data):
     lines += [
         "print amplitude",
         f"tran {step:g} {stop:g} 0 {step:g}",
-        *spice.wrdata_lines(data, ["v(inp)", "v(inn)", "v(clk_out)", "i(vsupply)"]),
+        *spice.wrdata_lines(data, ["v(inp)", "v(inn)", "v(clk_out)", "i(vsupply)", "i(vsense)",
+                                   *[f"v(xdut.{node})" for node in PROBES.values()]]),
         ".endc",
         ".end",
     ]
@@ -174,7 +214,7 @@ def simulate(header, netlist, vdd, swing, name, source=None):
     amplitude = spice.measures(log).get("amplitude")
     if amplitude is None or not amplitude > 0:
         raise spice.SimulationError(f"{name}: no source amplitude in the log")
-    data = spice.read_wrdata(folder / f"{name}.dat", ["inp", "inn", "clk_out", "isupply"])
+    data = spice.read_wrdata(folder / f"{name}.dat", ["inp", "inn", "clk_out", "isupply", "isense", *PROBES])
     data["diff"] = data["inp"] - data["inn"]
     data["start"], data["stop"] = start, min(stop, data["time"][-1])
     data["source"] = amplitude
@@ -195,6 +235,12 @@ def main():
     data = simulate(header, netlist, vdd, smallest, "smallest")
     time, diff, out, start, stop = (data[key] for key in ("time", "diff", "clk_out", "start", "stop"))
     spice.figure("drive_swing_mv", 1e3 * cycle_swing(time, diff, start, stop))
+
+    # tank load and the swing along the chain
+    spice.figure("cin_ff", 1e15 * input_capacitance(time, diff, data["isense"], data["inp"], start, stop))
+    for probe in PROBES:
+        spice.figure(f"{probe}_pp_mv", 1e3 * cycle_peak_to_peak(time, diff, data[probe], start, stop))
+
     supply = -measure.mean_between(time, data["isupply"], start, stop)
     spice.figure("power_mw", 1e3 * vdd * supply)
     failed = None

@@ -86,8 +86,25 @@ XMB_p2 dump dump bpt vdd sg13_lv_pmos w=4u l=1u                ; follower input,
 XMB_p3 bpa bpa vss vss sg13_lv_nmos w=1u l=1u                  ; mirror load
 XMB_p4 dump bpa vss vss sg13_lv_nmos w=1u l=1u                 ; mirror load
 XCD dump vss cap_cmim w=12u l=12u                             ; 0.22 pF absorbs a track pulse beyond the tails
-XMS_pn vloop pret dump vss sg13_lv_nmos w=1u l=0.13u           ; precharge gate
-XMS_pp vloop preb dump vdd sg13_lv_pmos w=2u l=0.13u           ; twice the nmos, the buffer sets the settling time
+
+* precharge driver
+* At sc the followers alone took vctl to vmid too slowly: their tails fall to 0.73 of nominal and the
+* pmos one runs out of headroom near vmid, so the dump node settled with about 11 k of output
+* resistance into 6.5 pF. This third follower adds 11.4 uA and runs only while pre is high. Its
+* load is wider than the followers' loads to balance their offset at vmid over the corners.
+XMD_t drt nbias vss vss sg13_lv_nmos w=2u l=4u m=8             ; 11.4 uA, twice the followers' tails
+XMD_s drs pret drt vss sg13_lv_nmos w=2u l=0.13u               ; off with pre low, so the pump's power is unchanged outside pre
+XMD_1 dra bufin drs vss sg13_lv_nmos w=8u l=2u                 ; four times the followers' input area, for 1.3 mV of random offset instead of 1.9
+XMD_2 dump dump drs vss sg13_lv_nmos w=8u l=2u                 ; follower input, tied to the output
+XMD_3 dra dra vdd vdd sg13_lv_pmos w=6u l=2u                   ; W/L 3 keeps the settled vctl within 1.7 mV of vmid at five corners, 2 and 4 tried
+XMD_4 dump dra vdd vdd sg13_lv_pmos w=6u l=2u                  ; mirror load
+
+* precharge gate
+* Near vmid at sc both devices have little overdrive, and the first 1u and 2u pair
+* measured some 50 k there. The nmos carries the precharge, and the pmos stays narrow because its
+* drain junction sets most of the off leakage onto vloop at 105 C.
+XMS_pn vloop pret dump vss sg13_lv_nmos w=12u l=0.13u          ; about 2 k near vmid at sc
+XMS_pp vloop preb dump vdd sg13_lv_pmos w=2u l=0.13u           ; passes the top of vctl, where the nmos is off
 
 * loop capacitor and proportional resistor
 XCL vcap vss cap_cmim w=52u l=52u                             ; 4.06 pF

@@ -74,14 +74,21 @@ COMPLIANCE = 0.3
 #   coarse_delay, fine_delay  refdel_range, coarse and fine step (README bench table)
 #   detector_offset           bbpd, bbpd_offset_ps (README bench table)
 #   divider_delay             dividers, tank edge to div16 (README bench table)
-#   pre_settle                cp_window, pre_settle_ns (an earlier run of the cp bench)
+#   pre_settle                cp_window, PRE_SETTLE below
+
+# Precharge to within 5 mV of vmid, the slower of the starts from 0.3 V and from vdd - 0.3 V
+# (cp_window, pre_settle_ns and pre_settle_high_ns, schematic, runs /work/runs/cp/final_cp_window_tt
+# and likewise for each corner). sc from the high end is the slowest, and ctrl's slow-precharge case
+# takes it.
+PRE_SETTLE = {"tt": 194e-9, "ss": 262e-9, "sc": 309e-9, "ff": 156e-9, "fh": 163e-9}
+
 CORNERS = {
     "tt": Corner("tt", 1.20, 0.27, 2.965e9, 3.503e9, 0.615, 0.345e-3, 5.127e-3, 69 * PS, 0.74 * PS,
-                 -5 * PS, 786 * PS, 384e-9),
+                 -5 * PS, 786 * PS, PRE_SETTLE["tt"]),
     "ss": Corner("ss", 1.14, 0.19, 2.880e9, 3.389e9, 0.541, 0.354e-3, 5.164e-3, 96 * PS, 0.93 * PS,
-                 -8 * PS, 1072 * PS, 565e-9),
+                 -8 * PS, 1072 * PS, PRE_SETTLE["ss"]),
     "ff": Corner("ff", 1.26, 0.37, 3.025e9, 3.595e9, 0.680, 0.356e-3, 5.285e-3, 50 * PS, 0.58 * PS,
-                 -2 * PS, 579 * PS, 285e-9),
+                 -2 * PS, 579 * PS, PRE_SETTLE["ff"]),
 }
 
 # No bench measures these yet. cp's proportional resistor (XRZ) is sized for a kick of about

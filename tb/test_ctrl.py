@@ -27,6 +27,9 @@ DECISION_DELAY = 1000 * PS
 LOCK_LIMIT = 20 * US
 SETTLED = 5 * PS
 
+# vctl must be this close to vmid when TRACK starts again after a band step
+PRE_BAND = 5e-3
+
 # BIAS's share of the lock-time budget, and the least swing a side after BIAS
 BIAS_BUDGET = 3 * US
 SWING_FLOOR = 0.1
@@ -353,6 +356,64 @@ async def fref_sweep_ss(dut):
 @cocotb.test()
 async def fref_sweep_ff(dut):
     await reference_sweep(dut, "ff", 400)
+
+
+# a band step in REFINE with the slowest precharge that cp_window measured
+
+class PrechargePlant(loop.Plant):
+    """The plant that also keeps vctl after each reference edge."""
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self.vctls = []
+
+    def step(self, controls):
+        cycle = super().step(controls)
+        self.vctls.append(self.vctl)
+        return cycle
+
+
+def needed_vctl(corner, band, target):
+    """vctl at which the band meets target, or None when it lies outside the compliance ends."""
+    low, high = loop.COMPLIANCE, corner.vdd - loop.COMPLIANCE
+    if (corner.frequency(band, low) - target) * (corner.frequency(band, high) - target) > 0:
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        if corner.frequency(band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+async def refine_case(dut, corner_name, fref, seed):
+    corner = replace(loop.CORNERS[corner_name], pre_settle=max(loop.PRE_SETTLE.values()))
+    plant = PrechargePlant(corner, fref=fref, seed=seed)
+    harness = await lock_from_release(dut, plant, f"{corner_name} fref {fref / 1e6:.1f} MHz, "
+                                                  f"precharge {corner.pre_settle * 1e9:.0f} ns")
+    history = harness.history
+    target = loop.RATIO * fref
+    right = [band for band in range(8) if (needed := needed_vctl(corner, band, target)) is not None
+             and abs(needed - corner.vmid) <= loop.WINDOW]
+
+    # band at the first TRACK, and vctl where pre falls at the end of each REFINE hold
+    searched = next(entry[2].band for entry in history if entry[3] == TRACK)
+    releases = [index for index in range(1, len(history)) if history[index - 1][2].pre and not history[index][2].pre]
+    restarts = [index for index in releases if any(entry[3] == REFINE for entry in history[max(index - 4, 0):index])]
+    offsets = [plant.vctls[index - 1] - corner.vmid for index in restarts]
+    dut._log.info(f"REFINE: searched band {searched}, final band {level(dut.band)}, right bands {right}, "
+                  f"vctl at each restart {', '.join(f'{1e3 * offset:+.2f} mV' for offset in offsets)}")
+    assert searched not in right, f"the search already chose a right band ({searched}), so REFINE had nothing to do"
+    assert restarts, "REFINE never stepped the band"
+    assert level(dut.band) in right, f"final band {level(dut.band)}, not one of {right}"
+    late = [offset for offset in offsets if abs(offset) > PRE_BAND]
+    assert not late, f"TRACK restarted {1e3 * late[0]:+.2f} mV from vmid"
+
+
+@cocotb.test()
+async def refine_slow_precharge(dut):
+    await refine_case(dut, "ss", 198e6, 51)
 
 
 # calibration that cannot succeed

@@ -1,10 +1,12 @@
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import loop
 from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +30,12 @@ def approach(sample, start=50e-9, stop=1e-6, level=0.6, begin=0.3):
 def test_settle_time_is_the_band_entry():
     expected = TAU * np.log(0.3 / 5e-3)
     time, vctl = approach(0.5e-9)
+    assert window.settle_time(time, vctl, 50e-9, 0.6, 5e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_from_the_high_end_is_the_band_entry():
+    expected = TAU * np.log(0.3 / 5e-3)
+    time, vctl = approach(0.5e-9, begin=0.9)
     assert window.settle_time(time, vctl, 50e-9, 0.6, 5e-3) == pytest.approx(expected, rel=1e-3)
 
 
@@ -80,3 +88,13 @@ def test_trip_refuses_no_crossing_or_two():
     twice = np.where((vctl > 0.4) & (vctl < 0.5) | (vctl > 0.7), 1.2, 0.0)
     with pytest.raises(MeasureError):
         window.trip(time, vctl, twice, 1.2, "rise", 0, 10e-6)
+
+
+# the plant's precharge figures
+
+def test_plant_precharge_covers_five_corners_within_the_row():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "reuvix.toml").read_text())["spec"]}
+    limit = rows["cp_precharge"]["max"] * 1e-9
+    assert set(loop.PRE_SETTLE) == {"tt", "ss", "sc", "ff", "fh"}
+    assert all(0 < value <= limit for value in loop.PRE_SETTLE.values())
+    assert all(corner.pre_settle == loop.PRE_SETTLE[name] for name, corner in loop.CORNERS.items())

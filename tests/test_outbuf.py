@@ -40,6 +40,71 @@ def test_cycle_swing_fails_without_cycles():
         outbuf.cycle_swing(time, np.full_like(diff, 0.1), 0, time[-1])
 
 
+def test_cycle_peak_to_peak_reads_a_node_over_whole_cycles():
+    time, diff = tank()
+    node = 0.9 + 0.2 * np.sin(2 * np.pi * FREQUENCY * time + 1.0)
+    assert outbuf.cycle_peak_to_peak(time, diff, node, 2 * PERIOD, 10 * PERIOD) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_cycle_peak_to_peak_ignores_what_lies_outside_the_window():
+    time, diff = tank()
+    node = np.where(time < PERIOD, 1.0, 0.0) + 0.05 * np.sin(2 * np.pi * FREQUENCY * time)
+    assert outbuf.cycle_peak_to_peak(time, diff, node, 2 * PERIOD, 10 * PERIOD) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_cycle_peak_to_peak_fails_on_garbled_input():
+    time, diff = tank()
+    with pytest.raises(MeasureError):
+        outbuf.cycle_peak_to_peak(time, diff, diff[:-5], 2 * PERIOD, 10 * PERIOD)
+    node = diff.copy()
+    node[100] = np.nan
+    with pytest.raises(MeasureError):
+        outbuf.cycle_peak_to_peak(time, diff, node, 2 * PERIOD, 10 * PERIOD)
+    with pytest.raises(MeasureError):
+        outbuf.cycle_peak_to_peak(time, np.full_like(diff, 0.1), diff, 0, time[-1])
+
+
+# input capacitance
+
+def pin(time, farads, ohms=None):
+    """A tank pin at 0.9 V with 0.15 V a side, and the current into farads (and ohms, if given) to ground."""
+    voltage = 0.9 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    current = farads * 0.15 * 2 * np.pi * FREQUENCY * np.cos(2 * np.pi * FREQUENCY * time)
+    if ohms:
+        current = current + (voltage - 0.9) / ohms
+    return voltage, current
+
+
+def test_input_capacitance_of_a_capacitor():
+    time, diff = tank()
+    voltage, current = pin(time, 70e-15)
+    assert outbuf.input_capacitance(time, diff, current, voltage, 2 * PERIOD, 10 * PERIOD) == \
+        pytest.approx(70e-15, rel=1e-3)
+
+
+def test_input_capacitance_leaves_the_resistive_part_out():
+    time, diff = tank()
+    voltage, current = pin(time, 35e-15, ohms=2e3)
+    assert outbuf.input_capacitance(time, diff, current, voltage, 2 * PERIOD, 10 * PERIOD) == \
+        pytest.approx(35e-15, rel=1e-3)
+
+
+def test_input_capacitance_keeps_the_sign_of_the_current():
+    time, diff = tank()
+    voltage, current = pin(time, 70e-15)
+    assert outbuf.input_capacitance(time, diff, -current, voltage, 2 * PERIOD, 10 * PERIOD) == \
+        pytest.approx(-70e-15, rel=1e-3)
+
+
+def test_input_capacitance_fails_on_a_still_pin_or_no_cycles():
+    time, diff = tank()
+    voltage, current = pin(time, 70e-15)
+    with pytest.raises(MeasureError):
+        outbuf.input_capacitance(time, diff, current, np.full_like(time, 0.9), 2 * PERIOD, 10 * PERIOD)
+    with pytest.raises(MeasureError):
+        outbuf.input_capacitance(time, np.full_like(diff, 0.1), current, voltage, 0, time[-1])
+
+
 # delays
 
 def test_edge_delays_keep_rising_and_falling_apart():
@@ -126,3 +191,12 @@ def test_smallest_swing_is_the_recorded_least_swing_rounded_down():
         least, ended = recorded[corner]
         assert ended == 0
         assert 0 <= least - swing < 1e-3
+
+
+# probes
+
+def test_every_probe_is_a_node_of_the_buffer():
+    text = (Path(__file__).resolve().parent.parent / "blocks" / "outbuf.spice").read_text()
+    body = text[text.index(".subckt outbuf"):text.index(".ends outbuf")]
+    nodes = {word for line in body.splitlines() if line[:1].upper() in "XRCM" for word in line.split(";")[0].split()[1:]}
+    assert set(outbuf.PROBES.values()) <= nodes

@@ -2,9 +2,10 @@
 
 The tank's floor (i_osc) used to be two units of the constant-gm mirror. Like every current of
 the beta multiplier it rises with temperature and with fast silicon, so it ran 14.8 uA at sc and
-29.5 uA at fh against the 15 to 25 uA of bias_floor. The other outputs (i_cml, i_cp, i_buf) must
-keep that constant-gm behaviour, because the CML, pump and buffer blocks are sized on it. Only
-i_osc was changed, and the core, the start-up and every other mirror are as they were.
+29.5 uA at fh against the 15 to 25 uA of bias_floor. The other outputs (i_cml, i_cp, i_buf) kept
+that constant-gm behaviour here, because the CML, pump and buffer blocks were sized on it. Only
+i_osc was changed, and the core, the start-up and every other mirror are as they were. i_cml
+and i_buf have since moved to a reference that holds I x R (bias-cml-ixr.md).
 
 i_osc is now the sum of two 10 uA halves:
 

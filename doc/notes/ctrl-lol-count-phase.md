@@ -31,7 +31,16 @@ count rule (1400 cycles) and a faster loss-of-lock rule, for example one on the 
 balance while the phase slips. Until then the case can fail again whenever the lock time before
 it changes.
 
+It failed again when the plant took the pump's faster precharge (pre_settle 194 ns at tt
+instead of 384 ns). ctrl then locks 0.48 us earlier, 9.81 us after release, and the flag came
+1002 cycles after the offset, two beyond the limit. With an intermediate pump (206 ns) the lock
+time was the same, the refdel code one step apart, and the flag came after 1636 cycles, beyond
+the 1400 argued above. Both figures are from the case alone with its limit raised to 3000
+cycles, in a scratch copy outside the tree.
+
 ## Runs
 
 Bench logic (model plant), case lol_offset_20mhz alone, with the count difference printed every
-100 cycles, on this tree with two sets of amplitude tables and on the tree before calibration.
+100 cycles, on this tree with two sets of amplitude tables and on the tree before calibration. The whole
+logic bench with the faster precharge is /work/runs/cp/logic_all (37 of 38 cases pass), and the
+raised limit /work/runs/cp/scratch_lol3000.

@@ -16,8 +16,9 @@ the right way.
 
 ## Fix
 
-After a band step REFINE holds pre for 64 logic cycles (640 ns, above the 565 ns that cp
-takes to settle at ss) before TRACK starts again. At vmid the new band lies within about half
+After a band step REFINE holds pre for 64 logic cycles (640 ns) before TRACK starts again.
+The pump's precharge settles within 309 ns at every corner from either compliance end
+(bench cp_window, doc/notes/cp-precharge-corners.md). At vmid the new band lies within about half
 a band of the target, as after the search. Every case of the three reference sweeps now locks,
 the slowest 10.74 us after release, and the two cases that cannot be calibrated still end in
 CAL_FAIL (6.61 and 4.62 us, cause band range).
@@ -25,4 +26,7 @@ CAL_FAIL (6.61 and 4.62 us, cause band range).
 ## Runs
 
 Logic bench (`python3 benches/logic.py`), model plant at tt, ss and ff. No transistor run was
-made.
+made. The case refine_slow_precharge runs the ss plant with the slowest precharge, 309 ns, at
+fref = 198 MHz, where the search ends in band 2 and band 3 is the only band that meets the
+target inside the window. REFINE steps to band 3 and TRACK starts again 0.5 mV from vmid. With
+the first pump's 793 ns the same case restarts 23.4 mV from vmid and fails.

@@ -138,8 +138,13 @@ Cases of the second reading
        by 2 and the gated decisions alternate, so loss of lock is never flagged.
      - hides loss of lock
      - ctrl's counters run on without restarting each window in LOCKED, and a change of 2 or
-       more in their running difference sets loss of lock.
-     - cocotb case lol_offset_20mhz (bench ``logic``) raises loss of lock.
+       more in their running difference sets loss of lock. That count took from about 270 to
+       1330 reference cycles at 20 MHz, by the counter's phase at the offset, so LOCKED also
+       flags four decision windows in a row that fail the balance test that lock uses (244 to
+       308 cycles over the phases, seeds and corners tried, doc/notes/ctrl-lol-count-phase.md).
+     - cocotb cases lol_offset_20mhz, lol_offset_phases and lol_offset_ff (bench ``logic``, loop
+       plant) raise loss of lock within 1000 reference cycles; the planted fault
+       fault_logic_lol_balance, which drops the balance rule, fails lol_offset_ff.
    * - S4
      - ctrl samples dec on every second reference cycle, so a settled TRACK loop that dithers
        early, late, early, late looks stuck and times out.

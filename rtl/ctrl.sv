@@ -67,6 +67,7 @@ module ctrl (
     localparam int INJECT_TIMEOUT = 300;
     localparam int FTL_TIMEOUT = 1000;
     localparam int TRACK_WINDOWS = 2;
+    localparam int SLIP_WINDOWS = 4;
 
     // reset, asserted at once and released on clk_ctl
     logic [1:0] reset_sync;
@@ -283,7 +284,10 @@ module ctrl (
     // balance of the decisions over windows of 16 pairs
     // In TRACK a window needs four changes, because a beat of some 100 MHz between div16 and
     // refd gives runs of about 16 equal decisions that would otherwise pass as balanced.
-    logic [3:0] position, streak;
+    // Loss of lock also counts unbalanced windows in a row. A phase slipping past the lock points
+    // gives runs of some 90 equal decisions, which no window can balance, and the count rule can
+    // take over 1000 reference cycles to see the same slip.
+    logic [3:0] position, streak, unbalanced;
     logic [5:0] ones;
     logic [4:0] changes;
     logic       last_dec, alternated, balanced;
@@ -298,16 +302,18 @@ module ctrl (
 
     always_ff @(posedge clk_ctl or negedge reset_n) begin
         if (!reset_n) begin
-            position <= '0;
-            streak   <= '0;
-            ones     <= '0;
-            changes  <= '0;
-            last_dec <= 1'b0;
+            position   <= '0;
+            streak     <= '0;
+            unbalanced <= '0;
+            ones       <= '0;
+            changes    <= '0;
+            last_dec   <= 1'b0;
         end else if (entered) begin
-            position <= '0;
-            streak   <= '0;
-            ones     <= '0;
-            changes  <= '0;
+            position   <= '0;
+            streak     <= '0;
+            unbalanced <= '0;
+            ones       <= '0;
+            changes    <= '0;
         end else if (counted) begin
             last_dec <= s_dec;
             position <= position + 4'd1;
@@ -316,6 +322,8 @@ module ctrl (
                 changes <= '0;
                 if (!balanced)            streak <= '0;
                 else if (streak != 4'd15) streak <= streak + 4'd1;
+                if (balanced)                 unbalanced <= '0;
+                else if (unbalanced != 4'd15) unbalanced <= unbalanced + 4'd1;
             end else begin
                 ones    <= ones_next;
                 changes <= changes_next;
@@ -539,7 +547,8 @@ module ctrl (
 
                     // loss of lock is flagged and left to CTRL.relock
                     LOCKED: begin
-                        if (slipped || gated_run >= run_limit || s_edge || amp_stuck || stuck)
+                        if (slipped || unbalanced >= 4'(SLIP_WINDOWS) || gated_run >= run_limit || s_edge
+                            || amp_stuck || stuck)
                             lol_flag <= 1'b1;
                     end
 

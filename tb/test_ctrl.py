@@ -550,6 +550,74 @@ async def lol_offset_20mhz(dut):
     assert level(dut.lock) == 0, "lock still asserted with lol"
 
 
+def first_lol(history, since):
+    """Reference cycles from the entry at since to the first that shows lol, counting that one, or None."""
+    if since < 0 or since > len(history):
+        raise ValueError(f"offset {since} outside a history of {len(history)} cycles")
+    return next((index + 1 for index, entry in enumerate(history[since:]) if entry[7]), None)
+
+
+def slowest_lol(times):
+    """The label and cycle count of the latest loss of lock, a run without one counting as latest."""
+    if not times:
+        raise ValueError("no runs to judge")
+    missing = [label for label, cycles in times.items() if cycles is None]
+    if missing:
+        return missing[0], None
+    return max(times.items(), key=lambda item: item[1])
+
+
+# Where div32 sits against clk_ctl when the offset arrives set how long the count rule took (270 to
+# 1330 cycles over these runs), so the offset is repeated at eight phases over one div32 period, set
+# by the divider's delay, in both directions and at the shortest and longest gating periods.
+LOL_LIMIT = 1000
+LOL_PHASES = 8
+LOL_PERIODS = (8, 32)
+GATE_SETTLE = 1000
+
+
+@cocotb.test()
+async def lol_offset_phases(dut):
+    corner = loop.CORNERS["tt"]
+    fref = 200e6
+    times = {}
+    for period in LOL_PERIODS:
+        for index in range(LOL_PHASES):
+            delay = corner.divider_delay + index * 2 / fref / LOL_PHASES
+            for detune in (20e6, -20e6):
+                plant = loop.Plant(replace(corner, divider_delay=delay), fref=fref, seed=191 + index)
+                label = f"K {period}, {detune / 1e6:+.0f} MHz, div32 delay {delay / PS:.0f} ps"
+                harness = await lock_from_release(dut, plant, f"before {label}")
+                if period != 8:
+                    harness.write(GATE, period)
+                    await harness.run(GATE_SETTLE)
+                    assert level(dut.lock) == 1, f"{label}: lock lost after the GATE write"
+                plant.detune = detune
+                offset = len(harness.history)
+                await harness.run(LOL_LIMIT, until=lambda loop_: level(dut.lol) == 1)
+                times[label] = first_lol(harness.history, offset)
+                if times[label] is not None:
+                    assert level(dut.lock) == 0, f"{label}: lock still asserted with lol"
+    label, slowest = slowest_lol(times)
+    dut._log.info("offset phases: lol after " + ", ".join(f"{'none' if cycles is None else cycles}"
+                                                          for cycles in times.values())
+                  + f" reference cycles, slowest {slowest} ({label})")
+    assert slowest is not None, f"{label}: no loss of lock within {LOL_LIMIT} reference cycles"
+
+
+# ff at its own divider delay was the slowest phase found for the count rule alone (1232 cycles)
+@cocotb.test()
+async def lol_offset_ff(dut):
+    harness = await lock_from_release(dut, corner_plant("ff", seed=61), "ff before the offset")
+    harness.plant.detune = 20e6
+    offset = len(harness.history)
+    await harness.run(LOL_LIMIT, until=lambda loop_: level(dut.lol) == 1)
+    taken = first_lol(harness.history, offset)
+    dut._log.info(f"20 MHz offset at ff: lol {'never' if taken is None else f'after {taken}'} reference cycles")
+    assert taken is not None, f"no loss of lock within {LOL_LIMIT} reference cycles of a 20 MHz offset at ff"
+    assert level(dut.lock) == 0, "lock still asserted with lol"
+
+
 # The tank dies in LOCKED. The plant keeps div32 and the detector running, so loss of lock here
 # can only come from the amplitude rule: 64 dwells of swing_lo, the climb to code 63, and four
 # dwells there.

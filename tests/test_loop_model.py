@@ -399,3 +399,34 @@ def test_logic_bench_needs_each_corner_and_a_lock(capsys):
         logic.print_locks({"tt": 11.2, "ss": None, "ff": 9.0})
     with pytest.raises(logic.BenchError):
         logic.print_locks({"tt": 11.2, "ss": 12.7, "ff": 9.0, "relock": None})
+
+
+# the cocotb bench's loss-of-lock picks
+
+def lol_history(flags):
+    return [(index * 5e-9, None, None, 7, int(not flag), 0, 0, flag) for index, flag in enumerate(flags)]
+
+
+def test_bench_first_lol_counts_from_the_offset():
+    from tb import test_ctrl as bench
+    history = lol_history([0, 0, 0, 0, 1, 1])
+    assert bench.first_lol(history, 0) == 5
+    assert bench.first_lol(history, 2) == 3
+    assert bench.first_lol(history, 4) == 1
+    assert bench.first_lol(lol_history([1, 0, 0]), 1) is None
+    assert bench.first_lol(history, len(history)) is None
+    for since in (-1, len(history) + 1):
+        with pytest.raises(ValueError):
+            bench.first_lol(history, since)
+
+
+def test_bench_slowest_lol_in_either_order():
+    from tb import test_ctrl as bench
+    times = {"+20 MHz": 244, "-20 MHz": 308, "K 32": 164}
+    for order in (times, dict(reversed(list(times.items())))):
+        assert bench.slowest_lol(order) == ("-20 MHz", 308)
+    missed = {"+20 MHz": 244, "-20 MHz": None, "K 32": 1200}
+    for order in (missed, dict(reversed(list(missed.items())))):
+        assert bench.slowest_lol(order) == ("-20 MHz", None)
+    with pytest.raises(ValueError):
+        bench.slowest_lol({})

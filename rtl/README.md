@@ -138,10 +138,36 @@ the next gate a pump, so that its decision has a whole code of margin. D between
 is left alone. After each pump the fine code and the average move by PUMP[4:3] codes, in the
 direction in which the pump moves the locked phase.
 
-In LOCKED, lol is set when the div32 count less the clk_ctl count moves by 2 or more from its
-value on entry to FTL, when the gated decision repeats LOCK[7:4] times in a row, on
-vctl_edge, when the amplitude code sits at an end with its flag high (below), or when the
-alignment reaches an end of refdel. lock then drops, and the loops run on until CTRL.relock.
+## Loss of lock
+
+In LOCKED, lol is set by any of the rules below. lock then drops, and the loops run on until
+CTRL.relock.
+
+| rule | lol when | catches |
+|---|---|---|
+| balance | four windows of 16 pairs in a row are not balanced | a phase that slips past the lock points |
+| count | the div32 count less the clk_ctl count has moved by 2 or more from its value on entry to FTL | a large frequency error |
+| gated run | the gated decision repeats LOCK[7:4] times in a row | a frequency error that injection still holds |
+| compliance | vctl_edge | vctl at the end of its range |
+| amplitude | the amplitude code sits at an end with its flag high (below) | a tank that no code can trim |
+| alignment | the alignment reaches an end of refdel | a lock point that refdel cannot follow |
+
+Beyond the hold range of injection (about 13 MHz at tt) the phase slips from one lock point to
+the next, and the ordinary decisions come in runs of 84 to 94 reference cycles. A window (16
+counted pairs, 64 reference cycles at K = 8) then holds at most one change and is never
+balanced. Four such windows take at least 128 reference cycles at any K, because the window
+count restarts on entry to LOCKED, and in a locked loop no case of the bench has seen more than
+one unbalanced window in a row. At a 20 MHz offset the balance rule flags after 244 to 308
+reference cycles, and the case lol_offset_phases repeats the offset at eight phases of div32
+against clk_ctl, both signs and K of 8 and 32.
+
+The count rule alone took 270 to 1330 cycles at the same offset. The slip moves the count by
+one about every 370 reference cycles, and the Gray crossing leaves one count of doubt, so its
+time depends on where div32 sits within a count when the offset arrives. From about 30 MHz on the
+runs fall to about 50 reference cycles, a window can hold two changes, and the count rule
+comes first. Between 10 and 14 MHz injection still holds the phase, the gated decision keeps one
+sign, and the gated run rule flags. Over offsets of 10 to 50 MHz in 2 MHz steps of either sign,
+the slowest flag came after 538 reference cycles (count rule, +34 MHz).
 
 ## Amplitude calibration
 

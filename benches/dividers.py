@@ -24,13 +24,13 @@ NOMINAL_GHZ = 3.2
 #
 # | corner | swing_min_v (V a side) | drive (V a side) | where it is least | osc_tune cover (GHz) | counted at (GHz) |
 # |---|---|---|---|---|---|
-# | tt | 0.1627 | 0.162 | band 0, vctl 0.28 V | 2.974 to 3.544 | 2.91 and 3.62 |
-# | ss | 0.1610 | 0.161 | band 2, vctl 0.28 V | 2.901 to 3.484 | 2.84 and 3.56 |
-# | sc | 0.1588 | 0.158 | band 1, vctl 0.27 V | 2.920 to 3.499 | 2.86 and 3.57 |
-# | ff | 0.1664 | 0.166 | band 0, vctl 0.28 V | 3.034 to 3.588 | 2.97 and 3.67 |
-# | fh | 0.1698 | 0.169 | band 6, vctl 0.28 V | 3.024 to 3.559 | 2.96 and 3.64 |
-DRIVE = {"tt": 0.162, "ss": 0.161, "ff": 0.166, "sc": 0.158, "fh": 0.169}
-RANGE_GHZ = {"tt": (2.91, 3.62), "ss": (2.84, 3.56), "ff": (2.97, 3.67), "sc": (2.86, 3.57), "fh": (2.96, 3.64)}
+# | tt | 0.1633 | 0.163 | band 0, vctl 0.28 V | 2.974 to 3.545 | 2.91 and 3.62 |
+# | ss | 0.1641 | 0.164 | band 2, vctl 0.28 V | 2.903 to 3.487 | 2.84 and 3.56 |
+# | sc | 0.1569 | 0.156 | band 1, vctl 0.27 V | 2.918 to 3.495 | 2.85 and 3.57 |
+# | ff | 0.1636 | 0.163 | band 0, vctl 0.28 V | 3.031 to 3.584 | 2.97 and 3.66 |
+# | fh | 0.1704 | 0.170 | band 6, vctl 0.28 V | 3.027 to 3.564 | 2.96 and 3.64 |
+DRIVE = {"tt": 0.163, "ss": 0.164, "ff": 0.163, "sc": 0.156, "fh": 0.170}
+RANGE_GHZ = {"tt": (2.91, 3.62), "ss": (2.84, 3.56), "ff": (2.97, 3.66), "sc": (2.85, 3.57), "fh": (2.96, 3.64)}
 # The chain starts from rest in every run. At sc div_cml takes up to about 10 ns to start and
 # div16's delay settles a few ns later, so the edges are judged from 16 ns on.
 SETTLE_NS = 16

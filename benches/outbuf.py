@@ -20,7 +20,7 @@ CALIBRATION_CYCLES = 10
 # osc_tune's swing_min_v rounded down to the mV: the least over every band in the runs near either
 # compliance end and at vmid, with the amplitude DAC at calibration's code for the band
 # (schematic, make corner-tables, doc/runs/corner-tables.txt).
-SMALLEST_SWING = {"tt": 0.162, "ss": 0.161, "ff": 0.166, "sc": 0.158, "fh": 0.169}
+SMALLEST_SWING = {"tt": 0.163, "ss": 0.164, "ff": 0.163, "sc": 0.156, "fh": 0.170}
 TOGGLE_SWING = 0.1
 SLOPE_SCALES = (0.9, 1.0, 1.1)
 

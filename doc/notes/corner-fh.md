@@ -2,8 +2,9 @@
 
 At fh (ff devices, 1.26 V, 105 C, bcs passives, coil_q 12) the tank has the most gain and Q and
 the bias block gives its highest currents. Every short bench was run there on the schematic with
-`signoff sim --corner fh` (run folders named below). This note holds the rows that miss and what
-was seen. None of the blocks has been changed for fh yet.
+`signoff sim --corner fh` (run folders named below). This note holds the rows that missed
+and what was seen then, on the continuous amplitude loop. That loop has since been replaced by a
+tail DAC that ctrl steps (doc/notes/amplitude-tail-dac.md), and osc_op meets its rows at fh.
 
 ## Amplitude loop
 

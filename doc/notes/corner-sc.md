@@ -3,8 +3,17 @@
 At sc (ss devices, 1.14 V, -40 C, wcs passives, coil_q 10) every constant-gm current falls to
 about 0.73 of its typical value, and stages biased at their own trip point have the least
 overdrive. Every short bench was run there on the schematic with `signoff sim --corner sc` (run
-folders named below). This note holds the rows that miss and what was seen. None of the blocks
-has been changed for sc yet.
+folders named below). This note holds the rows that missed and what was seen then.
+Every one of them has since been repaired, and the sections below describe the tree before the
+repairs.
+
+| failure | repair | note |
+|---|---|---|
+| bias floor 14.8 uA | a flat floor of a constant-gm half and a V_GS/R half, 19.05 uA at sc | bias-flat-floor.md |
+| amplitude loop settles under its window | a tail DAC that ctrl steps, no integrator | amplitude-tail-dac.md |
+| precharge never settles | a third follower that runs only while pre is high, a wider precharge gate | cp-precharge-corners.md |
+| outbuf gives no clock | current-biased push-pull stages before AC-coupled inverters | outbuf-slow-cold.md |
+| CML swings at 0.73 of typical | CML currents set by vdd/4 across an rppd | bias-cml-ixr.md, div-cml-latch-swing.md |
 
 ## Bias floor
 

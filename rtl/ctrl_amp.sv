@@ -38,13 +38,13 @@ module ctrl_amp (
     function automatic logic [8:0] weight(input logic [2:0] index);
         case (index)
             3'd0: weight = 9'd256;
-            3'd1: weight = 9'd275;
+            3'd1: weight = 9'd272;
             3'd2: weight = 9'd292;
-            3'd3: weight = 9'd310;
+            3'd3: weight = 9'd312;
             3'd4: weight = 9'd331;
-            3'd5: weight = 9'd346;
+            3'd5: weight = 9'd348;
             3'd6: weight = 9'd367;
-            default: weight = 9'd383;
+            default: weight = 9'd382;
         endcase
     endfunction
 

@@ -12,8 +12,9 @@ all: loop
 loop:
 	signoff sim signoff/reuvix.toml loop --corner $(CORNER)
 
-# the loop bench's lock points, searched on the whole IP at each corner outside CI (about 40
-# CPU-minutes a corner); writes model/loop_preset.py and records every search, a failure too.
+# the loop bench's lock points, searched on the whole IP at each corner outside CI (13 to 22
+# CPU-minutes a corner from a stored point); writes model/loop_preset.py and records every search,
+# a failure too.
 # Each corner is written on its own, so a failed search leaves the others' lock points stored.
 PRESET_CORNERS ?= tt ss ff
 PRESET_RUNS ?= build/loop_presets

@@ -76,16 +76,30 @@ FLIP_MARGIN = 0.3e-9
 FLIP_STEP = 5e-12
 FLIP_PWL_ERROR = 2e-3
 VOID_SPAN = 0.5
+REPEAT_MOVE = 7
 
 # lock-point search (make loop-presets), outside CI
-SEARCH_CYCLES = 22
 SEARCH_RUNS = 6
 SEARCH_DETUNE = 0.4e6
 SEARCH_SPAN = 0.4
 SEARCH_DRIFT = 5e-12
 SLIP_DETUNE = 3e6
-PAIR_VCTL = 2e-3
 PRESET_FILE = ROOT / "model" / "loop_preset.py"
+
+# planning the next search run from the free tank and the start's response
+FREE_EDGES = 16
+FREE_RUNS = 3
+FREE_TOLERANCE = 0.1e6
+FREE_MOVED = 0.5e6
+# vctl moves only past 0.3 MHz, because a move plans the next start less well than a flat run
+PLAN_DETUNE = 0.75 * SEARCH_DETUNE
+SAME_VCTL = 1e-5
+PAIR_START = 2e-12
+FIT_AMOUNT = 2e-12
+TRUSTED_RATIOS = (0.6, 0.95)
+# the start's response at tt from two runs 10.4 ps apart at one vctl (doc/notes/loop-lock-point-unattended.md)
+RESPONSE_RATIO = 0.85
+FLATTEN_REACH = 50e-12
 
 # amplitude code, stepped between runs as ctrl steps it
 AMPLITUDE_FILE = ROOT / "model" / "amplitude_code.py"
@@ -632,6 +646,10 @@ def bisect_flip(decide, low, high, steps):
     return (low + high) / 2, min(early) - max(late)
 
 
+class RepeatError(spice.SimulationError):
+    """The in-place detector deck decided otherwise than the run on the run's own edges."""
+
+
 def flip_in_place(wave, corner, pump_delay, name="flip"):
     """div16's advance on refd at which bbpd flips in the IP, on a run's own refd and div16 edges.
 
@@ -650,8 +668,8 @@ def flip_in_place(wave, corner, pump_delay, name="flip"):
 
     repeated, _ = decide(recorded)
     if repeated != own:
-        raise spice.SimulationError(f"the bbpd deck decided {int(repeated)} on the run's own edges, where the run "
-                                    f"decided {int(own)}")
+        raise RepeatError(f"the bbpd deck decided {int(repeated)} on the run's own edges, where the run "
+                          f"decided {int(own)}")
     advance, window = bisect_flip(decide, -FLIP_SPAN, FLIP_SPAN, FLIP_STEPS)
     return advance, window, recorded
 
@@ -774,6 +792,15 @@ def read_lock_point(wave, corner, setup, name):
                                     f"so the divider gained or lost a count")
     errors = after_each(divided, references[:-1])
     final, amount, ratio = settling_fit(errors)
+    clock_errors = None
+    if phase is not None:
+        try:
+            clock_errors = measure.grid_errors_ps(references, clock, phase) * PS
+        except measure.MeasureError:
+            pass
+        # a clk_out error that wraps by a spacing is no series to flatten
+        if clock_errors is not None and np.any(np.abs(np.diff(clock_errors)) > OUT_PERIOD / 4):
+            clock_errors = None
     # starts and gaps count from the reference's PWL rise, which crosses vdd/2 half an edge later
     free = tank[tank < start]
     if free.size < 8:
@@ -787,8 +814,10 @@ def read_lock_point(wave, corner, setup, name):
         "drift_ps": float(np.ptp(after_each(divided, last[:-1])) / PS),
         "span_ps": span, "phase": phase, "divider": float(late),
         "start": start, "free": free, "free_period": float(np.median(np.diff(free[-8:]))),
-        "gap": float(start - free[-1]), "errors": errors,
-        "final": final,
+        "free_detune": free_detune(tank, start),
+        "gap": float(start - free[-1]), "errors": errors, "clock_errors": clock_errors,
+        "held": float(np.mean(errors[SETTLE_IN:SETTLE_IN + SETTLED_CYCLES])),
+        "final": final, "amount": amount,
         "offset": amount / ratio, "ratio": ratio, "slipped": slipped(errors) or abs(detune) > SLIP_DETUNE,
         "refd": float(np.mean(after_each(rising(wave, "refd", vdd / 2), last[:-1]))), "wave": name,
         "code": (setup.coarse, setup.fine),
@@ -882,60 +911,121 @@ def tank_swing(wave, references):
     return float(np.median(swings))
 
 
-def locked_shift(point, wanted_detune):
-    """How far div16's locked place moves when the tank's detune goes from the run's to wanted_detune.
+def free_detune(edges, start, count=FREE_EDGES):
+    """The free tank against 16 x fref, from the median spacing of its last count rising edges before start."""
+    free = np.asarray(edges, dtype=float)
+    free = free[free < start][-count:]
+    if free.size < count:
+        raise measure.MeasureError(f"{free.size} free tank edges before {start * 1e9:.3f} ns, {count} wanted")
+    return 1 / float(np.median(np.diff(free))) - TARGET
 
-    The phase slips by the detune's share of a reference period each cycle, and injection takes
-    out beta of the error, which the run's own settling gives (held between 0.05 and 0.3).
+
+def free_run(corner, band, vctl, amp_code, start, name):
+    """A lock-point run cut short after its first pulse: the free tank's detune at this vctl and code."""
+    setup = Setup(band=band, vctl=vctl, inj_en=1, start=start, cycles=0, amp_code=amp_code)
+    wave = run_ip(tie_deck(setup, corner, name), name)
+    return free_detune(tank_edges(wave), start)
+
+
+def free_secant(readings, reference):
+    """The secant of the free tank's detune over vctl from the latest reading and the latest one at another vctl.
+
+    None where there is no such pair, or where the secant has the wrong sign or lies more than
+    three times off the reference gain.
     """
-    beta = min(max(1 - point["ratio"], 0.05), 0.3)
-    return (point["detune"] - wanted_detune) / TARGET * REF_PERIOD / beta
+    later = readings[-1] if readings else None
+    for earlier in reversed(readings[:-1]):
+        if abs(later[0] - earlier[0]) > 0.2e-3:
+            secant = (later[1] - earlier[1]) / (later[0] - earlier[0])
+            if secant * reference > 0 and abs(reference) / 3 <= abs(secant) <= 3 * abs(reference):
+                return float(secant)
+            return None
+    return None
 
 
-def next_start(point, vctl, free_gain, wanted_detune=0.0):
-    """Reference start for a lock-point run at vctl whose first pulse should meet the tank on its locked place.
+def retarget(free_at, readings, target, gain, runs=FREE_RUNS, tolerance=FREE_TOLERANCE):
+    """vctl at which the free tank reads target, by secant steps on short free runs.
 
-    The earlier run's own settling gives the error its first pulse met (final + offset). At another
-    vctl the free tank runs faster by free_gain x the change, which moves div16 earlier by that
-    fraction of the start time, and the locked place moves by the change of detune over the
-    settling's own beta (1 - ratio). The start then moves by whole free tank periods toward
-    LOCK_START, which moves the first pulse's error and the locked place alike.
+    readings holds the (vctl, detune) pairs read so far at this code, the latest last, and free_at(vctl)
+    runs one more. Returns the vctl, the detune expected there, the gain and the readings. After
+    the last run the vctl is the secant's, not read.
     """
+    if not readings:
+        raise measure.MeasureError("no reading of the free tank to start from")
+    readings = list(readings)
+    for done in range(runs + 1):
+        gain = free_secant(readings, gain) or gain
+        vctl, detune = readings[-1]
+        if abs(detune - target) <= tolerance:
+            return vctl, detune, gain, readings
+        moved = vctl - (detune - target) / gain
+        if done == runs:
+            return moved, target, gain, readings
+        readings.append((moved, free_at(moved)))
+
+
+def start_response(runs, cycles):
+    """How much div16's error in each cycle falls for each second that the reference starts later.
+
+    Two runs at one vctl and code that differ in start give it directly. Otherwise it is the
+    settling's own r**(n + 1), with r from the latest run whose first pulse met the tank far
+    enough off its locked place to fit, or RESPONSE_RATIO. Returns the response, r and its source.
+    """
+    usable = [run for run in runs if not run["slipped"] and len(run["errors"]) == cycles]
+    if len(usable) >= 2:
+        early, late = usable[-2], usable[-1]
+        moved = late["start"] - early["start"]
+        if abs(late["vctl"] - early["vctl"]) < SAME_VCTL and late["amp_code"] == early["amp_code"] and \
+                PAIR_START <= abs(moved) <= OUT_PERIOD / 2:
+            response = -(np.asarray(late["errors"]) - np.asarray(early["errors"])) / moved
+            _, _, ratio = settling_fit(response)
+            return response, ratio, f"runs at {early['start'] * 1e9:.4f} and {late['start'] * 1e9:.4f} ns"
+    for run in reversed(usable):
+        if abs(run["amount"]) >= FIT_AMOUNT and TRUSTED_RATIOS[0] <= run["ratio"] <= TRUSTED_RATIOS[1]:
+            return run["ratio"] ** (np.arange(cycles) + 1.0), run["ratio"], f"the settling from {run['wave']}"
+    return RESPONSE_RATIO ** (np.arange(cycles) + 1.0), RESPONSE_RATIO, "RESPONSE_RATIO"
+
+
+def flattest_shift(errors, response, skip=SETTLE_IN, cycles=SETTLED_CYCLES):
+    """How much later to start so that errors less that much times response are flattest over the cycles read.
+
+    The least-squares shift, held within FLATTEN_REACH, where a linear response no longer holds.
+    """
+    errors, response = np.asarray(errors, dtype=float), np.asarray(response, dtype=float)
+    if errors.shape != response.shape or errors.size < skip + cycles or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{errors.size} errors and {response.size} responses for cycles {skip} to "
+                                   f"{skip + cycles - 1}")
+    error = errors[skip:skip + cycles] - errors[skip:skip + cycles].mean()
+    slope = response[skip:skip + cycles] - response[skip:skip + cycles].mean()
+    spread = float(slope @ slope)
+    if spread < (1e-3) ** 2 * cycles:
+        raise measure.MeasureError("the start no longer moves the cycles read")
+    return float(np.clip(error @ slope / spread, -FLATTEN_REACH, FLATTEN_REACH))
+
+
+def planned_start(point, response, ratio, free_move):
+    """Start and held div16 error of the next run, from this run and the free tank's change free_move.
+
+    A faster free tank brings div16 earlier at the first pulse, by the start times its fraction,
+    and locks it earlier by the detune's share of a period over beta (1 - ratio). The start
+    takes both back and adds the shift that flattens this run's cycles read.
+    """
+    earlier = point["start"] * free_move / TARGET
     if point["slipped"]:
-        return LOCK_START
-    start = point["start"]
-    met = point["final"] + point["offset"] - start * free_gain * (vctl - point["vctl"]) / TARGET
-    locked = point["final"] + locked_shift(point, wanted_detune)
-    wanted = start + met - locked
-    return float(wanted - round((wanted - LOCK_START) / point["free_period"]) * point["free_period"])
-
-
-def interpolated_start(first, second, skip=SETTLE_IN, cycles=SETTLED_CYCLES):
-    """Start that holds div16 flattest over cycles skip on, from two runs at one lock point that differ in start.
-
-    The error moves linearly with the start, so the run at first's start plus a fraction of the
-    difference has first's errors plus that fraction of the difference between the two runs. The
-    fraction that leaves the least spread is found by least squares. This also places the slower
-    settling that the first pulse starts in the swing and vctl, which a single ratio does not.
-    """
-    early, late = np.asarray(first["errors"], dtype=float), np.asarray(second["errors"], dtype=float)
-    if early.size != late.size or early.size < skip + 4:
-        raise measure.MeasureError(f"runs of {early.size} and {late.size} cycles can't be compared after cycle {skip}")
-    moved = second["start"] - first["start"]
-    difference = (late - early)[skip:skip + cycles]
-    difference = difference - difference.mean()
-    tail = early[skip:skip + cycles] - early[skip:skip + cycles].mean()
-    spread = float(difference @ difference)
-    if abs(moved) < 1e-12 or spread < (0.1 * PS) ** 2 * difference.size:
-        raise measure.MeasureError("the two runs start too close together to show how the start moves the error")
-    fraction = float(np.clip(-(difference @ tail) / spread, -3.0, 3.0))
-    return first["start"] + fraction * moved
+        # a run that never locked has no locked place to keep, so only the free tank's move is taken back
+        return point["start"] - earlier, float(np.mean(point["errors"][SETTLE_IN:SETTLE_IN + SETTLED_CYCLES]))
+    series = point["errors"] if point["clock_errors"] is None else point["clock_errors"]
+    flatten = flattest_shift(series, response)
+    lock_move = -free_move / TARGET * REF_PERIOD / (1 - ratio)
+    shift = flatten - earlier - lock_move
+    errors = np.asarray(point["errors"]) - (shift + earlier) * response + lock_move * (1 - response)
+    return point["start"] + shift, float(np.mean(errors[SETTLE_IN:SETTLE_IN + SETTLED_CYCLES]))
 
 
 def code_holds(point, table, fine_step, advance):
     """True where the run's own refdel code already puts refd within two fine codes of its place."""
     try:
-        _, coarse, fine, _ = aligned(point, table, fine_step, advance, reach=0)
+        _, coarse, fine, _ = aligned(dict(point, final=point["held"]), table, fine_step, advance, reach=0)
     except spice.SimulationError:
         return False
     return coarse == point["code"][0] and abs(fine - point["code"][1]) <= 2
@@ -948,13 +1038,15 @@ def settled(point):
 
 
 def search(corner):
-    """Band and vctl from probes of the free tank, then lock-point runs until one settles on target.
+    """Band and vctl from probes of the free tank or from the stored lock point, then lock-point runs until one settles.
 
-    The first run starts from the vctl that the free tank asks for. Each later one moves vctl by the
-    detune over the gain (the secant of the last two runs once they differ in vctl) and places its
-    first pulse by the settling of the run before. Once the tank runs within SEARCH_DETUNE between
-    pulses, runs of LOCK_CYCLES at that vctl follow until one holds its clk_out error within
-    SEARCH_SPAN; that run is the stored lock point, which CI repeats.
+    The free tank before the first pulse reads the same in every run at one vctl and code, even
+    in a run that is far from lock, so vctl is set on it: short free runs move it by secant steps
+    to where the free tank runs the last settled run's detune off 3.2 GHz (B - F), and the start
+    then takes back the free tank's move and the lock's. Each full run also gives the start that
+    flattens its own cycles read, from the start's response (a pair of runs at one vctl, or the
+    settling's ratio). A run that holds the span, drift and detune rules with refd near the flip
+    is the stored lock point, which CI repeats.
 
     Every run starts at the amplitude code of model/amplitude_code.py for its band or at the
     code that the run before stepped to. A run whose window flags ask for a step is never
@@ -979,11 +1071,9 @@ def search(corner):
             raise spice.SimulationError("no band reaches 3.2 GHz within the pump's compliance: " + "; ".join(log))
 
     if earlier is not None:
-        # the stored lock point, where it exists, is the first run
         band, wanted, gain = int(earlier["band"]), float(earlier["vctl"]), float(earlier["gain_mhz_per_v"]) * 1e6
         log.append(f"from the stored lock point: band {band}, vctl {wanted:.5f} V, {earlier['start_ns']:.4f} ns")
-    runs, vctl, gain_seen = [], wanted, gain
-    amp_code = start_code(corner, band)
+    vctl, amp_code = wanted, start_code(corner, band)
     target = float(amplitude_codes().WINDOW_V[1])
     log.append(f"amplitude code {amp_code} from {AMPLITUDE_FILE.name}")
     start = LOCK_START if earlier is None else float(earlier["start_ns"]) * 1e-9
@@ -991,22 +1081,57 @@ def search(corner):
     table, fine_step = refdel_table(corner)
     bench_advance, pump_delay = detector_threshold(corner)
     log.append(f"bbpd flips on its bench with div16 {bench_advance / PS:+.2f} ps ahead of refd")
+
+    short = []
+
+    def free_at(level, code_now):
+        name = f"free_{len(short)}"
+        detune = free_run(corner, band, level, code_now, start, name)
+        short.append(name)
+        log.append(f"{name}: free tank {detune / 1e6:+.3f} MHz at vctl {level:.5f} V, amplitude code {code_now}")
+        print(f"search: {log[-1]}", file=sys.stderr, flush=True)
+        return detune
+
+    # offset holds the detune between pulses less the free tank's, from the latest settled run
+    readings = {}
+    offset = 0.0
+    if earlier is not None:
+        stored_detune = float(earlier.get("detune_mhz", 0.0)) * 1e6
+        if "free_mhz" in earlier:
+            expected, moved_by = float(earlier["free_mhz"]) * 1e6, 2 * FREE_TOLERANCE
+            offset = stored_detune - expected
+        else:
+            expected, moved_by = stored_detune, FREE_MOVED
+        readings[amp_code] = [(vctl, free_at(vctl, amp_code))]
+        if abs(readings[amp_code][-1][1] - expected) > moved_by:
+            ratio = float(earlier.get("settling_ratio", RESPONSE_RATIO))
+            vctl, free, gain, readings[amp_code] = retarget(lambda level: free_at(level, amp_code), readings[amp_code],
+                                                            -offset, gain)
+            lock_move = -(free + offset - stored_detune) / TARGET * REF_PERIOD / (1 - ratio)
+            start -= start * (free - expected) / TARGET + lock_move
+            if all(key in earlier for key in ("div16_ps", "refd_ps", "advance_ps")):
+                planned = {"start": start, "offset": 0.0, "final": float(earlier["div16_ps"]) * PS + lock_move,
+                           "free_period": 1 / (TARGET + free), "refd": float(earlier["refd_ps"]) * PS, "code": code}
+                start, coarse, fine, _ = aligned(planned, table, fine_step, float(earlier["advance_ps"]) * PS)
+                code = (coarse, fine)
+            log.append(f"the free tank moved off the stored lock point: vctl {vctl:.5f} V for {free / 1e6:+.3f} MHz "
+                       f"({gain / 1e6:.0f} MHz/V), first pulse at {start * 1e9:.4f} ns, refdel {code}")
+
+    runs = []
     for index in range(SEARCH_RUNS):
-        near = (bool(runs) and abs(runs[-1]["detune"]) <= SEARCH_DETUNE and not runs[-1]["slipped"]) or \
-            (earlier is not None and index == 0)
-        point = lock_point(corner, band, vctl, start, LOCK_CYCLES if near else SEARCH_CYCLES, f"search_{index}",
-                           amp_code, code)
+        point = lock_point(corner, band, vctl, start, LOCK_CYCLES, f"search_{index}", amp_code, code)
         point["amp_next"] = amplitude_step(amp_code, point["flags"], point["swing"],
                                            swing_slope(corner, band, runs + [point]), target)
         runs.append(point)
         flags = " ".join(f"{name.removeprefix('swing_')} {share:.2f}" for name, share in point["flags"].items())
         log.append(f"run {index} at vctl {vctl:.5f} V, amplitude code {amp_code} (swing {point['swing']:.4f} V, "
                    f"flags {flags}, next code {point['amp_next']}), from {start * 1e9:.4f} ns: "
-                   f"{point['detune'] / 1e6:+.3f} MHz, "
+                   f"{point['detune'] / 1e6:+.3f} MHz (free tank {point['free_detune'] / 1e6:+.3f} MHz), "
                    f"div16 within {point['drift_ps']:.2f} ps, clk_out span {point['span_ps']} ps, "
                    f"settling ratio {point['ratio']:.3f}, first pulse {point['offset'] / PS:+.1f} ps off")
         print(f"search: {log[-1]}", file=sys.stderr, flush=True)
-        point["gain"] = gain_seen
+        point["gain"] = gain
+        readings.setdefault(amp_code, []).append((vctl, point["free_detune"]))
         wave = spice.read_wrdata(spice.run_folder() / point["wave"] / "wave.txt", list(WAVES))
         try:
             advance, _, recorded = flip_in_place(wave, corner, pump_delay, f"search_{index}_flip")
@@ -1017,48 +1142,52 @@ def search(corner):
             advance = bench_advance
             log.append(f"run {index}: no flip in place ({error})")
         point["advance"] = advance
-        if near and settled(point) and code_holds(point, table, fine_step, advance):
-            point["log"] = log
+        if settled(point) and code_holds(point, table, fine_step, advance):
+            point["log"], point["free_runs"] = log, short
+            point["response_ratio"] = start_response(runs, len(point["errors"]))[1]
             return point
-        # A settled run whose refd misses the flip runs again with the code alone moved. Its start
-        # stays, because at a fixed amplitude code the swing is still falling slowly at the end of
-        # the run and the first pulse's offset is what holds clk_out flat over the last cycles.
-        if near and settled(point):
+        # a settled run whose refd misses the flip runs again with the code alone moved
+        if settled(point):
             try:
-                start, coarse, fine, _ = aligned(dict(point, offset=0.0), table, fine_step, advance, reach=0)
+                start, coarse, fine, _ = aligned(dict(point, offset=0.0, final=point["held"]), table, fine_step,
+                                                 advance, reach=0)
                 code = (coarse, fine)
+                log.append(f"run {index} settled with refd off the flip, so it runs again at refdel {code}")
                 continue
             except spice.SimulationError:
                 pass
-        # a run still pulling in reads a detune that its own phase error sets, so only its start moves
-        if abs(point["detune"]) > SEARCH_DETUNE and (point["drift_ps"] * PS <= SEARCH_DRIFT or point["slipped"]):
-            step_gain = gain
-            others = [run for run in runs[:-1] if abs(run["vctl"] - vctl) > 1e-3]
-            if others:
-                other = others[-1]
-                secant = (point["detune"] - other["detune"]) / (vctl - other["vctl"])
-                if secant * gain > 0:
-                    step_gain = secant
-                    gain_seen = secant
-            moved = vctl - point["detune"] / step_gain
+
+        # vctl from the free tank, which a run far from lock reads as well as a settled one
+        if not point["slipped"] and point["drift_ps"] * PS <= SEARCH_DRIFT:
+            offset = point["detune"] - point["free_detune"]
+        free, next_code = point["free_detune"], point["amp_next"]
+        if next_code != amp_code:
+            readings[next_code] = readings.get(next_code, []) + [(vctl, free_at(vctl, next_code))]
+            moved, free_next, gain, readings[next_code] = retarget(lambda level: free_at(level, next_code),
+                                                                   readings[next_code], -offset, gain)
+        elif abs(free + offset) > PLAN_DETUNE:
+            secant = free_secant(readings[amp_code], gain)
+            if secant:
+                gain = secant
+                moved, free_next = vctl - (free + offset) / gain, -offset
+            else:
+                moved, free_next, gain, readings[amp_code] = retarget(lambda level: free_at(level, amp_code),
+                                                                      readings[amp_code], -offset, gain)
         else:
-            moved = vctl
-        pair = len(runs) >= 2 and moved == vctl and abs(runs[-2]["vctl"] - vctl) < PAIR_VCTL \
-            and PS < abs(runs[-2]["start"] - point["start"]) < OUT_PERIOD / 2 \
-            and runs[-2]["cycles"] == point["cycles"] and runs[-2]["amp_code"] == point["amp_code"] == point["amp_next"]
-        if pair:
-            start = interpolated_start(runs[-2], point)
-        else:
-            start = next_start(point, moved, gain, 0.0 if moved != vctl else point["detune"])
-        # the next run starts where the loop run will, with refd on div16's locked edge plus the advance
-        periods = round((start - point["start"]) / point["free_period"])
-        final = point["final"] + (locked_shift(point, 0.0) if moved != vctl else 0.0) - periods * OUT_PERIOD
-        planned = {"start": start, "offset": 0.0, "final": final, "free_period": point["free_period"],
+            moved, free_next = vctl, free
+
+        # the start flattens this run's cycles read, less the free tank's and the lock's moves
+        response, ratio, source = start_response(runs, len(point["errors"]))
+        start, held = planned_start(point, response, ratio, free_next - free)
+        planned = {"start": start, "offset": 0.0, "final": held, "free_period": point["free_period"],
                    "refd": point["refd"], "code": point["code"]}
         start, coarse, fine, _ = aligned(planned, table, fine_step, advance)
         code = (coarse, fine)
-        vctl = moved
-        amp_code = point["amp_next"]
+        log.append(f"run {index + 1} planned: vctl {moved:.5f} V for a free tank of {free_next / 1e6:+.3f} MHz "
+                   f"({gain / 1e6:.0f} MHz/V, {offset / 1e6:+.3f} MHz between pulses), start {start * 1e9:.4f} ns "
+                   f"from the response of {source} (ratio {ratio:.3f}), refdel {code}")
+        print(f"search: {log[-1]}", file=sys.stderr, flush=True)
+        vctl, amp_code = moved, next_code
     raise spice.SimulationError("no lock point settled: " + "; ".join(log))
 
 
@@ -1096,8 +1225,8 @@ def presets(corner, code=None, name="lock_point"):
 SEARCH_KEYS = ("corner", "band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "amp_code",
                "detune_mhz", "span_ps")
 PRESET_ORDER = ("band", "vctl", "start_ns", "cycles", "coarse", "fine", "gain_mhz_per_v", "amp_code", "swing_v",
-                "detune_mhz", "span_ps", "lock_coarse", "lock_fine", *PLACED_KEYS, "bench_advance_ps",
-                "fine_step_ps")
+                "detune_mhz", "free_mhz", "settling_ratio", "span_ps", "lock_coarse", "lock_fine", *PLACED_KEYS,
+                "bench_advance_ps", "fine_step_ps")
 INTEGER_KEYS = ("band", "cycles", "coarse", "fine", "amp_code", "lock_coarse", "lock_fine")
 
 
@@ -1337,7 +1466,8 @@ def placed(point, corner, table, fine_step, bench_advance, pump_delay):
           f"at {advance / PS:+.2f} ps (window {window / PS:.3f} ps), on its bench at {bench_advance / PS:+.2f} ps",
           file=sys.stderr, flush=True)
     # the search placed the stored start on the flattest settling, so the run's own fit moves nothing
-    start, coarse, fine, wanted = aligned(dict(point, offset=0.0), table, fine_step, advance, reach=0)
+    start, coarse, fine, wanted = aligned(dict(point, offset=0.0, final=point["held"]), table, fine_step, advance,
+                                          reach=0)
     return advance, window, recorded, start, coarse, fine
 
 
@@ -1365,7 +1495,17 @@ def lock_point_in_place(corner):
                                     f"off 3.2 GHz between pulses")
     table, fine_step = refdel_table(corner)
     bench_advance, pump_delay = detector_threshold(corner)
-    advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance, pump_delay)
+    try:
+        advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance,
+                                                                pump_delay)
+    except RepeatError as error:
+        # At tt the deck once missed the run's own decision at refdel (5, 117) and matched it 7 fine
+        # codes earlier, so the lock point runs once more with refd that far away.
+        code = point["code"][0], point["code"][1] + (REPEAT_MOVE if point["code"][1] < 64 else -REPEAT_MOVE)
+        print(f"lock point: {error}, so it runs again at {code}", file=sys.stderr, flush=True)
+        point = dict(presets(corner, code, "lock_point_moved"), log=point["log"])
+        advance, window, recorded, start, coarse, fine = placed(point, corner, table, fine_step, bench_advance,
+                                                                pump_delay)
     # The code moves refd only, so where the flip needs another coarse tap the lock point runs
     # once more at that code, and no coarse step of the refdel table enters between it and the runs.
     if coarse != point["code"][0]:
@@ -1585,7 +1725,8 @@ def search_bench():
              "cycles": point["cycles"], "coarse": point["code"][0], "fine": point["code"][1],
              "gain_mhz_per_v": point["gain"] / 1e6, "detune_mhz": point["detune"] / 1e6,
              "span_ps": point["span_ps"], "amp_code": point["amp_code"], "swing_v": point["swing"],
-             "run": point["wave"]}
+             "free_mhz": point["free_detune"] / 1e6, "settling_ratio": point["response_ratio"],
+             "run": point["wave"], "free_runs": point["free_runs"]}
     (spice.run_folder() / "lock_point.json").write_text(json.dumps(found, indent=1) + "\n")
     spice.figure("lock_point_detune_mhz", found["detune_mhz"])
     spice.figure("lock_point_span_ps", found["span_ps"])

@@ -284,7 +284,7 @@ FREE_PERIOD = 312.2 * PS
 
 
 def lock_point(final=1200 * PS, offset=0.0):
-    return {"start": 10e-9, "free_period": FREE_PERIOD, "offset": offset, "final": final,
+    return {"start": 10e-9, "free_period": FREE_PERIOD, "offset": offset, "final": final, "held": final,
             "refd": true_delay((3, 64)), "code": (3, 64)}
 
 
@@ -340,6 +340,15 @@ def test_code_holds_only_near_the_codes_the_run_had():
     assert not bench.code_holds(point, TABLE, FINE, 0.0)
 
 
+def test_code_holds_reads_the_held_error_not_the_fit():
+    # a flat run fits badly, so its final may lie ps away from where div16 held
+    point = dict(lock_point(final=575 * PS), final=585 * PS)
+    _, coarse, fine, _ = bench.aligned(lock_point(final=575 * PS), TABLE, FINE, reach=0)
+    point["code"], point["refd"] = (coarse, fine), true_delay((coarse, fine))
+    assert bench.code_holds(point, TABLE, FINE, 0.0)
+    assert not bench.code_holds(dict(point, held=585 * PS), TABLE, FINE, 0.0)
+
+
 def test_aligned_fails_without_a_start_in_range():
     with pytest.raises(bench.spice.SimulationError):
         bench.aligned(lock_point(), TABLE, FINE, reach=0)
@@ -363,36 +372,6 @@ def test_settling_fit_fails_on_short_or_garbled_errors():
         bench.settling_fit([1e-9, 1e-9, 1e-9])
     with pytest.raises(bench.measure.MeasureError):
         bench.settling_fit([1e-9, np.nan, 1e-9, 1e-9, 1e-9])
-
-
-def search_point(**changes):
-    point = {"slipped": False, "start": 10.05e-9, "final": 1460 * PS, "offset": 0.0, "ratio": 0.9,
-             "vctl": 0.7, "detune": 0.0, "free_period": T0}
-    point.update(changes)
-    return point
-
-
-def test_next_start_moves_by_the_first_pulse_error_at_the_same_vctl():
-    assert bench.next_start(search_point(), 0.7, 400e6) == pytest.approx(10.05e-9)
-    # errors that fell by 60 ps: the first pulse came 60 ps early on the tank, so start later
-    assert bench.next_start(search_point(offset=60 * PS), 0.7, 400e6) == pytest.approx(10.11e-9)
-    assert bench.next_start(search_point(offset=-60 * PS), 0.7, 400e6) == pytest.approx(9.99e-9)
-
-
-def test_next_start_follows_a_faster_free_tank_and_a_later_lock():
-    # 5 mV at 400 MHz/V makes the free tank 2 MHz faster: div16 comes 6.3 ps earlier at 10 ns
-    faster = bench.next_start(search_point(), 0.705, 400e6)
-    assert faster - 10.05e-9 == pytest.approx(-10.05e-9 * 2e6 / 3.2e9, rel=1e-6)
-    # a tank 1 MHz fast locks 1.5625 ps / 0.1 earlier; at zero detune it locks later, so start earlier
-    detuned = bench.next_start(search_point(detune=1e6), 0.7, 400e6)
-    assert detuned - 10.05e-9 == pytest.approx(-15.625 * PS, rel=1e-3)
-
-
-def test_next_start_stays_within_half_a_tank_period_of_the_usual_start():
-    start = bench.next_start(search_point(offset=400 * PS), 0.7, 400e6)
-    assert abs(start - bench.LOCK_START) <= T0 / 2
-    assert (start - (10.05e-9 + 400 * PS)) / T0 == pytest.approx(round((start - 10.45e-9) / T0), abs=1e-6)
-    assert bench.next_start(search_point(slipped=True, offset=400 * PS), 0.7, 400e6) == bench.LOCK_START
 
 
 # stored lock points
@@ -617,25 +596,6 @@ def test_start_code_reads_the_projects_file():
     assert 0 <= bench.start_code({"name": "tt"}, 4) <= 63
 
 
-def test_interpolated_start_flattens_the_slow_settling():
-    cycles = np.arange(22)
-    slow = 0.78 ** np.maximum(cycles - 1, 0)
-    first = {"start": 10e-9, "errors": 1300 * PS + 9 * PS * (cycles == 0) - 10.9 * PS * slow}
-    # 30.5 ps earlier raises every error by 30.5 ps times the same slow settling
-    second = {"start": 10e-9 - 30.5 * PS, "errors": first["errors"] + 30.5 * PS * slow}
-    start = bench.interpolated_start(first, second)
-    assert start == pytest.approx(10e-9 - 10.9 * PS, abs=0.05 * PS)
-    assert bench.interpolated_start(second, first) == pytest.approx(start, abs=0.05 * PS)
-
-
-def test_interpolated_start_fails_on_runs_that_start_together_or_differ_in_length():
-    errors = 1300 * PS + np.zeros(22)
-    with pytest.raises(bench.measure.MeasureError):
-        bench.interpolated_start({"start": 1e-8, "errors": errors}, {"start": 1e-8, "errors": errors})
-    with pytest.raises(bench.measure.MeasureError):
-        bench.interpolated_start({"start": 1e-8, "errors": errors}, {"start": 1.01e-8, "errors": errors[:16]})
-
-
 # refdel code from the lock point's own coarse tap
 
 def test_refdel_code_keeps_the_measured_coarse_tap():
@@ -833,15 +793,157 @@ def test_swing_slope_takes_the_secant_of_the_latest_runs_at_two_codes(tmp_path, 
     assert bench.swing_slope({"name": "ss"}, 3, falling) is None
 
 
-def test_interpolated_start_flattens_the_cycles_that_the_lock_run_reads():
+# planning the next search run
+
+def search_run(start, errors, **changes):
+    run = {"start": start, "errors": np.asarray(errors, dtype=float), "clock_errors": None, "vctl": 0.7,
+           "amp_code": 20, "slipped": False, "amount": 0.0, "ratio": 0.99, "wave": "search_0"}
+    run.update(changes)
+    return run
+
+
+def test_a_pair_of_runs_gives_the_start_that_flattens_the_slow_settling():
     cycles = np.arange(22)
-    slow = 0.8 ** cycles
-    first = {"start": 10e-9, "errors": 1300 * PS - 40 * PS * slow}
-    second = {"start": 10e-9 - 20 * PS, "errors": first["errors"] + 20 * PS * slow}
-    # a late ramp after cycle 17 in both runs moves nothing
+    slow = 0.78 ** np.maximum(cycles - 1, 0)
+    first = search_run(10e-9, 1300 * PS + 9 * PS * (cycles == 0) - 10.9 * PS * slow)
+    # 30.5 ps earlier raises every error by 30.5 ps times the same slow settling
+    second = search_run(10e-9 - 30.5 * PS, first["errors"] + 30.5 * PS * slow)
+    for runs in ([first, second], [second, first]):
+        response, ratio, source = bench.start_response(runs, 22)
+        assert response == pytest.approx(slow, abs=1e-6)
+        assert ratio == pytest.approx(0.78, abs=0.05)
+        start, held = bench.planned_start(runs[-1], response, ratio, 0.0)
+        assert start == pytest.approx(10e-9 - 10.9 * PS, abs=0.05 * PS)
+        assert held == pytest.approx(1300 * PS, abs=0.05 * PS)
+
+
+def test_a_late_ramp_after_the_cycles_read_moves_no_start():
+    cycles = np.arange(22)
+    slow = 0.8 ** (cycles + 1)
     ramp = np.where(cycles > bench.SETTLE_IN + bench.SETTLED_CYCLES - 1, 0.3 * PS * (cycles - 17), 0.0)
-    plain = bench.interpolated_start(first, second)
-    ramped = bench.interpolated_start(dict(first, errors=first["errors"] + ramp),
-                                      dict(second, errors=second["errors"] + ramp))
-    assert plain == pytest.approx(10e-9 - 40 * PS, abs=0.05 * PS)
-    assert ramped == pytest.approx(plain, abs=0.05 * PS)
+    run = search_run(10e-9, 1300 * PS - 40 * PS * slow + ramp)
+    start, _ = bench.planned_start(run, slow, 0.8, 0.0)
+    assert start == pytest.approx(10e-9 - 40 * PS, abs=0.05 * PS)
+
+
+def test_start_response_falls_back_to_a_trusted_settling_ratio():
+    cycles = np.arange(22)
+    fitted = search_run(10e-9, np.zeros(22), amount=10 * PS, ratio=0.8, wave="search_0")
+    flat = search_run(10.01e-9, np.zeros(22), vctl=0.71, amount=0.5 * PS, ratio=0.99, wave="search_1")
+    response, ratio, source = bench.start_response([fitted, flat], 22)
+    assert ratio == 0.8 and "search_0" in source
+    assert response == pytest.approx(0.8 ** (cycles + 1))
+    # a run that slipped or fitted a ratio out of trust gives no ratio
+    slipped = dict(fitted, slipped=True)
+    loose = dict(fitted, ratio=0.99)
+    for runs in ([slipped, flat], [loose, flat]):
+        assert bench.start_response(runs, 22)[1] == bench.RESPONSE_RATIO
+
+
+def test_a_pair_needs_one_vctl_one_code_and_starts_apart():
+    cycles = np.arange(22)
+    first = search_run(10e-9, 1300 * PS - 20 * PS * 0.7 ** (cycles + 1), amount=-20 * PS, ratio=0.7)
+    for changes in ({"vctl": 0.701}, {"amp_code": 21}, {"start": 10e-9 + 1 * PS}, {"slipped": True}):
+        second = dict(search_run(10e-9 + 10 * PS, first["errors"]), **changes)
+        assert bench.start_response([first, second], 22)[1] == pytest.approx(0.7)
+
+
+def test_planned_start_takes_back_a_faster_free_tank_and_an_earlier_lock():
+    run = search_run(10.05e-9, np.full(22, 1460 * PS))
+    response = 0.9 ** (np.arange(22) + 1.0)
+    start, held = bench.planned_start(run, response, 0.9, 2e6)
+    # 2 MHz faster brings div16 6.28 ps earlier at the first pulse and locks it 3.125 ps / 0.1 earlier
+    earlier, locked = 10.05e-9 * 2e6 / 3.2e9, 31.25 * PS
+    assert start - 10.05e-9 == pytest.approx(locked - earlier, rel=1e-6)
+    assert held == pytest.approx(1460 * PS - locked, rel=1e-9)
+    slower = bench.planned_start(run, response, 0.9, -2e6)
+    assert slower[0] - 10.05e-9 == pytest.approx(earlier - locked, rel=1e-6)
+
+
+def test_a_slipped_run_plans_only_the_free_tanks_move():
+    run = search_run(10.05e-9, 1000 * PS + 20 * PS * np.arange(22), slipped=True)
+    start, _ = bench.planned_start(run, 0.9 ** (np.arange(22) + 1.0), 0.9, 2e6)
+    assert start - 10.05e-9 == pytest.approx(-10.05e-9 * 2e6 / 3.2e9, rel=1e-6)
+
+
+def test_flattest_shift_is_held_within_its_reach_and_fails_on_garbled_errors():
+    response = 0.8 ** (np.arange(22) + 1.0)
+    assert bench.flattest_shift(-400 * PS * response, response) == pytest.approx(-bench.FLATTEN_REACH)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flattest_shift(np.zeros(12), response[:12])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flattest_shift(np.full(22, np.nan), response)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flattest_shift(np.zeros(22), np.zeros(22))
+
+
+def test_free_detune_reads_the_last_edges_before_the_first_pulse():
+    period = 1 / (3.2e9 + 2e6)
+    edges = 2e-9 + period * np.arange(40)
+    start = edges[30] + period / 2
+    # a slower tank after the first pulse changes nothing
+    edges = np.concatenate([edges[:31], edges[30] + 1.1 * period * np.arange(1, 10)])
+    assert bench.free_detune(edges, start) == pytest.approx(2e6, abs=1e3)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.free_detune(edges, edges[10])
+
+
+def test_free_secant_takes_the_latest_readings_at_two_vctl():
+    readings = [(0.70, 1e6), (0.71, 5e6), (0.705, 3.5e6)]
+    # the latest reading against the latest one at another vctl: 1.5 MHz over 5 mV
+    assert bench.free_secant(readings, 400e6) == pytest.approx(300e6)
+    assert bench.free_secant(readings[:1], 400e6) is None
+    assert bench.free_secant([(0.7, 1e6), (0.70001, 3e6)], 400e6) is None
+    # a secant of the wrong sign or far off the reference gain serves not
+    assert bench.free_secant([(0.70, 1e6), (0.71, -1e6)], 400e6) is None
+    assert bench.free_secant([(0.70, 1e6), (0.71, 30e6)], 400e6) is None
+
+
+def test_retarget_finds_the_vctl_of_a_linear_free_tank():
+    tank = lambda vctl: 480e6 * (vctl - 0.7) + 2.4e6
+    calls = []
+    free_at = lambda vctl: calls.append(vctl) or tank(vctl)
+    vctl, detune, gain, readings = bench.retarget(free_at, [(0.7, tank(0.7))], 0.3e6, 400e6)
+    assert tank(vctl) == pytest.approx(0.3e6, abs=bench.FREE_TOLERANCE)
+    assert gain == pytest.approx(480e6) and len(calls) == 2 and readings[-1][0] == calls[-1]
+    # with no run left the secant's vctl is given, not read
+    vctl, detune, _, _ = bench.retarget(free_at, [(0.7, tank(0.7)), (0.705, tank(0.705))], 0.3e6, 400e6, runs=0)
+    assert tank(vctl) == pytest.approx(0.3e6, abs=1e3) and detune == 0.3e6
+    with pytest.raises(bench.measure.MeasureError):
+        bench.retarget(free_at, [], 0.0, 400e6)
+
+
+def placing(monkeypatch, failures):
+    """lock_point_in_place on stand-ins: each run at a code, and the deck failing to repeat the first failures."""
+    ran, placed_at = [], []
+
+    def presets(corner, code=None, name="lock_point"):
+        code = code or (5, 117)
+        ran.append(code)
+        return {"code": code, "drift_ps": 0.5, "detune": 0.2e6, "phase": 70 * PS, "amp_next": 20, "amp_code": 20,
+                "swing": 0.176, "log": [], "wave": name}
+
+    def placed(point, *arguments):
+        placed_at.append(point["code"])
+        if len(placed_at) <= failures:
+            raise bench.RepeatError("the bbpd deck decided 1 on the run's own edges, where the run decided 0")
+        return -10 * PS, 0.12 * PS, -11 * PS, 10.37e-9, point["code"][0], point["code"][1] + 1
+
+    monkeypatch.setattr(bench, "presets", presets)
+    monkeypatch.setattr(bench, "placed", placed)
+    monkeypatch.setattr(bench, "refdel_table", lambda corner: (TABLE, FINE))
+    monkeypatch.setattr(bench, "detector_threshold", lambda corner: (-5 * PS, 0.2e-9))
+    return ran, placed_at
+
+
+def test_a_deck_that_misses_the_runs_decision_places_from_refd_moved_once(monkeypatch):
+    ran, placed_at = placing(monkeypatch, 1)
+    point, place = bench.lock_point_in_place({"name": "tt", "vdd": 1.2})
+    assert ran == [(5, 117), (5, 117 - bench.REPEAT_MOVE)]
+    assert point["code"] == (5, 110) and (place["coarse"], place["fine"]) == (5, 111)
+
+
+def test_a_deck_that_misses_twice_stops_the_placement(monkeypatch):
+    placing(monkeypatch, 2)
+    with pytest.raises(bench.RepeatError):
+        bench.lock_point_in_place({"name": "tt", "vdd": 1.2})

@@ -37,7 +37,9 @@ bbpd's flip runs again with only the refdel code moved, since refdel moves refd 
 ## Runs
 
 The searches ran in rounds, each from the stored lock point that the round before left, with the
-first run of a later round taken from a recorded run of the round before (doc/runs/loop-presets.txt).
+first run of a later round taken from a recorded run of the round before. Their command logs are in
+the run folders below, and doc/runs/loop-presets.txt now records the later unattended round
+(loop-lock-point-unattended.md).
 
 | round | folder | what it gave |
 |---|---|---|

@@ -346,26 +346,35 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
        16 at 0.12 V a side, the pump's precharge never settles, the bias floor is 14.8 uA and
        the amplitude loop settles at 0.149 V a side with swing_ok low.
      - no clock, no lock
-     - Corner sc in the locked limits. The output converter, the CML tails and the amplitude
-       loop are not repaired yet.
-     - Every short bench runs at sc. Its misses stand in signoff/pending with their figures.
+     - Corner sc in the locked limits. outbuf converts through push-pull stages whose current
+       follows i_buf, so its first inverter sees about 0.94 V pp at sc and switches as a
+       large-signal stage (doc/notes/outbuf-slow-cold.md). i_cml and i_buf are vdd/4 across an
+       rppd, so every CML swing holds its I x R (doc/notes/bias-cml-ixr.md). The flat floor and
+       the tail DAC (D1) replace the constant-gm floor and the amplitude loop.
+     - Every short bench at sc: bench ``outbuf`` (duty, outbuf_toggles, outbuf_delay_slope,
+       outbuf_duty_sigma, outbuf_inverter_drive), bench ``dividers`` (div_* and
+       div_latch_swing), bench ``bias`` (bias_floor, bias_cml_ixr, bias_buf_ixr), bench
+       ``cp_window`` (cp_precharge), and ``outbuf`` at ss with 27, -10 and -40 C, recorded in
+       doc/notes/outbuf-slow-cold.md.
    * - C2
      - Fast devices at 105 C: the amplitude loop drives the tank to 0.32 to 0.36 V a side,
        and at 1.26 V osc_op's start-up stops with "timestep too small".
      - stress over 1.5 V, CAL_FAIL
-     - Corner fh in the locked limits. A detector with replicas of its own follower pair,
-       which track it within 3 mV from sc to fh, a symmetrical integrator and a clamp were tried
-       in two recorded attempts, which did not settle at fh (doc/notes/amplitude-five-corners.md).
-       Not in the tree.
-     - Bench ``osc_op`` at fh (rows tank_swing_stress, tank_startup). The start-ups of bands 0
-       and 7 from either rail are not built yet.
+     - Corner fh in the locked limits. A continuous loop with a clamp failed in two recorded
+       attempts (doc/notes/amplitude-five-corners.md), so the tail became a DAC that ctrl steps
+       from a reset code two units below the stress code (D1).
+     - Bench ``osc_op`` at fh (rows amp_stress_reset, amp_stress_top, amp_code_swing_low and
+       amp_code_swing_high); the whole climbs of ``make amplitude-startups`` outside CI.
    * - C3
      - REFINE releases pre after 640 ns while the precharge takes 793 ns at ss and does not
        settle at sc.
      - band choice on a moving vctl
-     - Not built yet.
-     - Bench ``cp_window`` (row cp_precharge) at five corners. The cocotb case with the
-       slowest precharge is not built yet.
+     - A third follower on the pump's dump node with an 11.4 uA tail runs only while pre is high,
+       and the precharge gate's nmos is 12 um wide. pre settles in 194 to 262 ns from 0.3 V and
+       156 to 309 ns from vdd - 0.3 V over the five corners (doc/notes/cp-precharge-corners.md).
+     - Bench ``cp_window`` (rows cp_precharge and cp_precharge_high, at most 640 ns) at five
+       corners; cocotb case refine_slow_precharge (bench ``logic``) with the slowest precharge
+       chooses the band that meets the target.
    * - C4
      - A gated cycle has no pulse, so e jumps by the residual detune and the pump after it
        moves the locked phase, a tone at fref/K.
@@ -389,11 +398,11 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
      - A tail-current limit sized for stress at fh starves the tank at sc, where band 7 needs
        the most current.
      - no start, CAL_FAIL
-     - A clamp on the detected swing against its own replica, with the current limit sized
-       for band 7 at sc, was tried in two recorded attempts at the loop. The clamp could not
-       stop a tank started at full current (0.51 to 0.65 V a side), and the loop did not
-       settle at ss and fh (doc/notes/amplitude-five-corners.md). Not in the tree.
-     - The start-ups of C2 at sc and fh: not built yet.
+     - A clamp on the detected swing was tried in two recorded attempts and did not settle
+       (doc/notes/amplitude-five-corners.md). The tail DAC (D1) covers band 7 at sc up to code 63
+       and starts from a reset code under the stress code at fh.
+     - Bench ``osc_op`` (amp_climb, amp_stress_reset) at five corners; ``make
+       amplitude-startups`` outside CI.
    * - V2
      - Twelve amplitude start-ups at each of five corners cost about 200 CPU-minutes in CI.
      - CI time-out
@@ -403,8 +412,12 @@ that tt, ss and ff left out. The locked limits now hold five corners (tt, ss, sc
    * - V3
      - A change to a load of the tank moves it by MHz and leaves the stored lock points stale.
      - voids lock rows that hold today
-     - The lock-point search is a recorded make target (loop-presets), to be rerun once the
-       tank's loads settle.
+     - The lock-point search is a recorded make target (loop-presets) that sets vctl on the
+       free tank and plans each start from the run before. After outbuf, the CML currents and the
+       pump were repaired, the free tank at the stored points had moved -0.51, +2.40 and
+       -3.89 MHz at tt, ss and ff, and make loop-presets and make loop-place found all three
+       again unattended (doc/notes/loop-lock-point-unattended.md, doc/runs/loop-presets.txt).
+       The amplitude code table was measured again at five corners (make amplitude-codes).
      - Bench ``loop``: rows loop_preset_detune and loop_lock_point_span at every corner that
        has a lock point.
    * - V4

@@ -142,9 +142,11 @@ Cases of the second reading
        1330 reference cycles at 20 MHz, by the counter's phase at the offset, so LOCKED also
        flags four decision windows in a row that fail the balance test that lock uses (244 to
        308 cycles over the phases, seeds and corners tried, doc/notes/ctrl-lol-count-phase.md).
-     - cocotb cases lol_offset_20mhz, lol_offset_phases and lol_offset_ff (bench ``logic``, loop
-       plant) raise loss of lock within 1000 reference cycles; the planted fault
-       fault_logic_lol_balance, which drops the balance rule, fails lol_offset_ff.
+     - cocotb cases lol_offset_20mhz, lol_offset_phases, lol_offset_ff and lol_offset_waits_ff
+       (bench ``logic``, loop plant) raise loss of lock within 1000 reference cycles, the last
+       within 400 at every one of eight arrival points over a slip period. The planted fault
+       fault_logic_lol_balance, which drops the balance rule, fails lol_offset_waits_ff (690 to
+       730 cycles by the count rule alone).
    * - S4
      - ctrl samples dec on every second reference cycle, so a settled TRACK loop that dithers
        early, late, early, late looks stuck and times out.

@@ -605,7 +605,8 @@ async def lol_offset_phases(dut):
     assert slowest is not None, f"{label}: no loss of lock within {LOL_LIMIT} reference cycles"
 
 
-# ff at its own divider delay was the slowest phase found for the count rule alone (1232 cycles)
+# ff at its own divider delay was the slowest phase found for the count rule alone (1232 cycles,
+# on the amplitude tables before they were measured again on the repaired loads)
 @cocotb.test()
 async def lol_offset_ff(dut):
     harness = await lock_from_release(dut, corner_plant("ff", seed=61), "ff before the offset")
@@ -616,6 +617,31 @@ async def lol_offset_ff(dut):
     dut._log.info(f"20 MHz offset at ff: lol {'never' if taken is None else f'after {taken}'} reference cycles")
     assert taken is not None, f"no loss of lock within {LOL_LIMIT} reference cycles of a 20 MHz offset at ff"
     assert level(dut.lock) == 0, "lock still asserted with lol"
+
+
+# The offset arrives at eight points over about one slip period after lock, so the count rule
+# meets it at every phase of its count. The balance rule needs four unbalanced windows of about 64
+# reference cycles once the phase slips, and SLIP_BOUND leaves two more for the slip to set in.
+SLIP_WAITS = range(0, 800, 100)
+SLIP_BOUND = 400
+
+
+@cocotb.test()
+async def lol_offset_waits_ff(dut):
+    times = {}
+    for wait in SLIP_WAITS:
+        label = f"ff, offset {wait} cycles after the settled lock"
+        harness = await lock_from_release(dut, corner_plant("ff", seed=81), f"before {label}", extra=400 + wait)
+        harness.plant.detune = 20e6
+        offset = len(harness.history)
+        await harness.run(LOL_LIMIT, until=lambda loop_: level(dut.lol) == 1)
+        times[label] = first_lol(harness.history, offset)
+    label, slowest = slowest_lol(times)
+    dut._log.info("offset waits at ff: lol after " + ", ".join(f"{'none' if cycles is None else cycles}"
+                                                              for cycles in times.values())
+                  + f" reference cycles, slowest {slowest} ({label})")
+    assert slowest is not None, f"{label}: no loss of lock within {LOL_LIMIT} reference cycles"
+    assert slowest <= SLIP_BOUND, f"{label}: loss of lock after {slowest} reference cycles, over {SLIP_BOUND}"
 
 
 # The tank dies in LOCKED. The plant keeps div32 and the detector running, so loss of lock here

@@ -23,7 +23,7 @@ drawn core and bank, and the logic's flow are not built yet, and signoff/pending
                    │                            │ dec, dec_prev, up/dn ─► cp ─► vctl ─► varactor                     │
                    │                            │                        └─► win_lo, win_hi, edge                  │
                    └─ clk_ctl = ref/2 (pin) ─► ctrl (rtl/): sequencer, band search, alignment, gating, lock, registers
- bias (constant-gm) ─► every analog current, and the tank's flat 20 uA floor
+ bias (constant-gm) ─► every analog current, the tank's flat 20 uA floor, and CML currents of vdd/4 across an rppd
 ```
 
 Each block is one subcircuit in `blocks/`, and `blocks/reuvix.spice` holds the whole IP with
@@ -56,10 +56,12 @@ CPU-seconds a reference cycle (doc/notes/loop-two-run-form.md). At each corner w
 it starts the whole IP in lock from model/loop_preset.py (found by `make loop-presets`, with refd
 placed on bbpd's flip in place by `make loop-place`) and runs 20 cycles with ctrl's RTL through
 d_cosim, with a gated decision in cycle 16. Each lock point stores the amplitude code that ctrl holds
-there, and ctrl takes no amplitude step in the run. The lock points were found again on the tail
-DAC by search rounds seeded by hand from the runs of the round before (doc/runs/loop-presets.txt,
-doc/notes/loop-lock-point-amplitude-code.md; signoff/pending, loop_presets_unattended). In the
-same CI run the lock run gave:
+there, and ctrl takes no amplitude step in the run. The repairs of outbuf, the CML currents and the pump
+moved the free tank at the stored points by -0.51, +2.40 and -3.89 MHz at tt, ss and ff, and
+`make loop-presets` and `make loop-place` found the three again unattended. The search sets vctl
+on the free tank before the first pulse and plans each start from the run before, so it took one
+to three full runs a corner (doc/runs/loop-presets.txt, doc/notes/loop-lock-point-unattended.md).
+In the same CI run the lock run gave:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -134,10 +136,16 @@ the deck's own control script that follows ctrl's rule, not by ctrl's RTL (signo
 amplitude_climb_cosim). The saturation margin of M3 at ss is 13 mV, under the 50 mV that the
 architecture asks for, although its row (at least 0) holds.
 
-The pump's precharge takes 793 ns at ss, longer than the 64 logic cycles that REFINE holds pre
-after a band step, and never settles at sc (signoff/pending). At sc outbuf still gives no clock
-from the least swing that the tank gives there, 0.158 V a side (doc/notes/outbuf-slow-cold.md).
-These belong to the CMOS side, which is not yet repaired at sc and fh.
+Every block after the tank works at the five corners. At sc the constant-gm current is 0.73 of
+typical and 1.44 at fh, so the CML stages (div_cml's latches, outbuf's pairs) take i_cml and i_buf,
+which the bias block sets as vdd/4 across an rppd of the loads' own type. Their I x R then spreads
+1.10:1 over the corners instead of 1.68:1 (doc/notes/bias-cml-ixr.md). outbuf no longer rests on
+the gain of an inverter at its trip point, which at sc is about 0.5 even with 0.43 V pp at its
+gate. Its second pair drives three push-pull stages whose current follows i_buf, and the first
+inverter then sees about 0.94 V pp at sc and switches as a large-signal stage
+(doc/notes/outbuf-slow-cold.md). The pump's precharge has a third follower that runs only while
+pre is high, so vctl reaches vmid well inside the 64 logic cycles that REFINE holds pre after a
+band step (doc/notes/cp-precharge-corners.md).
 
 osc_tune runs the band that ctrl's rule chooses at both temperature ends of each corner's
 process, tt included, with the amplitude DAC at the code calibrated at each temperature. The least
@@ -145,16 +153,21 @@ margin to a compliance end is 112 mV, at ss (doc/notes/osc-tune-temperature-ends
 and range tables of benches/outbuf.py and benches/dividers.py are the least swing and the range
 that osc_tune measures at each corner (`make corner-tables`, doc/runs/corner-tables.txt).
 
-ctrl's cocotb testbench runs 36 cases around the loop plant of model/loop.py with the tt, ss and
+ctrl's cocotb testbench runs 40 cases around the loop plant of model/loop.py with the tt, ss and
 ff loop figures and the swing tables of all five corners, and the Icarus reset test checks every
 output for X and Z after reset. All pass. The cases include calibration from reset at sc band 7
 and fh band 0, every band step of a search held between 0.1 V a side and the stress swing, a
 slow swing drift in LOCKED that re-trims without loss of lock, and a dead tank that ends in
-CAL_FAIL in BIAS and raises loss of lock in LOCKED. After FTL's first turns, ctrl probes refdel
+CAL_FAIL in BIAS and raises loss of lock in LOCKED. A REFINE step with the slowest precharge
+that cp_window measured (309 ns) still chooses the band that meets the target. A 20 MHz offset in
+LOCKED raises loss of lock within 244 to 308 reference cycles over the counter phases, seeds,
+corners and gating periods tried, because LOCKED also counts decision windows that fail lock's
+balance test. The count rule alone took up to 1332 (doc/notes/ctrl-lol-count-phase.md). After FTL's first turns, ctrl probes refdel
 one code either side of its running average at each gate and pumps only when both probes agree,
-so the dither of D stays inside one fine code (doc/notes/ctrl-gated-drift.md). The planted fault
-(tests/faults/fault_logic_track_in_ftl.patch, every decision pumping in FTL) is caught by the
-case offset_sweep_settled.
+so the dither of D stays inside one fine code (doc/notes/ctrl-gated-drift.md). Two planted
+faults are caught: every decision pumping in FTL (tests/faults/fault_logic_track_in_ftl.patch) by
+the case offset_sweep_settled, and LOCKED without the balance rule
+(tests/faults/fault_logic_lol_balance.patch) by lol_offset_waits_ff.
 
 Other bench figures from the same runs:
 
@@ -180,7 +193,7 @@ model/plots.py drew the plot from `make loop-step` at tt on this tree (schematic
 cocotb testbench and reset test. `make dj-fine` repeats the loop at tt with a 1.56 ps step,
 outside CI, and writes its output to doc/runs/loop-dj-fine-tt.txt.
 `make loop-presets` searches the loop bench's lock point on the whole IP at tt, ss and ff,
-outside CI (about 40 CPU-minutes a corner), writes model/loop_preset.py and records every run of
+outside CI (13 to 22 CPU-minutes a corner from a stored point), writes model/loop_preset.py and records every run of
 the search in doc/runs/loop-presets.txt. A change to a block of the tank, the injection or the
 amplitude block moves the lock point, which the loop bench's rows loop_preset_detune and
 loop_lock_point_span then show, and the search has to be repeated.

@@ -63,6 +63,15 @@ the count rule was slowest (1232 cycles). With the old rules lol_offset_ff gives
 1000 cycles and lol_offset_phases passes at 966, and with the balance rule they flag after 244
 and at most 308.
 
+Once the amplitude tables were measured again on the repaired loads, lol_offset_ff on the old
+rules flagged within 1000 cycles after all, because the count's phase at the offset had moved,
+so it no longer told the two rule sets apart. lol_offset_waits_ff therefore locks at ff and lets
+the offset arrive 0 to 700 cycles after the settled lock in steps of 100. The balance rule flags
+after 248 to 308 cycles and the count rule alone after 690 to 726, so the case asks for at most
+400, four windows and two more for the slip to set in. It is the case that the planted fault
+tests/faults/fault_logic_lol_balance.patch fails (bench logic with --cases lol_offset_waits_ff,
+on this tree in /work/runs/coord/lolwaits and on a copy with the patch applied).
+
 ## Runs
 
 Every figure is from the loop plant (model/loop.py), not from transistors. The whole logic

@@ -34,22 +34,22 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
 is drawn yet) and comes from the bench named beside it at the five corners of the locked limits
 (tt: 27 C, 1.2 V; ss: slow, 105 C, 1.14 V; sc: slow, -40 C, 1.14 V; ff: fast, -40 C, 1.26 V; fh:
-fast, 105 C, 1.26 V), in the clean-clone CI run of commit c413440 (`signoff run`). The limit is the
+fast, 105 C, 1.26 V), in the clean-clone CI run of commit 5ee8b12 (`signoff run`). The limit is the
 specification's. A figure in bold misses its row, and "voided" marks a figure that the bench
 printed before it failed, which sign-off does not count. Figures of the z-domain model are missing because the model's own
 bench is not built yet. A row that misses stands in signoff/pending with its reason.
 
 | row | figure | limit | tt | ss | sc | ff | fh | bench |
 |---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.974 | 2.901 | 2.920 | 3.034 | 3.024 | osc_tune |
-| range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.544 | 3.484 | 3.499 | 3.588 | 3.559 | osc_tune |
-| band_overlap | least overlap of adjacent bands (%) | at least 20 | 61.3 | 53.7 | 55.6 | 67.6 | 61.4 | osc_tune |
-| device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.394 | 1.327 | 1.327 | 1.456 | 1.450 | osc_tune |
-| duty | clk_out duty cycle at the least tank swing, nominal (sigma over 10 mismatch samples), % | 48 to 52 at 3 sigma | 50.17 (0.18) | 49.99 (0.28) | **no clock** | 50.27 (0.13) | 50.20 (0.13) | outbuf |
-| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.43 | 2.24 | **no lock point** | 1.01 | **no lock point** | loop |
-| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 1.26 | 1.64 | **no lock point** | 0.80 | **no lock point** | loop |
-| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 at tt | 7.06 | 6.53 |  | 7.62 |  | loop |
-| logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 37 |  |  |  |  | logic |
+| range_low | lowest frequency of the lowest band (GHz) | at most 3.12 | 2.974 | 2.902 | 2.918 | 3.031 | 3.027 | osc_tune |
+| range_high | highest frequency of the highest band (GHz) | at least 3.28 | 3.545 | 3.487 | 3.495 | 3.584 | 3.564 | osc_tune |
+| band_overlap | least overlap of adjacent bands (%) | at least 20 | 61.5 | 53.7 | 54.4 | 67.6 | 61.3 | osc_tune |
+| device_stress | largest voltage on a 1.2 V device on the tank (V) | at most 1.5 | 1.393 | 1.329 | 1.327 | 1.454 | 1.451 | osc_tune |
+| duty | clk_out duty cycle at the least tank swing, mean +- 3 sigma over 10 mismatch samples (sigma), % | 48 to 52 at 3 sigma | 49.98 to 50.56 (0.10) | 49.51 to 50.83 (0.22) | 48.79 to 50.89 (0.35) | 49.91 to 50.34 (0.07) | 49.88 to 50.32 (0.07) | outbuf |
+| lock_tt, lock_corners | div16 drift over the last ten reference cycles (ps) | at most 5 | 1.09 | 0.36 | **no lock point** | 0.89 | **no lock point** | loop |
+| dj | deterministic jitter, rising and falling clk_out edges (ps) | at most 2 | 0.74 | 1.19 | **no lock point** | 0.53 | **no lock point** | loop |
+| power | analog part of the loop run (mW; the logic's part needs the flow) | at most 12 at tt | 7.01 | 6.22 |  | 7.90 |  | loop |
+| logic_bench, logic_cases | failed cases, cases | 0, at least 6 | 0, 41 |  |  |  |  | logic |
 
 The loop bench runs the specification's two-run form, because the whole IP costs about 29
 CPU-seconds a reference cycle (doc/notes/loop-two-run-form.md). At each corner with a lock point
@@ -65,14 +65,14 @@ In the same CI run the lock run gave:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| div16 drift over the last ten cycles (ps) | at most 5 | 1.43 | 2.24 | 1.01 |
-| dj, rising and falling edges (ps) | at most 2 | 1.26 | 1.64 | 0.80 |
-| gating excursion (ps) | at most 2 | 0.89 | 1.33 | 0.39 |
-| clk_out span over the lock window (ps) | at most 0.5 | 0.10 | 0.16 | 0.13 |
-| the gated decision's correction | right sign | late, tank +0.053 MHz | late, +0.025 MHz | late, +0.010 MHz |
-| amplitude code held, swing a side (V) | no step, inside the window | 20, 0.1765 | 28, 0.1751 | 12, 0.1697 |
+| div16 drift over the last ten cycles (ps) | at most 5 | 1.09 | 0.36 | 0.89 |
+| dj, rising and falling edges (ps) | at most 2 | 0.74 | 1.19 | 0.53 |
+| gating excursion (ps) | at most 2 | 0.20 | 0.21 | 0.28 |
+| clk_out span over the lock window (ps) | at most 0.5 | 0.15 | 0.18 | 0.17 |
+| the gated decision's correction | right sign | late, tank +0.051 MHz | late, +0.055 MHz | late, +0.005 MHz |
+| amplitude code held, swing a side (V) | no step, inside the window | 20, 0.1770 | 28, 0.1774 | 12, 0.1676 |
 
-At tt the two sign runs split the locked phase by 10.91 ps and vctl by 0.428 mV. The step
+At tt the two sign runs split the locked phase by 10.52 ps and vctl by 0.435 mV. The step
 response on transistors is `make loop-step`: at tt, before the tail DAC, the 20 ps step gave a first error of -16.16 ps
 and reached 2 ps 51.1 ns later (doc/runs/loop-step.txt). The settling run with the behavioural
 oscillator and dividers (model/settling.py) gave -16.61 ps and 57.0 ns at tt on that tree, but costs about 10
@@ -83,32 +83,35 @@ The project's own rows (signoff/reuvix.toml) judge each block around the tank at
 
 | block | figure | row | tt | ss | sc | ff | fh | bench |
 |---|---|---|---|---|---|---|---|---|
-| injgen | beta of one pulse | 0.12 to 0.22 | 0.169 | 0.138 | 0.166 | 0.204 | 0.183 | injection |
+| injgen | beta of one pulse | 0.12 to 0.22 | 0.169 | 0.138 | 0.166 | 0.204 | 0.185 | injection |
 | injgen | pulse width at the switch gate (ps) | 25 to 40 | 31.7 | 37.9 | 38.1 | 26.1 | 26.8 | injection |
-| injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.55 | 0.51 | 0.53 | 0.58 | 0.60 | injection |
+| injgen | crossing shift under the pulse (ps) | at most 0.8 | 0.55 | 0.51 | 0.52 | 0.57 | 0.60 | injection |
 | amplitude | DAC unit and base (uA) | unit 3.4 to 4.6 | 3.95, 39.6 | 3.76, 37.7 | 3.72, 37.2 | 4.21, 42.1 | 4.44, 44.9 | amplitude |
 | amplitude | swing_mid trip, and the window from swing_lo to swing_hi, a side (V) | 0.160 to 0.180, window 0.024 to 0.044 | 0.1713, 0.0360 | 0.1691, 0.0377 | 0.1736, 0.0342 | 0.1736, 0.0342 | 0.1736, 0.0400 | amplitude |
-| amplitude | swing at the table's code in bands 0, 3 and 7, least and largest, a side (V) | 0.153 to 0.187 | 0.1672, 0.1721 | 0.1694, 0.1718 | 0.1681, 0.1689 | 0.1677, 0.1736 | 0.1735, 0.1761 | osc_op |
-| amplitude | largest swing step of one code (mV) | at most 17 | 11.4 | 8.8 | 8.6 | 14.9 | 15.7 | osc_op |
-| amplitude | calibration's climb in band 7 from the reset code, bound (us) | at most 2.6 | 0.91 | 2.41 | 2.31 | 0.01 | 0.01 | osc_op |
-| amplitude | device stress at the reset code plus two in band 0, and two codes above the table's (V) | at most 1.5 | 1.345, 1.380 | 1.220, 1.317 | 1.225, 1.309 | 1.464, 1.450 | 1.492, 1.464 | osc_op |
-| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.092, 0.119 | 0.013, 0.036 | 0.101, 0.028 | 0.153, 0.193 | 0.069, 0.215 | osc_op |
-| cp | fine step up / dn (mV) | at least 0.1 | 0.263 / 0.265 | 0.264 / 0.265 | 0.177 / 0.176 | 0.269 / 0.272 | 0.411 / 0.410 | cp |
-| cp | fine step at the local gain (MHz) | at most 0.2 | 0.116 | 0.113 | 0.086 | 0.105 | 0.088 | cp |
-| cp | track step at the local gain (MHz) | at most 3.6 | 1.72 | 1.71 | 1.35 | 1.53 | 1.28 | cp |
-| cp | fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | within 10 | -0.7, 3.3, 0.2 | -0.3, 2.2, -5.2 | 0.5, 3.6, -4.3 | -1.1, 1.2, -3.9 | 0.2, 2.9, -5.8 | cp, cp_ends |
-| cp | injection kick on the loop capacitor (mV) | within 1 | 0.07 | 0.09 | 0.10 | 0.03 | 0.03 | cp |
-| outbuf | toggles at 0.1 V a side | 1 | 1 | 1 | **0** | 1 | 1 | outbuf |
-| outbuf | delay against swing (ps per %) | at most 0.05 | 0.021 | 0.015 | **no clock** | 0.025 | 0.029 | outbuf |
-| outbuf | sigma of duty (%) | at most 0.6 | 0.18 | 0.28 | **no clock** | 0.13 | 0.13 | outbuf |
-| outbuf | power (mW) | at most 2.5 at tt | 2.40 | 2.02 |  | 2.82 | 3.55 | outbuf |
+| amplitude | swing at the table's code in bands 0, 3 and 7, least and largest, a side (V) | 0.153 to 0.187 | 0.1670, 0.1717 | 0.1691, 0.1729 | 0.1667, 0.1730 | 0.1650, 0.1705 | 0.1746, 0.1773 | osc_op |
+| amplitude | largest swing step of one code (mV) | at most 17 | 11.9 | 9.0 | 8.6 | 13.9 | 15.8 | osc_op |
+| amplitude | calibration's climb in band 7 from the reset code, bound (us) | at most 2.6 | 0.91 | 2.31 | 2.31 | 0.01 | 0.01 | osc_op |
+| amplitude | device stress at the reset code plus two in band 0, and two codes above the table's (V) | at most 1.5 | 1.346, 1.381 | 1.224, 1.320 | 1.223, 1.307 | 1.461, 1.447 | 1.495, 1.465 | osc_op |
+| osc_core | least V_DS - V_dsat of M3/M4 and the tail (V) | at least 0 | 0.093, 0.118 | 0.018, 0.037 | 0.102, 0.027 | 0.157, 0.192 | 0.068, 0.216 | osc_op |
+| cp | fine step up / dn (mV) | at least 0.1 | 0.261 / 0.263 | 0.262 / 0.263 | 0.176 / 0.175 | 0.268 / 0.271 | 0.408 / 0.407 | cp |
+| cp | fine step at the local gain (MHz) | at most 0.2 | 0.116 | 0.112 | 0.084 | 0.106 | 0.089 | cp |
+| cp | track step at the local gain (MHz) | at most 3.6 | 1.72 | 1.70 | 1.33 | 1.54 | 1.29 | cp |
+| cp | fine up / dn mismatch at vmid, 0.35 V, vdd - 0.35 V (%) | within 10 | -0.7, 3.3, 0.2 | -0.3, 2.2, -5.2 | 0.5, 3.6, -4.2 | -1.1, 1.3, -4.0 | 0.3, 3.0, -5.8 | cp, cp_ends |
+| cp | injection kick on the loop capacitor (mV) | within 1 | 0.03 | 0.04 | 0.05 | -0.03 | -0.10 | cp |
+| outbuf | toggles at 0.1 V a side | 1 | 1 | 1 | 1 | 1 | 1 | outbuf |
+| outbuf | delay against swing (ps per %) | at most 0.05 | 0.016 | 0.019 | 0.005 | 0.017 | 0.042 | outbuf |
+| outbuf | sigma of duty (%) | at most 0.6 | 0.10 | 0.22 | 0.35 | 0.07 | 0.07 | outbuf |
+| outbuf | power (mW) | at most 2.5 at tt | 2.34 | 1.79 | 1.81 | 2.96 | 2.91 | outbuf |
+| outbuf | swing into the first inverter (mV pp) | at least 800 | 996 | 871 | 944 | 1081 | 1025 | outbuf |
 | refdel | span (ps), fine span over the largest coarse step | at least 330, 1 | 579, 1.31 | 791, 1.17 | 782, 1.30 | 425, 1.41 | 450, 1.36 | refdel_range |
 | bbpd | early, late, one pump per decision and per pump_en | 1 each | 1 | 1 | 1 | 1 | 1 | bbpd |
 | dividers | divide by 16 and 32 at the least swing, 2 % past either range end | 1 each | 1 | 1 | 1 | 1 | 1 | dividers |
+| dividers | least latch swing of div_cml (mV, half the differential peak-to-peak) | 300 to 520 | 425 | 356 | 356 | 462 | 459 | dividers |
 | refbuf | clk_ctl (MHz) | 100 +- 0.1 | 100 | 100 | 100 | 100 | 100 | refbuf |
 | bias | the tank's floor current (uA) | 15 to 25 | 19.9 | 19.1 | 19.1 | 21.0 | 22.0 | bias |
-| bias | start-up from en (ns) | at most 1000 | 143 | 169 | 161 | 119 | 145 | bias |
-| cp | precharge from 0.3 V to within 5 mV of vmid (ns) | at most 640 | 534 | **793** | **never** | 395 | 368 | cp_window |
+| bias | start-up from en (ns) | at most 1000 | 205 | 173 | 181 | 225 | 197 | bias |
+| bias | i_cml and i_buf times an rppd of the CML loads' type (mV) | 105 to 130 | 116.7 | 110.6 | 112.1 | 122.2 | 121.4 | bias |
+| cp | precharge from 0.3 V and from vdd - 0.3 V to within 5 mV of vmid (ns) | at most 640 | 194, 193 | 262, 240 | 260, 309 | 156, 156 | 151, 163 | cp_window |
 
 The tank's amplitude is set by calibration, not by a loop. The block amplitude sources the tail
 current from a six-bit DAC of 4 uA units on a 40 uA base, all mirrors of the bias block's flat
@@ -149,7 +152,7 @@ band step (doc/notes/cp-precharge-corners.md).
 
 osc_tune runs the band that ctrl's rule chooses at both temperature ends of each corner's
 process, tt included, with the amplitude DAC at the code calibrated at each temperature. The least
-margin to a compliance end is 112 mV, at ss (doc/notes/osc-tune-temperature-ends.md). The swing
+margin to a compliance end is 128 mV, at ss (doc/notes/osc-tune-temperature-ends.md). The swing
 and range tables of benches/outbuf.py and benches/dividers.py are the least swing and the range
 that osc_tune measures at each corner (`make corner-tables`, doc/runs/corner-tables.txt).
 
@@ -173,13 +176,13 @@ Other bench figures from the same runs:
 
 | figure | tt | ss | sc | ff | fh | bench |
 |---|---|---|---|---|---|---|
-| injection-locking bandwidth from beta (MHz) | 5.90 | 4.73 | 5.77 | 7.27 | 6.45 | injection |
-| swing dip under the pulse (%) | 0.26 | 0.34 | 0.19 | 0.24 | 0.29 | injection |
-| recovery after the pulse, peak to peak (ps) | 0.13 | 0.11 | 0.14 | 0.14 | 0.15 | injection |
+| injection-locking bandwidth from beta (MHz) | 5.90 | 4.73 | 5.77 | 7.24 | 6.49 | injection |
+| swing dip under the pulse (%) | 0.25 | 0.34 | 0.30 | 0.15 | 0.25 | injection |
+| recovery after the pulse, peak to peak (ps) | 0.13 | 0.11 | 0.15 | 0.13 | 0.15 | injection |
 | switch gate edges, falling and rising (ps) | 16.3, 18.5 | 21.7, 24.4 | 19.2, 20.4 | 14.2, 13.8 | 16.6, 16.6 | injection |
-| bbpd's flip on the lock-point run's own edges, div16 after refd (ps) | 10.0 | 14.7 | | 6.3 | | loop |
-| outbuf delay (ps) | 164 | 232 | | 112 | 91 | outbuf |
-| varactor gain at the lock point (MHz/V) | 439 | 429 | 488 | 386 | 214 | cp |
+| bbpd's flip on the lock-point run's own edges, div16 after refd (ps) | 10.0 | 14.7 | | 6.2 | | loop |
+| outbuf delay (ps) | 163 | 239 | 234 | 103 | 111 | outbuf |
+| varactor gain at the lock point (MHz/V) | 440 | 425 | 480 | 389 | 218 | cp |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -212,9 +215,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 `signoff/pending` with its reason. `.ci/run` installs make and Icarus if they are missing and the Python
 packages into a virtual environment of its own, runs `make test`, prints its wall and CPU time and then
 `signoff/pending`. Sign-off runs as many benches at once as the machine has cores. A clean-clone
-run of commit c413440 on 8 cores took 1134 s of wall time and 8387 s of CPU (8345 user, 42
-system), 140 CPU-minutes against the 200 that CI must stay under. On 2 cores the same CPU would
-take about 70 minutes, inside CI's 120-minute stop.
+run of commit 5ee8b12 on 8 cores took 1631 s of wall time and 12040 s of CPU (11977 user, 63
+system), 200.7 CPU-minutes against the 200 that CI must stay under, so it misses by 0.7. A run of
+489f322 the hour before, with the same benches but for one cocotb case of 7 s, took 1406 s and
+10219 s (170 CPU-minutes), and it failed only its planted fault check, which lol_offset_waits_ff
+then repaired. Eight runs at once cost this machine about 1.3 times the CPU of one run alone,
+and how the runs overlap moves the total from one run to the next (doc/notes/ci-five-corners.md).
+The cut that is planned is the loop bench's 22-cycle rerun of each lock point, about 8
+CPU-minutes a corner, which the void rule on the loop run's own first cycles can replace
+(signoff/pending, ci_cpu_time). On 2 cores 200 CPU-minutes would take about 100 minutes, inside
+CI's 120-minute stop.
 
 ## Repository
 

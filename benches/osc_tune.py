@@ -77,7 +77,7 @@ XRa vdd da vss rppd w=1u l=3.6u
 XRb vdd db vss rppd w=1u l=3.6u
 .ends div_cml_standin
 """,
-    "outbuf": """* stand-in for outbuf: its three pairs, which set the load on the tank
+    "outbuf": """* stand-in for outbuf: the three pairs of its earlier version, whose tank load it keeps within 1 fF
 .subckt outbuf_standin vdd vss inp inn clk_out i_buf
 XMb i_buf i_buf vss vss sg13_lv_nmos w=2u l=0.5u
 XMt1 tail1 i_buf vss vss sg13_lv_nmos w=2u l=0.5u m=8

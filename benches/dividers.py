@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
-from model.measure import MeasureError, crossings, divides_by  # noqa: E402
+from model.measure import MeasureError, carrier_capacitance, crossings, divides_by  # noqa: E402
 
 # The tank's parallel resistance is Q w L, about 330 ohm across it at 3.2 GHz, so 170 ohm a side.
 TANK_OHM = 170
@@ -114,15 +114,6 @@ def latch_swings(waves, frequency):
                                     2 / frequency)
     swings["latch"] = min(swings["master"], swings["slave"])
     return swings
-
-
-def input_capacitance(time, current, pin, frequency):
-    """Capacitance at a tank pin, from the fundamentals of its voltage and current."""
-    phasor = np.exp(-2j * np.pi * frequency * time)
-    weight = np.gradient(time)
-    voltage = np.sum((pin - pin.mean()) * phasor * weight)
-    admittance = np.sum((current - current.mean()) * phasor * weight) / voltage
-    return admittance.imag / (2 * np.pi * frequency)
 
 
 def bias_lines(netlist):
@@ -277,7 +268,7 @@ def main():
 
     # tank loading
     time = waves["time"]
-    capacitance = input_capacitance(time, -waves["i(vtankp)"], waves["v(inp)"], frequency)
+    capacitance = carrier_capacitance(time, -waves["i(vtankp)"], waves["v(inp)"], frequency)
     spice.figure("div_cml_cin_ff", 1e15 * capacitance)
 
     # count at the ends of the tank's range, same swing

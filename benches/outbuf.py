@@ -81,15 +81,8 @@ def input_capacitance(time, diff, current, pin, start, stop):
     the current into it over whole tank cycles."""
     rises = whole_cycles(time, diff, start, stop)
     inside = (time >= rises[0]) & (time <= rises[-1])
-    time, current, pin = time[inside], current[inside], pin[inside]
     period = (rises[-1] - rises[0]) / (rises.size - 1)
-    phasor = np.exp(-2j * np.pi * time / period)
-    weight = np.gradient(time)
-    voltage = np.sum((pin - pin.mean()) * phasor * weight)
-    if not abs(voltage) > 1e-6 * (time[-1] - time[0]):
-        raise measure.MeasureError("the pin does not swing at the carrier, so no capacitance can be read")
-    admittance = np.sum((current - current.mean()) * phasor * weight) / voltage
-    return float(admittance.imag * period / (2 * np.pi))
+    return measure.carrier_capacitance(time[inside], current[inside], pin[inside], 1 / period)
 
 
 def edge_delays(time, diff, out, level, start, stop):

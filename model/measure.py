@@ -139,6 +139,24 @@ def mean_between(time, value, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def carrier_capacitance(time, current, pin, frequency):
+    """Capacitance in F that a pin shows at frequency, from the fundamentals of its voltage and of the current into it."""
+    time = _increasing(time, "time", 2)
+    current = _series(current, "current", 2)
+    pin = _series(pin, "pin", 2)
+    if not current.size == pin.size == time.size:
+        raise MeasureError(f"{time.size} time samples against {current.size} currents and {pin.size} voltages")
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency} is not positive")
+    phasor = np.exp(-2j * np.pi * frequency * time)
+    weight = np.gradient(time)
+    voltage = np.sum((pin - pin.mean()) * phasor * weight)
+    if not abs(voltage) > 1e-6 * (time[-1] - time[0]):
+        raise MeasureError("the pin does not swing at the carrier, so no capacitance can be read")
+    admittance = np.sum((current - current.mean()) * phasor * weight) / voltage
+    return float(admittance.imag / (2 * np.pi * frequency))
+
+
 def divides_by(edges, frequency, ratio, tolerance=0.1):
     """True when there are at least two edges and each lies ratio input periods after the last.
 

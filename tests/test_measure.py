@@ -627,3 +627,40 @@ def test_gate_excursion_picks_the_largest_either_way():
 def test_gate_excursion_needs_its_cycles(e, gate, gated):
     with pytest.raises(MeasureError):
         measure.gate_excursion_ps(e, gate, gated)
+
+
+# capacitance at the carrier
+
+CARRIER = 3.2e9
+
+
+def carrier_record(farads, ohms=None, cycles=8, samples=64):
+    time = np.arange(cycles * samples) / (samples * CARRIER)
+    pin = 1.2 + 0.15 * np.sin(2 * np.pi * CARRIER * time)
+    current = farads * 0.15 * 2 * np.pi * CARRIER * np.cos(2 * np.pi * CARRIER * time)
+    if ohms is not None:
+        current = current + (pin - 1.2) / ohms
+    return time, current, pin
+
+
+def test_carrier_capacitance_of_a_capacitor():
+    time, current, pin = carrier_record(70e-15)
+    assert measure.carrier_capacitance(time, current, pin, CARRIER) == pytest.approx(70e-15, rel=1e-3)
+
+
+def test_carrier_capacitance_leaves_a_parallel_resistor_out_and_keeps_the_sign():
+    time, current, pin = carrier_record(25e-15, ohms=2e3)
+    assert measure.carrier_capacitance(time, current, pin, CARRIER) == pytest.approx(25e-15, rel=1e-3)
+    assert measure.carrier_capacitance(time, -current, pin, CARRIER) == pytest.approx(-25e-15, rel=1e-3)
+
+
+def test_carrier_capacitance_fails_on_a_still_pin_or_a_garbled_record():
+    time, current, pin = carrier_record(70e-15)
+    with pytest.raises(MeasureError):
+        measure.carrier_capacitance(time, current, np.full_like(pin, 1.2), CARRIER)
+    with pytest.raises(MeasureError):
+        measure.carrier_capacitance(time, current[:-1], pin, CARRIER)
+    with pytest.raises(MeasureError):
+        measure.carrier_capacitance(time[::-1], current, pin, CARRIER)
+    with pytest.raises(MeasureError):
+        measure.carrier_capacitance(time, current, pin, 0.0)

@@ -34,7 +34,7 @@ the logic's outputs and inputs as ports. The oscillator level is `blocks/osc.spi
 Every figure below is from the schematic (blocks of kit devices with estimated wire loads; nothing
 is drawn yet) and comes from the bench named beside it at the five corners of the locked limits
 (tt: 27 C, 1.2 V; ss: slow, 105 C, 1.14 V; sc: slow, -40 C, 1.14 V; ff: fast, -40 C, 1.26 V; fh:
-fast, 105 C, 1.26 V), in the clean-clone CI run of commit 5ee8b12 (`signoff run`). The limit is the
+fast, 105 C, 1.26 V), in the clean-clone CI run of commit 97ff2cf (`signoff run`). The limit is the
 specification's. A figure in bold misses its row, and "voided" marks a figure that the bench
 printed before it failed, which sign-off does not count. Figures of the z-domain model are missing because the model's own
 bench is not built yet. A row that misses stands in signoff/pending with its reason.
@@ -215,16 +215,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 `signoff/pending` with its reason. `.ci/run` installs make and Icarus if they are missing and the Python
 packages into a virtual environment of its own, runs `make test`, prints its wall and CPU time and then
 `signoff/pending`. Sign-off runs as many benches at once as the machine has cores. A clean-clone
-run of commit 5ee8b12 on 8 cores took 1631 s of wall time and 12040 s of CPU (11977 user, 63
-system), 200.7 CPU-minutes against the 200 that CI must stay under, so it misses by 0.7. A run of
-489f322 the hour before, with the same benches but for one cocotb case of 7 s, took 1406 s and
-10219 s (170 CPU-minutes), and it failed only its planted fault check, which lol_offset_waits_ff
-then repaired. Eight runs at once cost this machine about 1.3 times the CPU of one run alone,
-and how the runs overlap moves the total from one run to the next (doc/notes/ci-five-corners.md).
-The cut that is planned is the loop bench's 22-cycle rerun of each lock point, about 8
-CPU-minutes a corner, which the void rule on the loop run's own first cycles can replace
-(signoff/pending, ci_cpu_time). On 2 cores 200 CPU-minutes would take about 100 minutes, inside
-CI's 120-minute stop.
+run of commit 97ff2cf on 8 cores took 1458 s of wall time and 10720 s of CPU (10661 user, 59
+system), 179 CPU-minutes against the 200 that CI must stay under. The margin is thin. Two earlier
+clean-clone runs of this work, with the same benches but for one cocotb case of 7 s, took 10219 s
+(489f322) and 12040 s (5ee8b12), the second 0.7 CPU-minutes over. Eight runs at once cost this
+machine about 1.3 times the CPU of one run alone, and how the runs overlap moves the total from
+one run to the next (doc/notes/ci-five-corners.md). The cut that is planned next is the loop
+bench's 22-cycle rerun of each lock point, about 8 CPU-minutes a corner, which the void rule on
+the loop run's own first cycles can replace. On 2 cores 180 CPU-minutes would take about 90
+minutes, inside CI's 120-minute stop.
 
 ## Repository
 
